@@ -1,0 +1,62 @@
+# ==============================================================================
+# Makefile    build, test and sign-off targets of lithe-rx
+# ==============================================================================
+BUILD   ?= build
+JOBS    ?= 4
+CMAKE   ?= cmake
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+
+.PHONY: all tools test check lane signoff tables plots lane-standins clean
+
+all: tools
+
+# ------------------------------------------------------------------------------
+# C++ measurement code and the channel check
+# ------------------------------------------------------------------------------
+tools:
+	$(CMAKE) -S meas -B $(BUILD)/meas -DCMAKE_BUILD_TYPE=Release
+	$(CMAKE) --build $(BUILD)/meas -j$(JOBS)
+	$(CMAKE) -S tests/channel -B $(BUILD)/channel -DCMAKE_BUILD_TYPE=Release
+	$(CMAKE) --build $(BUILD)/channel -j$(JOBS)
+
+test: tools
+	ctest --test-dir $(BUILD)/meas --output-on-failure
+	ctest --test-dir $(BUILD)/channel --output-on-failure
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+# the lane at the typical corner, while designing
+lane: tools
+	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
+
+# every bench at every corner, and the verdict
+signoff: tools
+	$(SIGNOFF) run signoff/lane.toml
+
+check: test signoff
+
+# ------------------------------------------------------------------------------
+# Generated tables and plots
+# ------------------------------------------------------------------------------
+tables:
+	$(PYTHON) tables/make_tables.py
+
+plots: tools $(BUILD)/venv/bin/python
+	ctest --test-dir $(BUILD)/channel -R channel_check
+	$(BUILD)/venv/bin/python doc/plots/channel_loss.py $(BUILD)/channel/run/loss.txt
+	$(BUILD)/venv/bin/python doc/plots/lane_eyes.py $(BUILD)/signoff/lane.sim.lane/spec/lane/tt
+
+$(BUILD)/venv/bin/python:
+	$(PYTHON) -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install --quiet matplotlib numpy
+
+# ------------------------------------------------------------------------------
+# Lane on behavioural stand-ins (development only, never signed off)
+# ------------------------------------------------------------------------------
+lane-standins: tools
+	bash sim/lane_standins.sh $(STANDINS)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,168 @@
+.. ============================================================================
+.. design_review.rst    review findings of the plan and their cover
+.. ============================================================================
+
+=============================
+lithe-rx design review record
+=============================
+
+1 Scope
+=======
+
+The plan of the slice was reviewed before design by reviewers who had no part
+in it. They worked concrete cases through it by reading and arithmetic, with no
+simulation, and reported only faults they could show. A second review of the
+plan added four cases (C1 to C4). Each finding below holds its failing case, its
+severity, the fix now in the design and the test or run that covers it. Where the
+covering part is not built yet, the row names the part that will carry the test,
+and the part stands in the pending list of the sign-off configuration.
+
+2 Findings of the first review
+==============================
+
+The table lists the first review's findings R1 to R12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The clock was delayed only by the best instant at the summer output, so the
+       slicers sampled a buffer delay plus the StrongARM aperture late, 0.25 to
+       0.45 UI at ss against a half-width of 0.2 UI.
+     - serious
+     - The delay from ck_p to the slicer's sampling instant is measured with the
+       real buffers and loads, and the bench clock is launched that much earlier.
+     - Lane bench: its aperture run measures the delay, and the lane prints
+       ``sampling_offset_even_ui`` and ``sampling_offset_odd_ui`` beside
+       ``errors``. Run at tt; ss and ff are pending.
+   * - R2
+     - Peaking was budgeted as 4 dB in the CTLE and none in the PGA, so the pair
+       could read 4 dB against the 6 dB row.
+     - serious
+     - CTLE at least 4.5 dB and PGA at least 2.5 dB of own peaking at ss, 7 dB
+       together as a design target.
+     - Peaking deck at ss prints ``ctle_peaking_db``, ``pga_peaking_db`` and
+       ``peaking_db`` with the PGA loaded by both summers.
+   * - R3
+     - Reversing the CTLE code bits leaves code 1111 unchanged, so a fault of that
+       kind passes the top-code peaking row.
+     - serious
+     - The planted fault is the largest capacitor's switch driven by the inverted
+       code bit, which the top code exposes.
+     - A fault entry against ``peaking_ss``. Not built yet (pending).
+   * - R4
+     - pd gated the clock that fed the divider, so idle froze the logic and the
+       lane could never wake.
+     - serious
+     - rx_clkbuf has an ungated branch to the divider and a gated, retimed branch
+       to slicers and demux. The divider is reset from the chip's reset pin.
+     - Clock deck with pd toggled (ck4_out runs, slicer clock stops and restarts
+       without runt pulses). The logic bench's idle and wake case is not built yet.
+   * - R5
+     - The operating point stored the first bit on the 100 nF board capacitors,
+       offsetting the pads by a whole cursor for the run.
+     - serious
+     - Every bench that drives the channel holds zero differential through the
+       operating point.
+     - The lane prints ``pad_mean_mv`` over the compared bits (within 5 mV).
+   * - R6
+     - CTLE, PGA and summer offsets were never calibrated, about 12 mV sigma at the
+       summer output.
+     - serious
+     - Calibration trims path and slicer together from behind the CTLE input pair,
+       whose own offset is sized to at most 4 mV sigma at the slicer input.
+     - Offset bench, eight seeds (not built yet, pending).
+   * - R7
+     - Calibration with live data on the slicer inputs stopped the search anywhere
+       in a band and missed an 80 mV offset.
+     - serious
+     - With cal set the CTLE tail is steered into a dummy pair with gates at the
+       input common mode, so no data passes.
+     - Offset bench with PRBS7 at the pads (not built yet). The CTLE's isolation in
+       cal is measured on the block.
+   * - R8
+     - PGA loads cut off on long runs, which a sum of pulse responses cannot show.
+     - serious
+     - Each PGA load keeps at least 20 % of its current at full DC input. The model
+       adds the chain's measured DC transfer.
+     - DC sweep deck prints ``pga_load_share_min_pct``. Model agreement at every
+       corner is pending with the model.
+   * - R9
+     - The PGA output common mode left the summer tail 40 mV.
+     - moderate
+     - VCM 0.50 V, PGA output at least 0.42 V from a loop on the injected current,
+       pairs at gm/ID of 14 or more, tail VDS at least 80 mV.
+     - DC sweep deck at ss prints each block's smallest tail VDS.
+   * - R10
+     - Folding a summer output over 1 UI mixes in the other phase's bits and shows
+       a closed eye.
+     - moderate
+     - Each summer's eye is folded over 2 UI on its own bits around its own clock.
+     - Eye code test on a half-rate waveform whose other-phase bits are garbage.
+   * - R11
+     - An ASAP7 run can stop early with exit code 0 and still compare 500 bits.
+     - moderate
+     - Every script checks the stop time and that the bits compared match the bits
+       simulated less the latency.
+     - Measurement code tests on truncated and garbled waveforms. The lane checks
+       stop time and bit count on every run.
+   * - R12
+     - The PRBS checker locks on a dead input that reads all zeros.
+     - moderate
+     - Seven zeros or eight ones in a row drop lock.
+     - Logic bench cases with all-zero and all-one streams (logic not built yet).
+
+3 Findings of the second review
+===============================
+
+The second review read the plan and the specification only. Its cases are kept
+below with the part that will carry each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Trimming in cal also trims the dummy pair's offset. In data mode the input
+       pair's own offset returns, so +6 mV and -6 mV give 12 mV at the slicer while
+       the offset bench, run in cal, reads 2 mV.
+     - serious
+     - After trimming in cal, the offset bench measures the trimmed offset with
+       cal off and zero differential at the pads. Input and dummy pairs are sized
+       so that their combined offset and the trim residue stay within 10 mV.
+     - Offset bench (not built yet, pending with this rule).
+   * - C2
+     - The model's front end holds the project's transmitter and channel, so a
+       GetWave call either ignores the board team's waveform or filters it twice.
+     - serious
+     - The receiver is characterised alone, from pad waveform to summer output,
+       and a sampled pad waveform is the model core's input. The project's
+       transmitter and channel are applied outside the core.
+     - Model and IBIS-AMI library (not built yet, pending with this rule).
+   * - C3
+     - At power-up VCM must charge both board capacitors from 0 V before the CTLE
+       works, which takes far longer than the wake bias wait.
+     - serious
+     - A separate cold-start wait, set from a transistor run that charges VCM and
+       both board capacitors from zero, is included in the cold training time. VCM
+       gets a start-up driver if that time is too long.
+     - Cold-start bench and logic (not built yet, pending with this rule).
+   * - C4
+     - The reset pin stops rx_clkdiv, so synchronous resets in the logic never see
+       an edge and the logic starts in random states.
+     - serious
+     - Every flop of the logic, the word-clock divider too, is reset asynchronously
+       and released in step with its own clock. The reset test holds ck4_out still
+       while reset is asserted.
+     - Logic and its Icarus reset test (not built yet, pending with this rule).

@@ -1,0 +1,65 @@
+* ==============================================================================
+* rx_bias.sp    tail current mirrors and termination common mode
+* ==============================================================================
+
+.subckt rx_bias iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o ib_dac vdd vss mkey=1
+
+* ------------------------------------------------------------------------------
+* Reference mirror
+* ------------------------------------------------------------------------------
+* 6 fins match each mirror's VDS to its diode within 15 mV at ss. The outputs
+* rise with vdd (about +8 % at ff) because the 20 nm devices have low output
+* resistance.
+N1   iref     iref     vss  vss  nmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mkey,1),6)}     $ 4.2 uA/fin, gm/ID 15.6 tt, 12.1 ss
+N2   pdiode   iref     vss  vss  nmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mkey,2),6)}     $ 4.2 uA/fin, gm/ID 15.6 tt, 12.1 ss
+N3   pdiode   pdiode   vdd  vdd  pmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mkey,3),6)}     $ 4.2 uA/fin, VSG 0.35 V at every corner
+
+* ------------------------------------------------------------------------------
+* Gate line filter
+* ------------------------------------------------------------------------------
+* The filter stays charged in power-down, because the wake switch sits on the
+* output side of it. A switch on the filter side would make every wake wait
+* several RC time constants.
+Rf   pdiode   pfilt    {100k*rscale}
+Cf   pfilt    vdd      {2p*cscale}
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+N12  pd_b     pd       vdd  vdd  pmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,12),2)}    $ FO4 inverter size, static control
+N13  pd_b     pd       vss  vss  nmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,13),2)}    $ FO4 inverter size, static control
+N10  pgate    pd       pfilt vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,10),2)}    $ wake switch, output gates settle in 0.3 ns ss
+N11  pgate    pd_b     pfilt vss nmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,11),2)}    $ wake switch, output gates settle in 0.3 ns ss
+N9   pgate    pd_b     vdd  vdd  pmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,9),2)}     $ pull-up of the output gates, no DC load
+
+* ------------------------------------------------------------------------------
+* Tail outputs
+* ------------------------------------------------------------------------------
+N4   ib_ctle  pgate    vdd  vdd  pmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mkey,4),6)}     $ 1:1 with N3, 4.2 uA/fin
+N5   ib_pga   pgate    vdd  vdd  pmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mkey,5),6)}     $ 1:1 with N3, 4.2 uA/fin
+N6   ib_sum_e pgate    vdd  vdd  pmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mkey,6),6)}     $ 1:1 with N3, 4.2 uA/fin
+N7   ib_sum_o pgate    vdd  vdd  pmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mkey,7),6)}     $ 1:1 with N3, 4.2 uA/fin
+N8   ib_dac   pgate    vdd  vdd  pmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mkey,8),6)}     $ 1:1 with N3, 4.2 uA/fin
+
+* ------------------------------------------------------------------------------
+* Termination common mode
+* ------------------------------------------------------------------------------
+Rtop vdd      vcm      {20k*rscale}
+Rbot vcm      vss      {60k*rscale}
+Cvcm vcm      vss      {4p*cscale}
+
+* ------------------------------------------------------------------------------
+* Wire load
+* ------------------------------------------------------------------------------
+Cw_pdiode   pdiode   vss  {0.15f*cscale*wire}
+Cw_pfilt    pfilt    vss  {0.15f*cscale*wire}
+Cw_pgate    pgate    vss  {0.15f*cscale*wire}
+Cw_pd_b     pd_b     vss  {0.15f*cscale*wire}
+Cw_vcm      vcm      vss  {0.15f*cscale*wire}
+Cw_ib_ctle  ib_ctle  vss  {0.15f*cscale*wire}
+Cw_ib_pga   ib_pga   vss  {0.15f*cscale*wire}
+Cw_ib_sum_e ib_sum_e vss  {0.15f*cscale*wire}
+Cw_ib_sum_o ib_sum_o vss  {0.15f*cscale*wire}
+Cw_ib_dac   ib_dac   vss  {0.15f*cscale*wire}
+
+.ends rx_bias
