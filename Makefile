@@ -7,7 +7,7 @@ CMAKE   ?= cmake
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all tools test check lane signoff tables plots lane-standins clean
+.PHONY: all tools test check lane signoff cells tables plots lane-standins clean
 
 all: tools
 
@@ -40,6 +40,9 @@ check: test signoff
 # ------------------------------------------------------------------------------
 # Generated tables and plots
 # ------------------------------------------------------------------------------
+cells:
+	python3 tools/gen_clock_cells.py spice
+
 tables:
 	$(PYTHON) tables/make_tables.py
 

@@ -8,14 +8,14 @@
 * ------------------------------------------------------------------------------
 * StrongARM
 * ------------------------------------------------------------------------------
-Ntail        tail       ck       vss        vss nmos_lvt l=20n nfin=20 delvtrand={dvt(lrxkey(mkey,1),20)} $ twice the pair, so the pair alone sets the first phase
+Ntail        tail       ck       vss        vss nmos_lvt l=20n nfin=20 delvtrand={dvt(lrxkey(mkey,1),20)} $ 38 uA/fin at vdd against 17 uA/fin in the pair, tt table, so the pair sets the current
 Ninput_p     xp         in_p     tail       vss nmos_lvt l=20n nfin=10 delvtrand={dvt(lrxkey(mkey,2),10)} $ 17 uA/fin at 0.47 V, tt table; 10 fins meet 35 ps at ss
 Ninput_n     xn         in_n     tail       vss nmos_lvt l=20n nfin=10 delvtrand={dvt(lrxkey(mkey,3),10)} $ as Ninput_p
 Ncross_np    lp         ln       xp         vss nmos_lvt l=20n nfin=10 delvtrand={dvt(lrxkey(mkey,4),10)} $ matches the pair so it passes its full current
 Ncross_nn    ln         lp       xn         vss nmos_lvt l=20n nfin=10 delvtrand={dvt(lrxkey(mkey,5),10)} $ as Ncross_np
 Ncross_pp    lp         ln       vdd        vdd pmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,6),4)}  $ restores the high side, 30 uA/fin at 0.7 V, tt table
 Ncross_pn    ln         lp       vdd        vdd pmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,7),4)}  $ as Ncross_pp
-Nreset_lp    lp         ck       vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,8),2)}  $ recharges lp within a quarter of the 80 ps low phase
+Nreset_lp    lp         ck       vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,8),2)}  $ returns lp to vdd within the 80 ps low phase at ss
 Nreset_ln    ln         ck       vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,9),2)}  $ as Nreset_lp
 Nreset_xp    xp         ck       vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,10),2)} $ see note below
 Nreset_xn    xn         ck       vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,11),2)} $ as Nreset_xp
@@ -112,10 +112,10 @@ Ngate_t5nn   xn         trim_5   trimcap5_n vss nmos_lvt l=20n nfin=5  delvtrand
 Ngate_t5np   xn         trim_5_b trimcap5_n vdd pmos_lvt l=20n nfin=5  delvtrand={dvt(lrxkey(mkey,61),5)} $ as Ngate_t5nn
 Ngate_t5pn   xp         vss      trimcap5_p vss nmos_lvt l=20n nfin=5  delvtrand={dvt(lrxkey(mkey,62),5)} $ off twin
 Ngate_t5pp   xp         vdd      trimcap5_p vdd pmos_lvt l=20n nfin=5  delvtrand={dvt(lrxkey(mkey,63),5)} $ off twin
-Ctrim4_p     trimcap4_p vss        {0.189f*cscale}
-Ctrim4_n     trimcap4_n vss        {0.189f*cscale}
-Ctrim5_n     trimcap5_n vss        {0.469f*cscale}
-Ctrim5_p     trimcap5_p vss        {0.469f*cscale}
+Ctrim4_p     trimcap4_p vss        {0.170f*cscale}
+Ctrim4_n     trimcap4_n vss        {0.170f*cscale}
+Ctrim5_n     trimcap5_n vss        {0.430f*cscale}
+Ctrim5_p     trimcap5_p vss        {0.430f*cscale}
 
 * ------------------------------------------------------------------------------
 * Threshold capacitors
@@ -151,12 +151,12 @@ Ngate_h5pn   xp         thr_5    thrcap5_p  vss nmos_lvt l=20n nfin=8  delvtrand
 Ngate_h5pp   xp         thr_5_b  thrcap5_p  vdd pmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,79),8)} $ as Ngate_h5pn
 Ngate_h5nn   xn         vss      thrcap5_n  vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,80),8)} $ off twin
 Ngate_h5np   xn         vdd      thrcap5_n  vdd pmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,81),8)} $ off twin
-Cthr3_p      thrcap3_p  vss        {0.104f*cscale}
-Cthr3_n      thrcap3_n  vss        {0.104f*cscale}
-Cthr4_p      thrcap4_p  vss        {0.387f*cscale}
-Cthr4_n      thrcap4_n  vss        {0.387f*cscale}
-Cthr5_p      thrcap5_p  vss        {0.998f*cscale}
-Cthr5_n      thrcap5_n  vss        {0.998f*cscale}
+Cthr3_p      thrcap3_p  vss        {0.085f*cscale}
+Cthr3_n      thrcap3_n  vss        {0.085f*cscale}
+Cthr4_p      thrcap4_p  vss        {0.346f*cscale}
+Cthr4_n      thrcap4_n  vss        {0.346f*cscale}
+Cthr5_p      thrcap5_p  vss        {0.914f*cscale}
+Cthr5_n      thrcap5_n  vss        {0.914f*cscale}
 
 * ------------------------------------------------------------------------------
 * Wire load

@@ -9,12 +9,13 @@
 + trim_5 trim_4 trim_3 trim_2 trim_1 trim_0
 + thr_5 thr_4 thr_3 thr_2 thr_1 thr_0 vdd vss mkey=1
 
-.param trimstep=1.9m thrstep=2.38m
+.param trimstep=1.33m thrstep=1.59m
 
 * ------------------------------------------------------------------------------
 * Switching point
 * ------------------------------------------------------------------------------
-* Positive trim raises the switching point, as in the transistor cell.
+* Positive trim raises the switching point, as in the transistor cell. Both
+* steps are that cell's mean steps at tt, which are uniform only to about 2x.
 Btrim trimv vss V = trimstep*(
 +   -32*u(v(trim_5,vss)-0.5*v(vdd,vss)) + 16*u(v(trim_4,vss)-0.5*v(vdd,vss))
 +  + 8*u(v(trim_3,vss)-0.5*v(vdd,vss))  +  4*u(v(trim_2,vss)-0.5*v(vdd,vss))
