@@ -23,6 +23,7 @@ tools:
 test: tools
 	ctest --test-dir $(BUILD)/meas --output-on-failure
 	ctest --test-dir $(BUILD)/channel --output-on-failure
+	bash tests/lane/cut_short.sh
 
 # ------------------------------------------------------------------------------
 # Sign-off

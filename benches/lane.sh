@@ -72,9 +72,12 @@ reached() {
         fail "$file ends at $last s, short of the stop time $stop s"
 }
 
+# KLU finds the whole slice's operating point at ff where the default solver
+# fails, and runs the transients about a quarter faster.
 deck_head() {
     cat <<EOF
 * $1
+.option klu
 .param wire=1
 .include $header
 .include $netlist
@@ -160,6 +163,7 @@ save v(sum_e_p) v(sum_e_n) v(pad_p) v(pad_n)
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata fit.txt v(sum_e_p) v(sum_e_n) v(pad_p) v(pad_n)
 echo lane_done
 .endc
@@ -223,6 +227,7 @@ save v(de_p) v(de_n)
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata aperture.txt v(de_p) v(de_n)
 echo lane_done
 .endc
@@ -302,6 +307,7 @@ save i(vdd_bias) i(vdd_ctle) i(vdd_pga) i(vdd_sum) i(vdd_slc) i(vdd_dmx) i(vdd_c
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata lane_sum.txt v(xslice.sum_e_p) v(xslice.sum_e_n) v(xslice.sum_o_p) v(xslice.sum_o_n) v(pad_p) v(pad_n)
 wrdata lane_words.txt v(ck4_out) v(q_0) v(q_1) v(q_2) v(q_3) v(q_4) v(q_5) v(q_6) v(q_7)
 wrdata lane_supply.txt i(vdd_bias) i(vdd_ctle) i(vdd_pga) i(vdd_sum) i(vdd_slc) i(vdd_dmx) i(vdd_ckb) i(vdd_div)

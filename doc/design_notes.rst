@@ -178,48 +178,142 @@ about 2 mV sigma over 8 seeds.
 At 24 fins per side the main pair's offset was about 7 mV referred to its input. At 48 fins it
 is about 5 mV. The output offset barely dropped because the gain rose with gm/ID.
 
-6 Bias
+6 Slicer
+========
+
+6.1 NAND latch hysteresis
+-------------------------
+
+The NAND SR latch's input capacitance depended on the state it held, so the StrongARM side
+that won last carried more load, and the slicer stuck at 10 mVppd. The outputs are driven by a
+PMOS from one latch node and an NMOS from the inverted other node, with weak keepers.
+
+6.2 Trim switches below vss
+---------------------------
+
+With NMOS series switches to vss, the floating plate went below vss as the integrating node fell
+and turned the off switch on, so the weights depended on the code (code 15 read above code 16).
+The series bits switch to vdd through PMOS devices, and the large bits sit behind transmission
+gates.
+
+6.3 Under-weighted large bits
+-----------------------------
+
+One-fin transmission gates with the large capacitors had a time constant close to the
+integration time, so the large bits counted for less than their capacitance. Gate fins scale
+with the capacitance (2, 4, 5 and 8 fins).
+
+6.4 Incomplete reset of the trim capacitors
+-------------------------------------------
+
+With one-fin resets on the integrating nodes the trim capacitors were not fully recharged, and
+the last decision pushed the next one the other way over a 2.5 mV band. The resets have 2 fins.
+
+6.5 Clock-to-output delay with the capacitor load
+-------------------------------------------------
+
+A 6-fin input pair gave 39 ps and an 8-fin pair 35.9 ps at ss with 10 mVppd. A 10-fin pair, a
+20-fin clock tail and 10-fin cross-coupled NMOS give 32.6 ps.
+
+6.6 Trim step at ss (open)
+--------------------------
+
+The transmission-gate bits and the series bits scale differently over corners, and the large
+bits were sized at tt, so the step from code −1 to 0 is 4.25 mV at ss. Making every trim bit the
+same kind of branch, or sizing the large bits at ss, is the likely fix.
+
+7 Clock buffers, divider and demultiplexer
+==========================================
+
+7.1 ck2 sampled at the retiming outputs' transition
+---------------------------------------------------
+
+The divider puts ck2 edges 50 to 80 ps after ck_e rises, close to ck_e's falling edge, which left
+a hold window of about 13 ps at ss. The retimed pair moves into the ck_e rising domain, and each
+stage captures on the edge opposite its source.
+
+7.2 Unequal ck2 edges
+---------------------
+
+ck2 rose 20 ps later than it fell because the reset NOR in the divider flop had a one-fin series
+PMOS. That PMOS is doubled.
+
+7.3 Demultiplexer power in idle
+-------------------------------
+
+The flops used ck_e and ck_o as true and complement clocks, so with pd holding both low their
+transmission gates and keepers fought, and the pair drew 44 µW in idle. Each flop makes its own
+complement from one clock, and the pair draws 25 µW in idle.
+
+7.4 Duty error at ss
+--------------------
+
+After the drivers were resized the gating NOR's pull-up was too weak, and the duty error reached
+2.5 % at ss. The NOR has 2 NMOS and 5 PMOS fins, and the duty cycle is 50.4 to 51.2 %.
+
+7.5 Free-running branch faster than the gated one
+-------------------------------------------------
+
+The divider is a lighter load than the slicers and demultiplexers, so the free-running branch
+was 5 to 7 ps early. Both branches have identical stages, and the free-running one carries 56
+fins of dummy gate load.
+
+8 Bias
 ======
 
-6.1 Wake switch placement
+8.1 Wake switch placement
 -------------------------
 
 A power-down switch on the filter side of the mirror gate line would make every wake wait
 several RC time constants of the filter (about 230 ns at ss). The switch sits between the filter
 and the output gates, and the filter stays charged in idle.
 
-7 Measurement code
+9 Measurement code
 ==================
 
-7.1 Trapezoid eye width
+9.1 Trapezoid eye width
 -----------------------
 
 A symmetric linear-ramp NRZ eye is exactly 1 UI wide whatever its rise time, so it cannot catch
 a swapped edge. The test delays the rising edges by more than the rise time, which gives a width
 and a centre offset that depend on which edge is which.
 
-7.2 Eye open at the window edge
+9.2 Eye open at the window edge
 -------------------------------
 
 A waveform that stays on one level through the whole ±1 UI window leaves the eye open at both
 ends. The eye code fails in that case rather than report a clipped width.
 
-7.3 Latency choice
+9.3 Latency choice
 ------------------
 
 Picking the latency with the fewest errors favoured offsets with short overlaps. Only latencies
 whose overlap can reach the expected bit count are candidates.
 
-7.4 Partial deck
+9.4 Partial deck
 ----------------
 
 The pattern generator opened its deck before checking its settings and left a partial file when
 it failed. The deck is now built in memory and written whole.
 
-8 Lane
-======
+9.5 Wrongly signed second tap
+-----------------------------
 
-8.1 Unterminated bias output
+A predicted DFE eye with h2 of the wrong sign was expected to close. It reopens after the own
+decision instead and stays open to the end of the window, so the eye code reports that case as
+an eye it cannot bound and fails.
+
+9.6 Slow convergence of the eye centre
+--------------------------------------
+
+When a tap's switching time sets one edge of the predicted eye, that edge moves with the
+sampling shift, so each pass closes only half the remaining gap. The lane allows 12 passes at
+0.5 ps.
+
+10 Lane
+=======
+
+10.1 Unterminated bias output
 ----------------------------
 
 The behavioural bias drove ib_dac, which has no user yet, from an ideal current source, and the
@@ -227,9 +321,50 @@ operating point failed on a singular matrix. The stand-in ends that output in a 
 transistor bias needs nothing there, because an unloaded PMOS mirror output rises to vdd and
 carries no current.
 
-8.2 Errors at the first bits
-----------------------------
+10.2 Errors at the first bits
+-----------------------------
 
 The first compared bit errors sat in the first word after the idle lead-in, where the DFE taps
 still held the slicers' decisions on a zero input. The comparison starts six words into the
 capture, which is after that history has cleared.
+
+10.3 Sampling instant off the eye centre
+----------------------------------------
+
+With the clock placed at the phase of the best two-tap margin of the taps-off pulse response,
+the measured DFE eye's centre lay 0.33 UI later than the sampling instant (tt, transistor front
+end with stand-in slicers), because the taps switch a slicer delay after each decision. The lane
+now applies the chosen codes to the taps-off waveform as the slicers would, with the decision
+delay measured in its aperture run, and moves the sampling instant to the centre of that
+predicted eye.
+
+10.4 Bench script edited while it ran
+-------------------------------------
+
+bash reads a script as it runs, so an edit to the lane script during a 41-minute run broke that
+run after its last transient. Long runs are started from a copy of the script.
+
+10.5 Run time
+-------------
+
+The whole-slice transient costs about 40 CPU seconds per nanosecond at tt. Over 3 ns of the
+aperture run (clock buffers, four slicers, divider and both demultiplexers), leaving out the
+divider and the demultiplexers cut the time from 119 s to 32 s. Neither gear integration, a
+looser reltol nor removing the step limit changed that run by more than 5 %. The lane runs 620 bits and a 36-step aperture probe to stay near 45 CPU minutes,
+against a budget of 15.
+
+10.6 Operating point at ff
+--------------------------
+
+At ff the whole slice's operating point failed in every gmin and source stepping mode of the
+default sparse solver, and also with a shunt conductance on every node and with more
+iterations. The KLU solver converges in one pass, and it runs the transients about a quarter
+faster, so every lane deck uses it.
+
+10.7 Waveform times printed too short
+-------------------------------------
+
+At ff the transient took steps of about 1e-18 s near one clock edge, and with ten printed digits
+neighbouring rows carried the same time. The measurement code rejects a time that does not
+increase, so the lane failed to read its own waveform. The lane writes its waveforms with 15
+digits.

@@ -110,8 +110,10 @@ The table lists the first review's findings R1 to R12.
      - moderate
      - Every script checks the stop time and that the bits compared match the bits
        simulated less the latency.
-     - Measurement code tests on truncated and garbled waveforms. The lane checks
-       stop time and bit count on every run.
+     - Measurement code tests on truncated and garbled waveforms. A test applies a
+       deliberate bug that stops the lane's whole-slice transient at 90 % and
+       requires the lane to fail. The lane checks stop time and bit count on
+       every run.
    * - R12
      - The PRBS checker locks on a dead input that reads all zeros.
      - moderate

@@ -43,7 +43,7 @@ std::vector<std::pair<double, double>> tx_points(const std::vector<int>& bits, c
     if (!(pattern.ui > 0.0) || !(pattern.edge > 0.0) || !(pattern.edge < pattern.ui))
         throw MeasError("the edge must be positive and shorter than the unit interval");
     if (!(pattern.lead > 0.0))
-        throw MeasError("the lead must be positive");
+        throw MeasError("--lead must be positive");
     if (bits.empty())
         throw MeasError("no bits to send");
 

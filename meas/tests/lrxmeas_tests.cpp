@@ -570,7 +570,7 @@ void test_prbs_tool()
             balanced = balanced && std::fabs(pwl_at(p->second, lead + (i + f) * ui) +
                                              pwl_at(n->second, lead + (i + f) * ui) - 2 * cm) < 1e-9;
     }
-    expect(rest, "both sides at cm from 0 to the lead");
+    expect(rest, "both sides at cm before the first bit");
     expect(levels, "p at cm + amp for a one and cm - amp for a zero, n opposite, after each ramp");
     expect(balanced, "p + n = 2 cm throughout");
 
@@ -659,7 +659,7 @@ void test_pulse()
     expect_near(fit.fit_rms, 0.0, 1e-9, "fit residual 0");
     expect(fit.samples == 279, "279 samples (bits 12 to 290)");
 
-    // Shifting the lead by half a bit puts the half-bit cursors at tau 0.
+    // Shifting the first bit by half a bit puts the half-bit cursors at tau 0.
     window.lead = lead - ui / 2;
     window.step = ui;
     const auto half = fit_pulse(signal, bits, window);
