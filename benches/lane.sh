@@ -72,12 +72,9 @@ reached() {
         fail "$file ends at $last s, short of the stop time $stop s"
 }
 
-# KLU finds the whole slice's operating point at ff where the default solver
-# fails, and runs the transients about a quarter faster.
 deck_head() {
     cat <<EOF
 * $1
-.option klu
 .param wire=1
 .include $header
 .include $netlist
@@ -274,8 +271,7 @@ sample0=$(calc "$lead + $main * $ui + $tau * 1e-12")
 ck_delay=$(awk -v s="$sample0" -v d="$delay" -v p="$ck_period" \
     'BEGIN { t = s - d * 1e-12 - 7.5e-12; while (t < 0) t += p; while (t >= p) t -= p; printf "%.6g", t }')
 lane_stop=$(calc "$lead + ($lane_bits + $main + 40) * $ui")
-deck_head "whole slice, PRBS7 seed $seed" >lane.sp
-cat >>lane.sp <<EOF
+cat >lane_net.inc <<EOF
 .include tx_pwl.inc
 Vchi chi 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
@@ -299,6 +295,30 @@ Xslice pad_p pad_n ck_p ck_n iref rst 0 0
 + $(code_nodes 0 6) $(code_nodes 0 6) $(code_nodes 0 6) $(code_nodes 0 6)
 + q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 e_7 e_6 e_5 e_4 e_3 e_2 e_1 e_0 ck4_out
 + vdd_bias vdd_ctle vdd_pga vdd_sum vdd_slc vdd_dmx vdd_ckb vdd_div 0 rx_slice
+EOF
+
+# The default solver misses the whole slice's operating point at ff, and KLU
+# can stall in the long transient, so KLU finds the point and seeds the other.
+deck_head "whole slice, operating point" >lane_op.sp
+cat >>lane_op.sp <<EOF
+.option klu
+.include lane_net.inc
+.control
+op
+set numdgt=15
+print all
+echo lane_done
+.endc
+.end
+EOF
+spice lane_op.sp
+awk '$2 == "=" && $1 !~ /#/ && $1 != "lane_done" { printf ".nodeset v(%s)=%s\n", $1, $3 }' lane_op.log >lane_nodeset.inc
+[ "$(wc -l <lane_nodeset.inc)" -gt 100 ] || fail "the operating point run printed too few nodes, see lane_op.log"
+
+deck_head "whole slice, PRBS7 seed $seed" >lane.sp
+cat >>lane.sp <<EOF
+.include lane_net.inc
+.include lane_nodeset.inc
 .tran 1p $lane_stop 0 1p
 .control
 save v(xslice.sum_e_p) v(xslice.sum_e_n) v(xslice.sum_o_p) v(xslice.sum_o_n) v(pad_p) v(pad_n)

@@ -358,8 +358,9 @@ against a budget of 15.
 
 At ff the whole slice's operating point failed in every gmin and source stepping mode of the
 default sparse solver, and also with a shunt conductance on every node and with more
-iterations. The KLU solver converges in one pass, and it runs the transients about a quarter
-faster, so every lane deck uses it.
+iterations. The KLU solver finds it in one pass, but with KLU the transient of the behavioural
+stand-ins stopped on a timestep too small. The lane therefore finds the operating point with KLU
+in a run of its own and hands every node voltage to the default solver as a nodeset.
 
 10.7 Waveform times printed too short
 -------------------------------------
