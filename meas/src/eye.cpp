@@ -7,31 +7,20 @@
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <limits>
 
 namespace lrx {
 
 std::vector<Instant> read_instants(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw MeasError("cannot read sampling instants " + path);
-
     std::vector<Instant> instants;
-    std::string line;
-    std::size_t number = 0;
-    while (std::getline(file, line)) {
-        ++number;
-        const auto tokens = split_blanks(line);
-        if (tokens.empty())
-            continue;
-        const std::string where = path + ":" + std::to_string(number);
+    for_each_record(path, "sampling instants", [&](const Record& record) {
         double t = 0.0;
-        if (tokens.size() != 2 || !parse_number(tokens[0], t) || (tokens[1] != "0" && tokens[1] != "1"))
-            throw MeasError(where + ": expected 'time bit', got '" + line + "'");
-        instants.push_back({t, tokens[1] == "1" ? 1 : 0});
-    }
+        if (record.tokens.size() != 2 || !parse_number(record.tokens[0], t) ||
+            (record.tokens[1] != "0" && record.tokens[1] != "1"))
+            throw MeasError(record.where + ": expected 'time bit', got '" + record.line + "'");
+        instants.push_back({t, record.tokens[1] == "1" ? 1 : 0});
+    });
     return instants;
 }
 

@@ -75,24 +75,31 @@ long to_integer(const std::string& token, const std::string& what)
     return static_cast<long>(value);
 }
 
-std::vector<int> read_bits(const std::string& path)
+void for_each_record(const std::string& path, const std::string& what,
+                     const std::function<void(const Record&)>& visit)
 {
     std::ifstream file(path);
     if (!file)
-        throw MeasError("cannot read bit file " + path);
+        throw MeasError("cannot read " + what + " " + path);
 
-    std::vector<int> bits;
     std::string line;
     std::size_t number = 0;
     while (std::getline(file, line)) {
         ++number;
-        const auto tokens = split_blanks(line);
-        if (tokens.empty())
-            continue;
-        if (tokens.size() != 1 || (tokens[0] != "0" && tokens[0] != "1"))
-            throw MeasError(path + ":" + std::to_string(number) + ": expected a single 0 or 1, got '" + line + "'");
-        bits.push_back(tokens[0] == "1" ? 1 : 0);
+        auto tokens = split_blanks(line);
+        if (!tokens.empty())
+            visit({std::move(tokens), line, path + ":" + std::to_string(number)});
     }
+}
+
+std::vector<int> read_bits(const std::string& path)
+{
+    std::vector<int> bits;
+    for_each_record(path, "bit file", [&](const Record& record) {
+        if (record.tokens.size() != 1 || (record.tokens[0] != "0" && record.tokens[0] != "1"))
+            throw MeasError(record.where + ": expected a single 0 or 1, got '" + record.line + "'");
+        bits.push_back(record.tokens[0] == "1" ? 1 : 0);
+    });
     if (bits.empty())
         throw MeasError("bit file " + path + " holds no bits");
     return bits;

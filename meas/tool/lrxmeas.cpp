@@ -287,25 +287,15 @@ int run_sample(int argc, char** argv)
     const auto wave = Waveform::read(options.text("wave"));
     const auto signal = signal_of(wave, options);
 
-    std::ifstream file(options.text("times"));
-    if (!file)
-        throw MeasError("cannot read " + options.text("times"));
     std::vector<std::string> lines;
-    std::string line;
-    std::size_t number = 0;
-    while (std::getline(file, line)) {
-        ++number;
-        const auto tokens = split_blanks(line);
-        if (tokens.empty())
-            continue;
-        const std::string where = options.text("times") + ":" + std::to_string(number);
+    for_each_record(options.text("times"), "times", [&](const Record& record) {
         double t = 0.0;
-        if (tokens.size() != 2 || !parse_number(tokens[0], t))
-            throw MeasError(where + ": expected 'time label', got '" + line + "'");
+        if (record.tokens.size() != 2 || !parse_number(record.tokens[0], t))
+            throw MeasError(record.where + ": expected 'time label', got '" + record.line + "'");
         char text[256];
-        std::snprintf(text, sizeof text, "sample %.12g %s %.9g\n", t, tokens[1].c_str(), signal.at(t));
+        std::snprintf(text, sizeof text, "sample %.12g %s %.9g\n", t, record.tokens[1].c_str(), signal.at(t));
         lines.push_back(text);
-    }
+    });
     if (lines.empty())
         throw MeasError(options.text("times") + " holds no times");
     for (const auto& text : lines)
