@@ -359,8 +359,10 @@ against a budget of 15.
 At ff the whole slice's operating point failed in every gmin and source stepping mode of the
 default sparse solver, and also with a shunt conductance on every node and with more
 iterations. The KLU solver finds it in one pass, but with KLU the transient of the behavioural
-stand-ins stopped on a timestep too small. The lane therefore finds the operating point with KLU
-in a run of its own and hands every node voltage to the default solver as a nodeset.
+stand-ins stopped on a timestep too small, and at ss a transient seeded from the KLU point
+stopped at its first step. The lane tries the default solver's operating point first. Only where
+that fails does it find the point with KLU in a run of its own and hand every node voltage to
+the default solver as a nodeset.
 
 10.7 Waveform times printed too short
 -------------------------------------
