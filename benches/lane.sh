@@ -31,7 +31,6 @@ fit_taps=16
 ctle_code=${LRX_CTLE:-15}
 dlev_code=${LRX_DLEV:-16}
 
-ps() { awk -v t="$1" 'BEGIN { printf "%.6g", t * 1e12 }'; }
 calc() { awk "BEGIN { printf \"%.12g\", $* }"; }
 
 # one 'name = value' line of a result file
