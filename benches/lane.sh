@@ -296,39 +296,30 @@ Xslice pad_p pad_n ck_p ck_n iref rst 0 0
 + vdd_bias vdd_ctle vdd_pga vdd_sum vdd_slc vdd_dmx vdd_ckb vdd_div 0 rx_slice
 EOF
 
-# The default solver misses the whole slice's operating point at ff. There
-# KLU finds the point, and every node voltage seeds the default solver, which
-# runs the transient because KLU stalls in it.
-op_deck() {
-    deck_head "whole slice, operating point$1" >"$2"
-    cat >>"$2" <<EOF
-$3
+# The default solver misses the whole slice's operating point at ff, and a
+# transient seeded from a KLU point stalled there. Where the default solver
+# finds no point, KLU runs the whole transient.
+deck_head "whole slice, operating point" >lane_op.sp
+cat >>lane_op.sp <<EOF
 .include lane_net.inc
 .control
 op
-set numdgt=15
-print all
+print v(xslice.vcm)
 echo lane_done
 .endc
 .end
 EOF
-}
-op_deck "" lane_op.sp ""
 ngspice -b lane_op.sp >lane_op.log 2>&1 || true
-if grep -q '^xslice.vcm = ' lane_op.log && ! grep -E -q '^(Error|ERROR)|error:|aborted' lane_op.log; then
-    : >lane_nodeset.inc
-else
-    echo "lane: the default solver found no operating point, KLU seeds it" >&2
-    op_deck " by KLU" lane_op_klu.sp ".option klu"
-    spice lane_op_klu.sp
-    awk '$2 == "=" && $1 !~ /#/ && $1 != "lane_done" { printf ".nodeset v(%s)=%s\n", $1, $3 }' lane_op_klu.log >lane_nodeset.inc
-    [ "$(wc -l <lane_nodeset.inc)" -gt 100 ] || fail "the operating point run printed too few nodes, see lane_op_klu.log"
+solver=""
+if ! grep -q '^v(xslice.vcm) = ' lane_op.log || grep -E -q '^(Error|ERROR)|error:|aborted' lane_op.log; then
+    echo "lane: the default solver found no operating point, KLU runs the transient" >&2
+    solver=".option klu"
 fi
 
 deck_head "whole slice, PRBS7 seed $seed" >lane.sp
 cat >>lane.sp <<EOF
+$solver
 .include lane_net.inc
-.include lane_nodeset.inc
 .tran 1p $lane_stop 0 1p
 .control
 save v(xslice.sum_e_p) v(xslice.sum_e_n) v(xslice.sum_o_p) v(xslice.sum_o_n) v(pad_p) v(pad_n)

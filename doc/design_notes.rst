@@ -358,11 +358,11 @@ against a budget of 15.
 
 At ff the whole slice's operating point failed in every gmin and source stepping mode of the
 default sparse solver, and also with a shunt conductance on every node and with more
-iterations. The KLU solver finds it in one pass, but with KLU the transient of the behavioural
-stand-ins stopped on a timestep too small, and at ss a transient seeded from the KLU point
-stopped at its first step. The lane tries the default solver's operating point first. Only where
-that fails does it find the point with KLU in a run of its own and hand every node voltage to
-the default solver as a nodeset.
+iterations. The KLU solver finds it in one pass. Seeding the default solver with the KLU point
+as a nodeset did not serve, because those transients stopped on a timestep too small (at ss at
+the first step, at ff after 42 ns), and with KLU the transient of the behavioural stand-ins
+stopped the same way. The lane tries the default solver's operating point first, and only
+where it fails does KLU run the whole transient, which completed at ff.
 
 10.7 Waveform times printed too short
 -------------------------------------
