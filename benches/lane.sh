@@ -297,8 +297,9 @@ Xslice pad_p pad_n ck_p ck_n iref rst 0 0
 EOF
 
 # The default solver misses the whole slice's operating point at ff, and a
-# transient seeded from a KLU point stalled there. Where the default solver
-# finds no point, KLU runs the whole transient.
+# transient seeded from a KLU point stalled there, as did KLU with trapezoidal
+# integration. Where the default solver finds no point, KLU with gear
+# integration runs the whole transient.
 deck_head "whole slice, operating point" >lane_op.sp
 cat >>lane_op.sp <<EOF
 .include lane_net.inc
@@ -312,8 +313,8 @@ EOF
 ngspice -b lane_op.sp >lane_op.log 2>&1 || true
 solver=""
 if ! grep -q '^v(xslice.vcm) = ' lane_op.log || grep -E -q '^(Error|ERROR)|error:|aborted' lane_op.log; then
-    echo "lane: the default solver found no operating point, KLU runs the transient" >&2
-    solver=".option klu"
+    echo "lane: the default solver found no operating point, KLU with gear runs the transient" >&2
+    solver=".option klu method=gear"
 fi
 
 deck_head "whole slice, PRBS7 seed $seed" >lane.sp

@@ -347,22 +347,26 @@ run after its last transient. Long runs are started from a copy of the script.
 10.5 Run time
 -------------
 
-The whole-slice transient costs about 40 CPU seconds per nanosecond at tt. Over 3 ns of the
+The whole-slice transient costs about 17 CPU seconds per nanosecond at tt on an idle machine, and
+over twice that with every core busy. Over 3 ns of the
 aperture run (clock buffers, four slicers, divider and both demultiplexers), leaving out the
 divider and the demultiplexers cut the time from 119 s to 32 s. Neither gear integration, a
-looser reltol nor removing the step limit changed that run by more than 5 %. The lane runs 620 bits and a 36-step aperture probe to stay near 45 CPU minutes,
+looser reltol nor removing the step limit changed that run by more than 5 %. The lane runs 620 bits and a 36-step aperture probe, and takes about 17 CPU minutes at tt
 against a budget of 15.
 
-10.6 Operating point at ff
---------------------------
+10.6 Operating point and transient at ff
+----------------------------------------
 
 At ff the whole slice's operating point failed in every gmin and source stepping mode of the
 default sparse solver, and also with a shunt conductance on every node and with more
 iterations. The KLU solver finds it in one pass. Seeding the default solver with the KLU point
 as a nodeset did not serve, because those transients stopped on a timestep too small (at ss at
-the first step, at ff after 42 ns), and with KLU the transient of the behavioural stand-ins
-stopped the same way. The lane tries the default solver's operating point first, and only
-where it fails does KLU run the whole transient, which completed at ff.
+the first step, at ff after 42 ns). KLU with trapezoidal integration stopped the same way at ff
+after 25.8 ns, and with a 10 aF shunt capacitor on every node at its first step. KLU with gear
+integration ran the ff transient to its end, with and without the shunt capacitors. The lane
+tries the default solver's operating point first, and only where it fails does KLU with gear
+integration run the whole transient. The behavioural stand-ins, whose transient stopped under
+KLU, keep the default solver.
 
 10.7 Waveform times printed too short
 -------------------------------------

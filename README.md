@@ -29,7 +29,37 @@ the run that made it. The training logic, the link model, the IBIS-AMI model and
 bench are not built yet, so the lane's DFE codes and clock placement come from the lane
 script's own analysis of transistor runs (section 3). The lane runs without mismatch.
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/lane.toml` (the CI command) on this commit's
+cells, with no mismatch. "Lane" is the whole transistor slice with PRBS7 through the pads and the
+project's channel, "deck" a block bench.
+
+| Figure | Corner | Value | Limit | Bench |
+|--------|--------|-------|-------|-------|
+| PRBS7 errors, bits compared | tt | 0 in 606 | 0, at least 500 | lane |
+| PRBS7 errors, bits compared | ss | 0 in 606 | 0, at least 500 | lane |
+| PRBS7 errors, bits compared | ff | 0 in 606 | 0, at least 500 | lane |
+| Eye height at the summer outputs, worst of two | tt / ss | 237.5 / 194.0 mVppd | at least 60 at ss | lane |
+| Eye width at the summer outputs, worst of two | tt / ss | 0.853 / 0.856 UI | at least 0.40 at ss | lane |
+| Sampling instant from the eye centre, even / odd | tt | +0.001 / +0.001 UI | within 0.1 | lane |
+| Sampling instant from the eye centre, even / odd | ss | −0.004 / −0.004 UI | within 0.1 | lane |
+| Mean pad differential over four PRBS7 periods | tt / ss | 1.8 / 2.0 mV | within 5 | lane |
+| Energy per bit, sum of blocks | tt | 0.177 pJ/bit | at most 0.8 (0.5 stretch) | lane |
+| CTLE and PGA peaking at code 15, 6.25 GHz over DC | ss | 9.45 dB | at least 6 | peaking |
+| CTLE / PGA own peaking at code 15 | ss | 5.33 / 4.12 dB | at least 4.5 / 2.5 (plan) | peaking |
+| Differential return loss, worst to 6.25 GHz | tt / ss / ff | −15.1 / −13.1 / −15.7 dB | at most −10 | rl |
+| Smallest tail VDS, CTLE / PGA / summer, ±240 mV at the pads | ss | 180 / 253 / 225 mV | at least 80 (plan) | dcsweep |
+| Smallest PGA load share, ±240 mV at the pads | ss | 36.2 % | at least 20 (plan) | dcsweep |
+| Slicer clock edges and runt pulses while pd is high | tt, ss, ff | 0 and 0 | 0 (plan) | clock |
+| ck4_out edges while pd is high | tt / ss / ff | 2 / 3 / 2 | at least 1 (plan) | clock |
+| Channel loss at 6.25 GHz | none | 13.99 dB | 14 ± 0.3 | channel check |
+
+The energy per bit splits as follows at tt (lane, pJ/bit): CTLE 0.069, PGA 0.055, summers 0.025,
+bias and VCM 0.009 (with the bench's reference current), slicers 0.007, clock buffers 0.007,
+demultiplexers 0.005, divider 0.001. The DFE codes found at tt were h1 = 10 and h2 = 3, and at ss
+h1 = 19 and h2 = −2, with the CTLE at code 15.
+
+The specification's rows for the model, the logic, its flow and the offset bench have no bench
+yet. The lane took 17 CPU minutes at tt in that run (908 s of it the whole-slice transient of 620 bits), against a budget of 15.
 
 Everything not yet met or built is listed, with its reason, in `signoff/pending`, which CI
 prints.
@@ -62,8 +92,9 @@ corner.
 |------|-----|--------|
 | 1 | Operating points of CTLE, PGA and summer with each tap at code 16 and its data input high, then low | Tap step per code and sign |
 | 2 | Transient of transmitter, channel, CTLE, PGA and both summers with the taps off, PRBS7 | Single-bit response by least squares, sampling phase with the best margin after two taps, h1 and h2 codes |
-| 3 | Clock buffers, divider, four slicers and both demuxes, with a step at the slicer input moved 1 ps per clock period | Delay from the ck_p crossing to the slicer's sampling instant |
-| 4 | The whole slice, 700 bits of PRBS7 | Demux words, summer outputs, each block's supply current |
+| 3 | Clock buffers, divider, four slicers and both demuxes, with a step at the slicer input moved 2 ps per clock period | Delay from the ck_p crossing to the slicer's sampling instant, and from that instant to the slicer's output |
+| 4 | No simulation: the waveform of step 2 with the chosen codes applied as the slicers would apply them, after the decision delay of step 3 | Sampling instant moved to the centre of that predicted DFE eye |
+| 5 | The whole slice, 620 bits of PRBS7 | Demux words, summer outputs, each block's supply current |
 
 The lane then compares the demux words with the bits sent, measures the eye of each summer
 output on its own phase's bits over 2 UI around its own sampling instants, and integrates each
@@ -73,7 +104,8 @@ latency and the skipped words. The first six demux words are not compared, becau
 history then holds the slicers' decisions on the idle input before the first bit.
 
 The transmitter holds zero differential through the operating point, so the module's board
-capacitors start with no differential charge. Energy is summed block by block from each block's
+capacitors start with no differential charge. At ff the default solver finds no operating point
+for the whole slice, so there the KLU solver with gear integration runs the whole-slice transient. Energy is summed block by block from each block's
 own supply pin over the compared bits, and each block's share is printed.
 
 ## 4 Other benches
