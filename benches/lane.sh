@@ -243,7 +243,7 @@ delay=$(awk -v first="$probe_first" -v step="$probe_step" '$1 == "sample" && $4 
     END { if (!found) exit 1 }' aperture_decisions.txt) || fail "no decision missed the step: sampling instant not found"
 
 # the slicer output settles this long after its sampling instant
-miss=$(awk -v first="$probe_first" -v step="$probe_step" '$1 == "sample" && $4 < 0 { print $3; exit }' aperture_decisions.txt)
+miss=$(awk '$1 == "sample" && $4 < 0 { print $3; exit }' aperture_decisions.txt)
 miss_start=$(calc "($miss + 1) * $ck_period")
 "$meas" crossing --wave aperture.txt --col 'v(de_p)' --neg 'v(de_n)' --level 0 --after "$miss_start" \
     --direction falling >q_edge.txt || fail "the even slicer's output never fell in the aperture run"

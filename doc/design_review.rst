@@ -38,9 +38,10 @@ The table lists the first review's findings R1 to R12.
      - serious
      - The delay from ck_p to the slicer's sampling instant is measured with the
        real buffers and loads, and the bench clock is launched that much earlier.
-     - Lane bench: its aperture run measures the delay, and the lane prints
-       ``sampling_offset_even_ui`` and ``sampling_offset_odd_ui`` beside
-       ``errors``. Run at tt; ss and ff are pending.
+     - Lane bench: its aperture run measures the delay, a predicted DFE eye
+       places the instant, and the lane prints ``sampling_offset_even_ui`` and
+       ``sampling_offset_odd_ui`` beside ``errors`` at every corner (within
+       0.005 UI at tt and ss).
    * - R2
      - Peaking was budgeted as 4 dB in the CTLE and none in the PGA, so the pair
        could read 4 dB against the 6 dB row.
@@ -62,8 +63,9 @@ The table lists the first review's findings R1 to R12.
      - serious
      - rx_clkbuf has an ungated branch to the divider and a gated, retimed branch
        to slicers and demux. The divider is reset from the chip's reset pin.
-     - Clock deck with pd toggled (ck4_out runs, slicer clock stops and restarts
-       without runt pulses). The logic bench's idle and wake case is not built yet.
+     - Clock deck with pd toggled, with the project's own rows on ck4_out edges,
+       slicer clock edges and runt pulses in idle at every corner. The logic
+       bench's idle and wake case is not built yet.
    * - R5
      - The operating point stored the first bit on the 100 nF board capacitors,
        offsetting the pads by a whole cursor for the run.
@@ -91,14 +93,16 @@ The table lists the first review's findings R1 to R12.
      - serious
      - Each PGA load keeps at least 20 % of its current at full DC input. The model
        adds the chain's measured DC transfer.
-     - DC sweep deck prints ``pga_load_share_min_pct``. Model agreement at every
-       corner is pending with the model.
+     - DC sweep deck at ss, with the project's own row on
+       ``pga_load_share_min_pct``. Model agreement at every corner is pending
+       with the model.
    * - R9
      - The PGA output common mode left the summer tail 40 mV.
      - moderate
      - VCM 0.50 V, PGA output at least 0.42 V from a loop on the injected current,
        pairs at gm/ID of 14 or more, tail VDS at least 80 mV.
-     - DC sweep deck at ss prints each block's smallest tail VDS.
+     - DC sweep deck at ss, with the project's own rows on each block's smallest
+       tail VDS and the PGA output common mode.
    * - R10
      - Folding a summer output over 1 UI mixes in the other phase's bits and shows
        a closed eye.
