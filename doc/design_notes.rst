@@ -222,6 +222,12 @@ The transmission-gate bits and the series bits scale differently over corners, a
 bits were sized at tt, so the step from code −1 to 0 is 4.25 mV at ss. Making every trim bit the
 same kind of branch, or sizing the large bits at ss, is the likely fix.
 
+6.7 Offset at code 0 (open)
+---------------------------
+
+The slicer's netlist is symmetric at trim and threshold code 0, yet its switching point sits
+about −0.5 mV off zero at tt, ss and ff. The cause was not found.
+
 7 Clock buffers, divider and demultiplexer
 ==========================================
 
@@ -303,7 +309,13 @@ A predicted DFE eye with h2 of the wrong sign was expected to close. It reopens 
 decision instead and stays open to the end of the window, so the eye code reports that case as
 an eye it cannot bound and fails.
 
-9.6 Slow convergence of the eye centre
+9.6 Exact level on a difference of columns
+------------------------------------------
+
+Crossing tests on a level failed because 0.65 − 0.35 is not exactly 0.3 in binary, so the
+difference of two columns never equalled the level. Those tests read a single column.
+
+9.7 Slow convergence of the eye centre
 --------------------------------------
 
 When a tap's switching time sets one edge of the predicted eye, that edge moves with the
