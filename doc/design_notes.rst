@@ -363,8 +363,8 @@ The whole-slice transient costs about 17 CPU seconds per nanosecond at tt on an 
 over twice that with every core busy. Over 3 ns of the
 aperture run (clock buffers, four slicers, divider and both demultiplexers), leaving out the
 divider and the demultiplexers cut the time from 119 s to 32 s. Neither gear integration, a
-looser reltol nor removing the step limit changed that run by more than 5 %. The lane runs 620 bits and a 36-step aperture probe, and takes about 17 CPU minutes at tt
-against a budget of 15.
+looser reltol nor removing the step limit changed that run by more than 5 %. The lane runs 620 bits and a 36-step aperture probe, and takes 17 to 31 CPU minutes at tt,
+depending on the load of the machine, against a budget of 15.
 
 10.6 Operating point and transient at ff
 ----------------------------------------

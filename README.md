@@ -23,27 +23,28 @@ a second tap, four StrongARM slicers with trim and threshold codes, and a 2:8 de
 ## 1 Status and results
 
 The lane carries PRBS7 from the bench transmitter through the pads, the project's channel and
-every block of the data path as transistors. The table gives the figures of the signed-off
+every block of the data path as transistors. The table gives the figures of the sign-off
 benches. Every figure is from the transistor schematic (no layout is drawn on ASAP7) and names
 the run that made it. The training logic, the link model, the IBIS-AMI model and the offset
 bench are not built yet, so the lane's DFE codes and clock placement come from the lane
 script's own analysis of transistor runs (section 3). The lane runs without mismatch.
 
-The figures below come from `signoff run signoff/lane.toml` (the CI command) on this commit's
-cells, with no mismatch. "Lane" is the whole transistor slice with PRBS7 through the pads and the
-project's channel, "deck" a block bench.
+The figures below come from `signoff run signoff/lane.toml`, run by `.ci/run` on a clean clone of
+this commit (verdict SIGNOFF OPEN), except the channel loss, which the channel check prints. The
+bench column names the bench of that run. "lane" is the whole transistor slice with PRBS7
+through the pads and the project's channel. No mismatch is applied.
 
 | Figure | Corner | Value | Limit | Bench |
 |--------|--------|-------|-------|-------|
 | PRBS7 errors, bits compared | tt | 0 in 606 | 0, at least 500 | lane |
 | PRBS7 errors, bits compared | ss | 0 in 606 | 0, at least 500 | lane |
 | PRBS7 errors, bits compared | ff | 0 in 606 | 0, at least 500 | lane |
-| Eye height at the summer outputs, worst of two | tt / ss | 237.5 / 194.0 mVppd | at least 60 at ss | lane |
-| Eye width at the summer outputs, worst of two | tt / ss | 0.853 / 0.856 UI | at least 0.40 at ss | lane |
-| Sampling instant from the eye centre, even / odd | tt | +0.001 / +0.001 UI | within 0.1 | lane |
-| Sampling instant from the eye centre, even / odd | ss | −0.004 / −0.004 UI | within 0.1 | lane |
-| Mean pad differential over four PRBS7 periods | tt / ss | 1.8 / 2.0 mV | within 5 | lane |
+| Eye height at the summer outputs, worst of two | tt / ss / ff | 237.5 / 194.0 / 216.7 mVppd | at least 60 at ss | lane |
+| Eye width at the summer outputs, worst of two | tt / ss / ff | 0.853 / 0.856 / 0.844 UI | at least 0.40 at ss | lane |
+| Sampling instant from the eye centre, worst phase | tt / ss / ff | +0.001 / −0.004 / +0.005 UI | within 0.1 (plan) | lane |
+| Mean pad differential over four PRBS7 periods | tt / ss / ff | 1.8 / 2.0 / 1.7 mV | within 5 (plan) | lane |
 | Energy per bit, sum of blocks | tt | 0.177 pJ/bit | at most 0.8 (0.5 stretch) | lane |
+| Energy per bit, sum of blocks | ss / ff | 0.161 / 0.201 pJ/bit | none | lane |
 | CTLE and PGA peaking at code 15, 6.25 GHz over DC | ss | 9.45 dB | at least 6 | peaking |
 | CTLE / PGA own peaking at code 15 | ss | 5.33 / 4.12 dB | at least 4.5 / 2.5 (plan) | peaking |
 | Differential return loss, worst to 6.25 GHz | tt / ss / ff | −15.1 / −13.1 / −15.7 dB | at most −10 | rl |
@@ -55,11 +56,14 @@ project's channel, "deck" a block bench.
 
 The energy per bit splits as follows at tt (lane, pJ/bit): CTLE 0.069, PGA 0.055, summers 0.025,
 bias and VCM 0.009 (with the bench's reference current), slicers 0.007, clock buffers 0.007,
-demultiplexers 0.005, divider 0.001. The DFE codes found at tt were h1 = 10 and h2 = 3, and at ss
-h1 = 19 and h2 = −2, with the CTLE at code 15.
+demultiplexers 0.005, divider 0.001. The DFE codes found were h1 = 10 and h2 = 3 at tt, h1 = 19 and
+h2 = −2 at ss, and h1 = 11 and h2 = 4 at ff, with the CTLE at code 15.
 
 The specification's rows for the model, the logic, its flow and the offset bench have no bench
-yet. The lane took 17 CPU minutes at tt in that run (908 s of it the whole-slice transient of 620 bits), against a budget of 15.
+yet, and stand in the pending list. The lane's run time per corner misses its budget of 15 CPU
+minutes: at tt it took 31 minutes in the run above, with the three corners side by side, and 17
+minutes in an earlier run of the same deck on a less loaded machine. Most of it is the
+whole-slice transient of 620 bits. A whole `.ci/run` took 36 minutes on 8 cores.
 
 Everything not yet met or built is listed, with its reason, in `signoff/pending`, which CI
 prints.
