@@ -65,6 +65,9 @@ minutes: at tt it took 31 minutes in the run above, with the three corners side 
 minutes in an earlier run of the same deck on a less loaded machine. Most of it is the
 whole-slice transient of 620 bits. A whole `.ci/run` took 36 minutes on 8 cores.
 
+The eyes of both summer outputs at tt from the same run are plotted in `doc/eye_tt.png`, and the
+channel's loss in `doc/channel_loss.png`. Both are written by `make plots`.
+
 Everything not yet met or built is listed, with its reason, in `signoff/pending`, which CI
 prints.
 
