@@ -51,13 +51,18 @@ code_nodes() {
     echo "$out"
 }
 
+# the lines of an ngspice log that make its results worthless
+spice_errors() {
+    grep -E '^(Error|ERROR)|error:|aborted|Timestep too small|Unable to open|Too (few|many) parameters|Undefined parameter' "$1"
+}
+
 # ngspice in batch, failing on any error or on a transient cut short
 spice() {
     local deck=$1 log=${1%.sp}.log start=$SECONDS
     ngspice -b "$deck" >"$log" 2>&1 || fail "ngspice exited non-zero on $deck, see $log"
     echo "lane: $deck took $(( SECONDS - start )) s" >&2
-    if grep -E -q '^(Error|ERROR)|error:|aborted|Timestep too small|Unable to open|Too (few|many) parameters|Undefined parameter' "$log"; then
-        grep -E '^(Error|ERROR)|error:|aborted|Timestep too small|Unable to open|Too (few|many)|Undefined' "$log" | head -5 >&2
+    if spice_errors "$log" >/dev/null; then
+        spice_errors "$log" | head -5 >&2
         fail "ngspice reported an error on $deck, see $log"
     fi
     grep -q 'lane_done' "$log" || fail "$deck did not reach its end, see $log"
@@ -237,13 +242,14 @@ for (( n = 0; n < probe_count; n++ )); do
 done >aperture_times.txt
 "$meas" sample --wave aperture.txt --col 'v(de_p)' --neg 'v(de_n)' --times aperture_times.txt >aperture_decisions.txt ||
     fail "reading the aperture decisions failed"
-# ck_p crosses half swing 7.5 ps into each period
-delay=$(awk -v first="$probe_first" -v step="$probe_step" '$1 == "sample" && $4 < 0 {
-        if ($3 == 0) exit; print first + step * ($3 - 0.5) - 7.5; found = 1; exit }
-    END { if (!found) exit 1 }' aperture_decisions.txt) || fail "no decision missed the step: sampling instant not found"
+# the first period whose decision missed its step; ck_p crosses half swing
+# 7.5 ps into each period
+miss=$(awk '$1 == "sample" && $4 < 0 { print $3; exit }' aperture_decisions.txt)
+[ -n "$miss" ] || fail "no decision missed the step: the sampling instant lies after the probed range"
+[ "$miss" -gt 0 ] || fail "the first decision missed the step: the sampling instant lies before the probed range"
+delay=$(calc "$probe_first + $probe_step * ($miss - 0.5) - 7.5")
 
 # the slicer output settles this long after its sampling instant
-miss=$(awk '$1 == "sample" && $4 < 0 { print $3; exit }' aperture_decisions.txt)
 miss_start=$(calc "($miss + 1) * $ck_period")
 "$meas" crossing --wave aperture.txt --col 'v(de_p)' --neg 'v(de_n)' --level 0 --after "$miss_start" \
     --direction falling >q_edge.txt || fail "the even slicer's output never fell in the aperture run"
@@ -312,7 +318,7 @@ echo lane_done
 EOF
 ngspice -b lane_op.sp >lane_op.log 2>&1 || true
 solver=""
-if ! grep -q '^v(xslice.vcm) = ' lane_op.log || grep -E -q '^(Error|ERROR)|error:|aborted' lane_op.log; then
+if ! grep -q '^v(xslice.vcm) = ' lane_op.log || spice_errors lane_op.log >/dev/null; then
     echo "lane: the default solver found no operating point, KLU with gear runs the transient" >&2
     solver=".option klu method=gear"
 fi
