@@ -7,7 +7,10 @@ lithe-rx design notes
 ======================
 
 Each note gives a failure met while the slice was built, its cause and its fix. Notes are
-grouped by block. Figures are from transistor schematics unless a note says otherwise.
+grouped by block. Figures are from transistor schematics unless a note says otherwise. They come from block-level
+run decks made while each block was designed, which are not kept in the repository, so they
+describe the design at the time of the failure. The README gives the figures of the sign-off
+run.
 
 1 Simulator and kit
 ===================
