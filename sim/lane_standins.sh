@@ -31,6 +31,12 @@ cat >"$run/header.spice" <<HEADER
 HEADER
 printf 'set num_threads=1\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" >"$run/.spiceinit"
 
+# Codes and instant near the typical corner's trained ones. The stand-ins
+# are not characterised, so no model runs here.
 echo "stand-ins: $standins" >&2
-SPICE_USERINIT_DIR=$run SIGNOFF_DIR=$run SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$run/cells.spice \
-SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt bash benches/lane.sh
+cd "$run"
+LRX_ROOT=$root LRX_CTLE=15 LRX_H1=10 LRX_H2=3 LRX_DLEV=16 \
+LRX_TRIM_DE=0 LRX_TRIM_DO=0 LRX_TRIM_EE=0 LRX_TRIM_EO=0 \
+LRX_SAMPLE_PHASE_PS=${LRX_SAMPLE_PHASE_PS:-180} LRX_CLOCK_TO_SAMPLE_PS=${LRX_CLOCK_TO_SAMPLE_PS:-30} \
+SPICE_USERINIT_DIR=$run SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$run/cells.spice \
+SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt bash "$root/benches/lane_slice.sh"

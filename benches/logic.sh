@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# logic.sh    RTL checks and the logic's loops around the model
+# ==============================================================================
+set -euo pipefail
+
+LRX_ROOT=$(pwd)
+LRX_STEP=logic
+source "$LRX_ROOT/benches/lrx_lib.sh"
+: "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
+model=${LRX_MODEL:-$LRX_ROOT/build/model/lrxmodel}
+[ -x "$model" ] || fail "no model at $model (build it with 'make tools')"
+
+# ------------------------------------------------------------------------------
+# Lint, synthesis, reset test and RTL cases
+# ------------------------------------------------------------------------------
+mkdir -p "$SIGNOFF_DIR/rtl"
+bash "$LRX_ROOT/tests/logic/rtl_checks.sh" "$SIGNOFF_DIR/rtl" >"$SIGNOFF_DIR/rtl.txt" ||
+    { tail -20 "$SIGNOFF_DIR/rtl.txt" >&2; fail "the RTL checks could not run"; }
+
+# ------------------------------------------------------------------------------
+# Training cases on synthetic front ends
+# ------------------------------------------------------------------------------
+"$model" logic --cases "$LRX_ROOT/tests/cases/logic" >"$SIGNOFF_DIR/cases.txt" 2>"$SIGNOFF_DIR/cases.err" ||
+    { cat "$SIGNOFF_DIR/cases.err" >&2; fail "the training cases could not run"; }
+
+rtl_failures=$(value failures "$SIGNOFF_DIR/rtl.txt")
+case_failures=$(value failures "$SIGNOFF_DIR/cases.txt")
+grep -v -E '^(failures) =' "$SIGNOFF_DIR/rtl.txt" | grep ' = ' || true
+grep -v -E '^(failures) =' "$SIGNOFF_DIR/cases.txt" | grep -E '^[a-z_0-9]+ = ' | sed 's/^/case_/' || true
+cat <<FIGURES
+rtl_failures = $rtl_failures
+case_failures = $case_failures
+failures = $(( rtl_failures + case_failures ))
+FIGURES

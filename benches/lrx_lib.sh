@@ -1,0 +1,66 @@
+# ==============================================================================
+# lrx_lib.sh    shell functions shared by the bench scripts
+# ==============================================================================
+# Sourced, never run. The caller sets LRX_ROOT and the SIGNOFF_* variables and
+# works in its own run folder.
+
+fail() { echo "${LRX_STEP:-bench}: $*" >&2; exit 1; }
+
+calc() { awk "BEGIN { printf \"%.12g\", $* }"; }
+
+# one 'name = value' line of a result file
+value() {
+    local found
+    found=$(awk -v n="$1" '$1 == n && $2 == "=" { print $3; exit }' "$2")
+    [ -n "$found" ] || fail "no figure '$1' in $2"
+    echo "$found"
+}
+
+# the bit nodes of a code, most significant first, as 'chi' or 0
+code_nodes() {
+    local code=$1 width=$2 out="" bit
+    (( code < 0 )) && code=$(( code + (1 << width) ))
+    for (( bit = width - 1; bit >= 0; bit-- )); do
+        if (( (code >> bit) & 1 )); then out+=" chi"; else out+=" 0"; fi
+    done
+    echo "$out"
+}
+
+# the lines of an ngspice log that make its results worthless
+spice_errors() {
+    grep -E '^(Error|ERROR)|error:|aborted|Timestep too small|Unable to open|Too (few|many) parameters|Undefined parameter|singular matrix|no convergence' "$1"
+}
+
+# ngspice in batch, failing on any error or on a deck that did not reach its
+# closing 'lane_done' echo
+spice() {
+    local deck=$1 log=${1%.sp}.log start=$SECONDS
+    ngspice -b "$deck" >"$log" 2>&1 || fail "ngspice exited non-zero on $deck, see $log"
+    echo "${LRX_STEP:-bench}: $deck took $(( SECONDS - start )) s" >&2
+    if spice_errors "$log" >/dev/null; then
+        spice_errors "$log" | head -5 >&2
+        fail "ngspice reported an error on $deck, see $log"
+    fi
+    grep -q 'lane_done' "$log" || fail "$deck did not reach its end, see $log"
+}
+
+# the last time of a wrdata file against the stop time
+reached() {
+    local file=$1 stop=$2 last
+    last=$(awk 'NR > 1 && NF { t = $1 } END { print t + 0 }' "$file")
+    awk -v l="$last" -v s="$stop" 'BEGIN { exit !(l >= s * 0.9999) }' ||
+        fail "$file ends at $last s, short of the stop time $stop s"
+}
+
+# title, corner header, cells and the bench's own transmitter and channel
+deck_head() {
+    cat <<HEAD
+* $1
+.param wire=1
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $LRX_ROOT/spice/rx_slice.sp
+.include $LRX_ROOT/benches/lrx_tx.sp
+.include $LRX_ROOT/benches/lrx_channel.sp
+HEAD
+}
