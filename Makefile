@@ -7,22 +7,28 @@ CMAKE   ?= cmake
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all tools test check lane signoff cells tables plots lane-standins clean
+.PHONY: all tools model test check lane signoff tables plots lane-standins clean
 
 all: tools
 
 # ------------------------------------------------------------------------------
-# C++ measurement code and the channel check
+# C++ measurement code, channel check and link model
 # ------------------------------------------------------------------------------
-tools:
+tools: model
 	$(CMAKE) -S meas -B $(BUILD)/meas -DCMAKE_BUILD_TYPE=Release
 	$(CMAKE) --build $(BUILD)/meas -j$(JOBS)
 	$(CMAKE) -S tests/channel -B $(BUILD)/channel -DCMAKE_BUILD_TYPE=Release
 	$(CMAKE) --build $(BUILD)/channel -j$(JOBS)
 
+# the model Verilates rtl/ and links the measurement library
+model:
+	$(CMAKE) -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release
+	$(CMAKE) --build $(BUILD)/model -j$(JOBS)
+
 test: tools
 	ctest --test-dir $(BUILD)/meas --output-on-failure
 	ctest --test-dir $(BUILD)/channel --output-on-failure
+	ctest --test-dir $(BUILD)/model --output-on-failure
 	bash tests/lane/cut_short.sh
 
 # ------------------------------------------------------------------------------
@@ -41,9 +47,6 @@ check: test signoff
 # ------------------------------------------------------------------------------
 # Generated tables and plots
 # ------------------------------------------------------------------------------
-cells:
-	python3 tools/gen_clock_cells.py spice
-
 tables:
 	$(PYTHON) tables/make_tables.py
 

@@ -1,0 +1,324 @@
+// =============================================================================
+// cases.cpp    logic bench cases on synthetic front ends
+// =============================================================================
+#include "cases.hpp"
+
+#include "text.hpp"
+#include "training.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <dirent.h>
+#include <fstream>
+#include <map>
+#include <vector>
+
+namespace lrx {
+
+namespace {
+
+struct Expectation {
+    std::string figure;
+    double value;
+    double tolerance;
+};
+
+struct Case {
+    std::string name;
+    std::string front;
+    double amplitude_v = 0.0;
+    double edge_ps = 0.0;
+    double phase_ps = 0.0;
+    int seed = 1;
+    std::string scenario;
+    std::string interrupt;        // sleep or reset
+    std::string interrupt_state;  // state in which it comes
+    double interrupt_after_us = 0.0;
+    std::vector<Expectation> expectations;
+};
+
+using Figures = std::map<std::string, double>;
+
+// -----------------------------------------------------------------------------
+// Case files
+// -----------------------------------------------------------------------------
+Case read_case(const std::string& folder, const std::string& file)
+{
+    Case c;
+    c.name = file.substr(0, file.size() - 5);
+    const std::string path = folder + "/" + file;
+    std::ifstream in(path);
+    if (!in)
+        throw ModelError("cannot read case " + path);
+
+    std::map<std::string, int> seen;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        const std::string where = path + ":" + std::to_string(number);
+        const auto hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        const auto tokens = split_blanks(line);
+        if (tokens.empty())
+            continue;
+        const std::string& key = tokens[0];
+        auto need = [&](std::size_t count) {
+            if (tokens.size() != count + 1)
+                throw ModelError(where + ": " + key + " takes " + std::to_string(count) + " values");
+        };
+        auto number_at = [&](std::size_t i) {
+            double value = 0.0;
+            if (!parse_number(tokens[i], value))
+                throw ModelError(where + ": '" + tokens[i] + "' is not a finite number");
+            return value;
+        };
+        if (key != "expect" && seen[key]++)
+            throw ModelError(where + ": " + key + " given twice");
+
+        if (key == "front") {
+            need(1);
+            c.front = folder + "/" + tokens[1];
+        } else if (key == "pulse") {
+            need(2);
+            c.amplitude_v = number_at(1);
+            c.edge_ps = number_at(2);
+        } else if (key == "phase_ps") {
+            need(1);
+            c.phase_ps = number_at(1);
+        } else if (key == "seed") {
+            need(1);
+            c.seed = static_cast<int>(number_at(1));
+        } else if (key == "scenario") {
+            need(1);
+            c.scenario = tokens[1];
+        } else if (key == "interrupt") {
+            need(3);
+            c.interrupt = tokens[1];
+            c.interrupt_state = tokens[2];
+            c.interrupt_after_us = number_at(3);
+        } else if (key == "expect") {
+            need(3);
+            c.expectations.push_back({tokens[1], number_at(2), number_at(3)});
+        } else {
+            throw ModelError(where + ": unknown key '" + key + "'");
+        }
+    }
+    if (c.front.empty() || c.scenario.empty() || !(c.amplitude_v > 0.0) || c.expectations.empty())
+        throw ModelError(path + ": a case needs front, pulse, scenario and at least one expect");
+    if (c.scenario == "interrupt" && c.interrupt.empty())
+        throw ModelError(path + ": scenario interrupt needs an interrupt line");
+    return c;
+}
+
+// -----------------------------------------------------------------------------
+// Scenarios
+// -----------------------------------------------------------------------------
+void put_codes(Figures& figures, const Codes& codes)
+{
+    figures["h1"] = codes.h1;
+    figures["h2"] = codes.h2;
+    figures["dlev"] = codes.dlev;
+    figures["trim_de"] = codes.trim[data_even];
+    figures["trim_do"] = codes.trim[data_odd];
+    figures["trim_ee"] = codes.trim[error_even];
+    figures["trim_eo"] = codes.trim[error_odd];
+}
+
+int state_number(const std::string& name)
+{
+    for (int s = 0; s < 8; ++s)
+        if (name == state_name(s))
+            return s;
+    throw ModelError("unknown sequencer state '" + name + "'");
+}
+
+// cold start, data, idle and wake
+Figures run_cold(const Params& params, const Pulse& pulse, const LinkOptions& options)
+{
+    const TrainRun run = train_once(params, pulse, options);
+    Figures figures;
+    put_codes(figures, run.codes);
+    figures["cal_fail"] = run.cal_fail;
+    figures["declared"] = run.cold.declared;
+    figures["error_free"] = run.cold.error_free;
+    figures["errors"] = static_cast<double>(run.cold.errors);
+    figures["cold_train_us"] = run.cold.ready_us;
+    figures["prbs_lock"] = run.prbs_lock;
+    if (run.cold.declared) {
+        figures["wake_error_free"] = run.wake.error_free;
+        figures["wake_errors"] = static_cast<double>(run.wake.errors);
+        figures["wake_us"] = run.wake.ready_us;
+        figures["codes_held"] = run.codes_held;
+    }
+    return figures;
+}
+
+// The calibration must flag its failure and never declare data, also for
+// some time after.
+Figures run_cal_fail(const Params& params, const Pulse& pulse, const LinkOptions& options)
+{
+    const BenchTiming timing;
+    Link link(params, pulse, options);
+    cold_start(link, params, timing);
+    const double bound = training_bound_us(link);
+    bool declared = false;
+    link.run_until(
+        [&](const LogicPins& pins) {
+            declared = declared || pins.data_valid;
+            return pins.cal_fail || pins.data_valid;
+        },
+        bound);
+    const double after_us = 5.0;
+    link.run_until(
+        [&](const LogicPins& pins) {
+            declared = declared || pins.data_valid;
+            return false;
+        },
+        after_us);
+
+    Figures figures;
+    put_codes(figures, link.pins().codes);
+    figures["cal_fail"] = link.pins().cal_fail;
+    figures["declared"] = declared;
+    figures["pd"] = link.pins().pd;
+    figures["state"] = link.state();
+    return figures;
+}
+
+// sleep or reset while training, then on to data
+Figures run_interrupt(const Case& c, const Params& params, const Pulse& pulse, const LinkOptions& options)
+{
+    const BenchTiming timing;
+    Link link(params, pulse, options);
+    cold_start(link, params, timing);
+    const double bound = training_bound_us(link);
+    const int target = state_number(c.interrupt_state);
+    if (!link.run_until([&](const LogicPins&) { return link.state() == target; }, bound))
+        throw ModelError(c.name + ": the sequencer never reached " + c.interrupt_state);
+    link.run_for(c.interrupt_after_us);
+
+    Figures figures;
+    figures["interrupted_in"] = link.state();
+    double start = 0.0;
+    if (c.interrupt == "sleep") {
+        link.set_sleep(true);
+        link.run_until([](const LogicPins& pins) { return pins.pd; }, 1.0);
+        link.run_for(timing.idle_us);
+        link.set_sleep(false);
+        start = link.now_us();
+    } else if (c.interrupt == "reset") {
+        start = cold_start(link, params, timing);
+    } else {
+        throw ModelError(c.name + ": interrupt is sleep or reset, not '" + c.interrupt + "'");
+    }
+
+    const Settling settling = settle_data(link, start, bound, timing);
+    put_codes(figures, link.pins().codes);
+    figures["cal_fail"] = link.pins().cal_fail;
+    figures["declared"] = settling.declared;
+    figures["error_free"] = settling.error_free;
+    figures["errors"] = static_cast<double>(settling.errors);
+    figures["ready_us"] = settling.ready_us;
+    return figures;
+}
+
+std::string format(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4g", value);
+    return text;
+}
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Bench
+// -----------------------------------------------------------------------------
+Pulse trapezoid_pulse(const Params& params, double amplitude_v, double edge_ps)
+{
+    if (!(edge_ps > 0.0) || edge_ps >= params.ui_ps)
+        throw ModelError("the pulse edge must lie between 0 and one UI");
+    const double dt = params.fe_dt_ps;
+    const long margin = 8;
+    const long last = static_cast<long>(std::ceil((params.ui_ps + edge_ps) / dt)) + margin;
+    Pulse pulse;
+    pulse.first_index = -margin;
+    for (long i = -margin; i <= last; ++i) {
+        const double t = static_cast<double>(i) * dt;
+        double v = 0.0;
+        if (t > 0.0 && t < edge_ps)
+            v = t / edge_ps;
+        else if (t >= edge_ps && t <= params.ui_ps)
+            v = 1.0;
+        else if (t > params.ui_ps && t < params.ui_ps + edge_ps)
+            v = 1.0 - (t - params.ui_ps) / edge_ps;
+        pulse.volts.push_back(amplitude_v * v);
+    }
+    return pulse;
+}
+
+int run_logic_cases(const std::string& folder)
+{
+    std::vector<std::string> files;
+    DIR* dir = opendir(folder.c_str());
+    if (!dir)
+        throw ModelError("cannot open the case folder " + folder);
+    while (const dirent* entry = readdir(dir)) {
+        const std::string name = entry->d_name;
+        if (name.size() > 5 && name.compare(name.size() - 5, 5, ".case") == 0)
+            files.push_back(name);
+    }
+    closedir(dir);
+    std::sort(files.begin(), files.end());
+    if (files.empty())
+        throw ModelError("no .case files in " + folder);
+
+    // Every case is read before the first runs, so a bad file stops the bench early.
+    std::vector<Case> cases;
+    for (const auto& file : files)
+        cases.push_back(read_case(folder, file));
+
+    int failures = 0;
+    for (const auto& c : cases) {
+        const Params params = read_params(c.front);
+        const Pulse pulse = trapezoid_pulse(params, c.amplitude_v, c.edge_ps);
+        LinkOptions options;
+        options.phase_ps = c.phase_ps;
+        options.seed = c.seed;
+
+        Figures figures;
+        if (c.scenario == "cold")
+            figures = run_cold(params, pulse, options);
+        else if (c.scenario == "cal_fail")
+            figures = run_cal_fail(params, pulse, options);
+        else if (c.scenario == "interrupt")
+            figures = run_interrupt(c, params, pulse, options);
+        else
+            throw ModelError(c.name + ": unknown scenario '" + c.scenario + "'");
+
+        std::string misses, shown;
+        for (const auto& expectation : c.expectations) {
+            const auto found = figures.find(expectation.figure);
+            if (found == figures.end())
+                throw ModelError(c.name + ": the scenario gives no figure '" + expectation.figure + "'");
+            const double got = found->second;
+            shown += " " + expectation.figure + "=" + format(got);
+            if (!(std::fabs(got - expectation.value) <= expectation.tolerance))
+                misses += " " + expectation.figure + " " + format(got) + " (expected " + format(expectation.value) +
+                          " +- " + format(expectation.tolerance) + ")";
+        }
+        if (misses.empty()) {
+            std::printf("case %-24s pass %s\n", c.name.c_str(), shown.c_str());
+        } else {
+            std::printf("case %-24s MISS%s\n", c.name.c_str(), misses.c_str());
+            ++failures;
+        }
+        std::fflush(stdout);
+    }
+    return failures;
+}
+
+}  // namespace lrx

@@ -1,0 +1,262 @@
+// =============================================================================
+// lrxmodel.cpp    command-line front end of the link model
+// =============================================================================
+#include "cases.hpp"
+#include "model_eye.hpp"
+#include "params.hpp"
+#include "prbs.hpp"
+#include "text.hpp"
+#include "training.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+using namespace lrx;
+
+namespace {
+
+const char* usage_text = R"(usage: lrxmodel COMMAND --option value ...
+
+  train  --params P --pulse F --seed S [--trace CSV] [--noise on|off] [--jitter on|off]
+  eye    --params P --pulse F --bits FILE --lead T --phase-ps X
+         --codes h1,h2,dlev,trim_de,trim_do,trim_ee,trim_eo
+  logic  --cases DIR
+
+--lead in seconds, --phase-ps in ps. Results go to stdout as 'name = value'.
+)";
+
+// -----------------------------------------------------------------------------
+// Options
+// -----------------------------------------------------------------------------
+class Options {
+public:
+    Options(int argc, char** argv, const std::set<std::string>& required, const std::set<std::string>& optional)
+    {
+        for (int i = 2; i < argc; i += 2) {
+            const std::string key = argv[i];
+            if (key.rfind("--", 0) != 0)
+                throw ModelError("expected an option, got '" + key + "'");
+            const std::string name = key.substr(2);
+            if (!required.count(name) && !optional.count(name))
+                throw ModelError("unknown option " + key);
+            if (i + 1 >= argc)
+                throw ModelError("option " + key + " has no value");
+            if (values_.count(name))
+                throw ModelError("option " + key + " is given twice");
+            values_[name] = argv[i + 1];
+        }
+        for (const auto& name : required)
+            if (!values_.count(name))
+                throw ModelError("missing option --" + name);
+    }
+
+    bool has(const std::string& name) const { return values_.count(name) > 0; }
+    std::string text(const std::string& name) const { return has(name) ? values_.at(name) : std::string(); }
+
+    double number(const std::string& name) const
+    {
+        double value = 0.0;
+        if (!parse_number(text(name), value))
+            throw ModelError("--" + name + ": '" + text(name) + "' is not a finite number");
+        return value;
+    }
+
+    bool switch_on(const std::string& name) const
+    {
+        if (!has(name) || text(name) == "on")
+            return true;
+        if (text(name) == "off")
+            return false;
+        throw ModelError("--" + name + " takes on or off");
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+int integer(const std::string& token, const std::string& what)
+{
+    double value = 0.0;
+    if (!parse_number(token, value) || value != std::floor(value) || std::fabs(value) > 1e6)
+        throw ModelError(what + ": '" + token + "' is not an integer");
+    return static_cast<int>(value);
+}
+
+void print(const std::string& name, double value)
+{
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+void print_int(const std::string& name, long long value)
+{
+    std::printf("%s = %lld\n", name.c_str(), value);
+}
+
+void print_eye(const ModelEye& eye)
+{
+    print("eye_height_even_mv", eye.even.height);
+    print("eye_width_even_ui", eye.even.width_ui);
+    print("eye_height_odd_mv", eye.odd.height);
+    print("eye_width_odd_ui", eye.odd.width_ui);
+    print("eye_height_mv", eye.worst.height);
+    print("eye_width_ui", eye.worst.width_ui);
+    print("eye_centre_even_ps", eye.even.centre);
+    print("eye_centre_odd_ps", eye.odd.centre);
+}
+
+// -----------------------------------------------------------------------------
+// Commands
+// -----------------------------------------------------------------------------
+int run_train(int argc, char** argv)
+{
+    const Options options(argc, argv, {"params", "pulse", "seed"}, {"trace", "noise", "jitter"});
+    const Params params = read_params(options.text("params"));
+    const Pulse pulse = read_pulse(options.text("pulse"), params);
+    const int seed = integer(options.text("seed"), "--seed");
+    if (seed < 1 || seed > 127)
+        throw ModelError("--seed must lie in 1..127");
+    const bool noise = options.switch_on("noise");
+    const bool jitter = options.switch_on("jitter");
+
+    const Training training = train(params, pulse, seed, noise, jitter, options.text("trace"));
+    const TrainRun& run = training.run;
+    const Codes& c = run.codes;
+
+    print_int("ctle_code", c.ctle);
+    print_int("h1_code", c.h1);
+    print_int("h2_code", c.h2);
+    print_int("dlev_code", c.dlev);
+    print_int("trim_de", c.trim[data_even]);
+    print_int("trim_do", c.trim[data_odd]);
+    print_int("trim_ee", c.trim[error_even]);
+    print_int("trim_eo", c.trim[error_odd]);
+    print_int("cal_fail", run.cal_fail ? 1 : 0);
+    print("cold_train_us", run.cold.error_free ? run.cold.ready_us : run.cold.declared_us);
+    print_int("error_free_after_train", run.cold.error_free ? 1 : 0);
+    print_int("errors_after_train", run.cold.errors);
+    print_int("prbs_lock", run.prbs_lock ? 1 : 0);
+    if (run.cold.declared) {
+        print("wake_us", run.wake.error_free ? run.wake.ready_us : BenchTiming{}.wake_window_us);
+        print_int("error_free_after_wake", run.wake.error_free ? 1 : 0);
+        print_int("errors_after_wake", run.wake.errors);
+        print_int("codes_held_in_idle", run.codes_held ? 1 : 0);
+    }
+    print("sample_phase_ps", run.phase_ps);
+    print("first_phase_ps", training.first_phase_ps);
+    if (training.eye_measured) {
+        print_eye(training.eye);
+        print("eye_1e12_mv", training.eye.height_1e12);
+        print("eye_1e12_even_mv", training.eye.height_1e12_even);
+        print("eye_1e12_odd_mv", training.eye.height_1e12_odd);
+    }
+    print("t_cold_us", run.t_cold_us);
+    print("t_bias_ns", run.t_bias_ns);
+    print("noise_mv_rms", noise ? params.noise_mv_rms : 0.0);
+    print("rj_ps_rms", jitter ? params.rj_ps_rms : 0.0);
+    print_int("bits", run.core_bits);
+    print("bits_per_second", run.core_seconds > 0.0 ? static_cast<double>(run.core_bits) / run.core_seconds : 0.0);
+
+    // A code at an end of its range means the loop ran out of range (L9).
+    std::vector<std::string> pinned;
+    auto check = [&](const char* name, int code, int lowest, int highest) {
+        if (code <= lowest || code >= highest)
+            pinned.push_back(std::string(name) + " = " + std::to_string(code));
+    };
+    check("dlev", c.dlev, dlev_lowest, dlev_highest);
+    check("h1", c.h1, tap_lowest, tap_highest);
+    check("h2", c.h2, tap_lowest, tap_highest);
+    const char* trim_names[] = {"trim_de", "trim_do", "trim_ee", "trim_eo"};
+    for (int s = 0; s < 4; ++s)
+        check(trim_names[s], c.trim[static_cast<std::size_t>(s)], trim_lowest, trim_highest);
+
+    // The sequencer's own timers decide. A front end still settling is modelled, not corrected.
+    if (params.cold_settle_us > run.t_cold_us)
+        std::fprintf(stderr, "lrxmodel: cold_settle_us %.4g exceeds the cold wait of %.4g us, so calibration starts "
+                             "on an unsettled front end\n", params.cold_settle_us, run.t_cold_us);
+    if (params.bias_settle_ns > run.t_bias_ns)
+        std::fprintf(stderr, "lrxmodel: bias_settle_ns %.4g exceeds the bias wait of %.4g ns, so the front end is "
+                             "still settling after it\n", params.bias_settle_ns, run.t_bias_ns);
+
+    int status = 0;
+    if (run.cal_fail) {
+        std::fprintf(stderr, "lrxmodel: calibration failed\n");
+        status = 1;
+    } else if (!run.cold.declared) {
+        std::fprintf(stderr, "lrxmodel: no data declared within %.1f us of reset release\n", run.cold.declared_us);
+        status = 1;
+    }
+    for (const auto& code : pinned) {
+        std::fprintf(stderr, "lrxmodel: trained code at the end of its range: %s\n", code.c_str());
+        status = 1;
+    }
+    return status;
+}
+
+int run_eye(int argc, char** argv)
+{
+    const Options options(argc, argv, {"params", "pulse", "bits", "lead", "codes", "phase-ps"}, {});
+    const Params params = read_params(options.text("params"));
+    const Pulse pulse = read_pulse(options.text("pulse"), params);
+    const auto bits = read_bits(options.text("bits"));
+    const double lead_ps = options.number("lead") * 1e12;
+    const double phase_ps = options.number("phase-ps");
+
+    const auto items = split_commas(options.text("codes"));
+    if (items.size() != 7)
+        throw ModelError("--codes takes seven codes: h1,h2,dlev,trim_de,trim_do,trim_ee,trim_eo");
+    Codes codes;
+    codes.h1 = integer(items[0], "h1");
+    codes.h2 = integer(items[1], "h2");
+    codes.dlev = integer(items[2], "dlev");
+    for (std::size_t s = 0; s < 4; ++s)
+        codes.trim[s] = integer(items[3 + s], "trim");
+    auto in_range = [](int code, int lowest, int highest) { return code >= lowest && code <= highest; };
+    if (!in_range(codes.h1, tap_lowest, tap_highest) || !in_range(codes.h2, tap_lowest, tap_highest) ||
+        !in_range(codes.dlev, dlev_lowest, dlev_highest))
+        throw ModelError("--codes: a tap or dlev code lies outside its range");
+    for (int trim : codes.trim)
+        if (!in_range(trim, trim_lowest, trim_highest))
+            throw ModelError("--codes: a trim code lies outside -32..31");
+
+    const ModelEye eye = measure_model_eye(params, pulse, bits, lead_ps, codes, phase_ps);
+    print_eye(eye);
+    print_int("bits", static_cast<long long>(bits.size()));
+    print_int("bits_folded", static_cast<long long>(eye.folded));
+    return 0;
+}
+
+int run_logic(int argc, char** argv)
+{
+    const Options options(argc, argv, {"cases"}, {});
+    const int failures = run_logic_cases(options.text("cases"));
+    print_int("failures", failures);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::fputs(usage_text, stderr);
+        return 2;
+    }
+    const std::string command = argv[1];
+    try {
+        if (command == "train")
+            return run_train(argc, argv);
+        if (command == "eye")
+            return run_eye(argc, argv);
+        if (command == "logic")
+            return run_logic(argc, argv);
+        std::fprintf(stderr, "lrxmodel: unknown command '%s'\n%s", command.c_str(), usage_text);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "lrxmodel %s: %s\n", command.c_str(), error.what());
+        return 1;
+    }
+}
