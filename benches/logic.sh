@@ -26,9 +26,13 @@ bash "$LRX_ROOT/tests/logic/rtl_checks.sh" "$SIGNOFF_DIR/rtl" >"$SIGNOFF_DIR/rtl
 
 rtl_failures=$(value failures "$SIGNOFF_DIR/rtl.txt")
 case_failures=$(value failures "$SIGNOFF_DIR/cases.txt")
-grep -v -E '^(failures) =' "$SIGNOFF_DIR/rtl.txt" | grep ' = ' || true
-grep -v -E '^(failures) =' "$SIGNOFF_DIR/cases.txt" | grep -E '^[a-z_0-9]+ = ' | sed 's/^/case_/' || true
+model_cases=$(grep -c '^case ' "$SIGNOFF_DIR/cases.txt" || true)
+[ "$model_cases" -gt 0 ] || fail "the training cases listed no case"
+grep ' = ' "$SIGNOFF_DIR/rtl.txt" | grep -v -E '^(failures|cases) =' || true
+grep -E '^case .* (MISS|FAIL)' "$SIGNOFF_DIR/rtl.txt" "$SIGNOFF_DIR/cases.txt" >&2 || true
 cat <<FIGURES
+rtl_cases = $(value cases "$SIGNOFF_DIR/rtl.txt")
+model_cases = $model_cases
 rtl_failures = $rtl_failures
 case_failures = $case_failures
 failures = $(( rtl_failures + case_failures ))
