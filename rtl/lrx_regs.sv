@@ -61,8 +61,10 @@ module lrx_regs (
     localparam logic [3:0]  DEFAULT_STEP_DLEV = 4'd6;
     localparam logic [3:0]  DEFAULT_STEP_CAL  = 4'd6;
     localparam logic [3:0]  DEFAULT_STEP_WAKE = 4'd5;
-    localparam logic [15:0] DEFAULT_T_COLD    = 16'd1024;
-    localparam logic [15:0] DEFAULT_T_BIAS    = 16'd470;
+    // The bias bench gives 42 us for the cold start and 4.9 ns for the
+    // tails on wake at ss, so both waits hold about twice that or more.
+    localparam logic [15:0] DEFAULT_T_COLD    = 16'd1024;  // 83.9 us
+    localparam logic [15:0] DEFAULT_T_BIAS    = 16'd64;    // 82 ns
     localparam logic [15:0] DEFAULT_T_ADAPT   = 16'd160;
     localparam logic [15:0] DEFAULT_T_WAKE    = 16'd16;
     localparam logic [15:0] DEFAULT_T_CAL     = 16'd512;

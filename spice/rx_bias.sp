@@ -49,6 +49,33 @@ Rbot vcm      vss      {60k*rscale}
 Cvcm vcm      vss      {4p*cscale}
 
 * ------------------------------------------------------------------------------
+* VCM start-up driver
+* ------------------------------------------------------------------------------
+* From power-up the divider alone would take milliseconds to charge both board
+* capacitors. A two-stage amplifier drives a pull-up until VCM reaches a
+* replica of the divider set about 2 mV lower, and then holds the pull-up off,
+* so the divider alone sets VCM in use and in power-down.
+Rrep_top vdd      vref     {203k*rscale}
+Rrep_bot vref     vss      {600k*rscale}
+N14  stail    iref     vss  vss  nmos_lvt l=20n nfin=1   delvtrand={dvt(lrxkey(mkey,14),1)}    $ 1:6 with N1, 4.2 uA
+N15  sdio     vref     stail vss nmos_lvt l=20n nfin=64  delvtrand={dvt(lrxkey(mkey,15),64)}   $ 0.03 uA/fin, gm/ID 29 ss table, 4.4 mV offset sigma
+N16  sout     vcm      stail vss nmos_lvt l=20n nfin=64  delvtrand={dvt(lrxkey(mkey,16),64)}   $ 0.03 uA/fin, gm/ID 29 ss table, 4.4 mV offset sigma
+N17  sdio     sdio     vdd  vdd  pmos_lvt l=20n nfin=32  delvtrand={dvt(lrxkey(mkey,17),32)}   $ 0.07 uA/fin, gm/ID 27 ss table
+N18  sout     sdio     vdd  vdd  pmos_lvt l=20n nfin=32  delvtrand={dvt(lrxkey(mkey,18),32)}   $ 0.07 uA/fin, gm/ID 27 ss table
+N19  pg       sout     vdd  vdd  pmos_lvt l=20n nfin=64  delvtrand={dvt(lrxkey(mkey,19),64)}   $ 2:1 with N17 for 4.2 uA at balance
+N20  pg       iref     vss  vss  nmos_lvt l=20n nfin=1   delvtrand={dvt(lrxkey(mkey,20),1)}    $ 1:6 with N1, 4.2 uA
+Cc   pg       sout     {100f*cscale}
+* Rpg parks the pull-up gate at vdd and holds the second stage's gain near 20.
+* Without it the whole slice found no operating point at ff.
+Rpg  vdd      pg       {200k*rscale}
+* The pull-up is split in two, and its middle node is grounded when it is off,
+* because a single device leaks 0.3 uA into VCM at 110 C, 7 mV through the
+* divider.
+N21  pux      pg       vdd  vdd  pmos_lvt l=20n nfin=256 delvtrand={dvt(lrxkey(mkey,21),256)}  $ with N22 as 128 fins, 1.6 mA at 0.17 V VSD ss
+N22  vcm      pg       pux  vdd  pmos_lvt l=20n nfin=256 delvtrand={dvt(lrxkey(mkey,22),256)}  $ with N21 as 128 fins, 1.6 mA at 0.17 V VSD ss
+N23  pux      pg       vss  vss  nmos_lvt l=20n nfin=1   delvtrand={dvt(lrxkey(mkey,23),1)}    $ sinks the 0.3 uA leakage of N21
+
+* ------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------
 Cw_pdiode   pdiode   vss  {0.15f*cscale*wire}
@@ -61,5 +88,11 @@ Cw_ib_pga   ib_pga   vss  {0.15f*cscale*wire}
 Cw_ib_sum_e ib_sum_e vss  {0.15f*cscale*wire}
 Cw_ib_sum_o ib_sum_o vss  {0.15f*cscale*wire}
 Cw_ib_dac   ib_dac   vss  {0.15f*cscale*wire}
+Cw_vref     vref     vss  {0.15f*cscale*wire}
+Cw_stail    stail    vss  {0.15f*cscale*wire}
+Cw_sdio     sdio     vss  {0.15f*cscale*wire}
+Cw_sout     sout     vss  {0.15f*cscale*wire}
+Cw_pg       pg       vss  {0.15f*cscale*wire}
+Cw_pux      pux      vss  {0.15f*cscale*wire}
 
 .ends rx_bias

@@ -378,7 +378,7 @@ module rtl_tb;
         read_reg(POL, value);     expect_that(value == 16'h0000, "POL default");
         read_reg(STEP, value);    expect_that(value == 16'h5667, "STEP default");
         read_reg(T_COLD, value);  expect_that(value == 16'd1024, "T_COLD default");
-        read_reg(T_BIAS, value);  expect_that(value == 16'd470, "T_BIAS default");
+        read_reg(T_BIAS, value);  expect_that(value == 16'd64, "T_BIAS default");
         read_reg(T_ADAPT, value); expect_that(value == 16'd160, "T_ADAPT default");
         read_reg(T_WAKE, value);  expect_that(value == 16'd16, "T_WAKE default");
         read_reg(T_CAL, value);   expect_that(value == 16'd512, "T_CAL default");

@@ -1,0 +1,245 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# char_bias.sh    bias wake and cold-start settling at one corner
+# ==============================================================================
+set -euo pipefail
+
+outfile=${1:?usage: char_bias.sh OUTFILE}
+: "${LRX_ROOT:?LRX_ROOT is not set}"
+: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
+: "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+: "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
+LRX_STEP=char_bias
+source "$LRX_ROOT/benches/lrx_lib.sh"
+command -v ngspice >/dev/null || fail "ngspice is not on PATH"
+vdd=$SIGNOFF_VDD
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+tx_cm=0.35
+iref=25u
+edge=20e-12
+wake_at=20e-9          # pd falls
+wake_stop=1e-6
+wake_step=0.25e-9
+long_stop=150e-6       # a wake that outlasts the short run, and the cold start
+long_step=20e-9
+ramp=100e-9            # supplies, iref and transmitter from zero
+tail_tol=0.01          # share of final current
+wake_vcm_tol=0.01      # share of final voltage
+cold_tol_mv=5          # VCM and pad common mode
+
+# ------------------------------------------------------------------------------
+# Bench circuit
+# ------------------------------------------------------------------------------
+# Each tail output drives a copy of its block's mirror: the diode, its
+# power-down switch and every device on the same gate line. The tails' drains
+# sit on sources at their ss operating point, which read the tail currents.
+bench_net() {
+    local supply=$1 pd=$2 tx=$3
+    cat <<EOF
+Vdd      vdd      0  $supply
+Vpd      pd       0  $pd
+Iref     vdd      iref  $4
+Vtx_p    txs_p    0  $tx
+Vtx_n    txs_n    0  $tx
+Xtx      txs_p txs_n txo_p txo_n lrx_tx
+Xch      txo_p txo_n pad_p pad_n lrx_channel
+Xterm    pad_p pad_n vcm vdd 0 rx_term mkey={lrxkey(1,2)}
+Xbias    iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o ib_dac vdd 0 rx_bias mkey={lrxkey(1,1)}
+
+* CTLE mirror
+Npdinv_n pd_b     pd       0        0    nmos_lvt l=20n nfin=2    $ as rx_ctle, FO4 size
+Npdinv_p pd_b     pd       vdd      vdd  pmos_lvt l=20n nfin=2    $ as rx_ctle, FO4 size
+Nc_bias  ib_ctle  ib_ctle  0        0    nmos_lvt l=20n nfin=5    $ as rx_ctle, 5 uA/fin
+Nc_pass  ib_ctle  pd_b     c_gate   0    nmos_lvt l=20n nfin=2    $ as rx_ctle, gate line only
+Nc_pd    c_gate   pd       0        0    nmos_lvt l=20n nfin=2    $ as rx_ctle, gate line only
+Cc_gate  c_gate   0        {50f*cscale}
+Nc_tail  c_drain  c_gate   0        0    nmos_lvt l=20n nfin=248  $ as rx_ctle, both tails
+Vc_tail  c_drain  0        0.26
+
+* PGA mirror
+Np_bias  ib_pga   ib_pga   0        0    nmos_lvt l=20n nfin=10   $ as rx_pga, 2.5 uA/fin
+Np_pd    ib_pga   pd       0        0    nmos_lvt l=20n nfin=2    $ as rx_pga, gate switch
+Np_tail  p_drain  ib_pga   0        0    nmos_lvt l=20n nfin=300  $ as rx_pga, main tail
+Np_rest  p_drain  ib_pga   0        0    nmos_lvt l=20n nfin=77   $ as rx_pga, bleeds and loop sinks on the same line
+Vp_tail  p_drain  0        0.25
+
+* summer mirrors
+Ne_bias  ib_sum_e ib_sum_e 0        0    nmos_lvt l=20n nfin=24   $ as rx_summer, 1 uA/fin
+Ne_pd    ib_sum_e pd       0        0    nmos_lvt l=20n nfin=8    $ as rx_summer, gate switch
+Ne_tail  e_drain  ib_sum_e 0        0    nmos_lvt l=20n nfin=120  $ as rx_summer, main tail
+Ne_dac   e_drain  ib_sum_e 0        0    nmos_lvt l=20n nfin=1512 $ as rx_summer, gate load of the tap stacks
+Ve_tail  e_drain  0        0.23
+No_bias  ib_sum_o ib_sum_o 0        0    nmos_lvt l=20n nfin=24   $ as rx_summer, 1 uA/fin
+No_pd    ib_sum_o pd       0        0    nmos_lvt l=20n nfin=8    $ as rx_summer, gate switch
+No_tail  o_drain  ib_sum_o 0        0    nmos_lvt l=20n nfin=120  $ as rx_summer, main tail
+No_dac   o_drain  ib_sum_o 0        0    nmos_lvt l=20n nfin=1512 $ as rx_summer, gate load of the tap stacks
+Vo_tail  o_drain  0        0.23
+
+* wire load
+Cw_pd_b    pd_b    0  {0.15f*cscale*wire}
+Cw_c_gate  c_gate  0  {0.15f*cscale*wire}
+Cw_ib_ctle ib_ctle 0  {0.15f*cscale*wire}
+Cw_ib_pga  ib_pga  0  {0.15f*cscale*wire}
+Cw_ib_e    ib_sum_e 0 {0.15f*cscale*wire}
+Cw_ib_o    ib_sum_o 0 {0.15f*cscale*wire}
+EOF
+}
+
+signals="v(vcm) v(pad_p) v(pad_n) i(vc_tail) i(vp_tail) i(ve_tail) i(vo_tail)"
+
+# ------------------------------------------------------------------------------
+# Final values
+# ------------------------------------------------------------------------------
+# The settled state is the operating point with the tails on at full supply.
+{
+    deck_head "bias, settled state"
+    bench_net "{vdd}" 0 $tx_cm $iref
+    cat <<EOF
+.control
+op
+print v(vcm) v(pad_p) v(pad_n) i(vc_tail) i(vp_tail) i(ve_tail) i(vo_tail)
+echo lane_done
+.endc
+.end
+EOF
+} >bias_final.sp
+spice bias_final.sp
+final() {
+    awk -v n="$1" '$1 == n && $2 == "=" { print $3; found = 1; exit } END { exit !found }' bias_final.log ||
+        fail "no settled value of $1 in bias_final.log"
+}
+vcm_final=$(final 'v(vcm)')
+pad_final=$(calc "($(final 'v(pad_p)') + $(final 'v(pad_n)')) / 2")
+tails_final="$(final 'i(vc_tail)') $(final 'i(vp_tail)') $(final 'i(ve_tail)') $(final 'i(vo_tail)')"
+
+# ------------------------------------------------------------------------------
+# Settling time of a run
+# ------------------------------------------------------------------------------
+# Every signal's last exit from its band is interpolated between the samples
+# around it. A signal still outside its band at the stop fails the run.
+settle() {
+    local file=$1 start=$2 vcm_tol=$3 pad_tol=$4
+    awk -v start="$start" -v vf="$vcm_final" -v pf="$pad_final" -v vt="$vcm_tol" -v pt="$pad_tol" \
+        -v tails="$tails_final" -v share="$tail_tol" '
+        function track(k, x, f, tol,   dev) {
+            dev = x - f; if (dev < 0) dev = -dev
+            if (dev > tol) { out_t[k] = $1; out_dev[k] = dev; open[k] = 1 }
+            else if (open[k]) {
+                enter[k] = out_t[k] + ($1 - out_t[k]) * (out_dev[k] - tol) / (out_dev[k] - dev)
+                open[k] = 0
+            }
+        }
+        BEGIN {
+            split("vcm pad tail_ctle tail_pga tail_sum_e tail_sum_o", name, " ")
+            split(tails, tf, " ")
+        }
+        NR > 1 && $1 >= start {
+            track(1, $2, vf, vt)
+            track(2, ($3 + $4) / 2, pf, pt)
+            for (i = 1; i <= 4; i++) track(2 + i, $(4 + i), tf[i], share * (tf[i] < 0 ? -tf[i] : tf[i]))
+            rows++
+        }
+        END {
+            if (rows < 10) { print "too few samples after the start" > "/dev/stderr"; exit 1 }
+            worst = 0
+            for (k = 1; k <= 6; k++) {
+                if (open[k]) { print name[k] " is still outside its band at the stop" > "/dev/stderr"; exit 1 }
+                t = (k in enter) ? enter[k] - start : 0
+                if (t > worst) worst = t
+                printf "%s %.6g\n", name[k], t
+            }
+            printf "all %.6g\n", worst
+        }' "$file"
+}
+
+# a transient of the bench with its waveforms in NAME.txt
+# Gear integration is used because trapezoidal steps of 1 ns and more leave a
+# false tail of about 0.5 mV and 130 ns on a mirror diode that turns on.
+bench_run() {
+    local name=$1 title=$2 stop=$3 step=$4; shift 4
+    {
+        deck_head "$title"
+        bench_net "$@"
+        cat <<EOF
+.option method=gear
+.tran $step $stop 0 $step
+.control
+save $signals
+run
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata $name.txt $signals
+echo lane_done
+.endc
+.end
+EOF
+    } >$name.sp
+    spice $name.sp
+    reached $name.txt "$stop"
+}
+
+# ------------------------------------------------------------------------------
+# Wake
+# ------------------------------------------------------------------------------
+# VCM and the board capacitors start from their pd state at the operating
+# point. A wake still unsettled at the short run's stop is run again longer.
+pd_wave="pwl(0 {vdd} $wake_at {vdd} $(calc "$wake_at + $edge") 0)"
+pd_mid=$(calc "$wake_at + $edge / 2")
+wake_tol=$(calc "$wake_vcm_tol * $vcm_final")
+pad_wake_tol=$(calc "$wake_vcm_tol * $pad_final")
+bench_run bias_wake "bias, wake from pd" $wake_stop $wake_step "{vdd}" "$pd_wave" $tx_cm $iref
+if ! settle bias_wake.txt "$pd_mid" "$wake_tol" "$pad_wake_tol" >wake_settle.txt 2>wake_short.txt; then
+    echo "char_bias: $(cat wake_short.txt), so the wake runs to $long_stop s" >&2
+    bench_run bias_wake_long "bias, long wake from pd" $long_stop $long_step "{vdd}" "$pd_wave" $tx_cm $iref
+    settle bias_wake_long.txt "$pd_mid" "$wake_tol" "$pad_wake_tol" >wake_settle.txt ||
+        fail "the wake did not settle within $long_stop s"
+fi
+
+# ------------------------------------------------------------------------------
+# Cold start
+# ------------------------------------------------------------------------------
+# Supplies, iref and the transmitter rise together from zero, so the board
+# capacitors start with no charge. The tails run from the start.
+ramp_wave() { echo "pwl(0 0 $ramp $1)"; }
+cold_tol=$(calc "$cold_tol_mv / 1000")
+bench_run bias_cold "bias, cold start" $long_stop $long_step "$(ramp_wave "{vdd}")" 0 \
+    "$(ramp_wave $tx_cm)" "$(ramp_wave $iref)"
+settle bias_cold.txt 0 "$cold_tol" "$cold_tol" >cold_settle.txt ||
+    fail "the cold start did not settle within $long_stop s"
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+figure() {
+    awk -v n="$1" -v s="$3" '$1 == n { printf "%.5g", $2 * s; found = 1 } END { exit !found }' "$2" ||
+        fail "no settling time of $1 in $2"
+}
+bias_settle_ns=$(figure all wake_settle.txt 1e9)
+cold_settle_us=$(figure all cold_settle.txt 1e6)
+printf 'bias_settle_ns %s\ncold_settle_us %s\n' "$bias_settle_ns" "$cold_settle_us" >"$outfile"
+
+# The floor is the pad settling behind an ideal VCM: the board capacitors
+# charge through the terminations and the transmitter's 50 ohm and the
+# channel's 1 ohm per side.
+rscale=$(awk '$1 == ".param" && $2 ~ /^rscale=/ { sub(/^rscale=/, "", $2); print $2 }' "$SIGNOFF_HEADER")
+[ -n "$rscale" ] || fail "no rscale in $SIGNOFF_HEADER"
+floor_us=$(calc "(25 * $rscale + 25.5) * 200e-9 * 1e6 * log(($pad_final - $tx_cm) * 25 * $rscale / (25 * $rscale + 25.5) / $cold_tol)")
+
+cat <<EOF
+bias_settle_ns = $bias_settle_ns
+cold_settle_us = $cold_settle_us
+cold_tolerance_mv = $cold_tol_mv
+vcm_final_mv = $(calc "1000 * $vcm_final")
+pad_cm_final_mv = $(calc "1000 * $pad_final")
+cold_floor_us = $floor_us
+EOF
+for signal in vcm pad tail_ctle tail_pga tail_sum_e tail_sum_o; do
+    echo "wake_${signal}_ns = $(figure $signal wake_settle.txt 1e9)"
+done
+for signal in vcm pad tail_ctle tail_pga tail_sum_e tail_sum_o; do
+    echo "cold_${signal}_us = $(figure $signal cold_settle.txt 1e6)"
+done
