@@ -5,6 +5,7 @@
 #include "dfe.hpp"
 #include "energy.hpp"
 #include "eye.hpp"
+#include "fir.hpp"
 #include "prbs.hpp"
 #include "pulse.hpp"
 #include "text.hpp"
@@ -1240,6 +1241,384 @@ void test_malformed()
                         "an unknown option");
 }
 
+// -----------------------------------------------------------------------------
+// Front-end FIR
+// -----------------------------------------------------------------------------
+// A response with an undershoot, summing to 1.6, on a 2.5 ps grid.
+const double fir_step = 2.5e-12;
+const std::vector<double> known_fir = {0.0, 0.05, 0.30, 0.55, 0.45, 0.25, 0.10, 0.02, -0.06, -0.08, -0.02, 0.04};
+
+// random levels on the grid, so every tap is excited
+std::vector<double> random_input(std::size_t count, unsigned seed)
+{
+    Lcg random{seed};
+    std::vector<double> x(count);
+    for (auto& v : x)
+        v = 0.02 * (static_cast<double>(random.next() % 2001) / 1000.0 - 1.0);
+    return x;
+}
+
+double convolve(const std::vector<double>& fir, const std::vector<double>& x, std::size_t n)
+{
+    double u = 0.0;
+    for (std::size_t k = 0; k < fir.size() && k <= n; ++k)
+        u += fir[k] * x[n - k];
+    return u;
+}
+
+// Input and output as pairs about 0.5 V, so a swapped pair flips the sign.
+void write_fir_wave(const std::string& path, const std::vector<double>& x, const std::vector<double>& y)
+{
+    std::vector<double> time, x_p, x_n, y_p, y_n;
+    for (std::size_t n = 0; n < x.size(); ++n) {
+        time.push_back(static_cast<double>(n) * fir_step);
+        x_p.push_back(0.5 + x[n] / 2);
+        x_n.push_back(0.5 - x[n] / 2);
+        y_p.push_back(0.45 + y[n] / 2);
+        y_n.push_back(0.45 - y[n] / 2);
+    }
+    write_wave(path, {"v(pad_p)", "v(pad_n)", "v(sum_p)", "v(sum_n)"}, time, {x_p, x_n, y_p, y_n});
+}
+
+std::vector<double> read_fir_file(const std::string& path)
+{
+    std::ifstream file(path);
+    std::string line;
+    std::vector<double> taps;
+    while (std::getline(file, line)) {
+        std::istringstream stream(line);
+        std::string key;
+        stream >> key;
+        double v = 0.0;
+        if (key == "fe_fir")
+            while (stream >> v)
+                taps.push_back(v);
+    }
+    return taps;
+}
+
+void test_fir()
+{
+    section("fir: known 12-tap response, gain 1.6, offset 7 mV, random input");
+    const auto x = random_input(2000, 4242);
+    std::vector<double> y(x.size());
+    for (std::size_t n = 0; n < x.size(); ++n)
+        y[n] = 0.007 + convolve(known_fir, x, n);
+
+    std::vector<double> time(x.size());
+    for (std::size_t n = 0; n < x.size(); ++n)
+        time[n] = static_cast<double>(n) * fir_step;
+    FirWindow window;
+    window.step = fir_step;
+    window.from = 40 * fir_step;
+    window.to = 1990 * fir_step;
+    window.taps = 16;
+    window.ridge = 0.0;
+    const auto fit = fit_fir(Trace(time, x, "x"), Trace(time, y, "y"), window);
+    double worst = 0.0;
+    for (std::size_t k = 0; k < 16; ++k)
+        worst = std::max(worst, std::fabs(fit.taps[k] - (k < known_fir.size() ? known_fir[k] : 0.0)));
+    expect_near(worst, 0.0, 1e-9, "every tap recovered, the four beyond the response at zero");
+    expect_near(fit.gain, 1.6, 1e-9, "gain 1.6");
+    expect_near(fit.offset, 0.007, 1e-9, "offset 7 mV");
+    expect_near(fit.fit_rms, 0.0, 1e-9, "residual 0");
+    expect(fit.peak_index == 3, "peak at tap 3");
+    expect_near(fit.tail, 0.0, 1e-6, "nothing in the last tenth");
+    expect(fit.samples == 1951, "1951 samples (grid points 40 to 1990)");
+
+    // the tool without penalties, and the parameter file it writes
+    write_fir_wave(in_scratch("fir.txt"), x, y);
+    const std::string window_text = " --step 2.5e-12 --taps 16 --from 100e-12 --to 4975e-12 --ridge 0 --smooth 0";
+    const std::string base = "fir --wave '" + in_scratch("fir.txt") + "' --col 'v(sum_p)' --neg 'v(sum_n)'" + window_text;
+    auto run = run_tool(base + " --in 'v(pad_p)' --in-neg 'v(pad_n)' --out '" + in_scratch("fir_params.txt") + "'");
+    expect(run.status == 0, "tool fir runs");
+    expect_near(figure(run, "gain"), 1.6, 1e-4, "tool gain 1.6");
+    expect_near(figure(run, "offset_mv"), 7.0, 1e-3, "tool offset 7 mV");
+    const auto taps = read_fir_file(in_scratch("fir_params.txt"));
+    expect(taps.size() == 16, "fe_fir holds 16 values");
+    if (taps.size() == 16)
+        expect_near(taps[3], 0.55, 1e-4, "fe_fir tap 3 is 0.55");
+    run = run_tool(base + " --in 'v(pad_n)' --in-neg 'v(pad_p)' --out '" + in_scratch("fir_swapped.txt") + "'");
+    expect_near(figure(run, "gain"), -1.6, 1e-4, "input pair swapped, gain -1.6");
+    run = run_tool(base + " --in 'v(pad_p)' --out '" + in_scratch("fir_single.txt") + "'");
+    expect_near(figure(run, "gain"), 3.2, 1e-3, "one side of the input only, gain 3.2");
+
+    const std::string out = " --out '" + in_scratch("fir_bad.txt") + "'";
+    const std::string pads = " --in 'v(pad_p)' --in-neg 'v(pad_n)'";
+    expect_tool_failure("fir --wave '" + in_cases("garbled_nan.txt") + "' --in 'v(a)' --col 'v(a)'" + window_text + out,
+                        "fir on a waveform with a NaN");
+    expect_tool_failure("fir --wave '" + in_scratch("no_such_wave.txt") + "' --col 'v(sum_p)'" + pads + window_text + out,
+                        "fir on a missing waveform");
+    expect_tool_failure("fir --wave '" + in_scratch("fir.txt") + "' --col 'v(sum_p)'" + pads +
+                            " --step 2.5e-12 --taps 16 --from 100e-12 --to 6000e-12" + out,
+                        "fir window past the waveform's end");
+    expect_tool_failure("fir --wave '" + in_scratch("fir.txt") + "' --col 'v(sum_p)'" + pads +
+                            " --step 2.5e-12 --taps 16 --from 10e-12 --to 4975e-12" + out,
+                        "fir history before the waveform's start");
+    expect_tool_failure("fir --wave '" + in_scratch("fir.txt") + "' --col 'v(sum_p)'" + pads +
+                            " --step 2.5e-12 --taps 16 --from 100e-12 --to 250e-12" + out,
+                        "fir with 61 samples for 17 unknowns");
+    expect_tool_failure("fir --wave '" + in_scratch("fir.txt") + "' --col 'v(sum_p)'" + pads +
+                            " --step 2.5e-12 --taps 16 --from 100e-12 --to 4975e-12 --ridge -1" + out,
+                        "a negative ridge");
+    expect_tool_failure("fir --wave '" + in_scratch("fir.txt") + "' --col 'v(sum_p)'" + pads +
+                            " --step 2.5e-12 --taps 16 --from 100e-12 --to 4975e-12 --smooth nan" + out,
+                        "a NaN smoothing weight");
+    expect_tool_failure(base + pads + " --taps 1 --out x", "fir with --taps given twice");
+    expect_tool_failure("fir --wave '" + in_scratch("fir.txt") + "' --col 'v(sum_p)'" + pads +
+                            " --step 0 --taps 16 --from 100e-12 --to 4975e-12 --ridge 0 --smooth 0" + out,
+                        "a zero step");
+    expect_tool_failure(base + pads + " --out '" + in_scratch("no_such_dir/fir.txt") + "'", "an unwritable output file");
+
+    // a silent input cannot be fitted
+    write_fir_wave(in_scratch("fir_silent.txt"), std::vector<double>(x.size(), 0.0), y);
+    expect_tool_failure("fir --wave '" + in_scratch("fir_silent.txt") + "' --col 'v(sum_p)'" + pads + window_text + out,
+                        "fir on a silent input");
+}
+
+// A smooth response, 120 taps, seen only through a band-limited input: NRZ
+// levels every 80 ps with 30 ps ramps. The default penalties must leave the
+// gain and the output in that band, though not every tap, where they were.
+void test_fir_band_limited()
+{
+    section("fir: smooth 60 ps response from a band-limited input, default penalties");
+    std::vector<double> response(120, 0.0);
+    for (std::size_t k = 4; k < response.size(); ++k) {
+        const double s = (static_cast<double>(k) - 4.0) * fir_step / 20e-12;
+        response[k] = 0.25 * s * s * std::exp(-s) - 0.02 * s * std::exp(-s / 3.0);
+    }
+    double gain = 0.0;
+    for (double h : response)
+        gain += h;
+
+    const auto levels = random_input(200, 31);
+    const int per_bit = 32;
+    std::vector<double> x(levels.size() * per_bit), y(x.size());
+    for (std::size_t n = 0; n < x.size(); ++n) {
+        const std::size_t bit = n / per_bit, into = n % per_bit;
+        const double before = bit > 0 ? levels[bit - 1] : 0.0;
+        x[n] = into < 12 ? before + (levels[bit] - before) * static_cast<double>(into) / 12.0 : levels[bit];
+    }
+    for (std::size_t n = 0; n < x.size(); ++n)
+        y[n] = 0.004 + convolve(response, x, n);
+    write_fir_wave(in_scratch("fir_band.txt"), x, y);
+    const auto run = run_tool("fir --wave '" + in_scratch("fir_band.txt") +
+                              "' --in 'v(pad_p)' --in-neg 'v(pad_n)' --col 'v(sum_p)' --neg 'v(sum_n)'"
+                              " --step 2.5e-12 --taps 120 --from 400e-12 --to 15000e-12 --out '" +
+                              in_scratch("fir_band_params.txt") + "'");
+    expect(run.status == 0, "tool fir runs with its default penalties");
+    expect_near(figure(run, "gain"), gain, 0.01 * gain, "gain within 1 %");
+    expect(figure(run, "fit_rms_mv") < 0.01 * figure(run, "output_rms_mv"), "residual under 1 % of the output");
+    expect(figure(run, "tail_ratio") < 0.05, "last tenth under 5 % of the peak");
+}
+
+// A tanh limiter after the known response, offset -12 mV.
+FrontEnd limiter_front_end()
+{
+    FrontEnd front;
+    front.step = fir_step;
+    front.fir = known_fir;
+    for (int i = -30; i <= 30; ++i) {
+        const double v = 0.01 * i;
+        front.dc_in.push_back(v);
+        front.dc_out.push_back(0.2 * std::tanh(v / 0.08));
+    }
+    return front;
+}
+
+void write_front_end(const std::string& path, const FrontEnd& front, double out_scale, const std::string& extra)
+{
+    std::ofstream file(path);
+    file << "# front end\ncorner tt\nfe_dt_ps " << front.step * 1e12 << "\nfe_fir";
+    char text[40];
+    for (double h : front.fir) {
+        std::snprintf(text, sizeof text, " %.12g", h);
+        file << text;
+    }
+    file << "\ndc_in_mv";
+    for (double v : front.dc_in) {
+        std::snprintf(text, sizeof text, " %.12g", v * 1e3);
+        file << text;
+    }
+    file << "\ndc_out_mv";
+    for (double v : front.dc_out) {
+        std::snprintf(text, sizeof text, " %.12g", v * 1e3 * out_scale);
+        file << text;
+    }
+    file << "\n" << extra;
+}
+
+void test_fir_check()
+{
+    section("fir-check: tanh limiter after a known response, offset -12 mV");
+    const auto front = limiter_front_end();
+    const double gain = 1.6, offset = -0.012;
+    auto x = random_input(2000, 777);
+    for (auto& v : x)
+        v *= 10.0;  // +-0.2 V, deep into the limiter
+    std::vector<double> y(x.size()), time(x.size());
+    for (std::size_t n = 0; n < x.size(); ++n) {
+        time[n] = static_cast<double>(n) * fir_step;
+        y[n] = static_curve(front, convolve(known_fir, x, n) / gain) + offset;
+    }
+    expect_near(static_curve(front, 0.5), 0.2 * std::tanh(0.3 / 0.08), 1e-12, "the curve is flat beyond its last point");
+    expect_near(static_curve(front, 0.015), 0.1 * (std::tanh(0.01 / 0.08) + std::tanh(0.02 / 0.08)), 1e-12,
+                "the curve is linear between points");
+
+    std::vector<Instant> instants;
+    double power = 0.0;
+    for (std::size_t n = 100; n < 1990; n += 7) {
+        instants.push_back({time[n], 1});
+        power += y[n] * y[n];
+    }
+    const double signal_rms = std::sqrt(power / static_cast<double>(instants.size()));
+    write_fir_wave(in_scratch("check.txt"), x, y);
+    write_instants(in_scratch("check_instants.txt"), instants);
+    write_front_end(in_scratch("front.txt"), front, 1.0, "tap1_mv_per_code -2.5\n");
+
+    const auto result = compare_front_end(front, Trace(time, x, "x"), Trace(time, y, "y"), instants, offset);
+    expect_near(result.rms, 0.0, 1e-12, "the model reproduces its own output");
+    expect(result.samples == instants.size(), "every instant compared");
+
+    const std::string base = "fir-check --wave '" + in_scratch("check.txt") +
+                             "' --in 'v(pad_p)' --in-neg 'v(pad_n)' --col 'v(sum_p)' --neg 'v(sum_n)' --samples '" +
+                             in_scratch("check_instants.txt") + "'";
+    auto run = run_tool(base + " --params '" + in_scratch("front.txt") + "' --offset -0.012");
+    expect(run.status == 0, "tool fir-check runs");
+    expect_near(figure(run, "error_rms_mv"), 0.0, 1e-6, "tool error 0");
+    expect_near(figure(run, "signal_rms_mv"), signal_rms * 1e3, 1e-3, "tool signal rms");
+    run = run_tool(base + " --params '" + in_scratch("front.txt") + "' --offset 0.008");
+    expect_near(figure(run, "error_rms_mv"), 20.0, 1e-6, "an offset 20 mV off gives 20 mV rms");
+    expect_near(figure(run, "error_worst_mv"), 20.0, 1e-6, "and 20 mV worst, model above");
+
+    // Doubled output table: the error is the model's own output less the offset.
+    double doubled = 0.0;
+    for (const auto& instant : instants) {
+        const double v = y[static_cast<std::size_t>(std::lround(instant.time / fir_step))] - offset;
+        doubled += v * v;
+    }
+    write_front_end(in_scratch("front_doubled.txt"), front, 2.0, "");
+    run = run_tool(base + " --params '" + in_scratch("front_doubled.txt") + "' --offset -0.012");
+    expect_near(figure(run, "error_rms_mv"), 1e3 * std::sqrt(doubled / static_cast<double>(instants.size())), 1e-3,
+                "a DC table twice too large gives the known error");
+    run = run_tool("fir-check --wave '" + in_scratch("check.txt") +
+                   "' --in 'v(pad_n)' --in-neg 'v(pad_p)' --col 'v(sum_p)' --neg 'v(sum_n)' --samples '" +
+                   in_scratch("check_instants.txt") + "' --params '" + in_scratch("front.txt") + "' --offset -0.012");
+    expect(figure(run, "error_rms_mv") > 100.0, "an input pair swapped gives an error above 100 mV rms");
+
+    // broken parameter files
+    const std::vector<std::pair<std::string, std::string>> broken = {
+        {"fe_dt_ps 2.5\nfe_fir 1 2\ndc_in_mv -1 1\n", "dc_out_mv missing"},
+        {"fe_dt_ps 2.5\nfe_fir 1 2\nfe_fir 1 2\ndc_in_mv -1 1\ndc_out_mv -1 1\n", "fe_fir twice"},
+        {"fe_dt_ps 2.5\nfe_fir 1 2\ndc_in_mv 1 -1\ndc_out_mv -1 1\n", "dc_in_mv decreasing"},
+        {"fe_dt_ps 2.5\nfe_fir 1 2\ndc_in_mv -1 0 1\ndc_out_mv -1 1\n", "dc tables of unequal length"},
+        {"fe_dt_ps 2.5\nfe_fir 1 nan\ndc_in_mv -1 1\ndc_out_mv -1 1\n", "a NaN tap"},
+        {"fe_dt_ps 2.5 2.5\nfe_fir 1 2\ndc_in_mv -1 1\ndc_out_mv -1 1\n", "two steps"},
+        {"fe_dt_ps 2.5\nfe_fir 1 -1\ndc_in_mv -1 1\ndc_out_mv -1 1\n", "a FIR summing to zero"},
+        {"fe_dt_ps 2.5\nfe_fir\ndc_in_mv -1 1\ndc_out_mv -1 1\n", "fe_fir without values"},
+    };
+    int index = 0;
+    for (const auto& [text, what] : broken) {
+        const std::string path = in_scratch("front_broken_" + std::to_string(index++) + ".txt");
+        std::ofstream(path) << text;
+        expect_error([&] { read_front_end(path); }, what);
+    }
+    expect_tool_failure(base + " --params '" + in_scratch("no_such_params.txt") + "' --offset 0", "a missing parameter file");
+    expect_tool_failure("fir-check --wave '" + in_cases("cut_row.txt") + "' --in 'v(a)' --col 'v(a)' --samples '" +
+                            in_scratch("check_instants.txt") + "' --params '" + in_scratch("front.txt") + "' --offset 0",
+                        "a waveform with a short row");
+    write_instants(in_scratch("check_late.txt"), {{time[100], 1}, {time.back() + 1e-12, 1}});
+    expect_tool_failure(base.substr(0, base.find("--samples")) + "--samples '" + in_scratch("check_late.txt") +
+                            "' --params '" + in_scratch("front.txt") + "' --offset 0",
+                        "instants past the waveform's end");
+    write_instants(in_scratch("check_few.txt"), std::vector<Instant>(instants.begin(), instants.begin() + 19));
+    expect_tool_failure(base.substr(0, base.find("--samples")) + "--samples '" + in_scratch("check_few.txt") +
+                            "' --params '" + in_scratch("front.txt") + "' --offset 0",
+                        "19 instants");
+}
+
+// -----------------------------------------------------------------------------
+// Pulse sums
+// -----------------------------------------------------------------------------
+double pad_pulse(double t)
+{
+    // 1 ns of line delay, then a 60 mV peak with a slow tail
+    const double s = t - 1e-9;
+    return s <= 0.0 ? 0.0 : 0.06 * (s / 40e-12) * std::exp(1.0 - s / 40e-12);
+}
+
+void test_superpose()
+{
+    section("superpose: PRBS7 pad waveform from a known pulse");
+    const double lead = 200e-12, length = 2.4e-9;
+    const auto bits = prbs7_bits(5, 60);
+    {
+        std::ofstream file(in_scratch("pad_pulse.txt"));
+        file << "time pad\n";
+        char text[64];
+        for (int n = 0; n * fir_step <= length + 1e-15; ++n) {
+            std::snprintf(text, sizeof text, "%.6e %.9e\n", n * fir_step, pad_pulse(n * fir_step));
+            file << text;
+        }
+    }
+    {
+        std::ifstream in(in_scratch("pad_pulse.txt"));
+        std::ofstream out(in_scratch("pad_pulse_double.txt"));
+        std::string line;
+        std::getline(in, line);
+        out << line << '\n';
+        double t = 0.0, v = 0.0;
+        while (in >> t >> v)
+            out << t << ' ' << 2.0 * v << '\n';
+    }
+    std::vector<double> time, pad_p, pad_n;
+    for (int n = 0; n * 1e-12 <= lead + 60 * ui + 1e-15; ++n) {
+        const double t = n * 1e-12;
+        double v = 0.0;
+        for (std::size_t i = 0; i < bits.size(); ++i) {
+            const double age = t - lead - static_cast<double>(i) * ui;
+            if (age >= 0.0 && age <= length)
+                v += (2.0 * bits[i] - 1.0) * pad_pulse(age);
+        }
+        time.push_back(t);
+        pad_p.push_back(0.5 + v / 2);
+        pad_n.push_back(0.5 - v / 2);
+    }
+    write_wave(in_scratch("pads.txt"), {"v(pad_p)", "v(pad_n)"}, time, {pad_p, pad_n});
+    write_bits(in_scratch("pad_bits.txt"), bits);
+    std::vector<int> inverted;
+    for (int b : bits)
+        inverted.push_back(1 - b);
+    write_bits(in_scratch("pad_bits_inverted.txt"), inverted);
+
+    auto command = [&](const std::string& pulse, const std::string& bit_file, const std::string& to) {
+        return "superpose --pulse '" + in_scratch(pulse) + "' --bits '" + in_scratch(bit_file) +
+               "' --lead 200e-12 --ui 80e-12 --wave '" + in_scratch("pads.txt") +
+               "' --col 'v(pad_p)' --neg 'v(pad_n)' --from 1.3e-9 --to " + to + " --step 2.5e-12";
+    };
+    auto run = run_tool(command("pad_pulse.txt", "pad_bits.txt", "5e-9"));
+    expect(run.status == 0, "tool superpose runs");
+    const double signal = figure(run, "signal_rms_mv");
+    expect(signal > 20.0, "the pads carry signal in the window");
+    expect_near(figure(run, "error_rms_mv"), 0.0, 1e-3 * signal, "the sum of pulses reproduces the pads");
+    run = run_tool(command("pad_pulse_double.txt", "pad_bits.txt", "5e-9"));
+    expect_near(figure(run, "error_rms_mv"), signal, 1e-3 * signal, "a pulse twice too large errs by the signal");
+    run = run_tool(command("pad_pulse.txt", "pad_bits_inverted.txt", "5e-9"));
+    expect_near(figure(run, "error_rms_mv"), 2 * signal, 2e-3 * signal, "inverted bits err by twice the signal");
+
+    expect_tool_failure(command("pad_pulse.txt", "pad_bits.txt", "5.2e-9"), "a window past the pattern's end");
+    expect_tool_failure(command("no_such_pulse.txt", "pad_bits.txt", "5e-9"), "a missing pulse file");
+    expect_tool_failure(command("pad_pulse.txt", "no_such_bits.txt", "5e-9"), "a missing bit file");
+    {
+        std::ofstream(in_scratch("pad_pulse_nan.txt")) << "time pad\n0 0\n2.5e-12 nan\n5e-12 0\n";
+        std::ofstream(in_scratch("pad_pulse_named.txt")) << "time v(pad)\n0 0\n2.5e-12 0.01\n5e-12 0\n";
+        std::ofstream(in_scratch("pad_pulse_late.txt")) << "time pad\n1e-12 0\n2.5e-12 0.01\n5e-12 0\n";
+    }
+    expect_tool_failure(command("pad_pulse_nan.txt", "pad_bits.txt", "5e-9"), "a pulse file with a NaN");
+    expect_tool_failure(command("pad_pulse_named.txt", "pad_bits.txt", "5e-9"), "a pulse file without a 'pad' column");
+    expect_tool_failure(command("pad_pulse_late.txt", "pad_bits.txt", "5e-9"), "a pulse that starts after its bit");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -1261,6 +1640,9 @@ int main(int argc, char** argv)
         {"crossing", test_crossing},           {"dfe taps", test_dfe_taps},
         {"dfe feedback", test_dfe_feedback},   {"dfe garbage", test_dfe_garbage},
         {"dfe failures", test_dfe_failures},   {"malformed", test_malformed},
+        {"fir", test_fir},                     {"fir band limited", test_fir_band_limited},
+        {"fir check", test_fir_check},
+        {"superpose", test_superpose},
     };
     for (const auto& [name, test] : tests) {
         try {

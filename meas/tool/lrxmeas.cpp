@@ -5,6 +5,7 @@
 #include "dfe.hpp"
 #include "energy.hpp"
 #include "eye.hpp"
+#include "fir.hpp"
 #include "prbs.hpp"
 #include "pulse.hpp"
 #include "text.hpp"
@@ -41,6 +42,12 @@ const char* usage_text = R"(usage: lrxmeas COMMAND --option value ...
           [--direction rising|falling|either]
   dfe-eye --wave F --col A [--neg B] --samples FILE --phase 0|1 --ui T
           --step T --tap1 MV --tap2 MV --feedback T [--iterations N]
+  fir     --wave F --in X [--in-neg XN] --col A [--neg B] --step T
+          --taps N --from T --to T [--ridge R] [--smooth S] --out FILE
+  fir-check --wave F --in X [--in-neg XN] --col A [--neg B] --params FILE
+          --samples FILE --offset V
+  superpose --pulse FILE --bits FILE --lead T --ui T --wave F --col A [--neg B]
+          --from T --to T --step T
 
 Times in seconds, voltages in volts, DFE taps in mV. Results go to stdout as 'name = value'.
 )";
@@ -369,6 +376,80 @@ int run_dfe_eye(int argc, char** argv)
     return 0;
 }
 
+int run_fir(int argc, char** argv)
+{
+    const Options options(argc, argv, {"wave", "in", "col", "step", "taps", "from", "to", "out"},
+                          {"in-neg", "neg", "ridge", "smooth"});
+    FirWindow window;
+    window.step = options.number("step");
+    window.taps = static_cast<int>(options.count("taps", 2));
+    window.from = options.number("from");
+    window.to = options.number("to");
+    window.ridge = options.has("ridge") ? options.number("ridge") : 1e-6;
+    window.smooth = options.has("smooth") ? options.number("smooth") : 1e-2;
+
+    const auto wave = Waveform::read(options.text("wave"));
+    const auto fit = fit_fir(wave.trace(options.text("in"), options.text("in-neg")), signal_of(wave, options), window);
+
+    // The file is built in full before it is opened, as the prbs deck is.
+    std::ostringstream text;
+    text.precision(9);
+    text << "fe_dt_ps " << window.step * 1e12 << "\nfe_fir";
+    for (double h : fit.taps)
+        text << ' ' << h;
+    text << '\n';
+    std::ofstream file(options.text("out"));
+    if (!file)
+        throw MeasError("cannot write " + options.text("out"));
+    file << text.str();
+    file.close();
+    if (!file)
+        throw MeasError("writing " + options.text("out") + " failed");
+
+    print("gain", fit.gain);
+    print("offset_mv", fit.offset * 1e3);
+    print("fit_rms_mv", fit.fit_rms * 1e3);
+    print("output_rms_mv", fit.output_rms * 1e3);
+    print_count("peak_index", static_cast<std::size_t>(fit.peak_index));
+    print("tail_ratio", fit.tail);
+    print_count("samples", fit.samples);
+    return 0;
+}
+
+int run_fir_check(int argc, char** argv)
+{
+    const Options options(argc, argv, {"wave", "in", "col", "params", "samples", "offset"}, {"in-neg", "neg"});
+    const auto front = read_front_end(options.text("params"));
+    const double offset = options.number("offset");
+    const auto wave = Waveform::read(options.text("wave"));
+    const auto instants = read_instants(options.text("samples"));
+    const auto result = compare_front_end(front, wave.trace(options.text("in"), options.text("in-neg")),
+                                          signal_of(wave, options), instants, offset);
+    print("error_rms_mv", result.rms * 1e3);
+    print("error_worst_mv", result.worst * 1e3);
+    std::printf("worst_time = %.12g\n", result.worst_time);
+    print("signal_rms_mv", result.signal_rms * 1e3);
+    print_count("samples", result.samples);
+    return 0;
+}
+
+int run_superpose(int argc, char** argv)
+{
+    const Options options(argc, argv, {"pulse", "bits", "lead", "ui", "wave", "col", "from", "to", "step"}, {"neg"});
+    const auto pulse = Waveform::read(options.text("pulse")).trace("pad");
+    const auto bits = read_bits(options.text("bits"));
+    const auto wave = Waveform::read(options.text("wave"));
+    const auto result = compare_pulse_sum(pulse, bits, options.number("lead"), options.number("ui"),
+                                          signal_of(wave, options), options.number("from"), options.number("to"),
+                                          options.number("step"));
+    print("error_rms_mv", result.rms * 1e3);
+    print("error_worst_mv", result.worst * 1e3);
+    std::printf("worst_time = %.12g\n", result.worst_time);
+    print("signal_rms_mv", result.signal_rms * 1e3);
+    print_count("samples", result.samples);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -376,7 +457,8 @@ int main(int argc, char** argv)
     const std::map<std::string, std::function<int(int, char**)>> commands = {
         {"prbs", run_prbs},   {"pulse", run_pulse}, {"eye", run_eye},     {"check", run_check},
         {"energy", run_energy}, {"worst", run_worst}, {"sample", run_sample}, {"mean", run_mean},
-        {"crossing", run_crossing}, {"dfe-eye", run_dfe_eye},
+        {"crossing", run_crossing}, {"dfe-eye", run_dfe_eye}, {"fir", run_fir},
+        {"fir-check", run_fir_check}, {"superpose", run_superpose},
     };
     if (argc < 2 || commands.find(argv[1]) == commands.end()) {
         if (argc >= 2 && std::string(argv[1]) == "help") {
