@@ -20,9 +20,9 @@ Nreset_ln    ln         ck       vdd        vdd pmos_lvt l=20n nfin=2  delvtrand
 Nreset_xp    xp         ck       vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,10),2)} $ see note below
 Nreset_xn    xn         ck       vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,11),2)} $ as Nreset_xp
 
-* The X nodes carry the trim and threshold capacitors, which must be back at
-* vdd before the next edge. With one fin each the last decision favoured the
-* opposite next one over a 2.5 mV band, so both resets have two fins.
+* The X nodes must be back at vdd before the next edge, or the last decision
+* favours the opposite next one (over a 2.5 mV band with one-fin resets), so
+* both resets have two fins.
 
 * ------------------------------------------------------------------------------
 * Output latch
@@ -44,119 +44,134 @@ Nkeep_np     q_n        q_p      vdd        vdd pmos_lvt l=20n nfin=1  delvtrand
 Nkeep_nn     q_n        q_p      vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,23),1)} $ as above
 
 * ------------------------------------------------------------------------------
-* Code inverters
+* Trim DAC
 * ------------------------------------------------------------------------------
-* Static codes, so every inverter is one fin (minimum size).
-Ninv_trim5p  trim_5_b   trim_5   vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,24),1)}
-Ninv_trim5n  trim_5_b   trim_5   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,25),1)}
-Ninv_trim4p  trim_4_b   trim_4   vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,26),1)}
-Ninv_trim4n  trim_4_b   trim_4   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,27),1)}
-Ninv_trim3p  trim_3_b   trim_3   vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,28),1)}
-Ninv_trim3n  trim_3_b   trim_3   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,29),1)}
-Ninv_trim2p  trim_2_b   trim_2   vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,30),1)}
-Ninv_trim2n  trim_2_b   trim_2   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,31),1)}
-Ninv_trim1p  trim_1_b   trim_1   vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,32),1)}
-Ninv_trim1n  trim_1_b   trim_1   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,33),1)}
-Ninv_trim0p  trim_0_b   trim_0   vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,34),1)}
-Ninv_trim0n  trim_0_b   trim_0   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,35),1)}
-Ninv_thr5p   thr_5_b    thr_5    vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,36),1)}
-Ninv_thr5n   thr_5_b    thr_5    vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,37),1)}
-Ninv_thr4p   thr_4_b    thr_4    vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,38),1)}
-Ninv_thr4n   thr_4_b    thr_4    vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,39),1)}
-Ninv_thr3p   thr_3_b    thr_3    vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,40),1)}
-Ninv_thr3n   thr_3_b    thr_3    vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,41),1)}
-Ninv_thr2p   thr_2_b    thr_2    vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,42),1)}
-Ninv_thr2n   thr_2_b    thr_2    vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,43),1)}
-Ninv_thr1p   thr_1_b    thr_1    vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,44),1)}
-Ninv_thr1n   thr_1_b    thr_1    vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,45),1)}
-Ninv_thr0p   thr_0_b    thr_0    vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,46),1)}
-Ninv_thr0n   thr_0_b    thr_0    vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,47),1)}
-
-* ------------------------------------------------------------------------------
-* Trim capacitors
-* ------------------------------------------------------------------------------
-* Capacitance added on xp raises the switching point, on xn lowers it. Bits 0
-* to 4 load xp, the sign bit loads xn, and every branch has an off twin on the
-* other side so that code 0 loads both sides alike.
+* Sign and magnitude, built as the threshold DAC below. A code above zero
+* pulls its units from xn and raises the switching point, a code below zero
+* pulls its magnitude from xp, so no code pulls from both sides. Below zero
+* the magnitude is the clear bits plus one, and the extra unit branch on xp
+* adds the one. NOR gates steer each bit to its side.
 *
-* The small bits hang in series from the X node and their switch ties the far
-* plate to vdd. An NMOS to vss was tried first, but the floating plate then
-* fell below vss as X discharged, turned its switch on and made the weights
-* depend on the code. The large bits switch a grounded capacitor through a
-* transmission gate, which adds little load when off.
+* Two's complement branches, with the sign bit pulling 32 units from xp,
+* left 31 units on each side at code -1, and the common-mode current moved
+* the switching point there by more than one unit.
 
-* bits 0 to 3, series
-Ctrim0_p     xp         trimcap0_p {0.097f*cscale}
-Ctrim0_n     xn         trimcap0_n {0.097f*cscale}
-Ctrim1_p     xp         trimcap1_p {0.151f*cscale}
-Ctrim1_n     xn         trimcap1_n {0.151f*cscale}
-Ctrim2_p     xp         trimcap2_p {0.242f*cscale}
-Ctrim2_n     xn         trimcap2_n {0.242f*cscale}
-Ctrim3_p     xp         trimcap3_p {0.405f*cscale}
-Ctrim3_n     xn         trimcap3_n {0.405f*cscale}
-Nswitch_t0p  trimcap0_p trim_0_b vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,48),1)} $ off capacitance sets the floor of the step
-Nswitch_t0n  trimcap0_n vdd      vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,49),1)} $ off twin
-Nswitch_t1p  trimcap1_p trim_1_b vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,50),1)} $ as Nswitch_t0p
-Nswitch_t1n  trimcap1_n vdd      vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,51),1)} $ off twin
-Nswitch_t2p  trimcap2_p trim_2_b vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,52),1)} $ as Nswitch_t0p
-Nswitch_t2n  trimcap2_n vdd      vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,53),1)} $ off twin
-Nswitch_t3p  trimcap3_p trim_3_b vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,54),1)} $ as Nswitch_t0p
-Nswitch_t3n  trimcap3_n vdd      vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,55),1)} $ off twin
+* code inverters
+Ninv_trim0p  trim_0_b   trim_0   vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,24),1)} $ static code, one fin
+Ninv_trim0n  trim_0_b   trim_0   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,25),1)} $ static code, one fin
+Ninv_trim1p  trim_1_b   trim_1   vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,26),1)} $ static code, one fin
+Ninv_trim1n  trim_1_b   trim_1   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,27),1)} $ static code, one fin
+Ninv_trim2p  trim_2_b   trim_2   vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,28),1)} $ static code, one fin
+Ninv_trim2n  trim_2_b   trim_2   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,29),1)} $ static code, one fin
+Ninv_trim3p  trim_3_b   trim_3   vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,30),1)} $ static code, one fin
+Ninv_trim3n  trim_3_b   trim_3   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,31),1)} $ static code, one fin
+Ninv_trim4p  trim_4_b   trim_4   vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,32),1)} $ static code, one fin
+Ninv_trim4n  trim_4_b   trim_4   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,33),1)} $ static code, one fin
+Ninv_trim5p  trim_5_b   trim_5   vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,34),1)} $ static code, one fin
+Ninv_trim5n  trim_5_b   trim_5   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,35),1)} $ static code, one fin
 
-* bits 4 and 5, transmission gates
-Ngate_t4pn   xp         trim_4   trimcap4_p vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,56),2)} $ 2 fins, so R x C stays under 2 ps
-Ngate_t4pp   xp         trim_4_b trimcap4_p vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,57),2)} $ as Ngate_t4pn
-Ngate_t4nn   xn         vss      trimcap4_n vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,58),2)} $ off twin
-Ngate_t4np   xn         vdd      trimcap4_n vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,59),2)} $ off twin
-Ngate_t5nn   xn         trim_5   trimcap5_n vss nmos_lvt l=20n nfin=5  delvtrand={dvt(lrxkey(mkey,60),5)} $ 5 fins, so R x C stays under 2 ps
-Ngate_t5np   xn         trim_5_b trimcap5_n vdd pmos_lvt l=20n nfin=5  delvtrand={dvt(lrxkey(mkey,61),5)} $ as Ngate_t5nn
-Ngate_t5pn   xp         vss      trimcap5_p vss nmos_lvt l=20n nfin=5  delvtrand={dvt(lrxkey(mkey,62),5)} $ off twin
-Ngate_t5pp   xp         vdd      trimcap5_p vdd pmos_lvt l=20n nfin=5  delvtrand={dvt(lrxkey(mkey,63),5)} $ off twin
-Ctrim4_p     trimcap4_p vss        {0.170f*cscale}
-Ctrim4_n     trimcap4_n vss        {0.170f*cscale}
-Ctrim5_n     trimcap5_n vss        {0.430f*cscale}
-Ctrim5_p     trimcap5_p vss        {0.430f*cscale}
+* steering, xn gate = bit and not sign, xp gate = sign and not bit
+Nnor_n0_p1   nmid0      trim_5   vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,100),2)} $ twice the switch fins in series, so the gate holds against the tail's swing
+Nnor_n0_p2   gn0        trim_0_b nmid0      vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,101),2)} $ as Nnor_n0_p1
+Nnor_n0_n1   gn0        trim_5   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,102),1)} $ static, one fin
+Nnor_n0_n2   gn0        trim_0_b vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,103),1)} $ static, one fin
+Nnor_p0_p1   pmid0      trim_5_b vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,104),2)} $ as Nnor_n0_p1
+Nnor_p0_p2   gp0        trim_0   pmid0      vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,105),2)} $ as Nnor_n0_p1
+Nnor_p0_n1   gp0        trim_5_b vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,106),1)} $ static, one fin
+Nnor_p0_n2   gp0        trim_0   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,107),1)} $ static, one fin
+Nnor_n1_p1   nmid1      trim_5   vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,108),2)} $ twice the switch fins in series, as Nnor_n0_p1
+Nnor_n1_p2   gn1        trim_1_b nmid1      vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,109),2)} $ as Nnor_n1_p1
+Nnor_n1_n1   gn1        trim_5   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,110),1)} $ static, one fin
+Nnor_n1_n2   gn1        trim_1_b vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,111),1)} $ static, one fin
+Nnor_p1_p1   pmid1      trim_5_b vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,112),2)} $ as Nnor_n1_p1
+Nnor_p1_p2   gp1        trim_1   pmid1      vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,113),2)} $ as Nnor_n1_p1
+Nnor_p1_n1   gp1        trim_5_b vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,114),1)} $ static, one fin
+Nnor_p1_n2   gp1        trim_1   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,115),1)} $ static, one fin
+Nnor_n2_p1   nmid2      trim_5   vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,116),2)} $ twice the switch fins in series, as Nnor_n0_p1
+Nnor_n2_p2   gn2        trim_2_b nmid2      vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,117),2)} $ as Nnor_n2_p1
+Nnor_n2_n1   gn2        trim_5   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,118),1)} $ static, one fin
+Nnor_n2_n2   gn2        trim_2_b vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,119),1)} $ static, one fin
+Nnor_p2_p1   pmid2      trim_5_b vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,120),2)} $ as Nnor_n2_p1
+Nnor_p2_p2   gp2        trim_2   pmid2      vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,121),2)} $ as Nnor_n2_p1
+Nnor_p2_n1   gp2        trim_5_b vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,122),1)} $ static, one fin
+Nnor_p2_n2   gp2        trim_2   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,123),1)} $ static, one fin
+Nnor_n3_p1   nmid3      trim_5   vdd        vdd pmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,124),4)} $ twice the switch fins in series, as Nnor_n0_p1
+Nnor_n3_p2   gn3        trim_3_b nmid3      vdd pmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,125),4)} $ as Nnor_n3_p1
+Nnor_n3_n1   gn3        trim_5   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,126),1)} $ static, one fin
+Nnor_n3_n2   gn3        trim_3_b vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,127),1)} $ static, one fin
+Nnor_p3_p1   pmid3      trim_5_b vdd        vdd pmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,128),4)} $ as Nnor_n3_p1
+Nnor_p3_p2   gp3        trim_3   pmid3      vdd pmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,129),4)} $ as Nnor_n3_p1
+Nnor_p3_n1   gp3        trim_5_b vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,130),1)} $ static, one fin
+Nnor_p3_n2   gp3        trim_3   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,131),1)} $ static, one fin
+Nnor_n4_p1   nmid4      trim_5   vdd        vdd pmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,132),8)} $ twice the switch fins in series, as Nnor_n0_p1
+Nnor_n4_p2   gn4        trim_4_b nmid4      vdd pmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,133),8)} $ as Nnor_n4_p1
+Nnor_n4_n1   gn4        trim_5   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,134),1)} $ static, one fin
+Nnor_n4_n2   gn4        trim_4_b vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,135),1)} $ static, one fin
+Nnor_p4_p1   pmid4      trim_5_b vdd        vdd pmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,136),8)} $ as Nnor_n4_p1
+Nnor_p4_p2   gp4        trim_4   pmid4      vdd pmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,137),8)} $ as Nnor_n4_p1
+Nnor_p4_n1   gp4        trim_5_b vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,138),1)} $ static, one fin
+Nnor_p4_n2   gp4        trim_4   vss        vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,139),1)} $ static, one fin
+
+* branches
+Rtrim0_n     xn         trimsw0_n  {320k*rscale}
+Rtrim1_n     xn         trimsw1_n  {160k*rscale}
+Rtrim2_n     xn         trimsw2_n  {80k*rscale}
+Rtrim3_n     xn         trimsw3_n  {40k*rscale}
+Rtrim4_n     xn         trimsw4_n  {20k*rscale}
+Rtrimu_n     xn         trimswu_n  {320k*rscale}
+Rtrim0_p     xp         trimsw0_p  {320k*rscale}
+Rtrim1_p     xp         trimsw1_p  {160k*rscale}
+Rtrim2_p     xp         trimsw2_p  {80k*rscale}
+Rtrim3_p     xp         trimsw3_p  {40k*rscale}
+Rtrim4_p     xp         trimsw4_p  {20k*rscale}
+Rtrimu_p     xp         trimswu_p  {320k*rscale}
+Nswitch_t0n  trimsw0_n  gn0      tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,48),1)} $ 1 fin, on-resistance about 3 % of its resistor, 38 uA/fin tt table
+Nswitch_t1n  trimsw1_n  gn1      tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,50),1)} $ as Nswitch_t0n, about 6 %
+Nswitch_t2n  trimsw2_n  gn2      tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,52),1)} $ as Nswitch_t0n, about 11 %
+Nswitch_t3n  trimsw3_n  gn3      tail       vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,54),2)} $ fins scale with the conductance, about 11 %
+Nswitch_t4n  trimsw4_n  gn4      tail       vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,56),4)} $ fins scale with the conductance, about 11 %
+Nswitch_tun  trimswu_n  vss      tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,58),1)} $ off copy of the unit branch
+Nswitch_t0p  trimsw0_p  gp0      tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,49),1)} $ as Nswitch_t0n
+Nswitch_t1p  trimsw1_p  gp1      tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,51),1)} $ as Nswitch_t1n
+Nswitch_t2p  trimsw2_p  gp2      tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,53),1)} $ as Nswitch_t2n
+Nswitch_t3p  trimsw3_p  gp3      tail       vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,55),2)} $ as Nswitch_t3n
+Nswitch_t4p  trimsw4_p  gp4      tail       vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,57),4)} $ as Nswitch_t4n
+Nswitch_tup  trimswu_p  trim_5   tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,59),1)} $ the extra unit, as Nswitch_t0n
 
 * ------------------------------------------------------------------------------
-* Threshold capacitors
+* Threshold DAC
 * ------------------------------------------------------------------------------
-* Built as the trim, with every bit on xp, so the code raises the switching
-* point. The steps shrink toward the top code because each added capacitor
-* slows an X node that is already heavily loaded.
-
-* bits 0 to 2, series
-Cthr0_p      xp         thrcap0_p  {0.134f*cscale}
-Cthr0_n      xn         thrcap0_n  {0.134f*cscale}
-Cthr1_p      xp         thrcap1_p  {0.213f*cscale}
-Cthr1_n      xn         thrcap1_n  {0.213f*cscale}
-Cthr2_p      xp         thrcap2_p  {0.352f*cscale}
-Cthr2_n      xn         thrcap2_n  {0.352f*cscale}
-Nswitch_h0p  thrcap0_p  thr_0_b  vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,64),1)} $ as Nswitch_t0p
-Nswitch_h0n  thrcap0_n  vdd      vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,65),1)} $ off twin
-Nswitch_h1p  thrcap1_p  thr_1_b  vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,66),1)} $ as Nswitch_t0p
-Nswitch_h1n  thrcap1_n  vdd      vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,67),1)} $ off twin
-Nswitch_h2p  thrcap2_p  thr_2_b  vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,68),1)} $ as Nswitch_t0p
-Nswitch_h2n  thrcap2_n  vdd      vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,69),1)} $ off twin
-
-* bits 3 to 5, transmission gates
-Ngate_h3pn   xp         thr_3    thrcap3_p  vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,70),2)} $ 2 fins, so R x C stays under 2 ps
-Ngate_h3pp   xp         thr_3_b  thrcap3_p  vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,71),2)} $ as Ngate_h3pn
-Ngate_h3nn   xn         vss      thrcap3_n  vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,72),2)} $ off twin
-Ngate_h3np   xn         vdd      thrcap3_n  vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,73),2)} $ off twin
-Ngate_h4pn   xp         thr_4    thrcap4_p  vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,74),4)} $ 4 fins, so R x C stays under 2 ps
-Ngate_h4pp   xp         thr_4_b  thrcap4_p  vdd pmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,75),4)} $ as Ngate_h4pn
-Ngate_h4nn   xn         vss      thrcap4_n  vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,76),4)} $ off twin
-Ngate_h4np   xn         vdd      thrcap4_n  vdd pmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,77),4)} $ off twin
-Ngate_h5pn   xp         thr_5    thrcap5_p  vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,78),8)} $ 8 fins, so R x C stays under 2 ps
-Ngate_h5pp   xp         thr_5_b  thrcap5_p  vdd pmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,79),8)} $ as Ngate_h5pn
-Ngate_h5nn   xn         vss      thrcap5_n  vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,80),8)} $ off twin
-Ngate_h5np   xn         vdd      thrcap5_n  vdd pmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,81),8)} $ off twin
-Cthr3_p      thrcap3_p  vss        {0.085f*cscale}
-Cthr3_n      thrcap3_n  vss        {0.085f*cscale}
-Cthr4_p      thrcap4_p  vss        {0.346f*cscale}
-Cthr4_n      thrcap4_n  vss        {0.346f*cscale}
-Cthr5_p      thrcap5_p  vss        {0.914f*cscale}
-Cthr5_n      thrcap5_n  vss        {0.914f*cscale}
+* A set bit pulls extra current from xn during evaluation, so the code raises
+* the switching point. Each branch is a resistor and a switch to the tail, so
+* it conducts only while the clock is high, and the resistors set binary
+* conductances that add exactly. The xp side holds an off copy of every branch
+* so that code 0 loads both sides alike. Switch fins scale with the branch
+* conductance, so every switch has the same share of its branch and the bits
+* stay binary; the smallest bits have one fin and a smaller share.
+Rthr0_n      xn         thrsw0_n   {256k*rscale}
+Rthr1_n      xn         thrsw1_n   {128k*rscale}
+Rthr2_n      xn         thrsw2_n   {64k*rscale}
+Rthr3_n      xn         thrsw3_n   {32k*rscale}
+Rthr4_n      xn         thrsw4_n   {16k*rscale}
+Rthr5_n      xn         thrsw5_n   {8k*rscale}
+Rthr0_p      xp         thrsw0_p   {256k*rscale}
+Rthr1_p      xp         thrsw1_p   {128k*rscale}
+Rthr2_p      xp         thrsw2_p   {64k*rscale}
+Rthr3_p      xp         thrsw3_p   {32k*rscale}
+Rthr4_p      xp         thrsw4_p   {16k*rscale}
+Rthr5_p      xp         thrsw5_p   {8k*rscale}
+Nswitch_h0n  thrsw0_n   thr_0    tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,64),1)} $ 1 fin, on-resistance under 4 % of its resistor, 38 uA/fin tt table
+Nswitch_h1n  thrsw1_n   thr_1    tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,66),1)} $ as Nswitch_h0n, under 7 %
+Nswitch_h2n  thrsw2_n   thr_2    tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,68),1)} $ as Nswitch_h0n, under 14 %
+Nswitch_h3n  thrsw3_n   thr_3    tail       vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,70),2)} $ fins scale with the conductance, under 14 %
+Nswitch_h4n  thrsw4_n   thr_4    tail       vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,74),4)} $ fins scale with the conductance, under 14 %
+Nswitch_h5n  thrsw5_n   thr_5    tail       vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,78),8)} $ fins scale with the conductance, under 14 %
+Nswitch_h0p  thrsw0_p   vss      tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,65),1)} $ off copy
+Nswitch_h1p  thrsw1_p   vss      tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,67),1)} $ off copy
+Nswitch_h2p  thrsw2_p   vss      tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,69),1)} $ off copy
+Nswitch_h3p  thrsw3_p   vss      tail       vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,71),2)} $ off copy
+Nswitch_h4p  thrsw4_p   vss      tail       vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,75),4)} $ off copy
+Nswitch_h5p  thrsw5_p   vss      tail       vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,79),8)} $ off copy
 
 * ------------------------------------------------------------------------------
 * Wire load
@@ -170,41 +185,55 @@ Cw_bp            bp          vss {0.15f*cscale*wire}
 Cw_bn            bn          vss {0.15f*cscale*wire}
 Cw_q_p           q_p         vss {0.15f*cscale*wire}
 Cw_q_n           q_n         vss {0.15f*cscale*wire}
-Cw_trim_5_b      trim_5_b    vss {0.15f*cscale*wire}
-Cw_trim_4_b      trim_4_b    vss {0.15f*cscale*wire}
-Cw_trim_3_b      trim_3_b    vss {0.15f*cscale*wire}
-Cw_trim_2_b      trim_2_b    vss {0.15f*cscale*wire}
-Cw_trim_1_b      trim_1_b    vss {0.15f*cscale*wire}
 Cw_trim_0_b      trim_0_b    vss {0.15f*cscale*wire}
-Cw_thr_5_b       thr_5_b     vss {0.15f*cscale*wire}
-Cw_thr_4_b       thr_4_b     vss {0.15f*cscale*wire}
-Cw_thr_3_b       thr_3_b     vss {0.15f*cscale*wire}
-Cw_thr_2_b       thr_2_b     vss {0.15f*cscale*wire}
-Cw_thr_1_b       thr_1_b     vss {0.15f*cscale*wire}
-Cw_thr_0_b       thr_0_b     vss {0.15f*cscale*wire}
-Cw_trimcap0_p    trimcap0_p  vss {0.15f*cscale*wire}
-Cw_trimcap0_n    trimcap0_n  vss {0.15f*cscale*wire}
-Cw_trimcap1_p    trimcap1_p  vss {0.15f*cscale*wire}
-Cw_trimcap1_n    trimcap1_n  vss {0.15f*cscale*wire}
-Cw_trimcap2_p    trimcap2_p  vss {0.15f*cscale*wire}
-Cw_trimcap2_n    trimcap2_n  vss {0.15f*cscale*wire}
-Cw_trimcap3_p    trimcap3_p  vss {0.15f*cscale*wire}
-Cw_trimcap3_n    trimcap3_n  vss {0.15f*cscale*wire}
-Cw_trimcap4_p    trimcap4_p  vss {0.15f*cscale*wire}
-Cw_trimcap4_n    trimcap4_n  vss {0.15f*cscale*wire}
-Cw_trimcap5_p    trimcap5_p  vss {0.15f*cscale*wire}
-Cw_trimcap5_n    trimcap5_n  vss {0.15f*cscale*wire}
-Cw_thrcap0_p     thrcap0_p   vss {0.15f*cscale*wire}
-Cw_thrcap0_n     thrcap0_n   vss {0.15f*cscale*wire}
-Cw_thrcap1_p     thrcap1_p   vss {0.15f*cscale*wire}
-Cw_thrcap1_n     thrcap1_n   vss {0.15f*cscale*wire}
-Cw_thrcap2_p     thrcap2_p   vss {0.15f*cscale*wire}
-Cw_thrcap2_n     thrcap2_n   vss {0.15f*cscale*wire}
-Cw_thrcap3_p     thrcap3_p   vss {0.15f*cscale*wire}
-Cw_thrcap3_n     thrcap3_n   vss {0.15f*cscale*wire}
-Cw_thrcap4_p     thrcap4_p   vss {0.15f*cscale*wire}
-Cw_thrcap4_n     thrcap4_n   vss {0.15f*cscale*wire}
-Cw_thrcap5_p     thrcap5_p   vss {0.15f*cscale*wire}
-Cw_thrcap5_n     thrcap5_n   vss {0.15f*cscale*wire}
+Cw_trim_1_b      trim_1_b    vss {0.15f*cscale*wire}
+Cw_trim_2_b      trim_2_b    vss {0.15f*cscale*wire}
+Cw_trim_3_b      trim_3_b    vss {0.15f*cscale*wire}
+Cw_trim_4_b      trim_4_b    vss {0.15f*cscale*wire}
+Cw_trim_5_b      trim_5_b    vss {0.15f*cscale*wire}
+Cw_nmid0         nmid0       vss {0.15f*cscale*wire}
+Cw_gn0           gn0         vss {0.15f*cscale*wire}
+Cw_pmid0         pmid0       vss {0.15f*cscale*wire}
+Cw_gp0           gp0         vss {0.15f*cscale*wire}
+Cw_nmid1         nmid1       vss {0.15f*cscale*wire}
+Cw_gn1           gn1         vss {0.15f*cscale*wire}
+Cw_pmid1         pmid1       vss {0.15f*cscale*wire}
+Cw_gp1           gp1         vss {0.15f*cscale*wire}
+Cw_nmid2         nmid2       vss {0.15f*cscale*wire}
+Cw_gn2           gn2         vss {0.15f*cscale*wire}
+Cw_pmid2         pmid2       vss {0.15f*cscale*wire}
+Cw_gp2           gp2         vss {0.15f*cscale*wire}
+Cw_nmid3         nmid3       vss {0.15f*cscale*wire}
+Cw_gn3           gn3         vss {0.15f*cscale*wire}
+Cw_pmid3         pmid3       vss {0.15f*cscale*wire}
+Cw_gp3           gp3         vss {0.15f*cscale*wire}
+Cw_nmid4         nmid4       vss {0.15f*cscale*wire}
+Cw_gn4           gn4         vss {0.15f*cscale*wire}
+Cw_pmid4         pmid4       vss {0.15f*cscale*wire}
+Cw_gp4           gp4         vss {0.15f*cscale*wire}
+Cw_trimsw0_n     trimsw0_n   vss {0.15f*cscale*wire}
+Cw_trimsw0_p     trimsw0_p   vss {0.15f*cscale*wire}
+Cw_trimsw1_n     trimsw1_n   vss {0.15f*cscale*wire}
+Cw_trimsw1_p     trimsw1_p   vss {0.15f*cscale*wire}
+Cw_trimsw2_n     trimsw2_n   vss {0.15f*cscale*wire}
+Cw_trimsw2_p     trimsw2_p   vss {0.15f*cscale*wire}
+Cw_trimsw3_n     trimsw3_n   vss {0.15f*cscale*wire}
+Cw_trimsw3_p     trimsw3_p   vss {0.15f*cscale*wire}
+Cw_trimsw4_n     trimsw4_n   vss {0.15f*cscale*wire}
+Cw_trimsw4_p     trimsw4_p   vss {0.15f*cscale*wire}
+Cw_trimswu_n     trimswu_n   vss {0.15f*cscale*wire}
+Cw_trimswu_p     trimswu_p   vss {0.15f*cscale*wire}
+Cw_thrsw0_n      thrsw0_n    vss {0.15f*cscale*wire}
+Cw_thrsw0_p      thrsw0_p    vss {0.15f*cscale*wire}
+Cw_thrsw1_n      thrsw1_n    vss {0.15f*cscale*wire}
+Cw_thrsw1_p      thrsw1_p    vss {0.15f*cscale*wire}
+Cw_thrsw2_n      thrsw2_n    vss {0.15f*cscale*wire}
+Cw_thrsw2_p      thrsw2_p    vss {0.15f*cscale*wire}
+Cw_thrsw3_n      thrsw3_n    vss {0.15f*cscale*wire}
+Cw_thrsw3_p      thrsw3_p    vss {0.15f*cscale*wire}
+Cw_thrsw4_n      thrsw4_n    vss {0.15f*cscale*wire}
+Cw_thrsw4_p      thrsw4_p    vss {0.15f*cscale*wire}
+Cw_thrsw5_n      thrsw5_n    vss {0.15f*cscale*wire}
+Cw_thrsw5_p      thrsw5_p    vss {0.15f*cscale*wire}
 
 .ends rx_slicer

@@ -16,8 +16,13 @@ Npd   ibias pd    vss vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,2),8
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-Rload_p vdd out_p {1600*rscale}
-Rload_n vdd out_n {1600*rscale}
+* The divider sets 960 ohm of load, so the data level stays inside the error
+* slicer's threshold range, and the pull-down holds the common mode near
+* 0.48 V at ss, which a plain 960 ohm load would lift to 0.56 V.
+Rload_p  vdd out_p {1060*rscale}
+Rload_n  vdd out_n {1060*rscale}
+Rsink_p  out_p vss {10.2k*rscale}
+Rsink_n  out_n vss {10.2k*rscale}
 
 * ------------------------------------------------------------------------------
 * Main pair
