@@ -47,7 +47,7 @@ Vtx_n    txs_n    0  $tx
 Xtx      txs_p txs_n txo_p txo_n lrx_tx
 Xch      txo_p txo_n pad_p pad_n lrx_channel
 Xterm    pad_p pad_n vcm vdd 0 rx_term mkey={lrxkey(1,2)}
-Xbias    iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o ib_dac vdd 0 rx_bias mkey={lrxkey(1,1)}
+Xbias    iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd 0 rx_bias mkey={lrxkey(1,1)}
 
 * CTLE mirror
 Npdinv_n pd_b     pd       0        0    nmos_lvt l=20n nfin=2    $ as rx_ctle, FO4 size

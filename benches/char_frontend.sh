@@ -61,16 +61,13 @@ EOF
 
 # Receiver chain from the pads to both summers, each loaded by its data and
 # error slicers. The slicer clocks are held low, so their inputs present the
-# reset-phase load that the summers drive up to each sampling instant. No
-# block takes ib_dac yet, and left open its mirror output made the operating
-# point singular at ss, so it sinks into 10 kohm as in the DC sweep deck.
+# reset-phase load that the summers drive up to each sampling instant.
 # Arguments: h1 code nodes, h2 code nodes, the tap data inputs d1 and d2 of
 # both summers, and 'slicers' or 'no slicers'.
 chain() {
     local h1=$1 h2=$2 d1=$3 d2=$4 load=${5:-slicers}
     cat <<EOF
-Xbias  iref 0 vcm ib_ctle ib_pga ib_sum_e ib_sum_o ib_dac vdd 0 rx_bias mkey={lrxkey(1,1)}
-Rdac   ib_dac 0 10k
+Xbias  iref 0 vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd 0 rx_bias mkey={lrxkey(1,1)}
 Xterm  pad_p pad_n vcm vdd 0 rx_term mkey={lrxkey(1,2)}
 Xctle  pad_p pad_n ctle_p ctle_n $(code_nodes "$ctle_code" 4) 0 ib_ctle 0 vdd 0 rx_ctle mkey={lrxkey(1,3)}
 Xpga   ctle_p ctle_n pga_p pga_n ib_pga 0 vdd 0 rx_pga mkey={lrxkey(1,4)}
@@ -147,8 +144,7 @@ EOF
     sources
     transmitter pulse_tx.inc
     cat <<EOF
-Xbias  iref 0 vcm ib_ctle ib_pga ib_sum_e ib_sum_o ib_dac vdd 0 rx_bias mkey={lrxkey(1,1)}
-Rdac   ib_dac 0 10k
+Xbias  iref 0 vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd 0 rx_bias mkey={lrxkey(1,1)}
 Xterm  pad_p pad_n vcm vdd 0 rx_term mkey={lrxkey(1,2)}
 Xctle  pad_p pad_n ctle_p ctle_n $(code_nodes "$ctle_code" 4) 0 ib_ctle 0 vdd 0 rx_ctle mkey={lrxkey(1,3)}
 Xpga   ctle_p ctle_n pga_p pga_n ib_pga 0 vdd 0 rx_pga mkey={lrxkey(1,4)}

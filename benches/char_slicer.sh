@@ -59,7 +59,7 @@ cat >>cm.sp <<EOF
 Vchi chi 0 {vdd}
 Vdd vdd 0 {vdd}
 Iref vdd iref 25u
-Xbias  iref 0 vcm ib_ctle ib_pga ib_sum_e ib_sum_o ib_dac vdd 0 rx_bias mkey={lrxkey(1,1)}
+Xbias  iref 0 vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd 0 rx_bias mkey={lrxkey(1,1)}
 Xterm  pad_p pad_n vcm vdd 0 rx_term mkey={lrxkey(1,2)}
 Xctle  pad_p pad_n ctle_p ctle_n $(code_nodes $ctle_code 4) 0 ib_ctle 0 vdd 0 rx_ctle mkey={lrxkey(1,3)}
 Xpga   ctle_p ctle_n pga_p pga_n ib_pga 0 vdd 0 rx_pga mkey={lrxkey(1,4)}

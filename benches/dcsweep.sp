@@ -28,8 +28,7 @@ Rsrc_n    src_n     pad_n     50
 * ------------------------------------------------------------------------------
 * Chain
 * ------------------------------------------------------------------------------
-Xbias     iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o ib_dac vdd 0 rx_bias
-Rdac      ib_dac    0         10k
+Xbias     iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd 0 rx_bias
 Xterm     pad_p pad_n vcm vdd 0 rx_term
 Xctle     pad_p pad_n ctle_p ctle_n high high high high cal ib_ctle pd vdd 0 rx_ctle
 Xpga      ctle_p ctle_n pga_p pga_n ib_pga pd vdd 0 rx_pga

@@ -27,15 +27,12 @@ Cboard_n  port_n    pad_n     100n
 * ------------------------------------------------------------------------------
 * Slice input
 * ------------------------------------------------------------------------------
-Xbias     iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o ib_dac vdd 0 rx_bias
+Xbias     iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd 0 rx_bias
 Xterm     pad_p pad_n vcm vdd 0 rx_term
 Xctle     pad_p pad_n ctle_p ctle_n code code code code cal ib_ctle pd vdd 0 rx_ctle
 Xpga      ctle_p ctle_n pga_p pga_n ib_pga pd vdd 0 rx_pga
 Xsum_e    pga_p pga_n vdd 0 0 vdd sum_e_p sum_e_n 0 0 0 0 0 0 0 0 0 0 0 0 ib_sum_e pd vdd 0 rx_summer
 Xsum_o    pga_p pga_n 0 vdd vdd 0 sum_o_p sum_o_n 0 0 0 0 0 0 0 0 0 0 0 0 ib_sum_o pd vdd 0 rx_summer
-
-* Unused bias output
-Ndac      ib_dac    ib_dac    0         0         nmos_lvt l=20n nfin=5
 
 .control
 * S11dd from the port voltages and currents, 100 ohm differential reference.

@@ -2,7 +2,7 @@
 * rx_bias.sp    tail current mirrors and termination common mode
 * ==============================================================================
 
-.subckt rx_bias iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o ib_dac vdd vss mkey=1
+.subckt rx_bias iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd vss mkey=1
 
 * ------------------------------------------------------------------------------
 * Reference mirror
@@ -39,7 +39,6 @@ N4   ib_ctle  pgate    vdd  vdd  pmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mke
 N5   ib_pga   pgate    vdd  vdd  pmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mkey,5),6)}     $ 1:1 with N3, 4.2 uA/fin
 N6   ib_sum_e pgate    vdd  vdd  pmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mkey,6),6)}     $ 1:1 with N3, 4.2 uA/fin
 N7   ib_sum_o pgate    vdd  vdd  pmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mkey,7),6)}     $ 1:1 with N3, 4.2 uA/fin
-N8   ib_dac   pgate    vdd  vdd  pmos_lvt l=20n nfin=6 delvtrand={dvt(lrxkey(mkey,8),6)}     $ 1:1 with N3, 4.2 uA/fin
 
 * ------------------------------------------------------------------------------
 * Termination common mode
@@ -87,7 +86,6 @@ Cw_ib_ctle  ib_ctle  vss  {0.15f*cscale*wire}
 Cw_ib_pga   ib_pga   vss  {0.15f*cscale*wire}
 Cw_ib_sum_e ib_sum_e vss  {0.15f*cscale*wire}
 Cw_ib_sum_o ib_sum_o vss  {0.15f*cscale*wire}
-Cw_ib_dac   ib_dac   vss  {0.15f*cscale*wire}
 Cw_vref     vref     vss  {0.15f*cscale*wire}
 Cw_stail    stail    vss  {0.15f*cscale*wire}
 Cw_sdio     sdio     vss  {0.15f*cscale*wire}

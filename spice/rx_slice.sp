@@ -19,7 +19,7 @@
 * ------------------------------------------------------------------------------
 * Bias and termination
 * ------------------------------------------------------------------------------
-Xbias  iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o ib_dac vdd_bias vss rx_bias mkey={lrxkey(mkey,1)}
+Xbias  iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd_bias vss rx_bias mkey={lrxkey(mkey,1)}
 Xterm  pad_p pad_n vcm vdd_ctle vss rx_term mkey={lrxkey(mkey,2)}
 
 * ------------------------------------------------------------------------------
@@ -56,5 +56,4 @@ Xckdiv ckr_e ckr_o rst ck2 ck4 ck4_out vdd_div vss rx_clkdiv mkey={lrxkey(mkey,1
 Xdmx_d de_p do_p ck_e ck_o ck2 ck4 q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 vdd_dmx vss rx_demux mkey={lrxkey(mkey,13)}
 Xdmx_e ee_p eo_p ck_e ck_o ck2 ck4 e_7 e_6 e_5 e_4 e_3 e_2 e_1 e_0 vdd_dmx vss rx_demux mkey={lrxkey(mkey,14)}
 
-* ib_dac is left open: no block takes it in this version
 .ends rx_slice

@@ -4,7 +4,7 @@
 * Ideal sources only. This model closes the lane before the transistor cell
 * exists and is never listed as a cell.
 
-.subckt rx_bias iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o ib_dac vdd vss mkey=1
+.subckt rx_bias iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd vss mkey=1
 
 * ------------------------------------------------------------------------------
 * Reference input
@@ -26,9 +26,6 @@ Bctle     vdd       ib_ctle   i = {25u*v(enable,vss)}
 Bpga      vdd       ib_pga    i = {25u*v(enable,vss)}
 Bsum_e    vdd       ib_sum_e  i = {25u*v(enable,vss)}
 Bsum_o    vdd       ib_sum_o  i = {25u*v(enable,vss)}
-Bdac      vdd       ib_dac    i = {25u*v(enable,vss)}
-* ib_dac has no user yet, so it ends in a diode-like resistor here
-Rdac      ib_dac    vss       12k
 
 * ------------------------------------------------------------------------------
 * Common-mode reference
