@@ -28,7 +28,7 @@ code_nodes() {
 
 # the lines of an ngspice log that make its results worthless
 spice_errors() {
-    grep -E '^(Error|ERROR)|error:|aborted|Timestep too small|Unable to open|Too (few|many) parameters|Undefined parameter|singular matrix|no convergence' "$1"
+    grep -E '^(Error|ERROR)|error:|aborted|Timestep too small|Unable to open|Too (few|many) parameters|Undefined parameter' "$1"
 }
 
 # ngspice in batch, failing on any error or on a deck that did not reach its

@@ -5,6 +5,10 @@
 + trim_5 trim_4 trim_3 trim_2 trim_1 trim_0
 + thr_5 thr_4 thr_3 thr_2 thr_1 thr_0 vdd vss mkey=1
 
+* The SR latch starts at q low, so the operating point never lands on its
+* balanced state, which the default solver cannot leave at ff.
+.nodeset v(q_p)=0 v(q_n)={vdd}
+
 * ------------------------------------------------------------------------------
 * StrongARM
 * ------------------------------------------------------------------------------
