@@ -223,13 +223,118 @@ A 6-fin input pair gave 39 ps and an 8-fin pair 35.9 ps at ss with 10 mVppd. A 1
 
 The transmission-gate bits and the series bits scale differently over corners, and the large
 bits were sized at tt, so the step from code −1 to 0 is 4.25 mV at ss. Making every trim bit the
-same kind of branch, or sizing the large bits at ss, is the likely fix.
+same kind of branch, or sizing the large bits at ss, is the likely fix. The resistor trim of 6.18
+replaced the capacitor trim. Its largest step is 2.66 mV at ss, still above the plan's 2 mV.
 
 6.7 Offset at code 0 (open)
 ---------------------------
 
 The slicer's netlist is symmetric at trim and threshold code 0, yet its switching point sits
 about −0.5 mV off zero at tt, ss and ff. The cause was not found.
+
+6.8 Data level far above the threshold's reach
+----------------------------------------------
+
+With taps driven by the ideal previous bits at their trained codes (h1 10 and h2 3 at tt, h1 19
+and h2 -1 at ss, CTLE code 15, PRBS7 seed 5, one whole PRBS7 period), the mean summer output of
+a one at the eye centre was 169 mV at tt and 192 mV at ss (schematic, transmitter, channel and
+front end). The old capacitor threshold reached only 97 mV at tt and 54 to 70 mV at ss (code 63,
+input common mode 0.46 to 0.52 V, real clock buffer), against 211 and 240 mV needed. The
+capacitor threshold works by slowing xp, so its reach scales with the input pair's overdrive and
+is smallest at ss, where the data level is largest. Fix: the summer's load was lowered to 960 ohm
+(a 1060 ohm pull-up and a 10.2 kohm pull-down, which keeps the ss output common mode at 0.48 V),
+and the threshold became a resistor current DAC on xn switched to the StrongARM tail.
+
+6.9 Ideal tap drive in the data-level runs
+------------------------------------------
+
+The data-level runs drive the tap inputs from the bits sent, 30 ps after the previous bit's
+sampling instant, instead of from slicers, so that one front-end transient gives the level. The
+mean over one whole PRBS7 period does not depend on the tap terms, because each tap's data bit
+is +1 and -1 equally often under the ones; taps off read within 3 mV of taps on.
+
+6.10 Characterisation cost
+--------------------------
+
+The kit's BSIM-CMG model costs about 12 us per device and Newton iteration here, so one slicer
+over one clock period at a 1 ps step is about 0.3 CPU s, and the lane's aperture deck (clock
+buffers, divider, four slicers, two demultiplexers) about 11 s a period. The characterisation
+runs that deck for 2.4 periods only, keeps the second period of ck_e and replays it to the
+slicers under test from a B source, so that their number does not load the real buffer. A pwl
+source with a point every picosecond forced a time point at each and made the run four times as
+long. A 2 ps step moved switching points by 0.5 to 2 mV, so the step stays at the lane's 1 ps.
+The step costs 168 (tt), 175 (ss) and 199 (ff) CPU s, against about 60 planned, mostly the
+search run of eight 99-device slicers over 25 periods.
+
+6.11 Switching point memory at ss
+---------------------------------
+
+The offset at code 0 read +0.71 mV at ss with a 64 mV first search step and -0.50 mV with a
+32 mV one, while tt repeated within 0.12 mV. The binary search ends inside whatever band the
+last decision leaves, so at ss that band is about 1.2 mV wide. The cause was not looked for.
+
+6.12 First clock edge late
+--------------------------
+
+The first ck_e edge after the operating point came 0.33 ps later than the next one, which failed
+the periodicity check. The replayed period is the third, compared against the second.
+
+6.13 Searches clocked by ck_o
+-----------------------------
+
+The first switching-point searches put half the slicers on ck_o while the search moved the
+input in a window placed for ck_e, so those slicers sampled a moving input and gave wrong
+points (trim code 16 read 82 mV instead of 22 mV). Every slicer under search is on ck_e.
+
+6.14 Capacitor trim not monotonic
+---------------------------------
+
+The capacitor trim read 11.98 mV at code 7 and 10.46 mV at code 8 (tt, summer output common
+mode 0.52 V, real clock loads), because the series bits 0 to 2 together outweighed the bit 3
+capacitor once the X node had slowed, and a sum of bit weights missed code 31 by 4.7 mV. The
+model's trim table must rise with every code. Fix: the trim became a current DAC like the new
+threshold.
+
+6.15 Two's complement current trim
+----------------------------------
+
+A first current trim pulled 32 units from xp for the sign bit and the magnitude bits from xn,
+so code -1 pulled about 31 units from each side. Code -1 then read 0.26 mV above code 0 at tt
+and 6.8 mV below it at ss, because the 32-unit branch and the five magnitude branches have
+different switch shares and the large common-mode current changed how the StrongARM weighed
+them.
+
+6.16 Series switches in the trim
+--------------------------------
+
+Steering each magnitude bit to xn or xp with two switches in series left the node between them
+floating when both were off, and the operating point failed at tt. With a 1 Gohm stand-in for
+leakage it ran, but the middle node loaded xp or xn through its resistor by the code, like a
+capacitor trim, and codes 1 and 2 read 6.6 and 3.9 mV below code 0.
+
+6.17 Offset binary trim
+-----------------------
+
+With code + 32 units on xn and a fixed 32 units on xp every code carried 32 units or more on
+each side. The 32-unit switch driven through the sign inverter sagged with the tail and code 0
+read 6.7 mV low at tt, and with matched inverters code -1 still read above code 0 at tt. At ss
+the common-mode current left bits 0 and 1 with almost no effect near code 0.
+
+6.18 Final trim
+---------------
+
+Sign and magnitude with NOR gates steering each bit to one switch on its own side, and a unit
+branch on xp for the one that two's complement adds below zero. Code 1 and code -1 read +1.68
+and -1.68 mV at tt and +1.41 and -1.41 mV at ss, with code 0 at -0.15 and -0.71 mV. The slicer
+grows from 81 to 99 devices.
+
+6.19 Trim and threshold not additive
+------------------------------------
+
+Both DACs act through the same X nodes, and the StrongARM's response to the pulled current is
+compressive for the first 30 units or so and steepens toward the threshold's top code. A sum
+of bit weights missed trim code 31 by 6.7 mV at tt, so the tables are built from measured codes
+with linear steps between them, and each is checked against further measured codes.
 
 7 Clock buffers, divider and demultiplexer
 ==========================================
@@ -267,6 +372,102 @@ The divider is a lighter load than the slicers and demultiplexers, so the free-r
 was 5 to 7 ps early. Both branches have identical stages, and the free-running one carries 56
 fins of dummy gate load.
 
+7.6 Dynamic masters left the operating point without a solution
+---------------------------------------------------------------
+
+A flop with a keeper only in the latch that holds while its clock idles low
+(twelve devices instead of sixteen) was tried in the demultiplexer. Every
+flop taken on a falling edge then holds its master on gate capacitance while
+ck2 and ck4 stand still in reset, so the operating point had nodes tied to
+the rest of the circuit only by the leakage of an off pass gate. ngspice's
+default solver found no operating point even for the demultiplexer alone at
+tt (gmin stepping failed, source stepping was needed, and the clock bench's
+first run ended in NaN). Every latch is static again, and the device count
+comes down through fewer flops instead.
+
+7.7 Operating point lost on balanced latches
+--------------------------------------------
+
+At the operating point the slicer clocks' levels depended on the clock
+source's phase at time zero and on the pd retiming flops, whose state was
+itself undefined. With ck_o high the odd slicers evaluated at the operating
+point, and every held latch (retiming flops, divider, demultiplexer flops and
+each slicer's SR output latch) had two stable states and a balanced one. The
+default solver then failed every fallback (gmin stepping, true gmin stepping,
+source stepping) on the clock bench at ss and -10 C and on the whole slice at
+ff, after about 8 minutes each. The pd retiming flops now start in the stopped
+state through a nodeset in their subcircuit, so every slicer clock is low at
+the operating point, and every demultiplexer and divider flop starts at q low.
+The slicer's SR latch needs the same start (a nodeset of q_p low and q_n
+high in its subcircuit). With both, the default solver finds the clock
+bench's operating point at ss and -10 C in 18 s and the whole slice's at ff
+in 39 s. Either alone still fails.
+
+7.8 Pair window after the third retiming flop was removed
+---------------------------------------------------------
+
+The even bit is no longer retimed a second time on ck_e, so the pair (e1, o0)
+is common for only 80 ps, from o0's change just after ck_e rises until e1
+changes just after ck_o rises. Without the two delay inverters ahead of the
+local c2 buffers the ck2 edges sat 23 ps after o0's change at tt (setup
+23 ps, hold 51 ps). With them the ck2 stage has setup 36 ps and hold 41 ps
+at tt, 48 and 25 ps at ss, 28 and 50 ps at ff, 34 and 43 ps at ff with
+0.665 V and 110 C (private clock runs with a PRBS slicer input, margins at
+the flop pins from the data's to the clock's half-swing crossing). The
+retiming flops keep 70 ps and more, the ck4 stage 140 ps and more.
+
+7.9 Same-edge synchroniser
+--------------------------
+
+Both pd retiming flops took the rising edge of ckb_e, so the second one's
+hold margin was the first one's clock-to-q delay, 11.5 ps at tt. The first
+flop now takes ckb_o, half a period earlier, and every flop of the chain has
+at least 51 ps of setup and 84 ps of hold.
+
+7.10 Larger time steps in the whole-slice transient
+---------------------------------------------------
+
+The whole-slice transient spends about three quarters of its CPU time
+evaluating devices and takes one point per picosecond, because the print
+step and the largest step are both 1 ps. With the largest step at 5 ps the
+transient stopped within the first clock edges on a time step too small
+(node ck_p), with trapezoidal and with gear integration, and with gear it
+needed 12 Newton iterations a point where it reached 2.3 ns. The largest step
+stays at the clock's needs, and the gain comes from KLU instead (see the
+speed figures in the report).
+
+7.11 Nodesets lost when the solver falls back
+---------------------------------------------
+
+ngspice's first Newton pass at the operating point always stops on a
+singular matrix at an internal node of a BSIM-CMG device (for example the
+internal drain of a pass gate or of a dummy gate capacitor), so every
+operating point runs through gmin stepping. Dynamic gmin stepping keeps the
+nodeset state, but where it failed (the whole slice at ff with 0.665 V and
+110 C) source stepping took over and ended with ck_o high and the odd SR
+latch at 146 mV, the balanced state the nodesets are meant to avoid. With
+rshunt=1e12 (1 Tohm from every node to ground) dynamic gmin stepping
+completes there in 39 s with the nodeset state, and in 9 s with KLU.
+
+7.12 Whole-slice transient speed
+--------------------------------
+
+Five-nanosecond copies of the whole-slice deck (62.5 UI, tt, lane codes of
+the typical corner, new clock cells and the slicer's SR nodeset) spent
+426 s of transient CPU with the default solver and a 1 ps largest step
+(6.8 s a UI on the shared machine, 73 % of it device evaluation, 5560
+points and 3.3 Newton iterations a point). KLU alone gave 236 s (3.8 s a UI)
+with the summer outputs within 0.01 mV at the sampling instants and the same
+decisions. KLU with a 2 ps largest step gave 166 s (2.7 s a UI, within
+0.36 mV, same decisions), 197 s at ss, and with 3 ps 141 s (2.3 s a UI,
+within 0.49 mV). A 4 ps or 5 ps largest step stopped at the first clock
+edges. Looser reltol, vntol and abstol gave nothing. rshunt=1e12 with KLU
+stopped the ff transient at 5 fs (time step too small on the reset source),
+so it is not part of the recommended setting.
+At ff the default solver with a 1 ps step ran the same five nanoseconds in
+444 s, KLU in 302 s and KLU with a 2 ps step in 225 s (within 2.3 mV of KLU
+at the sampling instants, same decisions), all from the nodeset state.
+
 8 Bias
 ======
 
@@ -276,6 +477,52 @@ fins of dummy gate load.
 A power-down switch on the filter side of the mirror gate line would make every wake wait
 several RC time constants of the filter (about 230 ns at ss). The switch sits between the filter
 and the output gates, and the filter stays charged in idle.
+
+8.2 Cold start without a VCM driver
+-----------------------------------
+
+VCM came only from its 20k/60k divider, so from power-up both board capacitors
+charged through 15 kohm (17 kohm at ss). The cold-start run at ss still had
+VCM at 358 mV, 141 mV short of final, 180 us after power-up, a time constant of
+about 3.5 ms. A two-stage amplifier now drives a split pull-up until VCM
+reaches a replica of the divider set about 2 mV lower, and leaves it off in
+steady state.
+
+8.3 Pull-up leakage lifted VCM at ss
+------------------------------------
+
+A single 128-fin pull-up, parked with its gate at vdd, leaked 0.3 uA into VCM
+at 110 C and raised it by 7 mV through the divider, and the last millivolts of
+the cold start then crept in with the divider's time constant. The leakage is
+channel leakage (stacking two devices alone barely cut it), so the pull-up is
+split in two and its middle node is grounded by a small NMOS whenever the
+gate is high.
+
+8.4 False mirror tail from trapezoidal steps
+--------------------------------------------
+
+With trapezoidal integration and a 2 ns step limit, a 24-fin mirror diode fed
+a 25 uA step showed a 0.5 mV tail decaying over about 130 ns, which put the
+summer tails 326 ns from wake at ss. With a 0.1 ns step or with gear
+integration the diode settles within a nanosecond. The bias bench runs gear
+with a 0.25 ns step limit on the wake.
+
+8.5 Whole-slice operating point at ff
+-------------------------------------
+
+With the first driver the whole slice found no operating point at ff, not even
+with KLU and gear integration, which is the lane's fallback. A replica and
+amplifier without the pull-up loop converged. A 200 kohm resistor from the
+pull-up gate to vdd, which lowers the second stage's gain to about 20, made the
+point converge again. The point is fragile, because 1 Mohm there failed, so any
+change to rx_bias must rerun the ff operating point of the whole slice.
+
+8.6 Bench tail loads
+--------------------
+
+A 377-fin NMOS in the bias bench gave a singular-matrix warning on its thermal
+node during gmin stepping, which fails the run. The PGA's gate line is split
+into its main tail (300 fins) and its other sinks (77 fins).
 
 9 Measurement code
 ==================
@@ -390,3 +637,142 @@ At ff the transient took steps of about 1e-18 s near one clock edge, and with te
 neighbouring rows carried the same time. The measurement code rejects a time that does not
 increase, so the lane failed to read its own waveform. The lane writes its waveforms with 15
 digits.
+
+10.8 Gmin-stepping warnings read as failures
+--------------------------------------------
+
+The lane's log check was widened to reject any "singular matrix" line, and a finished tt lane
+(errors 0) failed on a warning that ngspice prints inside gmin stepping before it completes the
+operating point. The check is back to errors, aborted runs and steps too small, and the stop time
+and the closing echo of each deck still decide whether a run finished.
+
+10.9 One solver at every corner
+-------------------------------
+
+Notes 10.5 and 10.6 are superseded. With the nodesets of 7.7 the default solver finds the whole
+slice's operating point at every corner, and KLU with a 2 ps largest step runs the transient at
+tt, ss and ff alike. At tt that cut the whole-slice transient from about 6.6 to about 2.7 CPU
+seconds a bit on a loaded machine.
+
+11 Logic
+========
+
+11.1 Reset raised at time zero
+------------------------------
+
+An asynchronous reset declared high at time zero gives Icarus no rising edge,
+so every flop stayed unknown and the word clock never started. The reset test
+now drives the reset pin from unknown to high after time zero, which is how a
+pin rising with the supply looks to the simulator. The logic itself needed no
+change, and a copy with synchronous resets fails the test with 26 unknown
+outputs.
+
+11.2 Decoded pins to the analog
+-------------------------------
+
+pd, cal, data_valid and cal_fail were first decoded from the state register,
+so a state change could glitch pd and briefly gate the slicer clocks. They are
+now registered from the next state, and the codes to the analog are registered
+too, with the taps and dlev at zero from the edge that sets cal.
+
+11.3 ERRCNT clear one word late
+-------------------------------
+
+The write that clears ERRCNT went through a registered pulse, so a read right
+after the write still showed the old count. The clear is now taken from the
+write strobe itself, on the same edge.
+
+11.4 Icarus loops in always_comb
+--------------------------------
+
+Icarus makes an always_comb block sensitive to every bit of a variable that it
+part-selects, including variables that the block itself writes, and printed a
+"sorry" for each. The PRBS7 generator and checker loops were moved into
+automatic functions, which Icarus, Verilator and Yosys all accept cleanly.
+
+11.5 Testbench race at the word clock edge
+------------------------------------------
+
+Under Verilator the testbench's monitors, sampled on the rising word clock,
+saw pd after the edge that lowered it, while Icarus saw it before. The
+monitors now sample on the falling word clock, away from every edge that moves
+them, and the bench passes in both simulators.
+
+12 Link model and its block runs
+================================
+
+12.1 Pattern generator table out of cache
+-----------------------------------------
+
+The first pad pattern generator looked up the pulse contribution of eight neighbouring bits at a
+time, a table of 256 rows per group. With a 3 ns pulse at 1 ps this table reached about 0.8 MB,
+fell out of the L2 cache and, with a scalar add-and-store loop, took about 1.2 us per bit, more
+than the core itself. Groups of four bits (16 rows) and sums kept in registers over four samples
+at a time brought it to a fraction of the core's time. The core alone (FIR of 300 taps at 1 ps)
+runs at about 1 million bits a second with -O2.
+
+12.2 Cold wait shorter than the front end's settling
+----------------------------------------------------
+
+The logic's default cold wait is 1024 units of 64 word clocks (83.9 us). A synthetic front end
+with cold_settle_us = 100 calibrated and adapted on a front end that carried noise only, declared
+data at 97.9 us and made 12 514 errors until 100 us, after which the data was error-free. The
+model prints a warning when cold_settle_us or bias_settle_ns exceeds the sequencer's wait, and
+reports the training time after the last error, so an unsettled start shows in cold_train_us
+rather than being hidden. The cure, if the bias bench's cold-start figure exceeds the default,
+is a longer T_COLD default in the logic (C3).
+
+12.3 PGA common-mode loop makes the chain's gain depend on its recent input
+---------------------------------------------------------------------------
+
+A 240 mV differential step at the pads (tt, taps at code 0, slicers as load)
+puts 214 mV differential on the PGA output 0.1 ns after the step, which falls
+to 83 mV by 1 ns while the PGA injection node rises from 0.37 V to 0.51 V. The
+loop senses the higher output through its followers, so any large signal of
+either sign cuts the injection within a few unit intervals. The summer output
+at the PRBS7 sampling instants then reaches 170 to 177 mV, above the 162 mV at
+which the DC sweep limits, and the model's front-end form (small-signal
+FIR followed by the DC transfer) misses the transistor chain by about 19 mV rms
+and 61 mV worst at tt over one PRBS7 period (frontend_fit_error_mv). The DC
+transfer holds the loop at its settled state, which a data pattern never
+reaches. A one-off analysis of the same tt run, outside the project, found that a
+static curve of u/G0 fitted to the run itself leaves 6.6 mV rms, and the DC
+curve stretched by 10 % in both axes 10 mV, so the small-signal FIR is not the
+limit; the DC curve is. Either the loop must be made slow against a PRBS7 run (its time
+constant well above 7 UI), so that the data sees a fixed injection, or the
+model must carry the loop as a state of its own, with the DC transfer
+measured at a fixed injection.
+
+12.4 Idle slicers float their trim plates at DC
+-----------------------------------------------
+
+With the slicer clock held low, the series trim capacitors' far plates and
+several code inverter nodes are held only by off devices. The operating point
+of the chain then passes through singular matrices in the direct attempt and
+in gmin stepping at every corner, which the benches' log check rejects. The
+characterisation decks add a 1 Tohm shunt on every node and go straight to
+source stepping. Since the VCM start-up driver entered rx_bias, source
+stepping fails at tt in the DC deck (which holds no slicers), so that deck
+keeps the default homotopy. The choice of homotopy per deck is fragile. A DC
+path for each plate in rx_slicer would remove the need.
+
+12.5 Code ties on an ideal source stalled the first time step at ff
+-------------------------------------------------------------------
+
+The CTLE switch gates and the summer tap inputs tied straight to an ideal
+supply source stopped the transient at its first step at ff ("Timestep too
+small", trouble with the tie source's branch), and with KLU also at tt. A
+100 ohm series resistor in the tie, as a logic driver would have, removes it.
+The lane's own ties are the same ideal source, which may be part of why its
+whole-slice operating point fails at ff.
+
+12.6 The open ib_dac output made the operating point singular
+-------------------------------------------------------------
+
+rx_slice leaves rx_bias's ib_dac open. With the summer and slicer cells of the
+threshold rework (not yet in the project) the chain's operating point at ss
+reported a singular matrix at that mirror's drain. The characterisation decks
+sink ib_dac into 10 kohm, as the DC sweep deck does. Whichever block takes
+ib_dac next removes the open node.
+
+The output was then removed from rx_bias, since no block takes it.

@@ -65,7 +65,8 @@ The table lists the first review's findings R1 to R12.
        to slicers and demux. The divider is reset from the chip's reset pin.
      - Clock deck with pd toggled, with the project's own rows on ck4_out edges,
        slicer clock edges and runt pulses in idle at every corner. The logic
-       bench's idle and wake case is not built yet.
+       bench's ``wake_held_codes`` and ``sleep_wake`` cases, and the model
+       bench's wake at every corner, run the word clock through idle.
    * - R5
      - The operating point stored the first bit on the 100 nF board capacitors,
        offsetting the pads by a whole cursor for the run.
@@ -94,8 +95,10 @@ The table lists the first review's findings R1 to R12.
      - Each PGA load keeps at least 20 % of its current at full DC input. The model
        adds the chain's measured DC transfer.
      - DC sweep deck at ss, with the project's own row on
-       ``pga_load_share_min_pct``. Model agreement at every corner is pending
-       with the model.
+       ``pga_load_share_min_pct``. The model's front end applies the chain's
+       measured DC transfer, the front-end block runs print
+       ``frontend_fit_error_pct`` against a transistor PRBS7 transient of the
+       chain, and the lane prints ``eye_model_error_pct`` at every corner.
    * - R9
      - The PGA output common mode left the summer tail 40 mV.
      - moderate
@@ -122,7 +125,8 @@ The table lists the first review's findings R1 to R12.
      - The PRBS checker locks on a dead input that reads all zeros.
      - moderate
      - Seven zeros or eight ones in a row drop lock.
-     - Logic bench cases with all-zero and all-one streams (logic not built yet).
+     - Logic bench RTL cases ``prbs_all_zero`` and ``prbs_all_one`` (no lock),
+       and ``prbs_errors`` (five injected errors counted exactly).
 
 3 Findings of the second review
 ===============================
@@ -155,7 +159,9 @@ below with the part that will carry each.
      - The receiver is characterised alone, from pad waveform to summer output,
        and a sampled pad waveform is the model core's input. The project's
        transmitter and channel are applied outside the core.
-     - Model and IBIS-AMI library (not built yet, pending with this rule).
+     - The model bench feeds the core the pad waveform summed from the pad pulse
+       of the corner, and the lane's agreement run feeds it the lane's own bits
+       the same way. The IBIS-AMI library is not built yet (pending).
    * - C3
      - At power-up VCM must charge both board capacitors from 0 V before the CTLE
        works, which takes far longer than the wake bias wait.
@@ -163,7 +169,10 @@ below with the part that will carry each.
      - A separate cold-start wait, set from a transistor run that charges VCM and
        both board capacitors from zero, is included in the cold training time. VCM
        gets a start-up driver if that time is too long.
-     - Cold-start bench and logic (not built yet, pending with this rule).
+     - Cold-start case of the bias block runs (``cold_settle_us``, 42.0 us at
+       ss with the VCM start-up driver, against about 12 ms without it), the
+       logic's cold wait of 83.9 us, and the model's ``cold_train_us``, which
+       counts the wait.
    * - C4
      - The reset pin stops rx_clkdiv, so synchronous resets in the logic never see
        an edge and the logic starts in random states.
@@ -171,4 +180,104 @@ below with the part that will carry each.
      - Every flop of the logic, the word-clock divider too, is reset asynchronously
        and released in step with its own clock. The reset test holds ck4_out still
        while reset is asserted.
-     - Logic and its Icarus reset test (not built yet, pending with this rule).
+     - Icarus reset test (``unknown_outputs`` = 0, row ``logic_reset``), which
+       holds ck4 still while reset is asserted, and asserts it again in
+       mid-operation. A copy with synchronous resets gives 26 unknown outputs.
+
+4 Findings of the review of the first lane
+==========================================
+
+The first transistor lane was read as a netlist and its CI run repeated on a clean clone. The
+table lists the findings L1 to L9 with their cover. L1, L3, L7 and L8 belong to the corner work
+that follows this lane, and the sign-off configuration's pending list holds what they still
+need.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A 10-fin StrongARM pair gives 11 mV sigma of its own, and the trim reached
+       only about +-40 mV with a 4.25 mV step at ss, so the offset row would pass
+       or fail by the seed.
+     - serious
+     - The trim is now a resistor current DAC on the StrongARM's X nodes, sign and
+       magnitude. It reaches -67.5 / +67.2 mV at ss with a largest step of
+       2.66 mV. The 4.5 sigma sizing and the 2 mV step are still open.
+     - Slicer block runs in the model bench print ``trim_low_mv``,
+       ``trim_high_mv`` and ``trim_step_max_mv`` at every corner. The offset
+       bench over 32 seeds is not built yet (pending).
+   * - L2
+     - rx_clkbuf, rx_clkdiv and rx_demux were flat lists written by a script.
+     - moderate
+     - Each file is written by hand and defines its flop once as a subcircuit
+       (``rx_clkbuf_flop``, ``rx_clkdiv_flop``, ``rx_demux_flop``). The generator
+       is gone, and the slice went from 1503 to 1441 devices.
+     - Clock deck at every corner with the project's own rows, and the lane at
+       every corner.
+   * - L3
+     - The CTLE's top capacitor was sized so that the planned fault moved the
+       peaking row, leaving a 67.5 fF jump in the ladder.
+     - moderate
+     - Not built yet. The ladder is to be chosen on its own merits and the fault
+       becomes the switch gates on the complement code bus.
+     - Pending (``fault-ctle-switch``).
+   * - L4
+     - The default solver found no operating point for the whole slice at ff, so
+       that corner ran another integrator.
+     - moderate
+     - Every held latch starts from its reset state through a ``.nodeset`` in its
+       own subcircuit (the pd retiming flops stopped, the divider and demux flops
+       at q low, each slicer's SR latch at q low). The default solver then finds
+       the operating point at tt, ss, ff and ss -10 C, and one setting (KLU, 2 ps
+       largest step) runs the transient at every corner.
+     - The lane at tt, ss and ff with one solver setting. The crossing ff 0.665 V
+       110 C still converges only by source stepping (pending with the crossed
+       corners).
+   * - L5
+     - The whole-slice transient took about six CPU seconds a bit, and the ff
+       lane ended at its bench's time limit.
+     - moderate
+     - The lane's own probing runs gave way to the model bench's block runs, KLU
+       with a 2 ps largest step replaced the default solver at 1 ps (same
+       decisions, summer outputs within 0.4 mV at the sampling instants), and the
+       lane runs 580 bits.
+     - The lane prints ``slice_cpu_s`` and ``slice_cpu_s_per_bit``. About one CPU
+       second a bit is not reached (pending, ``lane-cpu``).
+   * - L6
+     - The planned bias fault added about 1 us of settling, which a 5 us wake row
+       might not catch.
+     - moderate
+     - The circuit fault for the wake row pulls VCM down in power-down and parks
+       its start-up driver, so the board capacitors recharge on wake.
+     - A ``[[fault]]`` entry against ``wake``. The bias block runs give 47 to
+       67 us of settling with it.
+   * - L7
+     - The top code's peaking falls to 5.86 dB at ff 0.665 V 110 C, and the PGA's
+       output common mode to 417.6 mV at ss -10 C.
+     - moderate
+     - Not built yet, with the CTLE ladder of L3 and the crossed corners.
+     - Pending (``crossed-corners``, ``fault-ctle-switch``).
+   * - L8
+     - No device passes junction area or perimeter, so no schematic carries
+       junction capacitance.
+     - serious
+     - Not built yet.
+     - Pending (``junction-areas``).
+   * - L9
+     - The error slicers' threshold reached 111 mV at tt and 89 mV at ss against a
+       data level of 120 to 210 mV, so dlev would pin at full scale and the LMS
+       would learn nothing.
+     - serious
+     - The summer's load fell to 960 ohm, and the threshold became a resistor
+       current DAC on the StrongARM's X node. Code 63 reaches 151, 172 and 146 mV
+       at tt, ss and ff, 1.47, 1.44 and 1.63 times the mean data level. The unused
+       ib_dac output of rx_bias was removed.
+     - Slicer block runs print ``thr_top_mv``. The model stops with an error when
+       a trained code sits at either end of its range, which a model test with a
+       threshold short of the data level shows.
