@@ -7,7 +7,7 @@ CMAKE   ?= cmake
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all tools model test check lane signoff tables plots lane-standins clean
+.PHONY: all tools model test check lane model-tt signoff tables plots lane-standins clean
 
 all: tools
 
@@ -38,6 +38,10 @@ test: tools
 lane: tools
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
 
+# the model's training at the typical corner, while designing
+model-tt: tools
+	$(SIGNOFF) sim signoff/lane.toml model --corner tt
+
 # every bench at every corner, and the verdict
 signoff: tools
 	$(SIGNOFF) run signoff/lane.toml
@@ -53,7 +57,8 @@ tables:
 plots: tools $(BUILD)/venv/bin/python
 	ctest --test-dir $(BUILD)/channel -R channel_check
 	$(BUILD)/venv/bin/python doc/plots/channel_loss.py $(BUILD)/channel/run/loss.txt
-	$(BUILD)/venv/bin/python doc/plots/lane_eyes.py $(BUILD)/signoff/lane.sim.lane/spec/lane/tt
+	$(BUILD)/venv/bin/python doc/plots/lane_eyes.py $(BUILD)/signoff/lane.sim.lane/spec/lane/tt/slice
+	$(BUILD)/venv/bin/python doc/plots/training_trace.py $(BUILD)/signoff/lane.sim.lane/spec/lane/tt/trace.csv doc/training_tt.png
 
 $(BUILD)/venv/bin/python:
 	$(PYTHON) -m venv $(BUILD)/venv

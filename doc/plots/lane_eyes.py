@@ -49,7 +49,7 @@ def main():
         axis.set_xlabel("time from sampling instant (UI)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("differential (mV)")
-    figure.suptitle("Lane bench at tt, transistor schematic, own-phase bits of 620 PRBS7 bits", fontsize=9)
+    figure.suptitle("Lane bench at tt, transistor schematic, own-phase bits of 580 PRBS7 bits, codes trained on the model", fontsize=9)
     figure.tight_layout()
     out = Path(__file__).resolve().parents[1] / "eye_tt.png"
     figure.savefig(out, dpi=90)
