@@ -8,6 +8,7 @@
 #include "fir.hpp"
 #include "prbs.hpp"
 #include "pulse.hpp"
+#include "options.hpp"
 #include "text.hpp"
 #include "wave.hpp"
 
@@ -55,30 +56,10 @@ Times in seconds, voltages in volts, DFE taps in mV. Results go to stdout as 'na
 // -----------------------------------------------------------------------------
 // Options
 // -----------------------------------------------------------------------------
-class Options {
+class Options : public CommandOptions {
 public:
-    Options(int argc, char** argv, const std::set<std::string>& required, const std::set<std::string>& optional)
-    {
-        for (int i = 2; i < argc; i += 2) {
-            const std::string key = argv[i];
-            if (key.rfind("--", 0) != 0)
-                throw MeasError("expected an option, got '" + key + "'");
-            const std::string name = key.substr(2);
-            if (!required.count(name) && !optional.count(name))
-                throw MeasError("unknown option " + key);
-            if (i + 1 >= argc)
-                throw MeasError("option " + key + " has no value");
-            if (values_.count(name))
-                throw MeasError("option " + key + " is given twice");
-            values_[name] = argv[i + 1];
-        }
-        for (const auto& name : required)
-            if (!values_.count(name))
-                throw MeasError("missing option --" + name);
-    }
+    using CommandOptions::CommandOptions;
 
-    bool has(const std::string& name) const { return values_.count(name) > 0; }
-    std::string text(const std::string& name) const { return has(name) ? values_.at(name) : std::string(); }
     double number(const std::string& name) const { return to_number(text(name), "--" + name); }
 
     long count(const std::string& name, long lowest) const
@@ -97,9 +78,6 @@ public:
                 throw MeasError("--" + name + " has an empty item");
         return items;
     }
-
-private:
-    std::map<std::string, std::string> values_;
 };
 
 void print(const std::string& name, double value)

@@ -5,6 +5,7 @@
 #include "model_eye.hpp"
 #include "params.hpp"
 #include "prbs.hpp"
+#include "options.hpp"
 #include "text.hpp"
 #include "training.hpp"
 
@@ -32,30 +33,9 @@ const char* usage_text = R"(usage: lrxmodel COMMAND --option value ...
 // -----------------------------------------------------------------------------
 // Options
 // -----------------------------------------------------------------------------
-class Options {
+class Options : public CommandOptions {
 public:
-    Options(int argc, char** argv, const std::set<std::string>& required, const std::set<std::string>& optional)
-    {
-        for (int i = 2; i < argc; i += 2) {
-            const std::string key = argv[i];
-            if (key.rfind("--", 0) != 0)
-                throw ModelError("expected an option, got '" + key + "'");
-            const std::string name = key.substr(2);
-            if (!required.count(name) && !optional.count(name))
-                throw ModelError("unknown option " + key);
-            if (i + 1 >= argc)
-                throw ModelError("option " + key + " has no value");
-            if (values_.count(name))
-                throw ModelError("option " + key + " is given twice");
-            values_[name] = argv[i + 1];
-        }
-        for (const auto& name : required)
-            if (!values_.count(name))
-                throw ModelError("missing option --" + name);
-    }
-
-    bool has(const std::string& name) const { return values_.count(name) > 0; }
-    std::string text(const std::string& name) const { return has(name) ? values_.at(name) : std::string(); }
+    using CommandOptions::CommandOptions;
 
     double number(const std::string& name) const
     {
@@ -73,9 +53,6 @@ public:
             return false;
         throw ModelError("--" + name + " takes on or off");
     }
-
-private:
-    std::map<std::string, std::string> values_;
 };
 
 int integer(const std::string& token, const std::string& what)
