@@ -38,10 +38,12 @@ The table lists the first review's findings R1 to R12.
      - serious
      - The delay from ck_p to the slicer's sampling instant is measured with the
        real buffers and loads, and the bench clock is launched that much earlier.
-     - Lane bench: its aperture run measures the delay, a predicted DFE eye
-       places the instant, and the lane prints ``sampling_offset_even_ui`` and
-       ``sampling_offset_odd_ui`` beside ``errors`` at every corner (within
-       0.005 UI at tt and ss).
+     - The slicer block runs of the model and lane benches measure
+       ``clock_to_sample_ps`` with the real clock buffers, the model moves its
+       sampling instant to the centre of its own eye, and the lane prints
+       ``sampling_offset_even_ui`` and ``sampling_offset_odd_ui`` beside
+       ``errors`` at every corner (-0.045, -0.064 and -0.051 UI at tt, ss and ff
+       in the lane runs of the README's table).
    * - R2
      - Peaking was budgeted as 4 dB in the CTLE and none in the PGA, so the pair
        could read 4 dB against the 6 dB row.
