@@ -20,8 +20,11 @@ tools: model
 	$(CMAKE) -S tests/channel -B $(BUILD)/channel -DCMAKE_BUILD_TYPE=Release
 	$(CMAKE) --build $(BUILD)/channel -j$(JOBS)
 
-# the model Verilates rtl/ and links the measurement library
+# the model Verilates rtl/ and links the measurement library; a build folder
+# copied from another checkout (as a planted fault's copy is) keeps that
+# checkout's cache, so it is built afresh
 model:
+	@grep -qsx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/model' $(BUILD)/model/CMakeCache.txt || rm -rf $(BUILD)/model
 	$(CMAKE) -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release
 	$(CMAKE) --build $(BUILD)/model -j$(JOBS)
 
