@@ -54,7 +54,7 @@ figure is from the schematic.
 | Tails settled after pd falls (wake) | tt / ss / ff | 2.8 / 4.9 / 1.5 ns | none | bias block runs, schematic |
 | VCM and pads settled from power-up (cold start) | tt / ss / ff | 37.6 / 42.0 / 35.8 µs | none | bias block runs, schematic |
 | Logic bench failures, unknown outputs after reset | none | 0 and 0 | 0 and 0 | logic, RTL and model |
-| Whole-slice transient CPU time | tt / ss / ff | 3.3 / 3.3 / 3.5 s a bit | about 1 (plan) | lane, three corners side by side |
+| Whole-slice transient CPU time | tt / ss / ff | 3.3 / 3.3 / 3.5 s a bit (3.9 / 3.8 / 4.1 in the CI run) | about 1 (plan) | lane, three corners side by side |
 
 The trained codes at each corner are listed below (lane's training, model). The CTLE stays at its
 register default, code 15. The summer output limits on this channel, so the taps train near zero
@@ -78,6 +78,12 @@ bench's block runs take about five CPU minutes a corner against four. The model 
 The eyes of both summer outputs at tt (lane, schematic) are plotted in `doc/eye_tt.png`, the
 training at tt (model) in `doc/training_tt.png`, and the channel's loss in
 `doc/channel_loss.png`. All three are written by `make plots` from runs at tt.
+
+A whole `.ci/run` on a clean clone of commit 198bf81, with an empty HOME and a copy of the
+shared folder beside it, ended `SIGNOFF OPEN` with exit 0 after about 56 minutes on 8 cores. Its
+spec group passed 24 of 30 items (the six others are the pending offset and flow rows), both
+planted faults were caught, and every figure of the tables above came out the same. Later
+commits change documents only.
 
 Everything not yet met or built is listed, with its reason, in `signoff/pending`, which CI
 prints.
