@@ -651,8 +651,9 @@ and the closing echo of each deck still decide whether a run finished.
 
 Notes 10.5 and 10.6 are superseded. With the nodesets of 7.7 the default solver finds the whole
 slice's operating point at every corner, and KLU with a 2 ps largest step runs the transient at
-tt, ss and ff alike. At tt that cut the whole-slice transient from about 6.6 to about 2.7 CPU
-seconds a bit on a loaded machine.
+tt, ss and ff alike. At tt that cut the whole-slice transient from 6.6 CPU seconds a bit (the
+whole lane) to 2.7 in a 62.5-UI run, and to 3.3 in the whole lane with three corners side by
+side.
 
 11 Logic
 ========
