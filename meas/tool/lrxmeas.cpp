@@ -80,6 +80,18 @@ public:
     }
 };
 
+// a file written whole, or an error
+void write_whole(const std::string& path, const std::string& text)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw MeasError("cannot write " + path);
+    file << text;
+    file.close();
+    if (!file)
+        throw MeasError("writing " + path + " failed");
+}
+
 void print(const std::string& name, double value)
 {
     std::printf("%s = %.6g\n", name.c_str(), value);
@@ -123,22 +135,12 @@ int run_prbs(int argc, char** argv)
     // leaves no partial deck behind.
     std::ostringstream sources;
     write_tx_sources(sources, bits, pattern);
-    std::ofstream deck(options.text("deck"));
-    if (!deck)
-        throw MeasError("cannot write " + options.text("deck"));
-    deck << sources.str();
-    deck.close();
-    if (!deck)
-        throw MeasError("writing " + options.text("deck") + " failed");
+    write_whole(options.text("deck"), sources.str());
 
-    std::ofstream listing(options.text("bits-out"));
-    if (!listing)
-        throw MeasError("cannot write " + options.text("bits-out"));
+    std::ostringstream listing;
     for (int bit : bits)
         listing << bit << '\n';
-    listing.close();
-    if (!listing)
-        throw MeasError("writing " + options.text("bits-out") + " failed");
+    write_whole(options.text("bits-out"), listing.str());
 
     print_count("bits", bits.size());
     return 0;
@@ -376,13 +378,7 @@ int run_fir(int argc, char** argv)
     for (double h : fit.taps)
         text << ' ' << h;
     text << '\n';
-    std::ofstream file(options.text("out"));
-    if (!file)
-        throw MeasError("cannot write " + options.text("out"));
-    file << text.str();
-    file.close();
-    if (!file)
-        throw MeasError("writing " + options.text("out") + " failed");
+    write_whole(options.text("out"), text.str());
 
     print("gain", fit.gain);
     print("offset_mv", fit.offset * 1e3);

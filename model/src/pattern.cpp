@@ -33,7 +33,7 @@ PadPattern::PadPattern(const Pulse& pulse, const Params& params, std::vector<int
     if (bits_.empty())
         throw ModelError("the pattern holds no bits");
     per_ui_ = grid_steps(params.ui_ps, params.fe_dt_ps, "ui_ps");
-    origin_ = grid_steps(lead_ps, params.fe_dt_ps, "the lead time") + pulse.first_index;
+    origin_ = grid_steps(lead_ps, params.fe_dt_ps, "the pattern's start delay") + pulse.first_index;
     span_ = (static_cast<std::int64_t>(pulse_.size()) + per_ui_ - 1) / per_ui_;
     groups_ = (span_ + group_bits - 1) / group_bits;
     if (groups_ > max_groups)

@@ -7,7 +7,7 @@
 # figure that cannot be read ends the script with a non-zero exit.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
-out=$root/${BUILD:-build}/logic
+out=${1:-$root/${BUILD:-build}/logic}
 cd "$root"
 
 fail() { echo "rtl_checks: $*" >&2; exit 1; }
