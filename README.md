@@ -83,7 +83,10 @@ A whole `.ci/run` on a clean clone of commit 198bf81, with an empty HOME and a c
 shared folder beside it, ended `SIGNOFF OPEN` with exit 0 after about 56 minutes on 8 cores. Its
 spec group passed 24 of 30 items (the six others are the pending offset and flow rows), both
 planted faults were caught, and every figure of the tables above came out the same. Later
-commits change documents only.
+commits change documents, the RTL checks' output folder and the measurement tool's file writing;
+after them the unit tests, the logic bench (clean and with the calibration fault) and a
+byte-for-byte comparison of the transmitter pattern with that run were repeated, not the whole
+CI run.
 
 Everything not yet met or built is listed, with its reason, in `signoff/pending`, which CI
 prints.
