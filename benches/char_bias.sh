@@ -50,32 +50,32 @@ Xterm    pad_p pad_n vcm vdd 0 rx_term mkey={lrxkey(1,2)}
 Xbias    iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd 0 rx_bias mkey={lrxkey(1,1)}
 
 * CTLE mirror
-Npdinv_n pd_b     pd       0        0    nmos_lvt l=20n nfin=2    $ as rx_ctle, FO4 size
-Npdinv_p pd_b     pd       vdd      vdd  pmos_lvt l=20n nfin=2    $ as rx_ctle, FO4 size
-Nc_bias  ib_ctle  ib_ctle  0        0    nmos_lvt l=20n nfin=5    $ as rx_ctle, 5 uA/fin
-Nc_pass  ib_ctle  pd_b     c_gate   0    nmos_lvt l=20n nfin=2    $ as rx_ctle, gate line only
-Nc_pd    c_gate   pd       0        0    nmos_lvt l=20n nfin=2    $ as rx_ctle, gate line only
+Npdinv_n pd_b     pd       0        0    nmos_lvt l=20n nfin=2 asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ as rx_ctle, FO4 size
+Npdinv_p pd_b     pd       vdd      vdd  pmos_lvt l=20n nfin=2 asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ as rx_ctle, FO4 size
+Nc_bias  ib_ctle  ib_ctle  0        0    nmos_lvt l=20n nfin=5 asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)}                $ as rx_ctle, 5 uA/fin
+Nc_pass  ib_ctle  pd_b     c_gate   0    nmos_lvt l=20n nfin=2 asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ as rx_ctle, gate line only
+Nc_pd    c_gate   pd       0        0    nmos_lvt l=20n nfin=2 asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ as rx_ctle, gate line only
 Cc_gate  c_gate   0        {50f*cscale}
-Nc_tail  c_drain  c_gate   0        0    nmos_lvt l=20n nfin=248  $ as rx_ctle, both tails
+Nc_tail  c_drain  c_gate   0        0    nmos_lvt l=20n nfin=248 asej={junc(248,0)} adej={junc(248,0)} psej={junc(248,1)} pdej={junc(248,1)}      $ as rx_ctle, both tails
 Vc_tail  c_drain  0        0.26
 
 * PGA mirror
-Np_bias  ib_pga   ib_pga   0        0    nmos_lvt l=20n nfin=10   $ as rx_pga, 2.5 uA/fin
-Np_pd    ib_pga   pd       0        0    nmos_lvt l=20n nfin=2    $ as rx_pga, gate switch
-Np_tail  p_drain  ib_pga   0        0    nmos_lvt l=20n nfin=300  $ as rx_pga, main tail
-Np_rest  p_drain  ib_pga   0        0    nmos_lvt l=20n nfin=77   $ as rx_pga, bleeds and loop sinks on the same line
+Np_bias  ib_pga   ib_pga   0        0    nmos_lvt l=20n nfin=10 asej={junc(10,0)} adej={junc(10,0)} psej={junc(10,1)} pdej={junc(10,1)}           $ as rx_pga, 2.5 uA/fin
+Np_pd    ib_pga   pd       0        0    nmos_lvt l=20n nfin=2 asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ as rx_pga, gate switch
+Np_tail  p_drain  ib_pga   0        0    nmos_lvt l=20n nfin=300 asej={junc(300,0)} adej={junc(300,0)} psej={junc(300,1)} pdej={junc(300,1)}      $ as rx_pga, main tail
+Np_rest  p_drain  ib_pga   0        0    nmos_lvt l=20n nfin=77 asej={junc(77,0)} adej={junc(77,0)} psej={junc(77,1)} pdej={junc(77,1)}           $ as rx_pga, bleeds and loop sinks on the same line
 Vp_tail  p_drain  0        0.25
 
 * summer mirrors
-Ne_bias  ib_sum_e ib_sum_e 0        0    nmos_lvt l=20n nfin=24   $ as rx_summer, 1 uA/fin
-Ne_pd    ib_sum_e pd       0        0    nmos_lvt l=20n nfin=8    $ as rx_summer, gate switch
-Ne_tail  e_drain  ib_sum_e 0        0    nmos_lvt l=20n nfin=120  $ as rx_summer, main tail
-Ne_dac   e_drain  ib_sum_e 0        0    nmos_lvt l=20n nfin=1512 $ as rx_summer, gate load of the tap stacks
+Ne_bias  ib_sum_e ib_sum_e 0        0    nmos_lvt l=20n nfin=24 asej={junc(24,0)} adej={junc(24,0)} psej={junc(24,1)} pdej={junc(24,1)}           $ as rx_summer, 1 uA/fin
+Ne_pd    ib_sum_e pd       0        0    nmos_lvt l=20n nfin=8 asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}                $ as rx_summer, gate switch
+Ne_tail  e_drain  ib_sum_e 0        0    nmos_lvt l=20n nfin=120 asej={junc(120,0)} adej={junc(120,0)} psej={junc(120,1)} pdej={junc(120,1)}      $ as rx_summer, main tail
+Ne_dac   e_drain  ib_sum_e 0        0    nmos_lvt l=20n nfin=1512 asej={junc(1512,0)} adej={junc(1512,0)} psej={junc(1512,1)} pdej={junc(1512,1)} $ as rx_summer, gate load of the tap stacks
 Ve_tail  e_drain  0        0.23
-No_bias  ib_sum_o ib_sum_o 0        0    nmos_lvt l=20n nfin=24   $ as rx_summer, 1 uA/fin
-No_pd    ib_sum_o pd       0        0    nmos_lvt l=20n nfin=8    $ as rx_summer, gate switch
-No_tail  o_drain  ib_sum_o 0        0    nmos_lvt l=20n nfin=120  $ as rx_summer, main tail
-No_dac   o_drain  ib_sum_o 0        0    nmos_lvt l=20n nfin=1512 $ as rx_summer, gate load of the tap stacks
+No_bias  ib_sum_o ib_sum_o 0        0    nmos_lvt l=20n nfin=24 asej={junc(24,0)} adej={junc(24,0)} psej={junc(24,1)} pdej={junc(24,1)}           $ as rx_summer, 1 uA/fin
+No_pd    ib_sum_o pd       0        0    nmos_lvt l=20n nfin=8 asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}                $ as rx_summer, gate switch
+No_tail  o_drain  ib_sum_o 0        0    nmos_lvt l=20n nfin=120 asej={junc(120,0)} adej={junc(120,0)} psej={junc(120,1)} pdej={junc(120,1)}      $ as rx_summer, main tail
+No_dac   o_drain  ib_sum_o 0        0    nmos_lvt l=20n nfin=1512 asej={junc(1512,0)} adej={junc(1512,0)} psej={junc(1512,1)} pdej={junc(1512,1)} $ as rx_summer, gate load of the tap stacks
 Vo_tail  o_drain  0        0.23
 
 * wire load
