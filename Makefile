@@ -7,7 +7,12 @@ CMAKE   ?= cmake
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all tools model test check lane model-tt signoff tables plots lane-standins clean
+# model margins beside the lane of a whole sign-off run
+MARGIN_RUN  ?= $(BUILD)/signoff/lane/spec
+MARGIN_OUT  ?= $(BUILD)/margins
+MARGIN_BITS ?= 1000000
+
+.PHONY: all tools model test check lane model-tt signoff tables plots margins lane-standins clean
 
 all: tools
 
@@ -62,6 +67,12 @@ plots: tools $(BUILD)/venv/bin/python
 	$(BUILD)/venv/bin/python doc/plots/channel_loss.py $(BUILD)/channel/run/loss.txt
 	$(BUILD)/venv/bin/python doc/plots/lane_eyes.py $(BUILD)/signoff/lane.sim.lane/spec/lane/tt/slice
 	$(BUILD)/venv/bin/python doc/plots/training_trace.py $(BUILD)/signoff/lane.sim.lane/spec/lane/tt/trace.csv doc/training_tt.png
+
+# bathtub and sensitivity on the model at every corner, after 'make signoff'
+margins: tools $(BUILD)/venv/bin/python
+	bash doc/plots/margin_runs.sh $(MARGIN_RUN) $(MARGIN_OUT) $(MARGIN_BITS) $(BUILD)/model/lrxmodel
+	$(BUILD)/venv/bin/python doc/plots/margin_scan.py doc/margin_scan.png $(MARGIN_OUT) $(MARGIN_RUN)/lane \
+	    "sign-off run $(MARGIN_RUN)"
 
 $(BUILD)/venv/bin/python:
 	$(PYTHON) -m venv $(BUILD)/venv

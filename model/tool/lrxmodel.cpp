@@ -6,11 +6,13 @@
 #include "params.hpp"
 #include "prbs.hpp"
 #include "options.hpp"
+#include "sensitivity.hpp"
 #include "text.hpp"
 #include "training.hpp"
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <map>
 #include <set>
 #include <string>
@@ -26,8 +28,12 @@ const char* usage_text = R"(usage: lrxmodel COMMAND --option value ...
   eye    --params P --pulse F --bits FILE --lead T --phase-ps X
          --codes h1,h2,dlev,trim_de,trim_do,trim_ee,trim_eo
   logic  --cases DIR
+  bathtub --params P --pulse F --codes h1,h2,dlev,trim_de,trim_do,trim_ee,trim_eo --bits N --seed S
+         [--from-ps A --to-ps B] [--step-ps D] [--out CSV] [--noise on|off] [--jitter on|off]
+  sensitivity --params P --pulse F --seed S [--bits N] [--resolution R]
 
---lead in seconds, --phase-ps in ps. Results go to stdout as 'name = value'.
+--lead in seconds, --phase-ps, --from-ps, --to-ps and --step-ps in ps, --resolution
+as a fraction of the full swing. Results go to stdout as 'name = value'.
 )";
 
 // -----------------------------------------------------------------------------
@@ -61,6 +67,28 @@ int integer(const std::string& token, const std::string& what)
     if (!parse_number(token, value) || value != std::floor(value) || std::fabs(value) > 1e6)
         throw ModelError(what + ": '" + token + "' is not an integer");
     return static_cast<int>(value);
+}
+
+// h1,h2,dlev,trim_de,trim_do,trim_ee,trim_eo
+Codes parse_codes(const std::string& text)
+{
+    const auto items = split_commas(text);
+    if (items.size() != 7)
+        throw ModelError("--codes takes seven codes: h1,h2,dlev,trim_de,trim_do,trim_ee,trim_eo");
+    Codes codes;
+    codes.h1 = integer(items[0], "h1");
+    codes.h2 = integer(items[1], "h2");
+    codes.dlev = integer(items[2], "dlev");
+    for (std::size_t s = 0; s < 4; ++s)
+        codes.trim[s] = integer(items[3 + s], "trim");
+    auto in_range = [](int code, int lowest, int highest) { return code >= lowest && code <= highest; };
+    if (!in_range(codes.h1, tap_lowest, tap_highest) || !in_range(codes.h2, tap_lowest, tap_highest) ||
+        !in_range(codes.dlev, dlev_lowest, dlev_highest))
+        throw ModelError("--codes: a tap or dlev code lies outside its range");
+    for (int trim : codes.trim)
+        if (!in_range(trim, trim_lowest, trim_highest))
+            throw ModelError("--codes: a trim code lies outside -32..31");
+    return codes;
 }
 
 void print(const std::string& name, double value)
@@ -182,22 +210,7 @@ int run_eye(int argc, char** argv)
     const double lead_ps = options.number("lead") * 1e12;
     const double phase_ps = options.number("phase-ps");
 
-    const auto items = split_commas(options.text("codes"));
-    if (items.size() != 7)
-        throw ModelError("--codes takes seven codes: h1,h2,dlev,trim_de,trim_do,trim_ee,trim_eo");
-    Codes codes;
-    codes.h1 = integer(items[0], "h1");
-    codes.h2 = integer(items[1], "h2");
-    codes.dlev = integer(items[2], "dlev");
-    for (std::size_t s = 0; s < 4; ++s)
-        codes.trim[s] = integer(items[3 + s], "trim");
-    auto in_range = [](int code, int lowest, int highest) { return code >= lowest && code <= highest; };
-    if (!in_range(codes.h1, tap_lowest, tap_highest) || !in_range(codes.h2, tap_lowest, tap_highest) ||
-        !in_range(codes.dlev, dlev_lowest, dlev_highest))
-        throw ModelError("--codes: a tap or dlev code lies outside its range");
-    for (int trim : codes.trim)
-        if (!in_range(trim, trim_lowest, trim_highest))
-            throw ModelError("--codes: a trim code lies outside -32..31");
+    const Codes codes = parse_codes(options.text("codes"));
 
     const ModelEye eye = measure_model_eye(params, pulse, bits, lead_ps, codes, phase_ps);
     print_eye(eye);
@@ -211,6 +224,138 @@ int run_logic(int argc, char** argv)
     const Options options(argc, argv, {"cases"}, {});
     const int failures = run_logic_cases(options.text("cases"));
     print_int("failures", failures);
+    return 0;
+}
+
+// -----------------------------------------------------------------------------
+// Margins
+// -----------------------------------------------------------------------------
+std::int64_t bit_count(const Options& options, const std::string& name, std::int64_t fallback)
+{
+    if (!options.has(name))
+        return fallback;
+    const double value = options.number(name);
+    if (value != std::floor(value) || value < 1.0 || value > 1e10)
+        throw ModelError("--" + name + ": '" + options.text(name) + "' is not a count of bits");
+    return static_cast<std::int64_t>(value);
+}
+
+int seed_of(const Options& options)
+{
+    const int seed = integer(options.text("seed"), "--seed");
+    if (seed < 1 || seed > 127)
+        throw ModelError("--seed must lie in 1..127");
+    return seed;
+}
+
+int run_bathtub(int argc, char** argv)
+{
+    const Options options(argc, argv, {"params", "pulse", "codes", "bits", "seed"},
+                          {"from-ps", "to-ps", "step-ps", "out", "noise", "jitter"});
+    Params params = read_params(options.text("params"));
+    if (!options.switch_on("noise"))
+        params.noise_mv_rms = 0.0;
+    if (!options.switch_on("jitter"))
+        params.rj_ps_rms = 0.0;
+    const Pulse pulse = read_pulse(options.text("pulse"), params);
+    const Codes codes = parse_codes(options.text("codes"));
+    const std::int64_t bits = bit_count(options, "bits", 0);
+    const int seed = seed_of(options);
+
+    // the scan defaults to 0.6 UI either side of the pulse response's peak
+    if (options.has("from-ps") != options.has("to-ps"))
+        throw ModelError("--from-ps and --to-ps go together");
+    const double peak = summer_peak_ps(params, pulse);
+    const double from = options.has("from-ps") ? options.number("from-ps") : peak - 0.6 * params.ui_ps;
+    const double to = options.has("to-ps") ? options.number("to-ps") : peak + 0.6 * params.ui_ps;
+    const double step = options.has("step-ps") ? options.number("step-ps") : 1.0;
+
+    const Bathtub bathtub = measure_bathtub(params, pulse, codes, seed, bits, from, to, step);
+
+    // rows
+    if (options.has("out")) {
+        std::ofstream out(options.text("out"));
+        if (!out)
+            throw ModelError("cannot write " + options.text("out"));
+        out << "phase_ps,eye_height_even_mv,eye_height_odd_mv\n";
+        char row[96];
+        for (const auto& point : bathtub.points) {
+            std::snprintf(row, sizeof row, "%.4f,%.4f,%.4f\n", point.phase_ps, point.height_even_mv,
+                          point.height_odd_mv);
+            out << row;
+        }
+        if (!out)
+            throw ModelError("writing " + options.text("out") + " failed");
+    } else {
+        for (const auto& point : bathtub.points)
+            std::printf("phase_ps = %.4f  eye_height_even_mv = %.4f  eye_height_odd_mv = %.4f\n", point.phase_ps,
+                        point.height_even_mv, point.height_odd_mv);
+    }
+
+    // summary
+    print("bathtub_width_ps", bathtub.worst.width_ps);
+    print("bathtub_width_even_ps", bathtub.even.width_ps);
+    print("bathtub_width_odd_ps", bathtub.odd.width_ps);
+    print("bathtub_centre_ps", bathtub.worst.centre_ps);
+    print("bathtub_peak_ps", bathtub.worst.peak_phase_ps);
+    print("bathtub_peak_mv", bathtub.worst.peak_height_mv);
+    print("phase_step_ps", step);
+    print("noise_mv_rms", params.noise_mv_rms);
+    print("rj_ps_rms", params.rj_ps_rms);
+    print_int("bits", bits);
+
+    if (!bathtub.worst.bounded || !bathtub.even.bounded || !bathtub.odd.bounded) {
+        std::fprintf(stderr, "lrxmodel: the eye is still open at an end of the scan, so the width is cut short\n");
+        return 1;
+    }
+    if (!(bathtub.worst.peak_height_mv > 0.0))
+        std::fprintf(stderr, "lrxmodel: the eye is closed at every instant of the scan\n");
+    return 0;
+}
+
+int run_sensitivity(int argc, char** argv)
+{
+    const Options options(argc, argv, {"params", "pulse", "seed"}, {"bits", "resolution"});
+    const Params params = read_params(options.text("params"));
+    const Pulse pulse = read_pulse(options.text("pulse"), params);
+    const int seed = seed_of(options);
+    const std::int64_t bits = bit_count(options, "bits", 1000000);
+    const double resolution = options.has("resolution") ? options.number("resolution") : 0.02;
+
+    const Sensitivity sensitivity = find_sensitivity(params, pulse, seed, bits, resolution);
+    for (const auto& trial : sensitivity.trials)
+        std::fprintf(stderr, "lrxmodel: swing %.4f: declared %d, trained %d, %lld errors in %lld bits\n",
+                     trial.fraction, trial.declared ? 1 : 0, trial.trained ? 1 : 0,
+                     static_cast<long long>(trial.errors), static_cast<long long>(trial.bits));
+
+    const SwingTrial& found = sensitivity.found;
+    const SwingTrial& below = sensitivity.below;
+    print("sensitivity_mvppd", found.fraction * bench_swing_mvppd);
+    print("sensitivity_fraction", found.fraction);
+    print("full_swing_mvppd", bench_swing_mvppd);
+    print("pad_dc_mvppd", pad_dc_swing_mvppd(scaled_pulse(pulse, found.fraction), params));
+    print("resolution_fraction", resolution);
+    print_int("bits", found.bits);
+    print_int("errors", found.errors);
+    print_int("h1_code", found.codes.h1);
+    print_int("h2_code", found.codes.h2);
+    print_int("dlev_code", found.codes.dlev);
+    print("sample_phase_ps", found.phase_ps);
+    print("eye_height_mv", found.eye_height_mv);
+    if (sensitivity.below_tried) {
+        print("fraction_step_below", below.fraction);
+        print("mvppd_step_below", below.fraction * bench_swing_mvppd);
+        print_int("declared_step_below", below.declared ? 1 : 0);
+        print_int("trained_step_below", below.trained ? 1 : 0);
+        print_int("bits_step_below", below.bits);
+        print_int("errors_step_below", below.errors);
+    }
+    print_int("trials", static_cast<long long>(sensitivity.trials.size()));
+
+    if (sensitivity.below_tried && below.passed(bits)) {
+        std::fprintf(stderr, "lrxmodel: the swing one step below passes too, so the search was not monotonic\n");
+        return 1;
+    }
     return 0;
 }
 
@@ -230,6 +375,10 @@ int main(int argc, char** argv)
             return run_eye(argc, argv);
         if (command == "logic")
             return run_logic(argc, argv);
+        if (command == "bathtub")
+            return run_bathtub(argc, argv);
+        if (command == "sensitivity")
+            return run_sensitivity(argc, argv);
         std::fprintf(stderr, "lrxmodel: unknown command '%s'\n%s", command.c_str(), usage_text);
         return 2;
     } catch (const std::exception& error) {
