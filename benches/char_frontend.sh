@@ -32,7 +32,7 @@ arrival=1.2e-9         # transmitter to pads, with margin for the line's 0.9 ns
 pulse_length=4.4e-9    # arrival and 40 UI of tail
 small_swing=0.0225     # a tenth of the full swing, for the small-signal fit
 small_seed=3
-small_bits=32
+small_bits=64          # 32 left the FIR tail undetermined with mismatch on (tail 0.26 at tt)
 check_seed=5
 check_bits=127         # one PRBS7 period
 dc_span=0.3            # pad differential sweep, either side; flat beyond
@@ -63,13 +63,13 @@ EOF
 # error slicers. The slicer clocks are held low, so their inputs present the
 # reset-phase load that the summers drive up to each sampling instant.
 # Arguments: h1 code nodes, h2 code nodes, the tap data inputs d1 and d2 of
-# both summers, and 'slicers' or 'no slicers'.
+# both summers, 'slicers' or 'no slicers', and the CTLE's cal node.
 chain() {
-    local h1=$1 h2=$2 d1=$3 d2=$4 load=${5:-slicers}
+    local h1=$1 h2=$2 d1=$3 d2=$4 load=${5:-slicers} cal=${6:-0}
     cat <<EOF
 Xbias  iref 0 vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd 0 rx_bias mkey={lrxkey(1,1)}
 Xterm  pad_p pad_n vcm vdd 0 rx_term mkey={lrxkey(1,2)}
-Xctle  pad_p pad_n ctle_p ctle_n $(code_nodes "$ctle_code" 4) 0 ib_ctle 0 vdd 0 rx_ctle mkey={lrxkey(1,3)}
+Xctle  pad_p pad_n ctle_p ctle_n $(code_nodes "$ctle_code" 4) $cal ib_ctle 0 vdd 0 rx_ctle mkey={lrxkey(1,3)}
 Xpga   ctle_p ctle_n pga_p pga_n ib_pga 0 vdd 0 rx_pga mkey={lrxkey(1,4)}
 Xsum_e pga_p pga_n $d1 $d2 sum_e_p sum_e_n $h1 $h2 ib_sum_e 0 vdd 0 rx_summer mkey={lrxkey(1,5)}
 Xsum_o pga_p pga_n $d1 $d2 sum_o_p sum_o_n $h1 $h2 ib_sum_o 0 vdd 0 rx_summer mkey={lrxkey(1,6)}
@@ -217,7 +217,7 @@ awk -v r="$(value tail_ratio fir.txt)" 'BEGIN { exit !(r < 0.05) }' ||
     fail "the FIR's last taps hold $(value tail_ratio fir.txt) of its peak: $fir_taps taps do not hold the response"
 
 # ------------------------------------------------------------------------------
-# 3 DC transfer, tap weights and noise
+# 3 DC transfer, path offsets, tap weights and noise
 # ------------------------------------------------------------------------------
 # The code bits are sources here. Both tap data inputs hang from one bit
 # source through series sources of their own, so a sweep can flip either tap
@@ -252,18 +252,28 @@ EOF
 }
 
 # The slicer inputs draw no DC current, so the slicers stay out of this deck.
+# The path offsets are the operating points at zero pad differential with
+# cal set and clear, each with the tap data inputs at 1 and at 0.
 {
-    deck_head "DC transfer and tap weights"
+    deck_head "DC transfer, path offsets and tap weights"
     sources
     pad_drive
     code_sources
-    chain "h1_5 h1_4 h1_3 h1_2 h1_1 h1_0" "h2_5 h2_4 h2_3 h2_2 h2_1 h2_0" "d1_p d1_n" "d2_p d2_n" "no slicers"
+    echo "Vcal cal 0 0"
+    chain "h1_5 h1_4 h1_3 h1_2 h1_1 h1_0" "h2_5 h2_4 h2_3 h2_2 h2_1 h2_0" "d1_p d1_n" "d2_p d2_n" "no slicers" cal
     cat <<EOF
 $dc_solver
 .control
 $(wave_out)
 $(tap_sweep h1)
 $(tap_sweep h2)
+
+dc vbit 0 $vdd $vdd vcal 0 $vdd $vdd
+let even = v(sum_e_p) - v(sum_e_n)
+let odd = v(sum_o_p) - v(sum_o_n)
+let pad = v(pad_p) - v(pad_n)
+let cal = v(cal)
+wrdata path.txt even odd pad cal
 
 dc vdiff -$dc_span $dc_span $dc_step vbit 0 $vdd $vdd
 let pad = v(pad_p) - v(pad_n)
@@ -320,8 +330,29 @@ done
 paste dc_high.txt dc_low.txt | awk '{ printf "%.6f %.6f %.6f\n", 500 * ($2 + $6), 500 * ($3 + $7), 1000 * ($2 - $6) }' >dc_table.txt
 awk '{ if ($3 > 0.01 || $3 < -0.01) bad = 1; if (NR > 1 && !($1 > last)) bad = 2; last = $1 }
      END { exit bad }' dc_table.txt || fail "the two DC sweeps disagree at the pads or the pad differential does not rise"
+
+# path offsets, cal clear and set, even and odd summer, in mV
+read -r data_even data_odd cal_even cal_odd < <(awk -v v=$vdd '
+    NR > 1 && NF == 5 {
+        if ($4 * $4 > 1e-12) bad = 1
+        c = ($5 > v / 2); e[c] += 500 * $2; o[c] += 500 * $3; n[c]++ }
+    END {
+        if (bad || n[0] != 2 || n[1] != 2) exit 1
+        printf "%.6f %.6f %.6f %.6f\n", e[0], o[0], e[1], o[1] }' path.txt) ||
+    fail "path.txt does not hold two points each with cal set and clear at zero pad differential"
+
+# The front end's FIR and DC table carry no offset, because the model adds
+# path_offset_data_mv to them. The FIR fit takes its offset as an unknown of
+# its own, and the DC table is shifted by its value at zero pad differential,
+# which the operating point must confirm.
+dc_zero=$(awk '{ x[NR] = $1; y[NR] = $2 } END {
+        for (i = 1; i < NR; i++) if (x[i] <= 0 && x[i + 1] > 0) {
+            printf "%.6f", y[i] + (y[i + 1] - y[i]) * (0 - x[i]) / (x[i + 1] - x[i]); exit } }' dc_table.txt)
+[ -n "$dc_zero" ] || fail "the DC table does not cross zero pad differential"
+awk -v a="$dc_zero" -v b="$data_even" 'BEGIN { d = a - b; exit !(d * d < 0.01) }' ||
+    fail "the DC table reads $dc_zero mV at zero pad differential where the operating point reads $data_even mV"
 dc_in=$(awk '{ printf " %.4f", $1 }' dc_table.txt)
-dc_out=$(awk '{ printf " %.4f", $2 }' dc_table.txt)
+dc_out=$(awk -v z="$dc_zero" '{ printf " %.4f", $2 - z }' dc_table.txt)
 # slope through the points either side of zero
 dc_gain=$(awk '{ x[NR] = $1; y[NR] = $2 } END {
         for (i = 1; i < NR; i++) if (x[i] < 0 && x[i + 1] >= 0) { a = i - 1; b = i + 2 }
@@ -425,6 +456,8 @@ awk -v e="$(value error_worst_mv superpose.txt)" 'BEGIN { exit !(e < 5 && e > -5
     echo "tap2_zero_mv $h2_zero"
     echo "tap_tau_ps $tap_tau"
     echo "noise_mv_rms $noise"
+    echo "path_offset_cal_mv $cal_even $cal_odd"
+    echo "path_offset_data_mv $data_even $data_odd"
 } >"$out.tmp"
 
 # sampling instants at the transistor output's best phase, from its own
@@ -436,7 +469,7 @@ main=$(value main_index check_pulse.txt); phase=$(value tau_ps check_pulse.txt)
 awk -v l="$lead" -v u="$ui" -v m="$main" -v p="$phase" -v from="$check_from" -v to="$check_stop" '
     { t = l + (NR - 1 + m) * u + p * 1e-12; if (t >= from && t <= to) printf "%.12g %d\n", t, $1 }' check_bits.txt >check_instants.txt
 "$meas" fir-check --wave check.txt --in 'v(pad_p)' --in-neg 'v(pad_n)' --col 'v(sum_e_p)' --neg 'v(sum_e_n)' \
-    --params "$out.tmp" --samples check_instants.txt --offset "$(calc "($h1_zero + $h2_zero) / 1000")" >model_check.txt ||
+    --params "$out.tmp" --samples check_instants.txt --offset "$(calc "($h1_zero + $h2_zero + $data_even) / 1000")" >model_check.txt ||
     fail "the model check failed"
 mv "$out.tmp" "$out"
 
@@ -465,6 +498,11 @@ tap2_zero_mv = $h2_zero
 tap_tau_ps = $tap_tau
 tap_settle_90_ps = $tap_settle90
 noise_mv_rms = $noise
+path_offset_cal_even_mv = $cal_even
+path_offset_cal_odd_mv = $cal_odd
+path_offset_data_even_mv = $data_even
+path_offset_data_odd_mv = $data_odd
+fir_fit_offset_mv = $(value offset_mv fir.txt)
 frontend_fit_error_mv = $(value error_rms_mv model_check.txt)
 frontend_fit_error_worst_mv = $(value error_worst_mv model_check.txt)
 frontend_fit_signal_rms_mv = $(value signal_rms_mv model_check.txt)

@@ -53,7 +53,8 @@ s6     150 0:60  0:63  16:32
 # ------------------------------------------------------------------------------
 # 1 Slicer input common mode
 # ------------------------------------------------------------------------------
-# The summer output at rest, taps at code 0, pads on VCM
+# The summer outputs at rest, taps at code 0, pads on VCM. The odd slicers
+# are searched at the odd summer's level.
 deck_head "summer output common mode" >cm.sp
 cat >>cm.sp <<EOF
 Vchi chi 0 {vdd}
@@ -63,18 +64,21 @@ Xbias  iref 0 vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd 0 rx_bias mkey={lrxkey(1,
 Xterm  pad_p pad_n vcm vdd 0 rx_term mkey={lrxkey(1,2)}
 Xctle  pad_p pad_n ctle_p ctle_n $(code_nodes $ctle_code 4) 0 ib_ctle 0 vdd 0 rx_ctle mkey={lrxkey(1,3)}
 Xpga   ctle_p ctle_n pga_p pga_n ib_pga 0 vdd 0 rx_pga mkey={lrxkey(1,4)}
-Xsum   pga_p pga_n 0 chi 0 chi sum_p sum_n $(code_nodes 0 6) $(code_nodes 0 6) ib_sum_e 0 vdd 0 rx_summer mkey={lrxkey(1,5)}
+Xsum_e pga_p pga_n 0 chi 0 chi sum_p sum_n $(code_nodes 0 6) $(code_nodes 0 6) ib_sum_e 0 vdd 0 rx_summer mkey={lrxkey(1,5)}
+Xsum_o pga_p pga_n 0 chi 0 chi sum_o_p sum_o_n $(code_nodes 0 6) $(code_nodes 0 6) ib_sum_o 0 vdd 0 rx_summer mkey={lrxkey(1,6)}
 .control
 op
 let summer_cm = (v(sum_p) + v(sum_n)) / 2
-print summer_cm
+let summer_cm_odd = (v(sum_o_p) + v(sum_o_n)) / 2
+print summer_cm summer_cm_odd
 echo lane_done
 .endc
 .end
 EOF
 spice cm.sp
 cm=$(awk '$1 == "summer_cm" && $2 == "=" { print $3 }' cm.log)
-[ -n "$cm" ] || fail "the common-mode run printed no summer output level"
+cm_odd=$(awk '$1 == "summer_cm_odd" && $2 == "=" { print $3 }' cm.log)
+[ -n "$cm" ] && [ -n "$cm_odd" ] || fail "the common-mode run printed no summer output level"
 
 # ------------------------------------------------------------------------------
 # 2 Slicer clock with the lane's clock loads
@@ -164,10 +168,11 @@ code_pwl() {
     echo "$text)"
 }
 
-# window pulses of the searches, step size in volts
-{
+# window pulses of a number of searches, step size in volts
+gain_source() {
+    local count=$1 j k t s
     printf "Vgain gain 0 pwl(0 0"
-    for (( j = 0; j < searches; j++ )); do
+    for (( j = 0; j < count; j++ )); do
         for (( k = 0; k < steps; k++ )); do
             t=$(calc "($j * $steps + $k) * $period + $window_from")
             s=$(calc "$s1_mv * 1e-3 / 2 ^ $k")
@@ -176,27 +181,37 @@ code_pwl() {
         done
     done
     echo ")"
-} >search.inc
+}
 
+# a slicer under search: name, first value in mV, the lane's index of the
+# slicer and its input common mode
 window_s=$(calc "$window_to - $window_from - 1e-12")
+search_slicer() {
+    local name=$1 start=$2 index=$3 level=$4
+    cat <<EOF
+C$name ctl_$name 0 1p
+R$name ctl_$name start_$name 1e12
+V$name start_$name 0 $(calc "$start * 1e-3")
+Bloop_$name 0 ctl_$name I = -v(gain) * (1p / $window_s) * (v(q_p_$name) - v(q_n_$name)) / {vdd}
+Bin_p_$name src_p_$name 0 V = $level + v(ctl_$name) / 2
+Bin_n_$name src_n_$name 0 V = $level - v(ctl_$name) / 2
+Rin_p_$name src_p_$name in_p_$name {$source_ohm*rscale}
+Rin_n_$name src_n_$name in_n_$name {$source_ohm*rscale}
+Xslc_$name in_p_$name in_n_$name ck_e q_p_$name q_n_$name
++ trim_5_$name trim_4_$name trim_3_$name trim_2_$name trim_1_$name trim_0_$name
++ thr_5_$name thr_4_$name thr_3_$name thr_2_$name thr_1_$name thr_0_$name vdd 0 rx_slicer mkey={lrxkey(1,$index)}
+EOF
+}
+
+# The trim and threshold tables are those of the de slicer, so every plan
+# line draws its mismatch with the de key.
+gain_source $searches >search.inc
 columns=""
 while read -r name start rest; do
     [ -n "$name" ] || continue
     read -ra list <<<"$rest"
     [ "${#list[@]}" -eq "$searches" ] || fail "plan line $name does not hold $searches searches"
-    cat >>search.inc <<EOF
-C$name ctl_$name 0 1p
-R$name ctl_$name start_$name 1e12
-V$name start_$name 0 $(calc "$start * 1e-3")
-Bloop_$name 0 ctl_$name I = -v(gain) * (1p / $window_s) * (v(q_p_$name) - v(q_n_$name)) / {vdd}
-Bin_p_$name src_p_$name 0 V = $cm + v(ctl_$name) / 2
-Bin_n_$name src_n_$name 0 V = $cm - v(ctl_$name) / 2
-Rin_p_$name src_p_$name in_p_$name {$source_ohm*rscale}
-Rin_n_$name src_n_$name in_n_$name {$source_ohm*rscale}
-Xslc_$name in_p_$name in_n_$name ck_e q_p_$name q_n_$name
-+ trim_5_$name trim_4_$name trim_3_$name trim_2_$name trim_1_$name trim_0_$name
-+ thr_5_$name thr_4_$name thr_3_$name thr_2_$name thr_1_$name thr_0_$name vdd 0 rx_slicer mkey={lrxkey(1,7)}
-EOF
+    search_slicer "$name" "$start" 7 "$cm" >>search.inc
     for kind in trim thr; do
         for (( bit = 5; bit >= 0; bit-- )); do
             levels=()
@@ -213,10 +228,9 @@ done <<<"$plan"
 
 # aperture: the step's midpoint sits v(ap_ctl) x 100 ps into each period;
 # after the search it comes 20 ps early for one period and then 1 ps late,
-# so the slicer's output falls in that period; then 10 mVppd follows, its
-# sign turned every period
+# so the slicer's output falls in that period
 ap_last=$(( ap_steps + 1 ))
-(( ap_last + 6 <= run_periods )) || fail "the run is too short for the aperture and 10 mVppd periods"
+(( ap_last + 2 <= run_periods )) || fail "the run is too short for the aperture periods"
 {
     printf "Vap_gain ap_gain 0 pwl(0 0"
     for (( k = 0; k < ap_steps; k++ )); do
@@ -237,19 +251,12 @@ ap_last=$(( ap_steps + 1 ))
     t3=$(calc "$ap_last * $period + $window_to + 2e-12")
     echo "Vap_offset ap_offset 0 pwl(0 0 $t 0 $(calc "$t + 2e-12") -0.2 $t2 -0.2 $(calc "$t2 + 2e-12") 0.01)"
     echo "Vap_mode ap_mode 0 pwl(0 1 $t3 1 $(calc "$t3 + 2e-12") 0)"
-    printf "Vsmall small 0 pwl(0 0"
-    for (( k = ap_last + 1; k < run_periods; k++ )); do
-        t=$(calc "($k - 1) * $period + $window_to + 2e-12")
-        a=$(( (k - ap_last) % 2 == 1 ? 1 : -1 ))
-        printf "\n+ %s %s %s %s" "$t" "$(calc "-0.01 * $a")" "$(calc "$t + 4e-12")" "$(calc "0.01 * $a")"
-    done
-    echo ")"
     cat <<EOF
 C_ap ap_ctl 0 1p
 R_ap ap_ctl ap_init 1e12
 V_ap ap_init 0 $(calc "$ap_start * 1e-2")
 Bloop_ap 0 ap_ctl I = v(ap_gain) * (1p / $window_s) * (v(qa_p) - v(qa_n)) / {vdd}
-Bstep src_ap 0 V = v(ap_mode) * $ap_amp * max(-1, min(1, (time - v(ap_start) * 1e-9 - (v(ap_ctl) + v(ap_offset)) * 1e-10) / 2e-12)) + v(small) / 2
+Bstep src_ap 0 V = v(ap_mode) * $ap_amp * max(-1, min(1, (time - v(ap_start) * 1e-9 - (v(ap_ctl) + v(ap_offset)) * 1e-10) / 2e-12))
 Bin_p_ap src_p_ap 0 V = $cm + v(src_ap) / 2
 Bin_n_ap src_n_ap 0 V = $cm - v(src_ap) / 2
 Rin_p_ap src_p_ap in_p_ap {$source_ohm*rscale}
@@ -321,7 +328,86 @@ done
 offset=$(point 0:0)
 
 # ------------------------------------------------------------------------------
-# 5 Tables
+# 5 Own offsets of do, ee and eo, and timing at 10 mVppd
+# ------------------------------------------------------------------------------
+# One search each at trim 0 and threshold 0, with the lane's keys. The de
+# slicer's own offset is the plan's 0:0 point. The even clock serves the odd
+# slicers as well, since only their input level differs.
+#
+# The clock to output at 10 mVppd is timed here as well, on the de slicer with
+# its input centred on the offset just found. Centred on zero, the slicer made
+# no decision to time once its offset passed 5 mV.
+own_plan="
+do  8  $cm_odd
+ee  9  $cm
+eo  10 $cm_odd
+"
+own_stop=$(calc "($steps + 1) * $period")
+own_columns=""
+{
+    gain_source 1
+    while read -r name index level; do
+        [ -n "$name" ] || continue
+        search_slicer "$name" 0 "$index" "$level"
+        for (( bit = 5; bit >= 0; bit-- )); do
+            echo "Vtrim_${bit}_$name trim_${bit}_$name 0 0"
+            echo "Vthr_${bit}_$name thr_${bit}_$name 0 0"
+        done
+        own_columns+=" v(ctl_$name)"
+    done <<<"$own_plan"
+    printf "Vsmall small 0 pwl(0 -0.01"
+    for (( k = 1; k <= steps; k++ )); do
+        t=$(calc "($k - 1) * $period + $window_to + 2e-12")
+        a=$(( k % 2 == 1 ? 1 : -1 ))
+        printf "\n+ %s %s %s %s" "$t" "$(calc "-0.01 * $a")" "$(calc "$t + 4e-12")" "$(calc "0.01 * $a")"
+    done
+    echo ")"
+    cat <<EOF
+Bin_p_sm src_p_sm 0 V = $cm + ($(calc "$offset * 1e-3") + v(small) / 2) / 2
+Bin_n_sm src_n_sm 0 V = $cm - ($(calc "$offset * 1e-3") + v(small) / 2) / 2
+Rin_p_sm src_p_sm in_p_sm {$source_ohm*rscale}
+Rin_n_sm src_n_sm in_n_sm {$source_ohm*rscale}
+Xslc_sm in_p_sm in_n_sm ck_e qs_p qs_n $(code_nodes 0 6) $(code_nodes 0 6) vdd 0 rx_slicer mkey={lrxkey(1,7)}
+EOF
+} >own.inc
+
+deck_head "own offsets of the do, ee and eo slicers" >own.sp
+cat >>own.sp <<EOF
+.option noopiter
+Vchi chi 0 {vdd}
+Vdd vdd 0 {vdd}
+.include clock_replay.inc
+.include own.inc
+.tran 1p $own_stop 0 1p
+.control
+save$own_columns v(ck_e) v(qs_p) v(qs_n)
+run
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata own.txt$own_columns
+wrdata small.txt v(ck_e) v(qs_p) v(qs_n)
+echo lane_done
+.endc
+.end
+EOF
+spice own.sp
+reached own.txt "$own_stop"
+reached small.txt "$own_stop"
+echo "$(calc "($steps - 1) * $period + $window_to + 1e-12") 0" >own_time.txt
+for name in do ee eo; do
+    "$meas" sample --wave own.txt --col "v(ctl_$name)" --times own_time.txt >own_$name.txt ||
+        fail "reading the offset search of $name failed"
+    found=$(awk '$1 == "sample" { printf "%.6f", 1000 * $4 }' own_$name.txt)
+    [ -n "$found" ] || fail "no result for the offset search of $name"
+    awk -v a="$found" -v r="$s1_mv" -v n="$steps" \
+        'BEGIN { d = (a < 0) ? -a : a; exit !(d < 2 * r - 2 * r / 2 ^ (n - 1)) }' ||
+        fail "the offset search of $name ended at the edge of its reach ($found mV)"
+    declare "offset_$name=$found"
+done
+
+# ------------------------------------------------------------------------------
+# 6 Tables
 # ------------------------------------------------------------------------------
 # trim: linear between codes measured every 8 codes and at the top
 between() {
@@ -380,7 +466,7 @@ increasing trim "$trim_values"
 increasing threshold "$thr_values"
 
 # ------------------------------------------------------------------------------
-# 6 Aperture and decision
+# 7 Aperture and decision
 # ------------------------------------------------------------------------------
 ap_end=$(calc "($ap_steps - 1) * $period + $window_to + 1e-12")
 echo "$ap_end 0" >ap_time.txt
@@ -399,23 +485,23 @@ decision=$(calc "1e12 * ($(value time ap_edge.txt) - $last_start - $ck_cross) - 
 
 # clock to output at 10 mVppd, from the slicer's clock pin, worst of four edges
 small_worst=0
-for (( k = ap_last + 1; k <= ap_last + 4; k++ )); do
+for (( k = 2; k <= 5; k++ )); do
     from=$(calc "$k * $period")
-    "$meas" crossing --wave outputs.txt --col 'v(ck_e)' --level "$(calc "$SIGNOFF_VDD / 2")" --after "$from" \
+    "$meas" crossing --wave small.txt --col 'v(ck_e)' --level "$(calc "$SIGNOFF_VDD / 2")" --after "$from" \
         --direction rising >ck_edge.txt || fail "no ck_e edge in period $k"
-    "$meas" crossing --wave outputs.txt --col 'v(qa_p)' --neg 'v(qa_n)' --level 0 --after "$from" \
+    "$meas" crossing --wave small.txt --col 'v(qs_p)' --neg 'v(qs_n)' --level 0 --after "$from" \
         --direction either >qs_edge.txt || fail "the slicer did not switch at 10 mVppd in period $k"
     delay=$(calc "1e12 * ($(value time qs_edge.txt) - $(value time ck_edge.txt))")
     small_worst=$(awk -v a="$delay" -v b="$small_worst" 'BEGIN { print (a > b) ? a : b }')
 done
 
 # ------------------------------------------------------------------------------
-# 7 Results
+# 8 Results
 # ------------------------------------------------------------------------------
 {
     echo "trim_mv$trim_values"
     echo "thr_mv$thr_values"
-    echo "slicer_offset_mv $offset $offset $offset $offset"
+    echo "slicer_offset_mv $offset $offset_do $offset_ee $offset_eo"
     echo "decision_ps $decision"
     echo "clock_to_sample_ps $clock_to_sample"
 } >"$out.part"
@@ -428,7 +514,11 @@ thr_step_max=$(awk '{ m = 0; for (i = 2; i <= NF; i++) if ($i - $(i - 1) > m) m 
 times >times.txt
 cat <<EOF
 slicer_input_cm_mv = $(calc "1000 * $cm")
-slicer_offset_mv = $offset
+slicer_input_cm_odd_mv = $(calc "1000 * $cm_odd")
+slicer_offset_de_mv = $offset
+slicer_offset_do_mv = $offset_do
+slicer_offset_ee_mv = $offset_ee
+slicer_offset_eo_mv = $offset_eo
 trim_low_mv = $trim_low
 trim_high_mv = $trim_high
 trim_step_max_mv = $trim_step_max

@@ -54,8 +54,30 @@ done
     --trace trace.csv >train.txt 2>train.err ||
     { cat train.err >&2; fail "the model's training failed (see $SIGNOFF_DIR/train.txt)"; }
 
+# ------------------------------------------------------------------------------
+# Offset left at each slicer in data mode, on the model
+# ------------------------------------------------------------------------------
+# The trim cancels what each slicer sees with cal set. In data mode the
+# slicer input keeps path_offset_data - slicer_offset - trim_mv(code).
+trims="$(value trim_de train.txt) $(value trim_do train.txt) $(value trim_ee train.txt) $(value trim_eo train.txt)"
+awk -v trims="$trims" '
+    $1 == "slicer_offset_mv" && NF == 5 { for (i = 0; i < 4; i++) slicer[i] = $(i + 2); found++ }
+    $1 == "path_offset_data_mv" && NF == 3 { path[0] = $2; path[1] = $3; found++ }
+    $1 == "trim_mv" && NF == 65 { for (i = 0; i < 64; i++) trim[i] = $(i + 2); found++ }
+    END {
+        if (found != 3) exit 1
+        split(trims, code, " "); split("de do ee eo", name, " ")
+        for (s = 0; s < 4; s++) {
+            left = path[s % 2] - slicer[s] - trim[code[s + 1] + 32]
+            printf "model_offset_after_trim_%s_mv = %.4f\n", name[s + 1], left
+            if (left < 0) left = -left
+            if (left > worst) worst = left
+        }
+        printf "model_offset_after_trim_max_mv = %.4f\n", worst
+    }' params.txt >offset_after_trim.txt || fail "params.txt lacks the slicer offsets, path offsets or trim table"
+
 if [ "$mode" = model ]; then
-    cat frontend.txt slicer.txt bias.txt train.txt
+    cat frontend.txt slicer.txt bias.txt train.txt offset_after_trim.txt
     exit 0
 fi
 
@@ -82,7 +104,7 @@ codes="$LRX_H1,$LRX_H2,$LRX_DLEV,$LRX_TRIM_DE,$LRX_TRIM_DO,$LRX_TRIM_EE,$LRX_TRI
 lane_eye=$(value eye_height_mv slice.txt); model_eye=$(value eye_height_mv model_eye.txt)
 awk -v l="$lane_eye" 'BEGIN { exit !(l > 0) }' || fail "the transistor eye is closed ($lane_eye mV), no agreement can be judged"
 
-cat slice.txt
+cat slice.txt offset_after_trim.txt
 cat <<FIGURES
 eye_model_height_mv = $model_eye
 eye_model_width_ui = $(value eye_width_ui model_eye.txt)

@@ -22,7 +22,7 @@ command -v ngspice >/dev/null || fail "ngspice is not on PATH"
 ui=80e-12
 lead=1e-9              # zero differential at the pads before the first bit
 edge=33.3e-12          # 0-100 % ramp, 20 ps from 20 to 80 %
-swing=0.225            # per side, open circuit, 0.45 Vppd at the pads at DC
+swing=${LRX_TX_SWING:-0.225}  # per side, open circuit, by default 0.45 Vppd at the pads at DC
 tx_cm=0.35
 seed=${LRX_SEED:-5}
 lane_bits=${LRX_BITS:-580}
@@ -36,6 +36,7 @@ trim_ee=${LRX_TRIM_EE:?LRX_TRIM_EE is not set}
 trim_eo=${LRX_TRIM_EO:?LRX_TRIM_EO is not set}
 sample_phase=${LRX_SAMPLE_PHASE_PS:?LRX_SAMPLE_PHASE_PS is not set}   # bit start to sampling instant
 clock_to_sample=${LRX_CLOCK_TO_SAMPLE_PS:?LRX_CLOCK_TO_SAMPLE_PS is not set}
+awk -v s="$swing" 'BEGIN { exit !(s > 0 && s < 1) }' || fail "LRX_TX_SWING '$swing' is not a swing in volts"
 
 # ------------------------------------------------------------------------------
 # Transmitter pattern
@@ -141,6 +142,7 @@ awk -v l="$lead" -v u="$ui" -v ph="$sample_phase" -v from="$window_from" -v to="
     --to "$(calc "$window_from + 4 * 127 * $ui")" >pad.txt || fail "pad mean failed"
 
 cat <<FIGURES
+tx_swing_mv = $(calc "1000 * $swing")
 errors = $(value errors check.txt)
 bits = $(value bits check.txt)
 bits_simulated = $lane_bits

@@ -53,11 +53,15 @@ reached() {
 }
 
 # title, corner header, cells and the bench's own transmitter and channel
+# The mismatch line must follow the header, because the header's
+# lrx_common.inc sets mmon=0 and ngspice keeps the last .param of a name.
+# Every bench then draws the lane's one seed.
 deck_head() {
     cat <<HEAD
 * $1
 .param wire=1
 .include $SIGNOFF_HEADER
+.param mmon=1 mmseed=${LRX_MMSEED:-1}
 .include $SIGNOFF_NETLIST
 .include $LRX_ROOT/spice/rx_slice.sp
 .include $LRX_ROOT/benches/lrx_tx.sp

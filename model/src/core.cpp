@@ -278,8 +278,8 @@ double Core::summer_output(int phase, double t_ps) const
 {
     if (!options_.record)
         throw ModelError("summer_output needs a recorded run");
-    return front_end(t_ps) + tap1_[static_cast<std::size_t>(phase)].value(t_ps) +
-           tap2_[static_cast<std::size_t>(phase)].value(t_ps);
+    const auto own = static_cast<std::size_t>(phase);
+    return front_end(t_ps) + params_.path_offset_data_mv[own] + tap1_[own].value(t_ps) + tap2_[own].value(t_ps);
 }
 
 Word Core::step(const Controls& controls)
@@ -314,10 +314,11 @@ Word Core::step(const Controls& controls)
             t += std::clamp(params_.rj_ps_rms * jitter_.next(), -jitter_limit_ps_, jitter_limit_ps_);
         const double noise = options_.noise ? params_.noise_mv_rms * noise_.next() : 0.0;
 
-        // summer output
+        // summer output, with the pads cut off by cal
         double y = noise;
         if (t >= cold_ps && t >= bias_ps) {
-            const double signal = controls.cal ? dc_transfer(0.0) : front_end(t);
+            const double signal =
+                controls.cal ? params_.path_offset_cal_mv[own] : front_end(t) + params_.path_offset_data_mv[own];
             y += signal + tap1_[own].value(t) + tap2_[own].value(t);
         }
 

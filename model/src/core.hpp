@@ -93,11 +93,11 @@ public:
     std::int64_t next_bit() const { return next_word_ * 8; }
     double bit_time_ps(std::int64_t n) const { return static_cast<double>(n) * params_.ui_ps + options_.phase_ps; }
 
-    // summer output of phase 0 (even) or 1 (odd) in mV, taps included, for
-    // recorded runs
+    // summer output of phase 0 (even) or 1 (odd) in data mode in mV, path
+    // offset and taps included, for recorded runs
     double summer_output(int phase, double t_ps) const;
 
-    // pad differential to summer output without taps, mV
+    // pad differential to summer output without taps or offset, mV
     double front_end(double t_ps) const;
 
 private:

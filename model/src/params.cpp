@@ -32,6 +32,7 @@ const Key keys[] = {
     {"tap2_mv_per_code", 1}, {"tap2_zero_mv", 1},      {"tap_tau_ps", 1},       {"noise_mv_rms", 1},
     {"trim_mv", 64},         {"thr_mv", 64},           {"slicer_offset_mv", 4}, {"decision_ps", 1},
     {"clock_to_sample_ps", 1}, {"bias_settle_ns", 1},  {"cold_settle_us", 1},   {"rj_ps_rms", 1},
+    {"path_offset_cal_mv", 2}, {"path_offset_data_mv", 2},
 };
 
 struct Entry {
@@ -168,6 +169,8 @@ Params read_params(const std::string& path)
     p.trim_mv = table.fixed<64>("trim_mv");
     p.thr_mv = table.fixed<64>("thr_mv");
     p.slicer_offset_mv = table.fixed<4>("slicer_offset_mv");
+    p.path_offset_cal_mv = table.fixed<2>("path_offset_cal_mv");
+    p.path_offset_data_mv = table.fixed<2>("path_offset_data_mv");
     p.decision_ps = table.number("decision_ps");
     p.clock_to_sample_ps = table.number("clock_to_sample_ps");
     p.bias_settle_ns = table.number("bias_settle_ns");

@@ -42,6 +42,8 @@ struct Params {
     std::array<double, 64> trim_mv{};  // codes -32 .. 31
     std::array<double, 64> thr_mv{};   // codes 0 .. 63
     std::array<double, 4> slicer_offset_mv{};
+    std::array<double, 2> path_offset_cal_mv{};   // even, odd summer
+    std::array<double, 2> path_offset_data_mv{};
     double decision_ps = 0.0;
     double clock_to_sample_ps = 0.0;
     double bias_settle_ns = 0.0;

@@ -250,8 +250,12 @@ void test_core_timing()
     expect(first_one == 1600 + 250, "front end invalid for bias_settle_ns after pd falls (first 1 at bit " +
                                         std::to_string(first_one) + ")");
 
-    // cal zeroes the pad, and the data slicer of offset -5 mV reads the zero as 1
+    // Cal cuts the pads off, so each summer reads its path_offset_cal. The
+    // even data slicer of offset -5 mV sees +2 mV and the odd one of +5 mV
+    // sees -8 mV.
     params.slicer_offset_mv = {-5.0, 5.0, 0.0, 0.0};
+    params.path_offset_cal_mv = {-3.0, -3.0};
+    params.path_offset_data_mv = {140.0, 120.0};
     CoreOptions settled = options;
     settled.settled = true;
     Core calibrating(params, settled);
@@ -261,7 +265,14 @@ void test_core_timing()
     cal.pd = false;
     cal.cal = true;
     const Word word = calibrating.step(cal);
-    expect(word.q == 0x55, "cal zeroes the pad: even slicer at -5 mV reads 1, odd at +5 mV reads 0");
+    expect(word.q == 0x55, "cal: even slicer at -5 mV reads path_offset_cal -3 mV as 1, odd at +5 mV as 0");
+
+    // In data mode the pads give -130 mV, to which the even summer adds
+    // 140 mV and the odd one 120 mV.
+    Controls data;
+    data.pd = false;
+    const Word word_data = calibrating.step(data);
+    expect(word_data.q == 0x55, "data: each summer adds its own path_offset_data (+15 mV even, -15 mV odd)");
 
     // a garbled or missing stretch of the pad waveform is an error, never a default
     Core strict(params, settled);
@@ -315,6 +326,13 @@ void test_known_eyes()
     spread.rj_ps = 6.0;
     expect(measure_model_eye(params, pulse, bits, 1000.0, taps, 45.0, spread).height_1e12 < 200.0 - 2.0 * 7.034 - 1.0,
            "1e-12 estimate falls once Q rj reaches past the flat top");
+
+    // a path offset moves the levels, never the eye
+    Params shifted = params;
+    shifted.path_offset_data_mv = {20.0, -20.0};
+    const ModelEye moved = eye_at(shifted, 10, 10);
+    expect_near(moved.even.height, 200.0, 0.5, "path offset: even eye keeps its height");
+    expect_near(moved.odd.height, 200.0, 0.5, "path offset: odd eye keeps its height");
 
     // With the limiting table the DFE takes 30 mV from the top level, which
     // the limiter has held near 51 mV: F(130 / 0.65) - 30.
