@@ -243,7 +243,19 @@ module lrx_top (
     // -------------------------------------------------------------------------
     // Codes to the analog
     // -------------------------------------------------------------------------
-    // Registered, with the taps and dlev at code 0 from the edge that sets cal.
+    // Registered, with dlev at code 0 from the edge that sets cal. A tap DAC
+    // at code c gives 2c+1 units, so code 0 still adds one unit times the
+    // previous decision. In cal the taps alternate between codes 0 and -1
+    // every word, so that unit cancels over each pair of words of a trim
+    // window instead of being trimmed into the slicers.
+    logic tap_dither;
+
+    always_ff @(posedge wck or negedge wrst_n)
+        if (!wrst_n)
+            tap_dither <= 1'b0;
+        else
+            tap_dither <= cal_next && !tap_dither;
+
     always_ff @(posedge wck or negedge wrst_n)
         if (!wrst_n) begin
             h1      <= '0;
@@ -254,8 +266,8 @@ module lrx_top (
             trim_ee <= '0;
             trim_eo <= '0;
         end else begin
-            h1      <= cal_next ? 6'd0 : ovr_en[0] ? ovr_h1   : lms_h1;
-            h2      <= cal_next ? 6'd0 : ovr_en[1] ? ovr_h2   : lms_h2;
+            h1      <= cal_next ? {6{tap_dither}} : ovr_en[0] ? ovr_h1   : lms_h1;
+            h2      <= cal_next ? {6{tap_dither}} : ovr_en[1] ? ovr_h2   : lms_h2;
             dlev    <= cal_next ? 6'd0 : ovr_en[2] ? ovr_dlev : lms_dlev;
             trim_de <= ovr_en[3] ? ovr_trim_de : cal_trim_de;
             trim_do <= ovr_en[4] ? ovr_trim_do : cal_trim_do;

@@ -400,7 +400,11 @@ module rtl_tb;
         wait_state(CAL, 100, waited);
         expect_that(waited >= 39 && waited <= 41, $sformatf("bias wait of %0d words", waited));
         run_words(3);
-        expect_that(cal && !pd && h1 == 0 && h2 == 0 && dlev == 0, "cal set, taps and dlev at 0");
+        expect_that(cal && !pd && dlev == 0 && h1 == h2 && (h1 == 0 || h1 == 6'h3F),
+                    "cal set, dlev at 0, taps at 0 or -1");
+        saved[0] = h1;
+        run_words(1);
+        expect_that(h1 == ~saved[0] && h2 == h1, "taps alternate between 0 and -1 in cal");
         wait_state(ADAPT, 64 * 64, waited);
         expect_that(waited >= 0, "calibration ends");
         expect_that(distance(code_of(trim_de), 10) <= 2, $sformatf("trim_de %0d", code_of(trim_de)));
