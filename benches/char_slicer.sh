@@ -45,9 +45,10 @@ s0     0   0:0   4:0   8:0
 s1     0   -1:0  -8:0  -16:0
 s2     0   12:0  16:0  24:0
 s3     -20 -20:0 -24:0 -32:0
-s4     30  31:0  0:16  0:32
-s5     60  0:40  0:48  0:56
-s6     150 0:60  0:63  16:32
+s4     80  31:0  0:16  0:32
+s5     140 16:32 0:40  0:48
+s6     190 0:56  0:60  0:63
+s7     0   -4:0  -2:0  2:0
 "
 
 # ------------------------------------------------------------------------------
@@ -89,7 +90,7 @@ cm_odd=$(awk '$1 == "summer_cm_odd" && $2 == "=" { print $3 }' cm.log)
 # buffer. The first rising edge after the operating point comes 0.3 ps late
 # and the second up to 0.1 ps, so the run goes on to the third rising edge to
 # show that the second was within 0.25 ps of settled.
-clock_stop=$(calc "2 * $period + 60e-12")
+clock_stop=$(calc "3 * $period + 60e-12")
 # The first plain Newton pass on these decks can meet a singular matrix at a
 # latch or dummy node, which gmin stepping then solves. The decks start with
 # gmin stepping, so that no such warning reaches the log.
@@ -128,9 +129,9 @@ EOF
 spice clock.sp
 reached clock.txt "$clock_stop"
 
-# rising edges of the second and third periods, falling of the first and second
+# rising and falling edges of the second and third periods
 edges=""
-for pair in "1 rising" "2 rising" "0 falling" "1 falling"; do
+for pair in "1 rising" "2 rising" "1 falling" "2 falling"; do
     set -- $pair
     "$meas" crossing --wave clock.txt --col 'v(ck_e)' --level "$(calc "$SIGNOFF_VDD / 2")" \
         --after "$(calc "$1 * $period")" --direction $2 >edge.txt || fail "no $2 ck_e edge in period $1"
@@ -322,7 +323,7 @@ point() {
     [ -n "$found" ] || fail "no switching point for trim:threshold $1"
     echo "$found"
 }
-for key in 0:0 4:0 8:0 12:0 16:0 24:0 31:0 -1:0 -8:0 -16:0 -20:0 -24:0 -32:0 0:16 0:32 0:40 0:48 0:56 0:60 0:63 16:32; do
+for key in 0:0 4:0 8:0 12:0 16:0 24:0 31:0 -1:0 -2:0 2:0 -4:0 -8:0 -16:0 -20:0 -24:0 -32:0 0:16 0:32 0:40 0:48 0:56 0:60 0:63 16:32; do
     point "$key" >/dev/null
 done
 offset=$(point 0:0)
@@ -409,7 +410,8 @@ done
 # ------------------------------------------------------------------------------
 # 6 Tables
 # ------------------------------------------------------------------------------
-# trim: linear between codes measured every 8 codes and at the top
+# trim: linear between codes measured every 8 codes, at the top and at -1,
+# because the step from -1 to 0 turns the sign bit and need not be one step
 between() {
     awk -v c="$1" -v known="$2" 'BEGIN { n = split(known, item, " ")
         for (i = 1; i <= n; i++) { split(item[i], f, ":"); x[i] = f[1]; y[i] = f[2] }
@@ -417,7 +419,7 @@ between() {
             printf "%.6f", y[i] + (y[i + 1] - y[i]) * (c - x[i]) / (x[i + 1] - x[i]); exit } }'
 }
 trim_known=""
-for code in -32 -24 -16 -8 0 8 16 24 31; do
+for code in -32 -24 -16 -8 -1 0 8 16 24 31; do
     trim_known+=" $code:$(calc "$(point $code:0) - $offset")"
 done
 trim_of() { between "$1" "$trim_known"; }
@@ -450,7 +452,7 @@ trim_check() {
     check "trim $code" "$(calc "$(point $code:0) - $offset")" "$(trim_of $code)" \
         "$(calc "($(trim_of $high) - $(trim_of $low)) / ($high - $low)")"
 }
-error_m1=$(trim_check -1 -8 0)
+error_m4=$(trim_check -4 -8 -1)
 error_4=$(trim_check 4 0 8)
 error_12=$(trim_check 12 8 16)
 error_m20=$(trim_check -20 -24 -16)
@@ -527,7 +529,7 @@ thr_step_max_mv = $thr_step_max
 clock_to_sample_ps = $clock_to_sample
 decision_ps = $decision
 slicer_clock_to_output_10mv_ps = $small_worst
-table_error_max_mv = $(printf '%s\n' $error_m1 $error_4 $error_12 $error_m20 $error_60 | awk '{ e = ($1 < 0) ? -$1 : $1; if (e > m) m = e } END { print m + 0 }')
+table_error_max_mv = $(printf '%s\n' $error_m4 $error_4 $error_12 $error_m20 $error_60 | awk '{ e = ($1 < 0) ? -$1 : $1; if (e > m) m = e } END { print m + 0 }')
 trim_thr_additivity_mv = $additivity
 char_slicer_cpu_s = $(awk -F '[ms ]+' 'NR == 2 { print 60 * $1 + $2 + 60 * $3 + $4 }' times.txt)
 EOF

@@ -40,6 +40,17 @@ Xsum_o    pga_p pga_n high 0 high 0 sum_o_p sum_o_n
 +         0 0 0 0 0 0 0 0 0 0 0 0 ib_sum_o pd vdd 0 rx_summer
 
 * ------------------------------------------------------------------------------
+* Wire load
+* ------------------------------------------------------------------------------
+Cw_vdd    vdd       0         {0.15f*cscale*wire}
+Cw_iref   iref      0         {0.15f*cscale*wire}
+Cw_pd     pd        0         {0.15f*cscale*wire}
+Cw_cal    cal       0         {0.15f*cscale*wire}
+Cw_high   high      0         {0.15f*cscale*wire}
+Cw_pad_p  pad_p     0         {0.15f*cscale*wire}
+Cw_pad_n  pad_n     0         {0.15f*cscale*wire}
+
+* ------------------------------------------------------------------------------
 * Measurement
 * ------------------------------------------------------------------------------
 * The sweep runs from -240 mV to +240 mV at the pads in 25 steps, so index 12

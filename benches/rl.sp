@@ -34,6 +34,17 @@ Xpga      ctle_p ctle_n pga_p pga_n ib_pga pd vdd 0 rx_pga
 Xsum_e    pga_p pga_n vdd 0 0 vdd sum_e_p sum_e_n 0 0 0 0 0 0 0 0 0 0 0 0 ib_sum_e pd vdd 0 rx_summer
 Xsum_o    pga_p pga_n 0 vdd vdd 0 sum_o_p sum_o_n 0 0 0 0 0 0 0 0 0 0 0 0 ib_sum_o pd vdd 0 rx_summer
 
+* ------------------------------------------------------------------------------
+* Wire load
+* ------------------------------------------------------------------------------
+Cw_vdd    vdd       0         {0.15f*cscale*wire}
+Cw_iref   iref      0         {0.15f*cscale*wire}
+Cw_pd     pd        0         {0.15f*cscale*wire}
+Cw_cal    cal       0         {0.15f*cscale*wire}
+Cw_code   code      0         {0.15f*cscale*wire}
+Cw_pad_p  pad_p     0         {0.15f*cscale*wire}
+Cw_pad_n  pad_n     0         {0.15f*cscale*wire}
+
 .control
 * S11dd from the port voltages and currents, 100 ohm differential reference.
 * The sweep runs past the band edge, and a second run takes the edge itself.

@@ -6,19 +6,41 @@
 * ------------------------------------------------------------------------------
 * Control inverters
 * ------------------------------------------------------------------------------
-Npd_inv_n   pd_b     pd       vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,1),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)} $ static control, FO4 size
-Npd_inv_p   pd_b     pd       vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,2),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)} $ static control, FO4 size
-Ncal_inv_n  cal_b    cal      vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,3),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)} $ static control, FO4 size
-Ncal_inv_p  cal_b    cal      vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,4),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)} $ static control, FO4 size
+Npd_inv_n   pd_b     pd       vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,1),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ static control, FO4 size
+Npd_inv_p   pd_b     pd       vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,2),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ static control, FO4 size
+Ncal_inv_n  cal_b    cal      vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,3),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ static control, FO4 size
+Ncal_inv_p  cal_b    cal      vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,4),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ static control, FO4 size
+
+* ------------------------------------------------------------------------------
+* Code buffers
+* ------------------------------------------------------------------------------
+* Each code bit is buffered twice. The first stage gives the complement bus
+* ctle_b, the second drives the ladder's switch gates.
+Ninv3_n     ctle_b3  ctle_3   vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,42),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Ninv3_p     ctle_b3  ctle_3   vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,43),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Nbuf3_n     ctle_g3  ctle_b3  vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,44),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Nbuf3_p     ctle_g3  ctle_b3  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,45),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Ninv2_n     ctle_b2  ctle_2   vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,46),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Ninv2_p     ctle_b2  ctle_2   vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,47),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Nbuf2_n     ctle_g2  ctle_b2  vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,48),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Nbuf2_p     ctle_g2  ctle_b2  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,49),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Ninv1_n     ctle_b1  ctle_1   vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,50),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Ninv1_p     ctle_b1  ctle_1   vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,51),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Nbuf1_n     ctle_g1  ctle_b1  vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,52),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Nbuf1_p     ctle_g1  ctle_b1  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,53),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Ninv0_n     ctle_b0  ctle_0   vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,54),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Ninv0_p     ctle_b0  ctle_0   vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,55),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Nbuf0_n     ctle_g0  ctle_b0  vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,56),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Nbuf0_p     ctle_g0  ctle_b0  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,57),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
 
 * ------------------------------------------------------------------------------
 * Tail mirror
 * ------------------------------------------------------------------------------
 * The tails take 24.8 times the diode's fins for 24 times its current, because
 * they sit at 0.26 V of VDS against the diode's 0.34 V at ss.
-Nbias       ibias    ibias    vss      vss  nmos_lvt l=20n nfin=5    delvtrand={dvt(lrxkey(mkey,5),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)} $ 5 uA/fin, gm/ID 10.9 ss table
-Npass       ibias    pd_b     tail_g   vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,6),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)} $ gate line only, no current
-Npd_tail    tail_g   pd       vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,7),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)} $ gate line only, no current
+Nbias       ibias    ibias    vss      vss  nmos_lvt l=20n nfin=5    delvtrand={dvt(lrxkey(mkey,5),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)}         $ 5 uA/fin, gm/ID 10.9 ss table
+Npass       ibias    pd_b     tail_g   vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,6),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ gate line only, no current
+Npd_tail    tail_g   pd       vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,7),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ gate line only, no current
 Ctail_g     tail_g   vss      {50f*cscale}
 Ntail_p     src_p    tail_g   vss      vss  nmos_lvt l=20n nfin=124  delvtrand={dvt(lrxkey(mkey,8),124)} asej={junc(124,0)} adej={junc(124,0)} psej={junc(124,1)} pdej={junc(124,1)} $ 0.6 mA at 4.8 uA/fin, gm/ID 11.1 ss table
 Ntail_n     src_n    tail_g   vss      vss  nmos_lvt l=20n nfin=124  delvtrand={dvt(lrxkey(mkey,9),124)} asej={junc(124,0)} adej={junc(124,0)} psej={junc(124,1)} pdej={junc(124,1)} $ 0.6 mA at 4.8 uA/fin, gm/ID 11.1 ss table
@@ -28,72 +50,84 @@ Ntail_n     src_n    tail_g   vss      vss  nmos_lvt l=20n nfin=124  delvtrand={
 * ------------------------------------------------------------------------------
 * The cal switches sit between each input device and its tail, so cal keeps
 * the tails and degeneration in use and their offset is trimmed with the rest
-* of the path. The pair is sized for offset, not for gm.
-Nin_p       out_n    in_p     mid_p    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,10),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ 0.59 uA/fin, gm/ID 23.5 and fT 86 GHz ss table
-Nin_n       out_p    in_n     mid_n    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,11),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ 0.59 uA/fin, gm/ID 23.5 and fT 86 GHz ss table
-Ncal_p      mid_p    cal_b    src_p    vss  nmos_lvt l=20n nfin=512  delvtrand={dvt(lrxkey(mkey,12),512)} asej={junc(512,0)} adej={junc(512,0)} psej={junc(512,1)} pdej={junc(512,1)}      $ 20 ohm from the ss triode sweep, 10.4 kohm per fin
-Ncal_n      mid_n    cal_b    src_n    vss  nmos_lvt l=20n nfin=512  delvtrand={dvt(lrxkey(mkey,13),512)} asej={junc(512,0)} adej={junc(512,0)} psej={junc(512,1)} pdej={junc(512,1)}      $ 20 ohm from the ss triode sweep, 10.4 kohm per fin
+* of the path. Trim never removes the difference between the input and dummy
+* pairs, so their fins follow from the chain's DC gain to the slicer input
+* (path_dc_gain_db of the peaking bench).
+Nin_p       out_n    in_p     mid_p    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,10),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ 0.59 uA/fin, gm/ID 23.5 ss table, fins from the pair difference
+Nin_n       out_p    in_n     mid_n    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,11),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ 0.59 uA/fin, gm/ID 23.5 ss table, fins from the pair difference
+Ncal_p      mid_p    cal_b    src_p    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,12),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)} $ 40 ohm from the ss triode sweep, 10.4 kohm per fin
+Ncal_n      mid_n    cal_b    src_n    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,13),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)} $ 40 ohm from the ss triode sweep, 10.4 kohm per fin
 
 * ------------------------------------------------------------------------------
 * Dummy pair
 * ------------------------------------------------------------------------------
 * The dummy gates take the input common mode through resistors from the pads.
-* The dummy's offset is trimmed in cal and absent in use, so it is as large as
-* the input pair.
+* Each dummy device reaches its tail through a copy of the cal switch, which
+* is open in data mode. Both pairs then see the same degeneration, and the
+* dummy's source junctions stay off the degeneration node, where they would
+* raise the peaking of code 0. The 1 Mohm resistors hold the open sources,
+* because a node held only by off devices stalls the transient.
 Rcm_p       in_p     cm_in    {10k*rscale}
 Rcm_n       in_n     cm_in    {10k*rscale}
 Ccm_in      cm_in    vss      {50f*cscale}
-Ncm_pass_n  cm_in    cal      dummy_g  vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,14),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ gate line only, no current
-Ncm_pass_p  cm_in    cal_b    dummy_g  vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,15),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ gate line only, no current
-Ndummy_off  dummy_g  cal_b    vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,16),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ gate line only, no current
-Ndummy_p    out_n    dummy_g  src_p    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,17),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ matches the input pair for offset
-Ndummy_n    out_p    dummy_g  src_n    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,18),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ matches the input pair for offset
+Ncm_pass_n  cm_in    cal      dummy_g  vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,14),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ gate line only, no current
+Ncm_pass_p  cm_in    cal_b    dummy_g  vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,15),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ gate line only, no current
+Ndummy_off  dummy_g  cal_b    vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,16),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ gate line only, no current
+Ndummy_p    out_n    dummy_g  dmid_p   vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,17),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ matches the input pair
+Ndummy_n    out_p    dummy_g  dmid_n   vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,18),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ matches the input pair
+Ndcal_p     dmid_p   cal      src_p    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,40),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)} $ matches Ncal_p
+Ndcal_n     dmid_n   cal      src_n    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,41),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)} $ matches Ncal_n
+Rdmid_p     dmid_p   src_p    {1meg*rscale}
+Rdmid_n     dmid_n   src_n    {1meg*rscale}
 
 * ------------------------------------------------------------------------------
 * Switched degeneration
 * ------------------------------------------------------------------------------
-* The top bit switches 16 units rather than 8, so the largest capacitor carries
-* most of the top code's peaking. Code 7 sits 3.8 dB below code 15 at ss, where
-* binary units sized for the same top code left only 2.6 dB between them.
-Rdeg        src_p    src_n    {560*rscale}
+* The capacitors are binary, so every code adds the same capacitance and the
+* peaking rises with every code. Each switch is sized for 8 ps with its
+* nominal capacitor, not less, because an off switch still adds its drain
+* junction in series with the capacitor, which raises code 0.
+Rdeg        src_p    src_n    {860*rscale}
 
-C3_p        src_p    sw3_p    {120f*cscale}
-Nsw3_p      sw3_p    ctle_3   vss      vss  nmos_lvt l=20n nfin=432  delvtrand={dvt(lrxkey(mkey,20),432)} asej={junc(432,0)} adej={junc(432,0)} psej={junc(432,1)} pdej={junc(432,1)} $ 17 ohm from the ss triode sweep, 2 ps with its capacitor
-C3_n        src_n    sw3_n    {120f*cscale}
-Nsw3_n      sw3_n    ctle_3   vss      vss  nmos_lvt l=20n nfin=432  delvtrand={dvt(lrxkey(mkey,21),432)} asej={junc(432,0)} adej={junc(432,0)} psej={junc(432,1)} pdej={junc(432,1)} $ 17 ohm from the ss triode sweep, 2 ps with its capacitor
-C2_p        src_p    sw2_p    {30f*cscale}
-Nsw2_p      sw2_p    ctle_2   vss      vss  nmos_lvt l=20n nfin=108  delvtrand={dvt(lrxkey(mkey,22),108)} asej={junc(108,0)} adej={junc(108,0)} psej={junc(108,1)} pdej={junc(108,1)} $ 68 ohm from the ss triode sweep, 2 ps with its capacitor
-C2_n        src_n    sw2_n    {30f*cscale}
-Nsw2_n      sw2_n    ctle_2   vss      vss  nmos_lvt l=20n nfin=108  delvtrand={dvt(lrxkey(mkey,23),108)} asej={junc(108,0)} adej={junc(108,0)} psej={junc(108,1)} pdej={junc(108,1)} $ 68 ohm from the ss triode sweep, 2 ps with its capacitor
-C1_p        src_p    sw1_p    {15f*cscale}
-Nsw1_p      sw1_p    ctle_1   vss      vss  nmos_lvt l=20n nfin=54   delvtrand={dvt(lrxkey(mkey,24),54)} asej={junc(54,0)} adej={junc(54,0)} psej={junc(54,1)} pdej={junc(54,1)} $ 135 ohm from the ss triode sweep, 2 ps with its capacitor
-C1_n        src_n    sw1_n    {15f*cscale}
-Nsw1_n      sw1_n    ctle_1   vss      vss  nmos_lvt l=20n nfin=54   delvtrand={dvt(lrxkey(mkey,25),54)} asej={junc(54,0)} adej={junc(54,0)} psej={junc(54,1)} pdej={junc(54,1)} $ 135 ohm from the ss triode sweep, 2 ps with its capacitor
-C0_p        src_p    sw0_p    {7.5f*cscale}
-Nsw0_p      sw0_p    ctle_0   vss      vss  nmos_lvt l=20n nfin=27   delvtrand={dvt(lrxkey(mkey,26),27)} asej={junc(27,0)} adej={junc(27,0)} psej={junc(27,1)} pdej={junc(27,1)} $ 270 ohm from the ss triode sweep, 2 ps with its capacitor
-C0_n        src_n    sw0_n    {7.5f*cscale}
-Nsw0_n      sw0_n    ctle_0   vss      vss  nmos_lvt l=20n nfin=27   delvtrand={dvt(lrxkey(mkey,27),27)} asej={junc(27,0)} adej={junc(27,0)} psej={junc(27,1)} pdej={junc(27,1)} $ 270 ohm from the ss triode sweep, 2 ps with its capacitor
+C3_p        src_p    sw3_p    {80f*cscale}
+Nsw3_p      sw3_p    ctle_g3  vss      vss  nmos_lvt l=20n nfin=104  delvtrand={dvt(lrxkey(mkey,20),104)} asej={junc(104,0)} adej={junc(104,0)} psej={junc(104,1)} pdej={junc(104,1)} $ 100 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+C3_n        src_n    sw3_n    {80f*cscale}
+Nsw3_n      sw3_n    ctle_g3  vss      vss  nmos_lvt l=20n nfin=104  delvtrand={dvt(lrxkey(mkey,21),104)} asej={junc(104,0)} adej={junc(104,0)} psej={junc(104,1)} pdej={junc(104,1)} $ 100 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+C2_p        src_p    sw2_p    {40f*cscale}
+Nsw2_p      sw2_p    ctle_g2  vss      vss  nmos_lvt l=20n nfin=52   delvtrand={dvt(lrxkey(mkey,22),52)} asej={junc(52,0)} adej={junc(52,0)} psej={junc(52,1)} pdej={junc(52,1)}   $ 200 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+C2_n        src_n    sw2_n    {40f*cscale}
+Nsw2_n      sw2_n    ctle_g2  vss      vss  nmos_lvt l=20n nfin=52   delvtrand={dvt(lrxkey(mkey,23),52)} asej={junc(52,0)} adej={junc(52,0)} psej={junc(52,1)} pdej={junc(52,1)}   $ 200 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+C1_p        src_p    sw1_p    {20f*cscale}
+Nsw1_p      sw1_p    ctle_g1  vss      vss  nmos_lvt l=20n nfin=26   delvtrand={dvt(lrxkey(mkey,24),26)} asej={junc(26,0)} adej={junc(26,0)} psej={junc(26,1)} pdej={junc(26,1)}   $ 400 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+C1_n        src_n    sw1_n    {20f*cscale}
+Nsw1_n      sw1_n    ctle_g1  vss      vss  nmos_lvt l=20n nfin=26   delvtrand={dvt(lrxkey(mkey,25),26)} asej={junc(26,0)} adej={junc(26,0)} psej={junc(26,1)} pdej={junc(26,1)}   $ 400 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+C0_p        src_p    sw0_p    {10f*cscale}
+Nsw0_p      sw0_p    ctle_g0  vss      vss  nmos_lvt l=20n nfin=13   delvtrand={dvt(lrxkey(mkey,26),13)} asej={junc(13,0)} adej={junc(13,0)} psej={junc(13,1)} pdej={junc(13,1)}   $ 800 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+C0_n        src_n    sw0_n    {10f*cscale}
+Nsw0_n      sw0_n    ctle_g0  vss      vss  nmos_lvt l=20n nfin=13   delvtrand={dvt(lrxkey(mkey,27),13)} asej={junc(13,0)} adej={junc(13,0)} psej={junc(13,1)} pdej={junc(13,1)}   $ 800 ohm from the ss triode sweep, 8 ps with its nominal capacitor
 
 * ------------------------------------------------------------------------------
 * Cal replicas
 * ------------------------------------------------------------------------------
-* Each input device has an off copy, with an off copy of its cal switch, wired
-* to the other side. In cal their capacitive feedthrough cancels that of the
-* input devices at every corner, where a fixed capacitor left -31 dB at
-* 6.25 GHz at ff. The 1 Mohm resistors give the copies' sources a DC level,
+* Each input device has an off copy, behind a small off switch in place of
+* its cal switch, wired to the other side. In cal their capacitive
+* feedthrough cancels that of the input devices at every corner, where a
+* fixed capacitor left -31 dB at 6.25 GHz at ff. The 1 Mohm resistors give the copies' sources a DC level,
 * because a node held only by off devices stalls the transient.
 Nrep_p      out_p    in_p     rep_p    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,28),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ copy of Nin_p
 Nrep_n      out_n    in_n     rep_n    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,29),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ copy of Nin_n
-Ncalrep_p   rep_p    vss      src_n    vss  nmos_lvt l=20n nfin=512  delvtrand={dvt(lrxkey(mkey,30),512)} asej={junc(512,0)} adej={junc(512,0)} psej={junc(512,1)} pdej={junc(512,1)}      $ copy of Ncal_p, held off
-Ncalrep_n   rep_n    vss      src_p    vss  nmos_lvt l=20n nfin=512  delvtrand={dvt(lrxkey(mkey,31),512)} asej={junc(512,0)} adej={junc(512,0)} psej={junc(512,1)} pdej={junc(512,1)}      $ copy of Ncal_n, held off
+Ncalrep_p   rep_p    vss      src_n    vss  nmos_lvt l=20n nfin=32   delvtrand={dvt(lrxkey(mkey,30),32)} asej={junc(32,0)} adej={junc(32,0)} psej={junc(32,1)} pdej={junc(32,1)}   $ held off, isolates as a full copy does in the cal sweep
+Ncalrep_n   rep_n    vss      src_p    vss  nmos_lvt l=20n nfin=32   delvtrand={dvt(lrxkey(mkey,31),32)} asej={junc(32,0)} adej={junc(32,0)} psej={junc(32,1)} pdej={junc(32,1)}   $ held off, isolates as a full copy does in the cal sweep
 Rrep_p      rep_p    src_n    {1meg*rscale}
 Rrep_n      rep_n    src_p    {1meg*rscale}
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-Rload_p     vdd      out_p    {270*rscale}
-Rload_n     vdd      out_n    {270*rscale}
+* The loads set the DC gain with Rdeg, which the pair difference limits, and
+* put the output common mode near 0.56 V at ss.
+Rload_p     vdd      out_p    {150*rscale}
+Rload_n     vdd      out_n    {150*rscale}
 
 * ------------------------------------------------------------------------------
 * Wire load
@@ -105,12 +139,22 @@ Cw_cal_b    cal_b    vss      {0.15f*cscale*wire}
 Cw_tail_g   tail_g   vss      {0.15f*cscale*wire}
 Cw_mid_p    mid_p    vss      {0.15f*cscale*wire}
 Cw_mid_n    mid_n    vss      {0.15f*cscale*wire}
+Cw_dmid_p   dmid_p   vss      {0.15f*cscale*wire}
+Cw_dmid_n   dmid_n   vss      {0.15f*cscale*wire}
 Cw_rep_p    rep_p    vss      {0.15f*cscale*wire}
 Cw_rep_n    rep_n    vss      {0.15f*cscale*wire}
 Cw_src_p    src_p    vss      {0.15f*cscale*wire}
 Cw_src_n    src_n    vss      {0.15f*cscale*wire}
 Cw_cm_in    cm_in    vss      {0.15f*cscale*wire}
 Cw_dummy_g  dummy_g  vss      {0.15f*cscale*wire}
+Cw_ctle_b3  ctle_b3  vss      {0.15f*cscale*wire}
+Cw_ctle_b2  ctle_b2  vss      {0.15f*cscale*wire}
+Cw_ctle_b1  ctle_b1  vss      {0.15f*cscale*wire}
+Cw_ctle_b0  ctle_b0  vss      {0.15f*cscale*wire}
+Cw_ctle_g3  ctle_g3  vss      {0.15f*cscale*wire}
+Cw_ctle_g2  ctle_g2  vss      {0.15f*cscale*wire}
+Cw_ctle_g1  ctle_g1  vss      {0.15f*cscale*wire}
+Cw_ctle_g0  ctle_g0  vss      {0.15f*cscale*wire}
 Cw_sw3_p    sw3_p    vss      {0.15f*cscale*wire}
 Cw_sw3_n    sw3_n    vss      {0.15f*cscale*wire}
 Cw_sw2_p    sw2_p    vss      {0.15f*cscale*wire}

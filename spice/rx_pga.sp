@@ -32,17 +32,22 @@ Nbleed_n  out_n   ibias   vss     vss  nmos_lvt l=20n nfin=22  delvtrand={dvt(lr
 * ------------------------------------------------------------------------------
 * Active-inductor loads
 * ------------------------------------------------------------------------------
-Nload_p   vdd     gate_p  out_p   vss  nmos_lvt l=20n nfin=800 delvtrand={dvt(lrxkey(mkey,11),800)} asej={junc(800,0)} adej={junc(800,0)} psej={junc(800,1)} pdej={junc(800,1)} $ gm/ID 27 at 0.17 uA/fin, VGS 0.18 V, ss table
-Nload_n   vdd     gate_n  out_n   vss  nmos_lvt l=20n nfin=800 delvtrand={dvt(lrxkey(mkey,12),800)} asej={junc(800,0)} adej={junc(800,0)} psej={junc(800,1)} pdej={junc(800,1)} $ gm/ID 27 at 0.17 uA/fin, VGS 0.18 V, ss table
+* The common-mode loop holds the loads at the replica's current density, so
+* the output common mode is vdd less their VGS at that density. They run at
+* 0.11 uA/fin rather than 0.17, which lowers that VGS and lifts the common
+* mode above 420 mV at ss and -10 C.
+Nload_p   vdd     gate_p  out_p   vss  nmos_lvt l=20n nfin=1120 delvtrand={dvt(lrxkey(mkey,11),1120)} asej={junc(1120,0)} adej={junc(1120,0)} psej={junc(1120,1)} pdej={junc(1120,1)} $ gm/ID 27.8 at 0.11 uA/fin, VGS 0.16 V, ss table
+Nload_n   vdd     gate_n  out_n   vss  nmos_lvt l=20n nfin=1120 delvtrand={dvt(lrxkey(mkey,12),1120)} asej={junc(1120,0)} adej={junc(1120,0)} psej={junc(1120,1)} pdej={junc(1120,1)} $ gm/ID 27.8 at 0.11 uA/fin, VGS 0.16 V, ss table
 Nres_p    gate_p  vss     vdd     vdd  pmos_lvt l=20n nfin=10  delvtrand={dvt(lrxkey(mkey,13),10)} asej={junc(10,0)} adej={junc(10,0)} psej={junc(10,1)} pdej={junc(10,1)}      $ triode, 1.1 kOhm at ss
 Nres_n    gate_n  vss     vdd     vdd  pmos_lvt l=20n nfin=10  delvtrand={dvt(lrxkey(mkey,14),10)} asej={junc(10,0)} adej={junc(10,0)} psej={junc(10,1)} pdej={junc(10,1)}      $ triode, 1.1 kOhm at ss
 Cgate_p   gate_p  out_p   {20f*cscale}
 Cgate_n   gate_n  out_n   {20f*cscale}
 
-* The output capacitors pull the load's resonance down to about 8 GHz at ss.
+* The output capacitors pull the load's resonance down toward 6.25 GHz.
 * Without them the peak sits past 20 GHz and little of it reaches 6.25 GHz.
-Cout_p    out_p   vss     {20f*cscale}
-Cout_n    out_n   vss     {20f*cscale}
+* Their 14 fF is set by the peaking sweep.
+Cout_p    out_p   vss     {14f*cscale}
+Cout_n    out_n   vss     {14f*cscale}
 
 * ------------------------------------------------------------------------------
 * Current injection
@@ -61,7 +66,7 @@ Nsense_n  vdd     out_n   sense   vss  nmos_lvt l=20n nfin=40  delvtrand={dvt(lr
 Nsense_k  sense   ibias   vss     vss  nmos_lvt l=20n nfin=2   delvtrand={dvt(lrxkey(mkey,19),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}      $ 5 uA, 2.5 uA/fin
 
 * replica load at the loads' current density
-Nrep      vdd     vdd     repl    vss  nmos_lvt l=20n nfin=160 delvtrand={dvt(lrxkey(mkey,20),160)} asej={junc(160,0)} adej={junc(160,0)} psej={junc(160,1)} pdej={junc(160,1)} $ 0.17 uA/fin, as the loads
+Nrep      vdd     vdd     repl    vss  nmos_lvt l=20n nfin=224 delvtrand={dvt(lrxkey(mkey,20),224)} asej={junc(224,0)} adej={junc(224,0)} psej={junc(224,1)} pdej={junc(224,1)} $ 0.11 uA/fin, as the loads
 Nrep_k    repl    ibias   vss     vss  nmos_lvt l=20n nfin=10  delvtrand={dvt(lrxkey(mkey,21),10)} asej={junc(10,0)} adej={junc(10,0)} psej={junc(10,1)} pdej={junc(10,1)}      $ 25 uA, 1:1 with the bias diode
 Nref      vdd     repl    ref     vss  nmos_lvt l=20n nfin=40  delvtrand={dvt(lrxkey(mkey,22),40)} asej={junc(40,0)} adej={junc(40,0)} psej={junc(40,1)} pdej={junc(40,1)}      $ 0.06 uA/fin, as the sense followers
 Nref_k    ref     ibias   vss     vss  nmos_lvt l=20n nfin=1   delvtrand={dvt(lrxkey(mkey,23),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}           $ 2.5 uA, half the sense sink

@@ -16,13 +16,17 @@ Npd   ibias pd    vss vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,2),8
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* The divider sets 960 ohm of load, so the data level stays inside the error
-* slicer's threshold range, and the pull-down holds the common mode near
-* 0.48 V at ss, which a plain 960 ohm load would lift to 0.56 V.
-Rload_p  vdd out_p {1060*rscale}
-Rload_n  vdd out_n {1060*rscale}
-Rsink_p  out_p vss {10.2k*rscale}
-Rsink_n  out_n vss {10.2k*rscale}
+* The sinks' gates sit at vdd through pd_b, so their current rises at ff and
+* falls at ss, and they turn off in power-down.
+* The extra drop across the loads then offsets the supply's swing, and the
+* output common mode stays within 0.46 to 0.49 V at every corner, where a
+* resistor divider moved it by 88 mV from ss to ff.
+Rload_p  vdd out_p {700*rscale}
+Rload_n  vdd out_n {700*rscale}
+Nsink_p  out_p pd_b vss vss nmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,6),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)} $ 5 fins from the common-mode sweep, 0.46 V ss to 0.49 V ff
+Nsink_n  out_n pd_b vss vss nmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,7),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)} $ as Nsink_p
+Npd_invn pd_b  pd   vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,8),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ static control, one fin
+Npd_invp pd_b  pd   vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,9),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ static control, one fin
 
 * ------------------------------------------------------------------------------
 * Main pair
@@ -174,6 +178,7 @@ Nh2_invp_0 h2_inv_0 h2_0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mke
 Cw_out_p        out_p        vss {0.15f*cscale*wire}
 Cw_out_n        out_n        vss {0.15f*cscale*wire}
 Cw_tail         tail         vss {0.15f*cscale*wire}
+Cw_pd_b         pd_b         vss {0.15f*cscale*wire}
 Cw_h1_same      h1_same      vss {0.15f*cscale*wire}
 Cw_h1_cross     h1_cross     vss {0.15f*cscale*wire}
 Cw_h2_same      h2_same      vss {0.15f*cscale*wire}
