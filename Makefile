@@ -12,7 +12,7 @@ MARGIN_RUN  ?= $(BUILD)/signoff/lane/spec
 MARGIN_OUT  ?= $(BUILD)/margins
 MARGIN_BITS ?= 1000000
 
-.PHONY: all tools model test check lane model-tt signoff tables plots margins lane-standins clean
+.PHONY: all tools model test check lane model-tt signoff wire-report crossed tables plots margins lane-standins clean
 
 all: tools
 
@@ -55,6 +55,16 @@ signoff: tools
 	$(SIGNOFF) run signoff/lane.toml
 
 check: test signoff
+
+# every margin with single and doubled wire loads at tt, ss and ff, outside CI
+wire-report: tools
+	JOBS=$(JOBS) WIRE_BENCHES="$(WIRE_BENCHES)" WIRE_CORNERS="$(WIRE_CORNERS)" SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) \
+		bash benches/wire_report.sh
+
+# block benches at the crossed corners and the lane at the worst, outside CI
+crossed: tools
+	JOBS=$(JOBS) CROSSED_BENCHES="$(CROSSED_BENCHES)" CROSSED_CORNERS="$(CROSSED_CORNERS)" SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) \
+		bash benches/crossed.sh
 
 # ------------------------------------------------------------------------------
 # Generated tables and plots

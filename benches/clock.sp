@@ -42,6 +42,18 @@ Xckdiv    ckr_e ckr_o rst ck2 ck4 ck4_out vdd_div 0 rx_clkdiv
 Cck4_out  ck4_out   0         10f
 
 * ------------------------------------------------------------------------------
+* Wire loads of the bench's own nets
+* ------------------------------------------------------------------------------
+* The cells load their own outputs. These are the nets from the bench's
+* sources into the cells.
+Cw_ck_p   ck_p      0         {0.15f*cscale*wire}
+Cw_ck_n   ck_n      0         {0.15f*cscale*wire}
+Cw_pd     pd        0         {0.15f*cscale*wire}
+Cw_rst    rst       0         {0.15f*cscale*wire}
+Cw_in_p   in_p      0         {0.15f*cscale*wire}
+Cw_in_n   in_n      0         {0.15f*cscale*wire}
+
+* ------------------------------------------------------------------------------
 * Slicers and demuxes on the clocks
 * ------------------------------------------------------------------------------
 * Xslc_de is the slicer under test. The other three and both demuxes are the
@@ -52,6 +64,13 @@ Xslc_do   in_p in_n ck_o do_p do_n 0 0 0 0 0 0 0 0 0 0 0 0 vdd_slc 0 rx_slicer
 Xslc_eo   in_p in_n ck_o eo_p eo_n 0 0 0 0 0 0 0 0 0 0 0 0 vdd_slc 0 rx_slicer
 Xdmx_d    de_p do_p ck_e ck_o ck2 ck4 q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 vdd_dmx 0 rx_demux
 Xdmx_e    ee_p eo_p ck_e ck_o ck2 ck4 e_7 e_6 e_5 e_4 e_3 e_2 e_1 e_0 vdd_dmx 0 rx_demux
+
+* ------------------------------------------------------------------------------
+* Solver
+* ------------------------------------------------------------------------------
+* The default solver finds no operating point at ss, 0.665 V and -10 C, where
+* gmin and source stepping both fail, and KLU finds it by gmin stepping.
+.option klu
 
 .control
 tran 1p 4.6n
