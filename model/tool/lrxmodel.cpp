@@ -1,6 +1,7 @@
 // =============================================================================
 // lrxmodel.cpp    command-line front end of the link model
 // =============================================================================
+#include "calibrate.hpp"
 #include "cases.hpp"
 #include "model_eye.hpp"
 #include "params.hpp"
@@ -31,6 +32,7 @@ const char* usage_text = R"(usage: lrxmodel COMMAND --option value ...
   bathtub --params P --pulse F --codes h1,h2,dlev,trim_de,trim_do,trim_ee,trim_eo --bits N --seed S
          [--from-ps A --to-ps B] [--step-ps D] [--out CSV] [--noise on|off] [--jitter on|off]
   sensitivity --params P --pulse F --seed S [--bits N] [--resolution R]
+  calibrate --trim FILE --cal-mv de,do,ee,eo [--noise-mv X] [--seed S]   (mV)
 
 --lead in seconds, --phase-ps, --from-ps, --to-ps and --step-ps in ps, --resolution
 as a fraction of the full swing. Results go to stdout as 'name = value'.
@@ -227,6 +229,40 @@ int run_logic(int argc, char** argv)
     return 0;
 }
 
+int run_calibrate(int argc, char** argv)
+{
+    const Options options(argc, argv, {"trim", "cal-mv"}, {"noise-mv", "seed"});
+    CalibrationSetup setup;
+    setup.trim_mv = read_trim_table(options.text("trim"));
+    const auto items = split_commas(options.text("cal-mv"));
+    if (items.size() != 4)
+        throw ModelError("--cal-mv takes four values: de,do,ee,eo");
+    for (std::size_t s = 0; s < 4; ++s)
+        if (!parse_number(items[s], setup.cal_mv[s]))
+            throw ModelError("--cal-mv: '" + items[s] + "' is not a finite number");
+    if (options.has("noise-mv")) {
+        setup.noise_mv = options.number("noise-mv");
+        if (setup.noise_mv < 0.0)
+            throw ModelError("--noise-mv must not be negative");
+    }
+    if (options.has("seed")) {
+        const int seed = integer(options.text("seed"), "--seed");
+        if (seed < 1)
+            throw ModelError("--seed must be at least 1");
+        setup.seed = static_cast<std::uint64_t>(seed);
+    }
+
+    const Calibration result = calibrate(setup);
+    const char* names[] = {"de", "do", "ee", "eo"};
+    for (std::size_t s = 0; s < 4; ++s)
+        print_int(std::string("trim_") + names[s], result.trim[s]);
+    for (std::size_t s = 0; s < 4; ++s)
+        print_int(std::string("fail_") + names[s], result.failed[s] ? 1 : 0);
+    print_int("cal_fail", result.cal_fail ? 1 : 0);
+    print_int("cal_word_clocks", result.cal_word_clocks);
+    return 0;
+}
+
 // -----------------------------------------------------------------------------
 // Margins
 // -----------------------------------------------------------------------------
@@ -377,6 +413,8 @@ int main(int argc, char** argv)
             return run_logic(argc, argv);
         if (command == "bathtub")
             return run_bathtub(argc, argv);
+        if (command == "calibrate")
+            return run_calibrate(argc, argv);
         if (command == "sensitivity")
             return run_sensitivity(argc, argv);
         std::fprintf(stderr, "lrxmodel: unknown command '%s'\n%s", command.c_str(), usage_text);
