@@ -294,12 +294,14 @@ awk -v e="$ohm_e" -v o="$ohm_o" 'BEGIN { exit !(e > 50 && e < 50000 && o > 50 &&
 # 2 Slicer clock with the lane's clock loads
 # ------------------------------------------------------------------------------
 # As the slicer block runs: buffers, divider held in reset, four slicers and
-# both demultiplexers at seed 1, the second period of ck_e kept and replayed
+# both demultiplexers at seed 1, the third period of ck_e kept and replayed
 # to the slicers under test. No operating point of these cells with seed 1's
-# mismatch is found at ff, so the run starts from zero (uic) and settles in
-# its first period. The third period shows that the second was settled.
+# mismatch is found at ff, so the run starts from zero (uic). The second
+# rising edge still came 0.5 ps early at tt with the slicers' present clock
+# load, so two periods are let settle and the fourth shows that the third was
+# settled.
 cm_1=$(logged data_high_cm_e path_1.log)
-clock_stop=$(calc "3 * $period")
+clock_stop=$(calc "4 * $period")
 {
     seed_head "slicer clock, lane loads" 1
     cat <<EOF
@@ -339,7 +341,7 @@ run_decks clock.sp $(for (( seed = 2; seed <= seeds; seed++ )); do echo path_$se
 reached clock.txt "$clock_stop"
 
 edges=""
-for pair in "1 rising" "2 rising" "1 falling" "2 falling"; do
+for pair in "2 rising" "3 rising" "2 falling" "3 falling"; do
     set -- $pair
     "$meas" crossing --wave clock.txt --col 'v(ck_e)' --level "$(calc "$SIGNOFF_VDD / 2")" \
         --after "$(calc "$1 * $period")" --direction $2 >edge.txt || fail "no $2 ck_e edge in period $1"
@@ -347,7 +349,7 @@ for pair in "1 rising" "2 rising" "1 falling" "2 falling"; do
 done
 awk -v p="$period" '{ exit !((($2 - $1 - p) ^ 2) < 6.25e-26 && (($4 - $3 - p) ^ 2) < 6.25e-26) }' <<<"$edges" ||
     fail "ck_e edges are not 160 ps apart within 0.25 ps ($edges s)"
-awk -v p="$period" 'NR > 1 && $1 >= p && $1 < 2 * p { t[++m] = $1 - p; v[m] = $2 }
+awk -v p="$period" 'NR > 1 && $1 >= 2 * p && $1 < 3 * p { t[++m] = $1 - 2 * p; v[m] = $2 }
     END { printf "Bck_e ck_e 0 V = pwl(time - %s * floor(time / %s)", p, p
           if (t[1] > 0) printf ",\n+ 0, %.6f", v[m]
           for (j = 1; j <= m; j++) printf ",\n+ %.6e, %.6f", t[j], v[j]
