@@ -26,12 +26,16 @@ dlev_code=16
 # Every search is a binary search, one step a clock period: the first step is
 # s1 and each next one half as large, so after n steps the switching point is
 # known within s1 / 2^(n-1) and lies within 2 s1 of where the search began.
-steps=8
+steps=10                                    # 0.06 mV at the end, where 8 left a third of a trim step
 s1_mv=32
 searches=3                                  # one after another on each slicer
 window_from=110e-12                         # input moves in this part of a
 window_to=150e-12                           # period, with the decision held
 run_periods=$(( searches * steps + 1 ))
+# Two idle periods come first. The first decision after the operating point
+# came out wrong for a point 3 mV away, as the trim branches' nodes had not
+# yet reached their periodic state, and sent a search to the end of its reach.
+lead=$(calc "2 * $period")
 
 # aperture search, in ps: a 50 mV step at the input, 4 ps edge
 ap_start=45
@@ -46,8 +50,8 @@ s1     0   -1:0  -8:0  -16:0
 s2     0   12:0  16:0  24:0
 s3     -20 -20:0 -24:0 -32:0
 s4     80  31:0  0:16  0:32
-s5     140 16:32 0:40  0:48
-s6     190 0:56  0:60  0:63
+s5     105 16:32 0:40  0:48
+s6     130 0:56  0:60  0:63
 s7     0   -4:0  -2:0  2:0
 "
 
@@ -85,27 +89,30 @@ cm_odd=$(awk '$1 == "summer_cm_odd" && $2 == "=" { print $3 }' cm.log)
 # 2 Slicer clock with the lane's clock loads
 # ------------------------------------------------------------------------------
 # Clock buffers, divider, four slicers and both demultiplexers as in the lane,
-# with the divider held in reset. The second period of ck_e is kept and
+# with the divider held in reset. The third period of ck_e is kept and
 # replayed to the slicers under test, so that their number does not load the
-# buffer. The first rising edge after the operating point comes 0.3 ps late
-# and the second up to 0.1 ps, so the run goes on to the third rising edge to
-# show that the second was within 0.25 ps of settled.
-clock_stop=$(calc "3 * $period + 60e-12")
+# buffer. After the supplies rise, the rising edge of the second period still
+# came 0.26 ps early, so the run goes on to the fourth rising edge to show
+# that the third was within 0.25 ps of settled.
+clock_stop=$(calc "4 * $period + 60e-12")
 # The first plain Newton pass on these decks can meet a singular matrix at a
 # latch or dummy node, which gmin stepping then solves. The decks start with
 # gmin stepping, so that no such warning reaches the log.
+# The supplies of this deck rise over the first 40 ps from an operating point
+# at zero. At ff no operating point was found with them at vdd, with gmin and
+# source stepping, as the slicers on the high clock must regenerate.
 deck_head "slicer clock, lane loads" >clock.sp
 cat >>clock.sp <<EOF
 .option noopiter
-Vchi chi 0 {vdd}
-Vdd vdd 0 {vdd}
+Vchi chi 0 pwl(0 0 40p {vdd})
+Vdd vdd 0 pwl(0 0 40p {vdd})
 Vin_p in_p 0 $(calc "$cm + 0.005")
 Vin_n in_n 0 $(calc "$cm - 0.005")
 Vckp ckp_src 0 pulse(0 {vdd} 0 15p 15p 65p 160p)
 Vckn ckn_src 0 pulse({vdd} 0 0 15p 15p 65p 160p)
 Rckp ckp_src ck_p 50
 Rckn ckn_src ck_n 50
-Vrst rst 0 {vdd}
+Vrst rst 0 pwl(0 0 40p {vdd})
 Xckbuf ck_p ck_n 0 ck_e ck_o ckr_e ckr_o vdd 0 rx_clkbuf mkey={lrxkey(1,11)}
 Xckdiv ckr_e ckr_o rst ck2 ck4 ck4_out vdd 0 rx_clkdiv mkey={lrxkey(1,12)}
 Xslc_de in_p in_n ck_e de_p de_n $(code_nodes 0 6) $(code_nodes 0 6) vdd 0 rx_slicer mkey={lrxkey(1,7)}
@@ -129,9 +136,9 @@ EOF
 spice clock.sp
 reached clock.txt "$clock_stop"
 
-# rising and falling edges of the second and third periods
+# rising and falling edges of the third and fourth periods
 edges=""
-for pair in "1 rising" "2 rising" "1 falling" "2 falling"; do
+for pair in "2 rising" "3 rising" "2 falling" "3 falling"; do
     set -- $pair
     "$meas" crossing --wave clock.txt --col 'v(ck_e)' --level "$(calc "$SIGNOFF_VDD / 2")" \
         --after "$(calc "$1 * $period")" --direction $2 >edge.txt || fail "no $2 ck_e edge in period $1"
@@ -140,10 +147,10 @@ done
 awk -v p="$period" '{ exit !((($2 - $1 - p) ^ 2) < 6.25e-26 && (($4 - $3 - p) ^ 2) < 6.25e-26) }' <<<"$edges" ||
     fail "ck_e edges are not 160 ps apart within 0.25 ps ($edges s)"
 
-# the second period as a function of the time within each period; a B source
+# the third period as a function of the time within each period; a B source
 # sets no breakpoints, where a pwl source with a point every picosecond made
 # the run four times as long
-awk -v p="$period" 'NR > 1 && $1 >= p && $1 < 2 * p { t[++m] = $1 - p; v[m] = $2 }
+awk -v p="$period" 'NR > 1 && $1 >= 2 * p && $1 < 3 * p { t[++m] = $1 - 2 * p; v[m] = $2 }
     END { printf "Bck_e ck_e 0 V = pwl(time - %s * floor(time / %s)", p, p
           if (t[1] > 0) printf ",\n+ 0, %.6f", v[m]
           for (j = 1; j <= m; j++) printf ",\n+ %.6e, %.6f", t[j], v[j]
@@ -152,7 +159,7 @@ awk -v p="$period" 'NR > 1 && $1 >= p && $1 < 2 * p { t[++m] = $1 - p; v[m] = $2
 # ------------------------------------------------------------------------------
 # 3 Switching points, aperture and decision
 # ------------------------------------------------------------------------------
-run_stop=$(calc "$run_periods * $period")
+run_stop=$(calc "$run_periods * $period + $lead")
 
 # pwl of a 0 or 1 value per search, held from just after the previous
 # search's last window
@@ -162,7 +169,7 @@ code_pwl() {
     local text="$name $node 0 pwl(0 $(calc "$1 * $SIGNOFF_VDD")" prior=$1 j=1 t
     shift
     for level in "$@"; do
-        t=$(calc "($j * $steps - 1) * $period + $window_to + 2e-12")
+        t=$(calc "($j * $steps - 1) * $period + $window_to + 2e-12 + $lead")
         text+=" $t $(calc "$prior * $SIGNOFF_VDD") $(calc "$t + 4e-12") $(calc "$level * $SIGNOFF_VDD")"
         prior=$level; j=$(( j + 1 ))
     done
@@ -175,7 +182,7 @@ gain_source() {
     printf "Vgain gain 0 pwl(0 0"
     for (( j = 0; j < count; j++ )); do
         for (( k = 0; k < steps; k++ )); do
-            t=$(calc "($j * $steps + $k) * $period + $window_from")
+            t=$(calc "($j * $steps + $k) * $period + $window_from + $lead")
             s=$(calc "$s1_mv * 1e-3 / 2 ^ $k")
             printf "\n+ %s 0 %s %s %s %s %s 0" "$t" "$(calc "$t + 1e-12")" "$s" \
                 "$(calc "$t + ($window_to - $window_from) - 1e-12")" "$s" "$(calc "$t + ($window_to - $window_from)")"
@@ -235,21 +242,21 @@ ap_last=$(( ap_steps + 1 ))
 {
     printf "Vap_gain ap_gain 0 pwl(0 0"
     for (( k = 0; k < ap_steps; k++ )); do
-        t=$(calc "$k * $period + $window_from")
+        t=$(calc "$k * $period + $window_from + $lead")
         s=$(calc "$ap_s1 * 1e-2 / 2 ^ $k")
         printf "\n+ %s 0 %s %s %s %s %s 0" "$t" "$(calc "$t + 1e-12")" "$s" \
             "$(calc "$t + ($window_to - $window_from) - 1e-12")" "$s" "$(calc "$t + ($window_to - $window_from)")"
     done
     echo ")"
-    printf "Vap_start ap_start 0 pwl(0 0"
+    printf "Vap_start ap_start 0 pwl(0 %s" "$(calc "$lead * 1e9")"
     for (( k = 1; k < run_periods; k++ )); do
-        t=$(calc "($k - 1) * $period + $window_to + 2e-12")
-        printf "\n+ %s %s %s %s" "$t" "$(calc "($k - 1) * 0.16")" "$(calc "$t + 2e-12")" "$(calc "$k * 0.16")"
+        t=$(calc "($k - 1) * $period + $window_to + 2e-12 + $lead")
+        printf "\n+ %s %s %s %s" "$t" "$(calc "($k - 1) * 0.16 + $lead * 1e9")" "$(calc "$t + 2e-12")" "$(calc "$k * 0.16 + $lead * 1e9")"
     done
     echo ")"
-    t=$(calc "($ap_steps - 1) * $period + $window_to + 2e-12")
-    t2=$(calc "$ap_steps * $period + $window_to + 2e-12")
-    t3=$(calc "$ap_last * $period + $window_to + 2e-12")
+    t=$(calc "($ap_steps - 1) * $period + $window_to + 2e-12 + $lead")
+    t2=$(calc "$ap_steps * $period + $window_to + 2e-12 + $lead")
+    t3=$(calc "$ap_last * $period + $window_to + 2e-12 + $lead")
     echo "Vap_offset ap_offset 0 pwl(0 0 $t 0 $(calc "$t + 2e-12") -0.2 $t2 -0.2 $(calc "$t2 + 2e-12") 0.01)"
     echo "Vap_mode ap_mode 0 pwl(0 1 $t3 1 $(calc "$t3 + 2e-12") 0)"
     cat <<EOF
@@ -296,7 +303,7 @@ reached outputs.txt "$run_stop"
 # ------------------------------------------------------------------------------
 # end of each search's last window
 for (( j = 0; j < searches; j++ )); do
-    echo "$(calc "(($j + 1) * $steps - 1) * $period + $window_to + 1e-12") $j"
+    echo "$(calc "(($j + 1) * $steps - 1) * $period + $window_to + 1e-12 + $lead") $j"
 done >search_times.txt
 : >points.txt
 while read -r name start rest; do
@@ -343,7 +350,7 @@ do  8  $cm_odd
 ee  9  $cm
 eo  10 $cm_odd
 "
-own_stop=$(calc "($steps + 1) * $period")
+own_stop=$(calc "($steps + 1) * $period + $lead")
 own_columns=""
 {
     gain_source 1
@@ -358,7 +365,7 @@ own_columns=""
     done <<<"$own_plan"
     printf "Vsmall small 0 pwl(0 -0.01"
     for (( k = 1; k <= steps; k++ )); do
-        t=$(calc "($k - 1) * $period + $window_to + 2e-12")
+        t=$(calc "($k - 1) * $period + $window_to + 2e-12 + $lead")
         a=$(( k % 2 == 1 ? 1 : -1 ))
         printf "\n+ %s %s %s %s" "$t" "$(calc "-0.01 * $a")" "$(calc "$t + 4e-12")" "$(calc "0.01 * $a")"
     done
@@ -395,7 +402,7 @@ EOF
 spice own.sp
 reached own.txt "$own_stop"
 reached small.txt "$own_stop"
-echo "$(calc "($steps - 1) * $period + $window_to + 1e-12") 0" >own_time.txt
+echo "$(calc "($steps - 1) * $period + $window_to + 1e-12 + $lead") 0" >own_time.txt
 for name in do ee eo; do
     "$meas" sample --wave own.txt --col "v(ctl_$name)" --times own_time.txt >own_$name.txt ||
         fail "reading the offset search of $name failed"
@@ -470,7 +477,7 @@ increasing threshold "$thr_values"
 # ------------------------------------------------------------------------------
 # 7 Aperture and decision
 # ------------------------------------------------------------------------------
-ap_end=$(calc "($ap_steps - 1) * $period + $window_to + 1e-12")
+ap_end=$(calc "($ap_steps - 1) * $period + $window_to + 1e-12 + $lead")
 echo "$ap_end 0" >ap_time.txt
 "$meas" sample --wave search.txt --col 'v(ap_ctl)' --times ap_time.txt >ap_sample.txt || fail "reading the aperture search failed"
 ap_found=$(awk '$1 == "sample" { printf "%.6f", 100 * $4 }' ap_sample.txt)
@@ -480,7 +487,7 @@ awk -v a="$ap_found" -v b="$ap_start" -v r="$ap_s1" -v n="$ap_steps" \
     fail "the aperture search ended at the edge of its reach ($ap_found ps)"
 clock_to_sample=$(calc "$ap_found - $ck_cross * 1e12")
 
-last_start=$(calc "$ap_last * $period")
+last_start=$(calc "$ap_last * $period + $lead")
 "$meas" crossing --wave outputs.txt --col 'v(qa_p)' --neg 'v(qa_n)' --level 0 --after "$last_start" \
     --direction falling >ap_edge.txt || fail "the aperture slicer's output did not fall after the late step"
 decision=$(calc "1e12 * ($(value time ap_edge.txt) - $last_start - $ck_cross) - $clock_to_sample")
@@ -488,7 +495,7 @@ decision=$(calc "1e12 * ($(value time ap_edge.txt) - $last_start - $ck_cross) - 
 # clock to output at 10 mVppd, from the slicer's clock pin, worst of four edges
 small_worst=0
 for (( k = 2; k <= 5; k++ )); do
-    from=$(calc "$k * $period")
+    from=$(calc "$k * $period + $lead")
     "$meas" crossing --wave small.txt --col 'v(ck_e)' --level "$(calc "$SIGNOFF_VDD / 2")" --after "$from" \
         --direction rising >ck_edge.txt || fail "no ck_e edge in period $k"
     "$meas" crossing --wave small.txt --col 'v(qs_p)' --neg 'v(qs_n)' --level 0 --after "$from" \

@@ -777,3 +777,110 @@ sink ib_dac into 10 kohm, as the DC sweep deck does. Whichever block takes
 ib_dac next removes the open node.
 
 The output was then removed from rx_bias, since no block takes it.
+
+13 Corners with junction capacitance and mismatch
+=================================================
+
+13.1 Junction capacitance took the CTLE's peaking
+-------------------------------------------------
+
+No device passed junction area or perimeter, so no drain or source carried junction capacitance.
+With ``junc()`` of the common include on every device (27 nm by 27 nm and 54 nm of perimeter a
+fin, from the fin pitch and half the gate pitch), the top code's peaking fell from 9.49 to
+6.30 dB at ss, 8.12 to 6.45 dB at tt and 6.12 to 5.39 dB at ff (peaking deck, commit 5bfb2cb).
+The CTLE's outputs carried three 1024-fin drains a side. The CTLE was reworked for a lower DC
+gain instead of a higher zero: 150 ohm loads (270 before) and 860 ohm of degeneration (560) at
+the same 0.6 mA a side, so the top code clears 7.7 dB at every corner and crossing.
+
+13.2 Code 0 peaked too high for the ladder's fault
+--------------------------------------------------
+
+With the heavier degeneration, the fixed capacitance on the degeneration node (dummy sources,
+both sides of the cal switches, replica switches, off ladder switches) put code 0 at 7 to 10 dB,
+so a ladder stuck at code 0 would still pass the 6 dB row. Each dummy device now reaches its tail
+through its own cal switch, the cal and replica switches are smaller, and the ladder's switches
+are sized for 8 ps with their capacitors. Code 0 is at 4.2 dB at ss.
+
+13.3 PGA common mode at ss and -10 C
+------------------------------------
+
+The PGA output common mode read 417.8 mV at ss, 0.665 V and -10 C against its 420 mV target.
+Moving the reference follower cut the PGA's own peaking from 2.66 to 1.10 dB. 1.4 times the fins
+on the loads and the replica, with the output capacitors cut from 20 to 14 fF, give 428.2 mV
+and keep the peaking.
+
+13.4 Ladder steps uneven
+------------------------
+
+Binary units of 18 fF gave a largest step of 2.25 times the mean at ss, concave toward the top.
+Units of 10 fF give 1.76. A 4-bit binary ladder of 10/20/40/80 fF was kept, with peaking rising
+at every code.
+
+13.5 Two-point AC sweep
+-----------------------
+
+``ac lin 2`` in ngspice 45 returned a single point. The peaking deck sweeps three points.
+
+13.6 Summer output common mode spread with the supply
+-----------------------------------------------------
+
+The resistor divider load tracked the supply, and rscale added to it, so the summer output common
+mode moved by 88 mV from ss to ff (480 to 568 mV). A 700 ohm load with a 5-fin NMOS sink, its
+gate at the supply, takes more current at ff and less at ss, which cancels most of the supply's
+swing. The common mode now stays within 458 to 493 mV at the three corners and both supply
+crossings (slicer block runs).
+
+13.7 Split tails dominate the path offset
+-----------------------------------------
+
+An operating point over 24 seeds at tt (bias, CTLE, PGA and one summer, zero differential at the
+pads) gave 5.9 mV sigma at the CTLE output and 18.3 mV at the summer output, with the cells
+before 13.1. Split tails under a degeneration resistor much larger than 1/gm pass their current
+mismatch straight to the loads, so the CTLE's input-referred offset is about the tail current
+times half the degeneration times the tails' relative mismatch. The CTLE's lower DC gain (13.1)
+halves it at the output: 3.4 mV at the CTLE, 10.1 mV at the summer output. The sizing table of
+the offset sigma first counted only the input and dummy pairs of the CTLE and so read low.
+
+13.8 The taps' code-0 residue was trimmed into the slicers
+----------------------------------------------------------
+
+Each tap DAC gives 2c+1 units at code c, so code 0 still adds one unit (about 5.8 mV for h1 at
+tt) times the previous decision. In cal the previous decision sits still, the trim absorbs the
+unit, and in data mode the unit averages out, leaving up to about 7 mV of offset at the error
+slicers (model bench, tt, seed 1). The logic now alternates both taps between codes 0 and -1
+every word while cal is set, so the unit cancels over each pair of words of a trim window.
+
+13.9 FIR tail with mismatch on
+------------------------------
+
+With mismatch on, the chain's small-signal gain at tt rose from 2.04 to 3.14 and the summer's
+common mode fell, and a 32-bit small-signal fit left the tail undetermined (tail ratio 0.26).
+64 bits bring it to 0.04 for about 28 s more CPU time.
+
+13.10 No decision to time at 10 mVppd
+-------------------------------------
+
+The slicer's clock-to-output test held its input centred on zero, and a 13 mV slicer offset
+never let it cross. The input is now centred on the slicer's measured offset.
+
+13.11 Clock deck at ss and -10 C
+--------------------------------
+
+The default solver's gmin and source stepping both failed to find the clock deck's operating
+point at ss, 0.665 V and -10 C. KLU finds it by gmin stepping and runs the deck about 40 % faster.
+
+13.12 No operating point for the slicer clock cells with mismatch at ff
+-----------------------------------------------------------------------
+
+The offset bench's clock deck (buffers, divider, four slicers and both demultiplexers at seed 1)
+found no operating point at ff by any homotopy. It starts from zero (``uic``) instead. The second
+rising edge then still came 0.5 ps early at tt with the larger slicers, so the deck runs four
+periods and replays the third.
+
+13.13 Offset bench cost
+-----------------------
+
+128 slicers, each searched twice over eight clock periods, cost about 0.08 CPU seconds a
+slicer-period, and the bench takes 513 to 643 CPU seconds a corner against a plan of 480. A
+coarser step moves the switching points (4 ps moved one point by 0.5 mV, 3 ps stays within
+0.01 mV of 1 ps).

@@ -5,9 +5,9 @@
 + trim_5 trim_4 trim_3 trim_2 trim_1 trim_0
 + thr_5 thr_4 thr_3 thr_2 thr_1 thr_0 vdd vss mkey=1
 
-* The SR latch starts at q low, so the operating point never lands on its
-* balanced state, which the default solver cannot leave at ff.
-.nodeset v(q_p)=0 v(q_n)={vdd}
+* No nodeset is placed on q. A slicer whose clock is high at the operating
+* point decides on its input, and a nodeset against that decision left the ff
+* clock deck with no operating point.
 
 * ------------------------------------------------------------------------------
 * StrongARM
@@ -28,10 +28,9 @@ Nreset_xp    xp         ck        vdd        vdd pmos_lvt l=20n nfin=16 delvtran
 Nreset_xn    xn         ck        vdd        vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(lrxkey(mkey,11),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)}     $ as Nreset_lp
 
 * The X and L nodes must be back at vdd before the next edge, or the last
-* decision favours the opposite next one. On the one-third size latch, two-fin
-* resets left the ss switching points up to 4 mV apart from one search to the
-* next. Here 16 fins still leave the ss points of trim codes -1 and 0 4.1 mV
-* apart, against 5.4 mV with 12 fins and a 350 kohm trim unit.
+* decision favours the opposite next one. With 16-fin resets, the switching
+* point after a forced 1 and after a forced 0 differ by less than 0.05 mV at
+* tt and ss.
 
 * ------------------------------------------------------------------------------
 * Output latch
@@ -55,11 +54,14 @@ Nkeep_nn     q_n        q_p       vss        vss nmos_lvt l=20n nfin=1  delvtran
 * ------------------------------------------------------------------------------
 * Trim DAC
 * ------------------------------------------------------------------------------
-* Every bit steers its branch to xn when set and to xp when clear, and the
-* sign bit the other way round, so code c pulls 2c+1 units more from xn than
-* from xp and the 63 units of load stay on at every code. Branches switched
-* on one side only, by sign and magnitude, compressed the trim by a third
-* from the middle to the ends of the range as their common-mode load grew.
+* Every bit has a resistor on each X node, whose far end an inverter between
+* vdd and the tail drives. A set bit pulls the xn branch to the tail and
+* lifts the xp branch to vdd, so xn loses current during evaluation and xp
+* gains it, and the sign bit works the other way round. Code c so moves 2c+1
+* units from xp to xn, and the load on each X node is the same at every code.
+* No branch node floats. A branch left open on one side kept its node's
+* charge from one evaluation to the next, and the switching point then moved
+* by up to 0.45 mV with the last decision (tt).
 
 * code buffers
 Ninv_trim0p  trim_0_b   trim_0    vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,24),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}          $ one fin for a switch of one or two fins
@@ -88,67 +90,100 @@ Nbuf_trim5p  trim_5_d   trim_5_b  vdd        vdd pmos_lvt l=20n nfin=8  delvtran
 Nbuf_trim5n  trim_5_d   trim_5_b  vss        vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,111),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}         $ as above
 
 * branches
-* The 400 kohm unit gives 1.4 to 1.8 mV a code at ss, where the trim is
-* strongest, between codes measured eight apart.
-Rtrim0_n     xn         trimsw0_n  {400k*rscale}
-Rtrim0_p     xp         trimsw0_p  {400k*rscale}
-Rtrim1_n     xn         trimsw1_n  {200k*rscale}
-Rtrim1_p     xp         trimsw1_p  {200k*rscale}
-Rtrim2_n     xn         trimsw2_n  {100k*rscale}
-Rtrim2_p     xp         trimsw2_p  {100k*rscale}
-Rtrim3_n     xn         trimsw3_n  {50k*rscale}
-Rtrim3_p     xp         trimsw3_p  {50k*rscale}
-Rtrim4_n     xn         trimsw4_n  {25k*rscale}
-Rtrim4_p     xp         trimsw4_p  {25k*rscale}
-Rtrim5_n     xn         trimsw5_n  {12.5k*rscale}
-Rtrim5_p     xp         trimsw5_p  {12.5k*rscale}
-Nswitch_t0n  trimsw0_n  trim_0_d  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,48),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}          $ 1 fin, on-resistance about 5 % of its resistor, 38 uA/fin tt table
-Nswitch_t0p  trimsw0_p  trim_0_b  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,49),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}          $ as Nswitch_t0n
-Nswitch_t1n  trimsw1_n  trim_1_d  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,50),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}          $ 1 fin, about 10 %
-Nswitch_t1p  trimsw1_p  trim_1_b  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,51),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}          $ as Nswitch_t1n
-Nswitch_t2n  trimsw2_n  trim_2_d  tail       vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,52),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}          $ fins scale with the conductance, about 10 %
-Nswitch_t2p  trimsw2_p  trim_2_b  tail       vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,53),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}          $ as Nswitch_t2n
-Nswitch_t3n  trimsw3_n  trim_3_d  tail       vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,54),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)}          $ fins scale with the conductance, about 10 %
-Nswitch_t3p  trimsw3_p  trim_3_b  tail       vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,55),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)}          $ as Nswitch_t3n
-Nswitch_t4n  trimsw4_n  trim_4_d  tail       vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,56),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}          $ fins scale with the conductance, about 10 %
-Nswitch_t4p  trimsw4_p  trim_4_b  tail       vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,57),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}          $ as Nswitch_t4n
-Nswitch_t5n  trimsw5_n  trim_5_b  tail       vss nmos_lvt l=20n nfin=16 delvtrand={dvt(lrxkey(mkey,58),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)}     $ fins scale with the conductance, about 10 %
-Nswitch_t5p  trimsw5_p  trim_5_d  tail       vss nmos_lvt l=20n nfin=16 delvtrand={dvt(lrxkey(mkey,59),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)}     $ as Nswitch_t5n
+* The 427 kohm unit puts the largest step near 1.9 mV at ss, where the pair's
+* gm is lowest, for the widest reach under 2 mV a step (500 kohm gave 1.43,
+* 1.62 and 1.32 mV at tt, ss and ff). The sign bit's branches take 1.1 %
+* above a 32-unit value, because with exact values the step from code -1 to
+* 0 came out 0.45 mV larger than its neighbours at tt and ss, and 2.2 %
+* above left it 0.46 mV smaller.
+Rtrim0_n     xn         trimsw0_n  {427k*rscale}
+Rtrim0_p     xp         trimsw0_p  {427k*rscale}
+Rtrim1_n     xn         trimsw1_n  {213.5k*rscale}
+Rtrim1_p     xp         trimsw1_p  {213.5k*rscale}
+Rtrim2_n     xn         trimsw2_n  {106.8k*rscale}
+Rtrim2_p     xp         trimsw2_p  {106.8k*rscale}
+Rtrim3_n     xn         trimsw3_n  {53.4k*rscale}
+Rtrim3_p     xp         trimsw3_p  {53.4k*rscale}
+Rtrim4_n     xn         trimsw4_n  {26.7k*rscale}
+Rtrim4_p     xp         trimsw4_p  {26.7k*rscale}
+Rtrim5_n     xn         trimsw5_n  {13.5k*rscale}
+Rtrim5_p     xp         trimsw5_p  {13.5k*rscale}
+Nswitch_t0n  trimsw0_n  trim_0_d  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,48),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                 $ 1 fin, on-resistance about 3 % of its resistor, tt table
+Nswitch_t0p  trimsw0_p  trim_0_b  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,49),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                 $ as Nswitch_t0n
+Nswitch_t1n  trimsw1_n  trim_1_d  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,50),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                 $ as Nswitch_t0n, half the share
+Nswitch_t1p  trimsw1_p  trim_1_b  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,51),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                 $ as Nswitch_t1n
+Nswitch_t2n  trimsw2_n  trim_2_d  tail       vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,52),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                 $ fins scale with the conductance
+Nswitch_t2p  trimsw2_p  trim_2_b  tail       vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,53),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                 $ as Nswitch_t2n
+Nswitch_t3n  trimsw3_n  trim_3_d  tail       vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,54),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)}                 $ fins scale with the conductance
+Nswitch_t3p  trimsw3_p  trim_3_b  tail       vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,55),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)}                 $ as Nswitch_t3n
+Nswitch_t4n  trimsw4_n  trim_4_d  tail       vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,56),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}                 $ fins scale with the conductance
+Nswitch_t4p  trimsw4_p  trim_4_b  tail       vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,57),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}                 $ as Nswitch_t4n
+Nswitch_t5n  trimsw5_n  trim_5_b  tail       vss nmos_lvt l=20n nfin=16 delvtrand={dvt(lrxkey(mkey,58),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)}            $ fins scale with the conductance
+Nswitch_t5p  trimsw5_p  trim_5_d  tail       vss nmos_lvt l=20n nfin=16 delvtrand={dvt(lrxkey(mkey,59),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)}            $ as Nswitch_t5n
+Nraise_t0n   trimsw0_n  trim_0_d  vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,112),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ matches Nswitch_t0n; pmos 30 against nmos 38 uA/fin, tt table
+Nraise_t0p   trimsw0_p  trim_0_b  vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,113),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nraise_t0n
+Nraise_t1n   trimsw1_n  trim_1_d  vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,114),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nswitch_t1n
+Nraise_t1p   trimsw1_p  trim_1_b  vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,115),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nraise_t1n
+Nraise_t2n   trimsw2_n  trim_2_d  vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,116),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ as Nswitch_t2n
+Nraise_t2p   trimsw2_p  trim_2_b  vdd        vdd pmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,117),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ as Nraise_t2n
+Nraise_t3n   trimsw3_n  trim_3_d  vdd        vdd pmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,118),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)}                $ as Nswitch_t3n
+Nraise_t3p   trimsw3_p  trim_3_b  vdd        vdd pmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,119),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)}                $ as Nraise_t3n
+Nraise_t4n   trimsw4_n  trim_4_d  vdd        vdd pmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,120),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}                $ as Nswitch_t4n
+Nraise_t4p   trimsw4_p  trim_4_b  vdd        vdd pmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,121),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}                $ as Nraise_t4n
+Nraise_t5n   trimsw5_n  trim_5_b  vdd        vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(lrxkey(mkey,122),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)}           $ as Nswitch_t5n
+Nraise_t5p   trimsw5_p  trim_5_d  vdd        vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(lrxkey(mkey,123),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)}           $ as Nraise_t5n
 
 * ------------------------------------------------------------------------------
 * Threshold DAC
 * ------------------------------------------------------------------------------
 * A set bit pulls extra current from xn during evaluation, so the code raises
 * the switching point. Each branch is a resistor and a switch to the tail, so
-* it conducts only while the clock is high, and the resistors set binary
-* conductances that add exactly. The xp side holds an off copy of every branch
-* so that code 0 loads both sides alike. Switch fins scale with the branch
-* conductance, so every switch has the same share of its branch and the bits
-* stay binary; the smallest bit has one fin and a smaller share.
-Rthr0_n      xn         thrsw0_n   {72k*rscale}
-Rthr1_n      xn         thrsw1_n   {36k*rscale}
-Rthr2_n      xn         thrsw2_n   {18k*rscale}
-Rthr3_n      xn         thrsw3_n   {9k*rscale}
-Rthr4_n      xn         thrsw4_n   {4.5k*rscale}
-Rthr5_n      xn         thrsw5_n   {2.25k*rscale}
-Rthr0_p      xp         thrsw0_p   {72k*rscale}
-Rthr1_p      xp         thrsw1_p   {36k*rscale}
-Rthr2_p      xp         thrsw2_p   {18k*rscale}
-Rthr3_p      xp         thrsw3_p   {9k*rscale}
-Rthr4_p      xp         thrsw4_p   {4.5k*rscale}
-Rthr5_p      xp         thrsw5_p   {2.25k*rscale}
-Nswitch_h0n  thrsw0_n   thr_0     tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,64),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}          $ 1 fin, on-resistance about 14 % of its resistor, 38 uA/fin tt table
-Nswitch_h1n  thrsw1_n   thr_1     tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,66),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}          $ 1 fin, about 28 %
-Nswitch_h2n  thrsw2_n   thr_2     tail       vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,68),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}          $ fins scale with the conductance, about 28 %
-Nswitch_h3n  thrsw3_n   thr_3     tail       vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,70),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)}          $ fins scale with the conductance, about 28 %
-Nswitch_h4n  thrsw4_n   thr_4     tail       vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,74),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}          $ fins scale with the conductance, about 28 %
-Nswitch_h5n  thrsw5_n   thr_5     tail       vss nmos_lvt l=20n nfin=16 delvtrand={dvt(lrxkey(mkey,78),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)}     $ fins scale with the conductance, about 28 %
-Nswitch_h0p  thrsw0_p   vss       tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,65),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}          $ off copy
-Nswitch_h1p  thrsw1_p   vss       tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,67),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}          $ off copy
-Nswitch_h2p  thrsw2_p   vss       tail       vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,69),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}          $ off copy
-Nswitch_h3p  thrsw3_p   vss       tail       vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,71),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)}          $ off copy
-Nswitch_h4p  thrsw4_p   vss       tail       vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,75),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}          $ off copy
-Nswitch_h5p  thrsw5_p   vss       tail       vss nmos_lvt l=20n nfin=16 delvtrand={dvt(lrxkey(mkey,79),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)}     $ off copy
+* it conducts only while the clock is high. The xp side holds an off copy of
+* every branch so that code 0 loads both sides alike. Fins scale with the
+* branch conductance and the smallest bit has one fin and a smaller share.
+* The 190 kohm unit puts the top code near twice the trained mean data
+* level at every corner.
+* Every branch node is lifted to vdd while the clock is low. An open branch's
+* node otherwise kept the charge of the last evaluation, so the switching
+* point followed the last decision. Branches lifted through the evaluation
+* as well fed so much current into the X nodes that the 10 mV clock to
+* output time at ss grew from 44 to 53 ps.
+Rthr0_n      xn         thrsw0_n   {190k*rscale}
+Rthr1_n      xn         thrsw1_n   {95k*rscale}
+Rthr2_n      xn         thrsw2_n   {47.5k*rscale}
+Rthr3_n      xn         thrsw3_n   {23.75k*rscale}
+Rthr4_n      xn         thrsw4_n   {11.875k*rscale}
+Rthr5_n      xn         thrsw5_n   {5.94k*rscale}
+Rthr0_p      xp         thrsw0_p   {190k*rscale}
+Rthr1_p      xp         thrsw1_p   {95k*rscale}
+Rthr2_p      xp         thrsw2_p   {47.5k*rscale}
+Rthr3_p      xp         thrsw3_p   {23.75k*rscale}
+Rthr4_p      xp         thrsw4_p   {11.875k*rscale}
+Rthr5_p      xp         thrsw5_p   {5.94k*rscale}
+Nswitch_h0n  thrsw0_n   thr_0     tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,64),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                 $ 1 fin, on-resistance about 7 % of its resistor, tt table
+Nswitch_h1n  thrsw1_n   thr_1     tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,66),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                 $ as Nswitch_h0n, half the share
+Nswitch_h2n  thrsw2_n   thr_2     tail       vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,68),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                 $ fins scale with the conductance
+Nswitch_h3n  thrsw3_n   thr_3     tail       vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,70),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)}                 $ fins scale with the conductance
+Nswitch_h4n  thrsw4_n   thr_4     tail       vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,74),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}                 $ fins scale with the conductance
+Nswitch_h5n  thrsw5_n   thr_5     tail       vss nmos_lvt l=20n nfin=16 delvtrand={dvt(lrxkey(mkey,78),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)}            $ fins scale with the conductance
+Nswitch_h0p  thrsw0_p   vss       tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,65),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                 $ off copy
+Nswitch_h1p  thrsw1_p   vss       tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,67),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                 $ off copy
+Nswitch_h2p  thrsw2_p   vss       tail       vss nmos_lvt l=20n nfin=2  delvtrand={dvt(lrxkey(mkey,69),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                 $ off copy
+Nswitch_h3p  thrsw3_p   vss       tail       vss nmos_lvt l=20n nfin=4  delvtrand={dvt(lrxkey(mkey,71),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)}                 $ off copy
+Nswitch_h4p  thrsw4_p   vss       tail       vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,75),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}                 $ off copy
+Nswitch_h5p  thrsw5_p   vss       tail       vss nmos_lvt l=20n nfin=16 delvtrand={dvt(lrxkey(mkey,79),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)}            $ off copy
+Nreset_h0n   thrsw0_n   ck        vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,124),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ 1 fin lifts 16 fins of junction well within the reset phase
+Nreset_h1n   thrsw1_n   ck        vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,125),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nreset_h0n
+Nreset_h2n   thrsw2_n   ck        vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,126),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nreset_h0n
+Nreset_h3n   thrsw3_n   ck        vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,127),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nreset_h0n
+Nreset_h4n   thrsw4_n   ck        vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,128),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nreset_h0n
+Nreset_h5n   thrsw5_n   ck        vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,129),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nreset_h0n
+Nreset_h0p   thrsw0_p   ck        vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,130),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nreset_h0n
+Nreset_h1p   thrsw1_p   ck        vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,131),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nreset_h0n
+Nreset_h2p   thrsw2_p   ck        vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,132),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nreset_h0n
+Nreset_h3p   thrsw3_p   ck        vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,133),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nreset_h0n
+Nreset_h4p   thrsw4_p   ck        vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,134),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nreset_h0n
+Nreset_h5p   thrsw5_p   ck        vdd        vdd pmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,135),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                $ as Nreset_h0n
 
 * ------------------------------------------------------------------------------
 * Wire load

@@ -21,9 +21,19 @@ Thresholds are taken by linear extrapolation at the table's largest gm.
 The CTLE's dummy pair carries the signal path in cal, so calibration trims
 its offset together with the rest of the path, and the input pair's offset
 takes its place in use. What no trim code removes is the difference of the
-two pairs, which is listed in place of either pair. The PGA's loads, bleed
-sinks and injection sources act at its output and are listed apart from its
-input pair. The summer's tap pairs and DAC units are not counted.
+two pairs, which is listed in place of either pair. The CTLE's split tails
+act through the degeneration resistor, and a tail current difference dI
+shows as dI times half of Rdeg at the CTLE input. The loads of the CTLE and
+the summer are resistors, which draw no mismatch in the lane's model, so
+they add nothing here. The PGA's loads, bleed sinks and injection sources
+act at its output and are listed apart from its input pair. The summer's
+load sinks and tap DAC units act as current offsets at its output, through
+the same load as its main pair. With the taps held, each DAC bit's current
+goes whole to one side, so every bit's error counts once. A DAC unit is a
+stack of four devices in series, taken as one device of four times the fins.
+The tap pairs only pass the DAC currents and are not counted.
+path_sigma_mv sums every part ahead of the slicer, the figure that an
+operating-point Monte Carlo of the path at the summer output gives.
 """
 
 import argparse
@@ -51,7 +61,8 @@ IREF_UA = 25.0              # reference into rx_bias, as on every bench
 SLICER_INPUT_CM_V = 0.475   # middle of the summer output window
 
 COLUMNS = ("corner", "slicer_pair_mv", "slicer_latch_mv", "summer_pair_mv",
-           "pga_pair_mv", "pga_load_mv", "ctle_input_dummy_mv", "total_sigma_mv",
+           "summer_sink_mv", "summer_tap_dac_mv", "pga_pair_mv", "pga_load_mv",
+           "ctle_input_dummy_mv", "ctle_tail_mv", "path_sigma_mv", "total_sigma_mv",
            "sigma_4p5_mv", "trim_range_needed_mv", "trim_step_min_mv",
            "trim_step_max_mv", "ctle_gain", "pga_gain", "summer_gain",
            "summer_gain_db", "summer_gm_id", "slicer_pair_gain")
@@ -172,7 +183,11 @@ def ctle_stage(cell, nmos, rscale):
     # the difference of four draws, input and dummy pairs
     sigma = math.sqrt(pair_sigma_mv(cell.nfin("Nin_p")) ** 2
                       + pair_sigma_mv(cell.nfin("Ndummy_p")) ** 2)
-    return gain, sigma
+
+    # split tails, referred to the CTLE input through half of Rdeg
+    tail_gm = nmos.gm_id_at_current(side_ua / cell.nfin("Ntail_p")) * side_ua * 1e-6
+    tail_sigma = tail_gm * pair_sigma_mv(cell.nfin("Ntail_p")) * degeneration
+    return gain, sigma, tail_sigma
 
 
 def pga_stage(cell, nmos, pmos):
@@ -206,10 +221,37 @@ def summer_stage(cell, nmos, vdd, rscale):
     if "Rsink_p" in cell.ohms:
         conductance += 1 / cell.resistance("Rsink_p", rscale)
     # a sink gated at vdd conducts its gds across the load
+    sink_sigma = 0.0
     if "Nsink_p" in cell.fins:
-        conductance += nmos.at_vgs(vdd, "gds_us_per_fin") * 1e-6 * cell.nfin("Nsink_p")
+        fins = cell.nfin("Nsink_p")
+        conductance += nmos.at_vgs(vdd, "gds_us_per_fin") * 1e-6 * fins
+        sink_gm = nmos.at_vgs(vdd, "gm_id") * nmos.at_vgs(vdd, "id_ua_per_fin") * 1e-6 * fins
+        sink_sigma = sink_gm * pair_sigma_mv(fins) / conductance
     gain = gm_id * side_ua * 1e-6 / conductance
-    return gain, gm_id, pair_sigma_mv(cell.nfin("Nmain_p"))
+    dac_sigma = tap_dac_sigma_mv(cell, nmos) / conductance
+    return gain, gm_id, pair_sigma_mv(cell.nfin("Nmain_p")), sink_sigma, dac_sigma
+
+
+def tap_dac_sigma_mv(cell, nmos):
+    """Current offset of both tap DACs, in mV x S, from their unit stacks."""
+    unit_ua = IREF_UA / cell.nfin("Nbias")
+    total = 0.0
+    for label in sorted(cell.fins):
+        match = re.fullmatch(r"N(h\d)_unit_(\d+)_1", label)
+        if not match:
+            continue
+        tap, bit = match.groups()
+        stack = [name for name in cell.fins
+                 if re.fullmatch(rf"N{tap}_unit_{bit}_\d+", name)]
+        if len(stack) != 4:
+            raise SigmaError(f"{cell.path}: {tap} bit {bit} is not a stack of four")
+        fins = sum(cell.nfin(name) for name in stack)
+        # A stack of four carries one fin of Nbias per four fins of each
+        # device, at the gate voltage of Nbias.
+        bit_ua = unit_ua * cell.nfin(label) / 4
+        gm = nmos.gm_id_at_current(unit_ua) * bit_ua * 1e-6
+        total += (gm * VT_SIGMA_MV / math.sqrt(fins)) ** 2
+    return math.sqrt(total)
 
 
 def slicer_stage(cell, nmos, pmos):
@@ -231,22 +273,28 @@ def corner_row(corner, cells):
     nmos = Table(TABLES / f"mos_nmos_lvt_{name}.csv")
     pmos = Table(TABLES / f"mos_pmos_lvt_{name}.csv")
 
-    ctle_gain, ctle_sigma = ctle_stage(cells["rx_ctle"], nmos, rscale)
+    ctle_gain, ctle_sigma, ctle_tail_sigma = ctle_stage(cells["rx_ctle"], nmos, rscale)
     pga_gain, pga_sigma, pga_load_sigma = pga_stage(cells["rx_pga"], nmos, pmos)
-    summer_gain, summer_gm_id, summer_sigma = summer_stage(cells["rx_summer"], nmos,
-                                                           corner["vdd"], rscale)
+    summer_gain, summer_gm_id, summer_sigma, sink_sigma, dac_sigma = summer_stage(
+        cells["rx_summer"], nmos, corner["vdd"], rscale)
     slicer_sigma, latch_sigma, slicer_gain = slicer_stage(cells["rx_slicer"], nmos, pmos)
 
     parts = {
         "slicer_pair_mv": slicer_sigma,
         "slicer_latch_mv": latch_sigma,
         "summer_pair_mv": summer_sigma * summer_gain,
+        "summer_sink_mv": sink_sigma,
+        "summer_tap_dac_mv": dac_sigma,
         "pga_pair_mv": pga_sigma * pga_gain * summer_gain,
         "pga_load_mv": pga_load_sigma * summer_gain,
         "ctle_input_dummy_mv": ctle_sigma * ctle_gain * pga_gain * summer_gain,
+        "ctle_tail_mv": ctle_tail_sigma * ctle_gain * pga_gain * summer_gain,
     }
     total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    path = math.sqrt(sum(value ** 2 for key, value in parts.items()
+                         if not key.startswith("slicer")))
     row = {"corner": name, **parts,
+           "path_sigma_mv": path,
            "total_sigma_mv": total,
            "sigma_4p5_mv": COVERAGE * total,
            "trim_range_needed_mv": COVERAGE * total,
