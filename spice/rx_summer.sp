@@ -18,11 +18,13 @@ Npd   ibias pd    vss vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,2),8
 * ------------------------------------------------------------------------------
 * The sinks' gates sit at vdd through pd_b, so their current rises at ff and
 * falls at ss, and they turn off in power-down.
-* The extra drop across the loads then offsets the supply's swing, and the
-* output common mode stays within 0.46 to 0.49 V at every corner, where a
-* resistor divider moved it by 88 mV from ss to ff.
-Rload_p  vdd out_p {700*rscale}
-Rload_n  vdd out_n {700*rscale}
+* The extra drop across the loads then offsets the supply's swing, where a
+* resistor divider moved the output common mode by 88 mV from ss to ff.
+* 625 ohm puts it at 473, 460 and 488 mV at tt, ss and ff with the chain in
+* front (seed 1); 700 ohm left 447 and 436 mV at tt and ss once the CTLE's
+* output common mode rose and the summer's tail took more current.
+Rload_p  vdd out_p {625*rscale}
+Rload_n  vdd out_n {625*rscale}
 Nsink_p  out_p pd_b vss vss nmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,6),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)} $ 5 fins from the common-mode sweep, 0.46 V ss to 0.49 V ff
 Nsink_n  out_n pd_b vss vss nmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,7),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)} $ as Nsink_p
 Npd_invn pd_b  pd   vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,8),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ static control, one fin
