@@ -111,11 +111,15 @@ EOF
 # 1 Tohm shunt. With the slicers in the deck the operating point goes straight
 # to source stepping, because the direct attempt and gmin stepping both passed
 # through singular matrices at ss and ff. KLU with gear integration runs the
-# transients, where KLU with trapezoidal steps stalled at ff. The default
-# solver runs the DC sweeps, where KLU met singular matrices at ss and ff and
-# source stepping failed at tt, and the noise analysis, which KLU breaks.
+# transients, where KLU with trapezoidal steps stalled at ff. KLU also runs
+# the DC sweeps: with the summer's 625 ohm load the default solver lost the
+# path-offset sweep at ff (timestep too small at the bias reference), while
+# KLU passes through singular matrices in gmin stepping and ends at tt, ss
+# and ff, at tt within a few nanovolts of the default solver's sweep. The
+# default solver runs the noise
+# analysis, which KLU breaks.
 solver=".option klu method=gear rshunt=1e12 noopiter gminsteps=0"
-dc_solver=".option rshunt=1e12"
+dc_solver=".option klu rshunt=1e12"
 noise_solver=".option rshunt=1e12 noopiter gminsteps=0"
 
 wave_out() {

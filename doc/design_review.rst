@@ -56,9 +56,10 @@ The table lists the first review's findings R1 to R12.
      - Reversing the CTLE code bits leaves code 1111 unchanged, so a fault of that
        kind passes the top-code peaking row.
      - serious
-     - The planted fault is the largest capacitor's switch driven by the inverted
-       code bit, which the top code exposes.
-     - A fault entry against ``peaking_ss``. Not built yet (pending).
+     - The planted fault takes every ladder switch's gate from the complement
+       code bus, so code 15 acts as code 0, which the top code exposes (L3).
+     - A fault entry (``tests/faults/ctle_switch.patch``) against ``peaking_ss``:
+       the top code then reads 4.2 dB at ss against the 6 dB row.
    * - R4
      - pd gated the clock that fed the divider, so idle froze the logic and the
        lane could never wake.
@@ -82,15 +83,18 @@ The table lists the first review's findings R1 to R12.
      - serious
      - Calibration trims path and slicer together from behind the CTLE input pair,
        whose own offset is sized to at most 4 mV sigma at the slicer input.
-     - Offset bench, eight seeds (not built yet, pending).
+     - Offset bench, 32 seeds and four slicers at every corner, with the rows
+       ``offset_trimmed`` and ``offset_samples`` (section 5).
    * - R7
      - Calibration with live data on the slicer inputs stopped the search anywhere
        in a band and missed an 80 mV offset.
      - serious
      - With cal set the CTLE tail is steered into a dummy pair with gates at the
        input common mode, so no data passes.
-     - Offset bench with PRBS7 at the pads (not built yet). The CTLE's isolation in
-       cal is measured on the block.
+     - Not built: the offset bench trims with zero differential at the pads, not
+       with PRBS7 there (pending, ``r7-cal-with-data``). The CTLE's isolation in
+       cal was measured once on the block while it was resized (about -64 dB at
+       6.25 GHz at tt, ss and ff), not by a bench.
    * - R8
      - PGA loads cut off on long runs, which a sum of pulse responses cannot show.
      - serious
@@ -153,7 +157,10 @@ below with the part that will carry each.
      - After trimming in cal, the offset bench measures the trimmed offset with
        cal off and zero differential at the pads. Input and dummy pairs are sized
        so that their combined offset and the trim residue stay within 10 mV.
-     - Offset bench (not built yet, pending with this rule).
+     - Offset bench at every corner: it trims with cal set through the logic's
+       calibration and measures each slicer with cal clear and zero differential
+       at the pads. It prints ``data_minus_cal_sigma_mv`` and
+       ``data_minus_cal_worst_mv`` beside ``trimmed_mv`` (section 5).
    * - C2
      - The model's front end holds the project's transmitter and channel, so a
        GetWave call either ignores the board team's waveform or filters it twice.
