@@ -116,8 +116,7 @@ EOF
 # path-offset sweep at ff (timestep too small at the bias reference), while
 # KLU passes through singular matrices in gmin stepping and ends at tt, ss
 # and ff, at tt within a few nanovolts of the default solver's sweep. The
-# default solver runs the noise
-# analysis, which KLU breaks.
+# default solver runs the noise analysis, which KLU breaks.
 solver=".option klu method=gear rshunt=1e12 noopiter gminsteps=0"
 dc_solver=".option klu rshunt=1e12"
 noise_solver=".option rshunt=1e12 noopiter gminsteps=0"

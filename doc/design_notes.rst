@@ -884,3 +884,32 @@ periods and replays the third.
 slicer-period, and the bench takes 513 to 643 CPU seconds a corner against a plan of 480. A
 coarser step moves the switching points (4 ps moved one point by 0.5 mV, 3 ps stays within
 0.01 mV of 1 ps).
+
+13.14 Summer common mode fell with the CTLE's rework
+----------------------------------------------------
+
+The summer's 700 ohm load put its output common mode at 478, 462 and 493 mV with the CTLE before
+13.1. The reworked CTLE sits higher (565 to 651 mV), the PGA passes more of it to the summer's
+input, and the summer's short-channel tail then takes more current, so the common mode fell to
+447 and 436 mV at tt and ss (slicer block runs, seed 1). A 625 ohm load gives 473, 460 and
+488 mV at tt, ss and ff with the chain in front.
+
+13.15 Path-offset sweep lost at ff
+----------------------------------
+
+With the 625 ohm summer load, the default solver found no operating point at one step of the
+front end's DC sweep at ff (timestep too small at the bias reference), after the same deck had
+passed with 700 ohm. KLU passes through singular matrices in gmin stepping and completes the
+sweeps at tt, ss and ff, so the DC sweeps now run on KLU.
+
+13.16 Trim and threshold branches floating
+------------------------------------------
+
+The first steered trim DAC switched one end of each branch and left the other branch node held
+only by an off switch behind hundreds of kilohms. The node's charge then carried from one
+decision to the next: the step from code -1 to 0 came out 2.8 mV at tt against about 1.6 mV
+elsewhere, and a search from the operating point met its first decision wrong by 3.3 mV and ran
+to the edge of its reach. Each branch's far end is now driven by an inverter between the supply
+and the tail, the threshold branches are lifted to the supply during reset, and the block runs
+let two clock periods pass before the searches. The difference between the switching points
+after a forced one and a forced zero is at most 0.04 mV at ss.

@@ -197,9 +197,8 @@ below with the part that will carry each.
 ==========================================
 
 The first transistor lane was read as a netlist and its CI run repeated on a clean clone. The
-table lists the findings L1 to L9 with their cover. L1, L3, L7 and L8 belong to the corner work
-that follows this lane, and the sign-off configuration's pending list holds what they still
-need.
+table lists the findings L1 to L9 with their cover. Only the trim's 4.5 sigma reach of L1 is
+still open, and the sign-off configuration's pending list holds it with its attempts.
 
 .. list-table::
    :header-rows: 1
@@ -215,12 +214,18 @@ need.
        only about +-40 mV with a 4.25 mV step at ss, so the offset row would pass
        or fail by the seed.
      - serious
-     - The trim is now a resistor current DAC on the StrongARM's X nodes, sign and
-       magnitude. It reaches -67.5 / +67.2 mV at ss with a largest step of
-       2.66 mV. The 4.5 sigma sizing and the 2 mV step are still open.
-     - Slicer block runs in the model bench print ``trim_low_mv``,
-       ``trim_high_mv`` and ``trim_step_max_mv`` at every corner. The offset
-       bench over 32 seeds is not built yet (pending).
+     - The slicer is three times larger (30-fin pair and cross NMOS) and its trim
+       is a steered resistor DAC whose branches are driven by inverters, so no
+       branch node floats. The largest step is 1.77, 1.90 and 1.54 mV at tt, ss
+       and ff, and the reach about +-52, +-59 and +-47 mV. The sigma of the
+       whole path at the slicer input is 13.5 to 14.4 mV (``tables/offset_sigma.py``),
+       so 4.5 sigma (61 to 65 mV) is not covered. Three attempts are recorded in
+       the design notes (section 13) and the item stays pending
+       (``slicer-trim-reach``).
+     - Slicer block runs print ``trim_low_mv``, ``trim_high_mv`` and
+       ``trim_step_max_mv`` at every corner, and the offset bench over 32 seeds
+       and four slicers gives ``trimmed_mv``, ``untrimmed_mv`` and
+       ``cal_failures`` at every corner (section 5).
    * - L2
      - rx_clkbuf, rx_clkdiv and rx_demux were flat lists written by a script.
      - moderate
@@ -233,9 +238,14 @@ need.
      - The CTLE's top capacitor was sized so that the planned fault moved the
        peaking row, leaving a 67.5 fF jump in the ladder.
      - moderate
-     - Not built yet. The ladder is to be chosen on its own merits and the fault
-       becomes the switch gates on the complement code bus.
-     - Pending (``fault-ctle-switch``).
+     - A binary ladder of 10, 20, 40 and 80 fF a side, chosen for even steps: at
+       ss the peaking rises from 4.2 dB at code 0 to 9.8 dB at code 15 with every
+       code, the largest step 1.76 times the mean. The fault takes the switch
+       gates from the complement code bus.
+     - The peaking deck prints the peaking at every code, with the project's own
+       rows ``ctle_ladder_rises`` (smallest step above 0) and ``ctle_ladder_even``
+       (largest step at most twice the mean) at every corner. The fault
+       ``tests/faults/ctle_switch.patch`` fails ``peaking_ss`` (4.2 dB).
    * - L4
      - The default solver found no operating point for the whole slice at ff, so
        that corner ran another integrator.
@@ -270,14 +280,22 @@ need.
      - The top code's peaking falls to 5.86 dB at ff 0.665 V 110 C, and the PGA's
        output common mode to 417.6 mV at ss -10 C.
      - moderate
-     - Not built yet, with the CTLE ladder of L3 and the crossed corners.
-     - Pending (``crossed-corners``, ``fault-ctle-switch``).
+     - The CTLE's lower DC gain puts the top code at 7.7 dB or more at every
+       corner and crossing. The PGA's loads and replica have 1.4 times the fins,
+       which lifts its output common mode to 428 mV at ss, 0.665 V and -10 C.
+     - ``make crossed`` runs every block's shortest bench at the four crossings
+       and the lane at the worst, outside CI (``doc/crossed_corners.rst``), with
+       the rows of ``signoff/crossed.toml``.
    * - L8
      - No device passes junction area or perimeter, so no schematic carries
        junction capacitance.
      - serious
-     - Not built yet.
-     - Pending (``junction-areas``).
+     - Every device passes asej, adej, psej and pdej from ``junc()`` of the common
+       include: 27 nm by 27 nm and 54 nm of perimeter a fin, from the fin pitch
+       and half the gate pitch of the kit's rules. The CTLE was reworked for it
+       (design notes 13.1).
+     - Every bench and the lane run with it. The peaking deck read 6.30 dB at ss
+       with it before the CTLE's rework, against 9.49 dB without.
    * - L9
      - The error slicers' threshold reached 111 mV at tt and 89 mV at ss against a
        data level of 120 to 210 mV, so dlev would pin at full scale and the LMS
