@@ -913,3 +913,49 @@ to the edge of its reach. Each branch's far end is now driven by an inverter bet
 and the tail, the threshold branches are lifted to the supply during reset, and the block runs
 let two clock periods pass before the searches. The difference between the switching points
 after a forced one and a forced zero is at most 0.04 mV at ss.
+
+13.17 Model agreement lost at ff (open)
+---------------------------------------
+
+The clean-clone CI run of commit bb430ec, with mismatch seed 1 and the three times larger slicer,
+puts the model's eye at 117.7, 109.0 and 112.6 mV against the transistor lane's 104.7, 104.8
+and 84.7 mV at tt, ss and ff: 12.5, 4.0 and 33.0 %, so the model agreement row (at most 20 %)
+fails at ff, where it read 11.2 % before this work. The transistor lanes themselves carry
+PRBS7 error-free at all three corners. The likely cause, not yet shown by a run, is the
+slicers' kickback onto the summer outputs. The front end's block runs hold the slicer clocks
+low, so the model's FIR and DC transfer carry the slicers' input capacitance but none of the
+charge that each evaluation pulls through the input pair's gate-drain capacitance. That charge
+tripled with the slicer, and it arrives earliest at ff, where the slicer resolves 17.7 ps after
+its sampling instant against 34.7 ps at ss. A one-off reading of that run's even summer output
+(outside the project) supports it in part: at ff the mean level of the ones falls from 76.5 mV
+5 ps before the sampling instant to 65.9 mV at it and is back at 71.9 mV 10 ps later, with the
+zeros moving the same way, while at ss the dip is about a third as deep. The best transistor eye
+at ff (88.8 mV, 10 ps early) is still 21 % under the model's, so the kickback does not explain
+all of it. Two ways forward are open: characterise the chain
+with the slicers clocked as in the lane, so that the model's front end takes the mean kickback,
+or cancel the differential kickback in the slicer with cross-coupled capacitors from each X node
+to the opposite input.
+
+13.18 Doubled wire loads: the lane's operating point at ff and the offset bench's clock at ss
+--------------------------------------------------------------------------------------------
+
+In the wire report of commit 86e6d97, two runs with wire = 2 did not complete. The whole slice
+found no operating point at ff ("Transient op failed, timestep too small", trouble at the bias
+reference), while the same deck with wire = 1 passed through gmin stepping. The slicer no longer
+carries a nodeset on its SR latch (it contradicts a slicer whose clock is high at the operating
+point), so the whole slice's start is again less defined than the one solver setting of L4
+assumed. The fix to try first is the supply ramp from zero that the slicer's clock deck uses, or
+a nodeset from the reset state on the latch's internal nodes only. At ss the offset bench's clock
+deck, which starts from zero, had its third rising edge 158.5 ps after the second, outside its
+0.25 ps check, because the heavier clock nets settle more slowly; a fourth period before the
+replayed one would cover it.
+
+13.19 Sensitivity on the transistors
+------------------------------------
+
+The model finds the smallest swing that it trains on and carries error-free over a million bits
+at 35.2 mVppd at tt. The whole transistor slice at that swing, with the codes the model trained
+there, carried 566 PRBS7 bits error-free, but its summer eye was 5.9 mV against the model's
+14.7 mV (``benches/sensitivity_lane.sh`` on the wire report's tt lane). A disturbance of fixed
+size at the sampling instant, such as the slicers' kickback of 13.17, weighs more at a small
+swing, which fits both this and the miss at ff.

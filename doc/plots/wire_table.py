@@ -419,7 +419,14 @@ def wire_report(folder, target):
         count = "one row" if len(broken) == 1 else f"{len(broken)} rows"
         lines += paragraph(f"Doubled wire loads break {count} in this run: {listed}.")
     else:
-        lines += paragraph("No row that holds with single wire loads is broken by doubled ones in this run.")
+        lines += paragraph("No figure measured with doubled wire loads misses a row that holds with single ones.")
+    failed_wire2 = [(bench, corner) for bench, corner, wire, _ in failed if wire == "2"]
+    if failed_wire2:
+        listed = ", ".join(f"{bench} at {corner}" for bench, corner in failed_wire2)
+        words = {1: "one run", 2: "two runs", 3: "three runs", 4: "four runs"}
+        count = words.get(len(failed_wire2), f"{len(failed_wire2)} runs")
+        lines += paragraph(f"With doubled wire loads {count} did not complete ({listed}), so the rows of "
+                           f"those runs are not judged there; section {len(groups) + 2} gives the reasons.")
     lines += sections
     lines += heading(f"{len(groups) + 2} Failed runs", "=")
     lines += failure_lines(failed, ["Bench", "Corner", "Wire"])

@@ -27,66 +27,74 @@ each corner, and the transistor lane takes the codes that the logic found on the
 ## 1 Status and results
 
 The lane carries PRBS7 from the bench transmitter through the pads, the project's channel and
-every block of the data path as transistors, at tt, ss and ff, with the codes and the sampling
-instant that the logic and the model found at the same corner. No mismatch is applied yet, no
-device carries junction areas, and the offset bench, the logic's flow, the IBIS-AMI model and
-the datasheet are not built (section 6).
+every block of the data path as transistors, at tt, ss and ff, with mismatch on (one fixed seed,
+25 mV/sqrt(fins) on every device), junction area and perimeter on every device, and the codes and
+sampling instant that the logic and the model found at the same corner on the same mismatch. An
+offset bench over 32 seeds trims the slicers through the logic's calibration and measures them
+after trim at every corner. The logic's flow, the IBIS-AMI model and the datasheet are not built
+yet (section 6).
 
-The figures below come from `signoff sim signoff/lane.toml lane --corner C` (bench lane) at
-each corner and `signoff sim signoff/lane.toml logic` (bench logic), run on the same circuits,
-benches, logic and model as this commit. The model bench repeats the lane's block runs and
-training and gives the same model figures. No layout is drawn on ASAP7, so every transistor
-figure is from the schematic.
+The figures below come from the clean-clone CI run of commit bb430ec (`signoff run
+signoff/lane.toml` inside `.ci/run`, on 8 cores), unless a row names another run. No layout is
+drawn on ASAP7, so every transistor figure is from the schematic.
 
 | Figure | Corner | Value | Limit | From |
 |--------|--------|-------|-------|------|
-| PRBS7 errors, bits compared | tt / ss / ff | 0 in 566 at each | 0, at least 500 | lane, schematic |
-| Eye height at the summer outputs, worst of two | tt / ss / ff | 181.0 / 203.2 / 141.9 mVppd | at least 60 at ss | lane, schematic |
-| Eye width at the summer outputs, worst of two | tt / ss / ff | 0.831 / 0.861 / 0.789 UI | at least 0.40 at ss | lane, schematic |
-| Model eye height on the lane's bits and codes | tt / ss / ff | 181.1 / 200.2 / 157.9 mVppd | none | lane, model |
-| Model against transistor eye height | tt / ss / ff | 0.03 / 1.43 / 11.2 % | at most 20 | lane, model and schematic |
-| Sampling instant from the eye centre | tt / ss / ff | −0.045 / −0.064 / −0.051 UI | within 0.1 (plan) | lane, schematic |
-| Energy per bit, sum of blocks | tt | 0.190 pJ/bit | at most 0.8 (0.5 stretch) | lane, schematic |
-| Energy per bit, sum of blocks | ss / ff | 0.171 / 0.218 pJ/bit | none | lane, schematic |
-| Wake from idle with held codes to error-free data | tt / ss / ff | 1.40 / 1.40 / 1.40 µs | at most 5 | lane's training, model |
-| Cold start to error-free data | tt / ss / ff | 97.1 / 97.1 / 97.1 µs | none (printed) | lane's training, model |
-| Eye at a 1e-12 estimate, 0.3 ps rms jitter and the chain's noise | tt / ss / ff | 151.3 / 168.7 / 131.7 mVppd | at least 30 (stretch) | lane's training, model |
-| Tails settled after pd falls (wake) | tt / ss / ff | 2.8 / 4.9 / 1.5 ns | none | bias block runs, schematic |
-| VCM and pads settled from power-up (cold start) | tt / ss / ff | 37.6 / 42.0 / 35.8 µs | none | bias block runs, schematic |
+| PRBS7 errors, bits compared, mismatch seed 1 | tt / ss / ff | 0 in 566 at each | 0, at least 500 | lane, schematic |
+| Eye height at the summer outputs, worst of two | tt / ss / ff | 104.7 / 104.8 / 84.7 mVppd | at least 60 at ss | lane, schematic |
+| Eye width at the summer outputs, worst of two | tt / ss / ff | 0.876 / 0.832 / 0.850 UI | at least 0.40 at ss | lane, schematic |
+| Model eye height on the lane's bits and codes | tt / ss / ff | 117.7 / 109.0 / 112.6 mVppd | none | lane, model |
+| Model against transistor eye height | tt / ss / ff | 12.5 / 4.0 / **33.0** % | at most 20 (**missed at ff**) | lane, model and schematic |
+| Energy per bit, sum of blocks | tt | 0.288 pJ/bit | at most 0.8 (0.5 stretch) | lane, schematic |
+| Energy per bit, sum of blocks | ss / ff | 0.241 / 0.353 pJ/bit | none | lane, schematic |
+| Whole-slice transient CPU time | tt / ss / ff | 3.3 / 3.0 / 3.5 s a bit | about 1 (plan) | lane, CI run |
+| Offset at the slicer input after trim, worst of 32 seeds and 4 slicers | tt / ss / ff | 6.01 / 2.68 / 3.39 mV | at most 10 | offset bench, schematic |
+| Offset before trim, worst | tt / ss / ff | 37.6 / 32.3 / 41.5 mV | none (printed) | offset bench, schematic |
+| Data mode less cal mode at the slicer input, sigma | tt / ss / ff | 0.88 / 0.59 / 1.00 mV | none | offset bench, schematic |
+| Wake from idle with held codes to error-free data | tt / ss / ff | 1.40 / 1.40 / 1.40 µs | at most 5 | model bench, model |
+| Cold start to error-free data | tt / ss / ff | 97.5 / 97.4 / 97.6 µs | none (printed) | model bench, model |
+| Eye at a 1e-12 estimate, 0.3 ps rms jitter and the chain's noise | tt / ss / ff | 98.9 / 89.3 / 94.1 mVppd | at least 30 (stretch) | model bench, model |
+| Peaking at CTLE code 15, 6.25 GHz over DC | tt / ss / ff | 9.90 / 9.80 / 8.46 dB | at least 6 at ss | peaking deck, schematic |
+| Trim reach and largest step (every 8 codes and around 0) | tt | -51.0 / +49.4 mV, 1.90 mV | step at most 2 (plan) | slicer block runs, schematic |
+| Trim reach and largest step | ss | -57.2 / +55.5 mV, 2.00 mV | step at most 2 (plan) | slicer block runs, schematic |
+| Trim reach and largest step | ff | -46.7 / +45.2 mV, 1.78 mV | step at most 2 (plan) | slicer block runs, schematic |
+| Summer output (slicer input) common mode | tt / ss / ff | 473 / 460 / 488 mV | 450 to 500 (plan) | slicer block runs, schematic |
+| Slicer clock to output at 10 mVppd | tt / ss / ff | 32.7 / 44.7 / 24.6 ps | at most 35 (plan) | slicer block runs, schematic |
 | Logic bench failures, unknown outputs after reset | none | 0 and 0 | 0 and 0 | logic, RTL and model |
-| Whole-slice transient CPU time | tt / ss / ff | 3.3 / 3.3 / 3.5 s a bit (3.9 / 3.8 / 4.1 in the CI run) | about 1 (plan) | lane, three corners side by side |
 
-The trained codes at each corner are listed below (lane's training, model). The CTLE stays at its
-register default, code 15. The summer output limits on this channel, so the taps train near zero
-and the model's eye agrees closely with the transistors'.
+The trained codes at each corner are listed below (model bench, model, seed 1 of the mismatch).
+The CTLE stays at its register default, code 15.
 
 | Corner | h1 | h2 | dlev | trim de / do / ee / eo | Sampling instant after bit start |
 |--------|----|----|------|------------------------|----------------------------------|
-| tt | 0 | 0 | 42 | 1 / 0 / 1 / 0 | 1072.5 ps |
-| ss | −1 | −1 | 41 | 1 / −1 / 1 / −1 | 1079.3 ps |
-| ff | 1 | 0 | 39 | 1 / 1 / 1 / 1 | 1070.2 ps |
+| tt | -3 | -1 | 37 | 5 / 11 / 20 / 10 | 1083.7 ps |
+| ss | -1 | -4 | 35 | 2 / 8 / 15 / 7 | 1090.9 ps |
+| ff | -1 | 0 | 35 | 7 / 13 / 23 / 12 | 1077.6 ps |
 
-The energy per bit splits as follows at tt (lane, pJ/bit): CTLE 0.069, PGA 0.055, summers 0.037,
-bias and VCM 0.010 (with the bench's reference current), slicers 0.008, clock buffers 0.007,
-demultiplexers 0.004, divider 0.001. The peaking, return loss, DC sweep and clock benches are
-unchanged by this work except for the clock cells, and their rows are met in the sign-off run.
+The energy per bit splits as follows at tt (lane, pJ/bit): summers 0.078, CTLE 0.073, PGA 0.067,
+slicers 0.037, clock buffers 0.013, bias and VCM 0.013 (with the bench's reference current),
+demultiplexers 0.005, divider 0.001. It rose from 0.190 pJ/bit, mostly in the summers' common-mode
+sinks and the three times larger slicers with their always-on trim branches.
 
-The lane's whole-slice transient misses its aim of about one CPU second a bit, and the model
-bench's block runs take about five CPU minutes a corner against four. The model runs at about
-1.5 million bits a second on one core.
+The clean-clone CI run of commit bb430ec (empty HOME, a copy of the shared folder beside it,
+8 cores, about 66 minutes while other runs shared the machine) ended `SIGNOFF FAIL` with exit 2.
+The spec group passed 27 of 32 items: the four flow rows are pending, and the model agreement
+row misses at ff (33.0 % against 20), where it read 11.2 % before mismatch and the larger slicer
+came in. All three planted faults were caught, and every other row is met at every corner. Design
+note 13.17 gives what is known of the miss, which is not mended yet.
 
-The eyes of both summer outputs at tt (lane, schematic) are plotted in `doc/eye_tt.png`, the
-training at tt (model) in `doc/training_tt.png`, and the channel's loss in
-`doc/channel_loss.png`. All three are written by `make plots` from runs at tt.
-
-A whole `.ci/run` on a clean clone of commit 198bf81, with an empty HOME and a copy of the
-shared folder beside it, ended `SIGNOFF OPEN` with exit 0 after about 56 minutes on 8 cores. Its
-spec group passed 24 of 30 items (the six others are the pending offset and flow rows), both
-planted faults were caught, and every figure of the tables above came out the same. Later
-commits change documents, the RTL checks' output folder and the measurement tool's file writing;
-after them the unit tests, the logic bench (clean and with the calibration fault) and a
-byte-for-byte comparison of the transmitter pattern with that run were repeated, not the whole
-CI run.
+Every margin with single and doubled wire loads is in `doc/wire_loads.rst` (`make
+wire-report`), the block benches at the crossed corners with the lane at the worst of them in
+`doc/crossed_corners.rst` (`make crossed`), and the model's eye against the sampling instant with
+the receiver's sensitivity in `doc/margin_scan.png` (`make margins`). All three are outside CI.
+The receiver's sensitivity, the smallest transmitter swing that the model trains on and then
+carries error-free over a million PRBS7 bits, is 35.2, 42.2 and 35.2 mVppd at the pads' DC level
+(0.078, 0.094 and 0.078 of the bench's 0.45 Vppd) at tt, ss and ff (model, block runs of the
+wire report's wire-1 lanes, commit 86e6d97). At the tt
+point the whole transistor slice, with the codes that the model trains there, carried 566 PRBS7
+bits error-free (`benches/sensitivity_lane.sh`, from that tt lane run), but its summer eye was
+5.9 mV against the model's 14.7 mV, which again points to an effect that the model lacks (design
+note 13.17).
 
 Everything not yet met or built is listed, with its reason, in `signoff/pending`, which CI
 prints.
@@ -114,6 +122,15 @@ cut-short test, and `signoff run signoff/lane.toml` whole over every bench and c
 
 `.ci/run` installs the packages, builds everything from source and runs `make check`.
 
+Outside CI, after `make check` or `make signoff` for the margins:
+
+    make wire-report    # every margin with wire loads of 1 and 2 at tt, ss and ff, doc/wire_loads.rst
+    make crossed        # block benches at the crossed corners, the lane at the worst, doc/crossed_corners.rst
+    make margins        # the model's bathtub and sensitivity at every corner, doc/margin_scan.png
+
+`benches/sensitivity_lane.sh LANE_RUN OUT` runs the whole transistor slice at the model's
+sensitivity swing with the codes that the model trains there, from a lane bench's run folder.
+
 ## 3 Model and lane benches
 
 `benches/lane.sh` runs as two command benches. As `model` it characterises the blocks on
@@ -125,7 +142,7 @@ below.
 | Step | Script | Runs | Result |
 |------|--------|------|--------|
 | 1 | `char_frontend.sh` | transmitter, channel and termination with a single bit; the chain from pad to summer with a small PRBS7, a DC sweep, tap operating points and steps, `.noise`, and a full-swing PRBS7 check | pad pulse, front-end FIR, DC transfer, tap weights and settling, noise, the model form's error |
-| 2 | `char_slicer.sh` | clock buffers, divider, slicers and demultiplexers for the clock; slicers replaying it, with binary searches of their switching points | trim and threshold tables, offset, clock-to-sample and decision delays |
+| 2 | `char_slicer.sh` | clock buffers, divider, slicers and demultiplexers for the clock; slicers replaying it, with binary searches of their switching points | trim and threshold tables, each slicer's own offset, clock-to-sample and decision delays |
 | 3 | `char_bias.sh` | rx_bias with its loads, waking from pd and starting from zero with the board capacitors | bias settling on wake, cold-start settling |
 | 4 | `lrxmodel train` | the model with the Verilated logic: cold start, idle and wake | codes, sampling instant, wake and cold-start times, eyes |
 | 5 | `lane_slice.sh` (lane only) | the whole slice, 580 bits of PRBS7, KLU with a 2 ps largest step | demux words, summer outputs, supply currents |
@@ -137,7 +154,10 @@ supply. It fails with a message when a transient did not reach its stop time, wh
 is missing or garbled, or when fewer bits were compared than were sent less the latency and the
 skipped words. The transmitter holds zero differential through the operating point, so the
 module's board capacitors start with no differential charge. Every held latch starts from its
-reset state through a nodeset, so the default operating point serves at every corner.
+reset state through a nodeset, so the default operating point serves at every corner. Every deck
+of the block runs and the lane sets mismatch seed 1 (`LRX_MMSEED`), so the block runs draw the
+lane's own offsets, and the front-end block runs give each summer's path offset with cal set and
+clear.
 
 The model (`model/`, C++17) takes the sampled pad waveform, never bits, and applies the
 front-end FIR, the DC transfer, the taps from its own decisions, the slicer tables, the chain's
@@ -148,15 +168,18 @@ a time. `model/README.rst` gives its equations, parameters and commands.
 
 | Bench | Kind | Prints |
 |-------|------|--------|
+| offset | command, every block | 32 mismatch seeds, four slicers each: the offset before trim, the trim that the logic's calibration finds with cal set, and the offset after trim with cal clear and zero differential at the pads (`trimmed_mv`, `untrimmed_mv`, `samples`, the worst seed and slicer, `cal_failures`) |
 | logic | command, no corners | RTL lint warnings, latches, the Icarus reset test's unknown outputs, the RTL cases and the model's training cases, and their failures |
-| peaking | deck, `.ac` | `peaking_db` of CTLE and PGA together at code 15, and each one's own peaking |
+| peaking | deck, `.ac` | `peaking_db` of CTLE and PGA together at code 15, each one's own peaking, and the peaking at every code with its smallest step and largest step over the mean |
 | rl | deck, `.ac` | `return_loss_db`, worst from 10 MHz to 6.25 GHz |
 | dcsweep | deck, DC | each block's smallest tail VDS and the PGA loads' smallest share with ±240 mV at the pads |
 | clock | deck, transient | ck4_out edges while pd is high, slicer clock edges while pd is high, runt pulses |
 
-Two planted faults run with the sign-off: calibration that flags no failure at the trim's end
-(`tests/faults/cal_no_flag.patch`, caught by the logic bench) and VCM pulled down in power-down
-(`tests/faults/vcm_pd_pulldown.patch`, caught by the model's wake row).
+Three planted faults run with the sign-off: calibration that flags no failure at the trim's end
+(`tests/faults/cal_no_flag.patch`, caught by the logic bench), VCM pulled down in power-down
+(`tests/faults/vcm_pd_pulldown.patch`, caught by the model's wake row), and the CTLE ladder's
+switch gates taken from the complement code bus (`tests/faults/ctle_switch.patch`, caught by the
+peaking row at ss).
 
 ## 5 Layout of the repository
 
@@ -168,16 +191,17 @@ Two planted faults run with the sign-off: calibration that flags no failure at t
 | `benches/` | the model and lane scripts, block runs, decks, and the bench transmitter and channel |
 | `meas/` | C++ measurement code (eye, pulse and FIR fits, bit check, energy) and its tests |
 | `tests/` | the channel check, the logic's checks, planted faults and the test inputs |
-| `tables/` | sizing tables swept from the kit's models, with their generator (`make tables`) |
+| `tables/` | sizing tables swept from the kit's models, with their generator (`make tables`), and the offset sigma at the slicer input from them (`tables/offset_sigma.py`) |
 | `sim/behavioural/` | behavioural stand-ins used only while closing the lane |
 | `doc/` | design review record, design notes, plots |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
 
 ## 6 Open items
 
-The offset bench with mismatch over 32 seeds, junction areas on every device, the CTLE ladder and
-its fault, the crossed corners and the report with doubled wire loads come next. The logic's
-OpenROAD flow, the IBIS-AMI model and the datasheet follow. `signoff/pending` lists each with
-its reason, and also the plan's figures that are not met: the lane's CPU time, the model bench's
-CPU time, the model's front-end form against a PRBS7 transient of the chain (12 % rms at tt),
-the slicer's trim step and the summer's output common mode at tt and ff.
+The logic's OpenROAD flow, the IBIS-AMI model and the datasheet come next. `signoff/pending`
+lists each with its reason, and also the plan's figures that are not met: the CPU time of the
+lane, the model bench and the offset bench; the model's front-end form against a PRBS7 transient
+of the chain; the trim's reach, which covers about three sigma of the path's offset rather than
+4.5, and its largest step at a carry; the slicer's clock-to-output time at ss; the case of review
+finding R7 with data at the pads during calibration; and the crossing at ff with slow passives,
+where the trim falls short of the lane's own ee slicer.
