@@ -83,14 +83,6 @@ run_decks() {
     done
 }
 
-# one 'name = value' line of an ngspice log
-logged() {
-    local found
-    found=$(awk -v n="$1" '$1 == n && $2 == "=" { print $3; exit }' "$2")
-    [ -n "$found" ] || fail "no '$1' in $2"
-    echo "$found"
-}
-
 # Front end from the pads to both summers, taps at code 0, with the tap data
 # inputs of both summers on d_p and d_n and cal on its own node. The pads rest
 # on VCM through the termination, so their differential is zero.
@@ -285,8 +277,8 @@ path_deck 1 >path_1.sp
 run_decks path_1.sp
 
 # source resistance of each summer output, from the test current
-ohm_e=$(calc "($(logged loaded_p_e path_1.log) - $(logged data_high_p_e path_1.log)) / $test_current")
-ohm_o=$(calc "($(logged loaded_p_o path_1.log) - $(logged data_high_p_o path_1.log)) / $test_current")
+ohm_e=$(calc "($(value loaded_p_e path_1.log) - $(value data_high_p_e path_1.log)) / $test_current")
+ohm_o=$(calc "($(value loaded_p_o path_1.log) - $(value data_high_p_o path_1.log)) / $test_current")
 awk -v e="$ohm_e" -v o="$ohm_o" 'BEGIN { exit !(e > 50 && e < 50000 && o > 50 && o < 50000) }' ||
     fail "summer source resistance $ohm_e / $ohm_o ohm is not plausible"
 
@@ -300,7 +292,7 @@ awk -v e="$ohm_e" -v o="$ohm_o" 'BEGIN { exit !(e > 50 && e < 50000 && o > 50 &&
 # rising edge still came 0.5 ps early at tt with the slicers' present clock
 # load, so two periods are let settle and the fourth shows that the third was
 # settled.
-cm_1=$(logged data_high_cm_e path_1.log)
+cm_1=$(value data_high_cm_e path_1.log)
 clock_stop=$(calc "4 * $period")
 {
     seed_head "slicer clock, lane loads" 1
@@ -361,9 +353,9 @@ for (( seed = 1; seed <= seeds; seed++ )); do
     log=path_$seed.log
     for s in e o; do
         for label in cal_high cal_low data_high data_low; do
-            eval "${label}_$s=$(logged ${label}_$s $log)"
+            eval "${label}_$s=$(value ${label}_$s $log)"
         done
-        eval "cm_$s=$(logged data_high_cm_$s $log)"
+        eval "cm_$s=$(value data_high_cm_$s $log)"
     done
     echo "$seed $(calc "500 * ($cal_high_e + $cal_low_e)") $(calc "500 * ($data_high_e + $data_low_e)") $cm_e" \
         "$(calc "500 * ($cal_high_o + $cal_low_o)") $(calc "500 * ($data_high_o + $data_low_o)") $cm_o"

@@ -51,6 +51,25 @@ double estimate_1e12(const std::function<double(double)>& signal, const std::vec
 
 }  // namespace
 
+// Feeds the core the pattern's pad waveform for the given words and steps it
+// with fixed codes.
+void run_words(Core& core, const Params& params, const PadPattern& pattern, const Codes& codes,
+               std::int64_t words)
+{
+    const std::int64_t first = core.first_needed();
+    const double end_ps = core.bit_time_ps(8 * words + 8) + params.ui_ps;
+    const std::int64_t last = static_cast<std::int64_t>(std::ceil(end_ps / params.fe_dt_ps)) + 2;
+    std::vector<double> pad(static_cast<std::size_t>(last - first + 1));
+    pattern.fill(first, pad.size(), pad.data());
+    core.feed(first, pad.data(), pad.size());
+
+    Controls controls;
+    controls.pd = false;
+    controls.codes = codes;
+    for (std::int64_t w = 0; w < words; ++w)
+        core.step(controls);
+}
+
 ModelEye measure_model_eye(const Params& params, const Pulse& pulse, const std::vector<int>& bits, double lead_ps,
                            const Codes& codes, double phase_ps, const Spread& spread)
 {
@@ -69,18 +88,7 @@ ModelEye measure_model_eye(const Params& params, const Pulse& pulse, const std::
 
     const PadPattern pattern(pulse, params, bits, false, lead_ps);
     const std::int64_t words = static_cast<std::int64_t>((bits.size() + 2) / 8 + 1);
-    const std::int64_t first = core.first_needed();
-    const double end_ps = core.bit_time_ps(8 * words + 8) + params.ui_ps;
-    const std::int64_t last = static_cast<std::int64_t>(std::ceil(end_ps / params.fe_dt_ps)) + 2;
-    std::vector<double> pad(static_cast<std::size_t>(last - first + 1));
-    pattern.fill(first, pad.size(), pad.data());
-    core.feed(first, pad.data(), pad.size());
-
-    Controls controls;
-    controls.pd = false;
-    controls.codes = codes;
-    for (std::int64_t w = 0; w < words; ++w)
-        core.step(controls);
+    run_words(core, params, pattern, codes, words);
 
     std::vector<Instant> instants[2];
     for (std::size_t n = eye_skip_bits; n + tail_bits < bits.size(); ++n)

@@ -6,6 +6,7 @@
 #include "core.hpp"
 #include "eye.hpp"
 #include "params.hpp"
+#include "pattern.hpp"
 
 #include <vector>
 
@@ -38,6 +39,11 @@ struct ModelEye {
 
 // Noise and jitter off. Bit i starts at lead + i ui and is sampled phase_ps
 // later. Each summer is folded on its own phase's bits.
+// Feeds the core the pattern's pad waveform for the given words and steps it
+// with fixed codes.
+void run_words(Core& core, const Params& params, const PadPattern& pattern, const Codes& codes,
+               std::int64_t words);
+
 ModelEye measure_model_eye(const Params& params, const Pulse& pulse, const std::vector<int>& bits, double lead_ps,
                            const Codes& codes, double phase_ps, const Spread& spread = {});
 

@@ -63,18 +63,7 @@ void fold_chunk(const Params& params, const PadPattern& pattern, const Codes& co
     Core core(params, options);
 
     const std::int64_t words = (warm_bits + count + 7) / 8;
-    const std::int64_t first = core.first_needed();
-    const double end_ps = core.bit_time_ps(8 * words + 8) + params.ui_ps;
-    const std::int64_t last = static_cast<std::int64_t>(std::ceil(end_ps / params.fe_dt_ps)) + 2;
-    std::vector<double> pad(static_cast<std::size_t>(last - first + 1));
-    pattern.fill(first, pad.size(), pad.data());
-    core.feed(first, pad.data(), pad.size());
-
-    Controls controls;
-    controls.pd = false;
-    controls.codes = codes;
-    for (std::int64_t w = 0; w < words; ++w)
-        core.step(controls);
+    run_words(core, params, pattern, codes, words);
 
     const double clip = jitter_clip_sigma * params.rj_ps_rms;
     for (std::int64_t m = warm_bits; m < warm_bits + count; ++m) {
