@@ -10,6 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+PROJECT_ROOT = Path(__file__).resolve().parents[2]
 UI_PS = 80
 H1_LOOP_PS = UI_PS - 10
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -195,7 +196,7 @@ class Run:
 
     def fail(self, reason):
         self.failed = True
-        self.reason = reason
+        self.reason = reason.replace(f"{PROJECT_ROOT}/", "")
 
     def value(self, item):
         if item.row in self.values:
