@@ -934,7 +934,8 @@ at ff (88.8 mV, 10 ps early) is still 21 % under the model's, so the kickback do
 all of it. Two ways forward are open: characterise the chain
 with the slicers clocked as in the lane, so that the model's front end takes the mean kickback,
 or cancel the differential kickback in the slicer with cross-coupled capacitors from each X node
-to the opposite input.
+to the opposite input. A 200-bit run of the whole slice at ff with 0.6 fF capacitors of that kind
+found no operating point (the start weakness of 13.18), so the second way is untried.
 
 13.18 Doubled wire loads: the lane's operating point at ff and the offset bench's clock at ss
 --------------------------------------------------------------------------------------------
