@@ -477,6 +477,39 @@ awk -v l="$lead" -v u="$ui" -v m="$main" -v p="$phase" -v from="$check_from" -v 
 mv "$out.tmp" "$out"
 
 # ------------------------------------------------------------------------------
+# 6 Full-swing PRBS7 at the pads with cal set
+# ------------------------------------------------------------------------------
+# With cal set the CTLE's tail current runs through the dummy pair, so the
+# summer outputs must hold their cal-mode offset while data reaches the pads.
+# Whatever of the data still passes would move the point that calibration finds.
+{
+    deck_head "full-swing PRBS7 with cal set"
+    sources
+    transmitter check_tx.inc
+    chain "$(code_nodes 0 6)" "$(code_nodes 0 6)" "chi 0" "chi 0" slicers chi
+    cat <<EOF
+$solver
+.tran 1p $check_stop 0 $check_max
+.control
+save v(sum_e_p) v(sum_e_n) v(sum_o_p) v(sum_o_n)
+run
+$(wave_out)
+wrdata cal_data.txt v(sum_e_p) v(sum_e_n) v(sum_o_p) v(sum_o_n)
+echo lane_done
+.endc
+.end
+EOF
+} >cal_data.sp
+spice cal_data.sp
+reached cal_data.txt "$check_stop"
+cal_feedthrough=$(awk -v from="$check_from" 'NR > 1 && $1 >= from {
+        e = 1000 * ($2 - $3); o = 1000 * ($4 - $5); n++
+        if (n == 1 || e < e_low) e_low = e; if (n == 1 || e > e_high) e_high = e
+        if (n == 1 || o < o_low) o_low = o; if (n == 1 || o > o_high) o_high = o }
+    END { if (n < 100) exit 1; a = e_high - e_low; b = o_high - o_low; printf "%.4f", (a > b) ? a : b }' cal_data.txt) ||
+    fail "the cal-set PRBS7 run left too few samples after $check_from s"
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 # user and system time of every child process, from the shell's own count
@@ -511,5 +544,6 @@ frontend_fit_error_worst_mv = $(value error_worst_mv model_check.txt)
 frontend_fit_signal_rms_mv = $(value signal_rms_mv model_check.txt)
 frontend_fit_error_pct = $(calc "100 * $(value error_rms_mv model_check.txt) / $(value signal_rms_mv model_check.txt)")
 frontend_fit_samples = $(value samples model_check.txt)
+cal_feedthrough_mvpp = $cal_feedthrough
 frontend_cpu_s = $cpu
 EOF
