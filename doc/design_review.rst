@@ -91,10 +91,12 @@ The table lists the first review's findings R1 to R12.
      - serious
      - With cal set the CTLE tail is steered into a dummy pair with gates at the
        input common mode, so no data passes.
-     - Not built: the offset bench trims with zero differential at the pads, not
-       with PRBS7 there (pending, ``r7-cal-with-data``). The CTLE's isolation in
-       cal was measured once on the block while it was resized (about -64 dB at
-       6.25 GHz at tt, ss and ff), not by a bench.
+     - The front-end block runs of the model and lane benches drive full-swing
+       PRBS7 at the pads with cal set and print the swing left at the summer
+       outputs, ``cal_feedthrough_mvpp``, with the project's own row
+       ``cal_feedthrough`` (at most 2 mVpp, about one trim step): 1.07, 0.65 and
+       1.06 mVpp at tt, ss and ff (model bench runs on the tree of commit d14db90
+       before it was committed, outside CI).
    * - R8
      - PGA loads cut off on long runs, which a sum of pulse responses cannot show.
      - serious

@@ -132,6 +132,10 @@ Outside CI, after `make check` or `make signoff` for the margins:
     make crossed        # block benches at the crossed corners, the lane at the worst, doc/crossed_corners.rst
     make margins        # the model's bathtub and sensitivity at every corner, doc/margin_scan.png
 
+The front-end block runs also drive PRBS7 at the pads with cal set and print what reaches the
+summers (`cal_feedthrough_mvpp`: 1.07, 0.65 and 1.06 mVpp at tt, ss and ff, model bench runs on
+the tree of commit d14db90, not yet in a CI run).
+
 `benches/sensitivity_lane.sh LANE_RUN OUT` runs the whole transistor slice at the model's
 sensitivity swing with the codes that the model trains there, from a lane bench's run folder.
 
@@ -206,6 +210,7 @@ The logic's OpenROAD flow, the IBIS-AMI model and the datasheet come next. `sign
 lists each with its reason, and also the plan's figures that are not met: the CPU time of the
 lane, the model bench and the offset bench; the model's front-end form against a PRBS7 transient
 of the chain; the trim's reach, which covers about three sigma of the path's offset rather than
-4.5, and its largest step at a carry; the slicer's clock-to-output time at ss; the case of review
-finding R7 with data at the pads during calibration; and the crossing at ff with slow passives,
-where the trim falls short of the lane's own ee slicer.
+4.5, and its largest step at a carry; the slicer's clock-to-output time at ss; the crossings at ff
+with slow passives, where the trim falls short of the lane's own ee slicer, and at ss with fast
+passives, where the lane's eye falls under 60 mV; the two runs with doubled wire loads that did
+not complete; and the model agreement at ff, which fails CI.
