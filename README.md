@@ -82,10 +82,12 @@ The spec group passed 27 of 32 items: the four flow rows are pending, and the mo
 row misses at ff (33.0 % against 20), where it read 11.2 % before mismatch and the larger slicer
 came in. All three planted faults were caught, and every other row is met at every corner. Design
 note 13.17 gives what is known of the miss, which is not mended yet. Later commits change
-documents, the pending list, the tables' generator, the offset bench's reading of its logs and one
-loop of the model shared by its eye and sensitivity commands. After them the offset bench at tt
-gave the CI run's figures again, and the model's eye on the CI run's ff lane, its bathtub and its
-sensitivity at tt came out byte for byte the same; the whole CI was not rerun.
+documents, the pending list, the tables' generator, the offset bench's reading of its logs, one
+loop of the model shared by its eye and sensitivity commands, and a PRBS7 run with cal set in the
+front-end block runs with its own row. After them the offset bench at tt gave the CI run's figures
+again, the model's eye on the CI run's ff lane, its bathtub and its sensitivity at tt came out byte
+for byte the same, and the model bench ran at tt, ss and ff with the new run (the row met at each);
+the whole CI was not rerun.
 
 Every margin with single and doubled wire loads is in `doc/wire_loads.rst` (`make
 wire-report`), the block benches at the crossed corners with the lane at the worst of them in
