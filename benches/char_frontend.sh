@@ -121,6 +121,34 @@ solver=".option klu method=gear rshunt=1e12 noopiter gminsteps=0"
 dc_solver=".option klu rshunt=1e12"
 noise_solver=".option rshunt=1e12 noopiter gminsteps=0"
 
+# A transient of the chain from a transmitter pattern: deck NAME.sp, the
+# vectors given written to NAME.txt, checked against the stop time. The
+# command after the vectors writes the chain.
+chain_tran() {
+    local name=$1 title=$2 pattern=$3 stop=$4 max_step=$5 vectors=$6
+    shift 6
+    {
+        deck_head "$title"
+        sources
+        transmitter "$pattern"
+        "$@"
+        cat <<EOF
+$solver
+.tran 1p $stop 0 $max_step
+.control
+save $vectors
+run
+$(wave_out)
+wrdata $name.txt $vectors
+echo lane_done
+.endc
+.end
+EOF
+    } >"$name.sp"
+    spice "$name.sp"
+    reached "$name.txt" "$stop"
+}
+
 wave_out() {
     cat <<EOF
 set wr_singlescale
@@ -191,26 +219,8 @@ pulse_peak=$(awk 'NR > 1 && $2 > p { p = $2 } END { printf "%.6g", 1000 * p }' p
     --amp $small_swing --cm $tx_cm --node-p txs_p --node-n txs_n \
     --deck small_tx.inc --bits-out small_bits.txt >/dev/null || fail "small-signal pattern failed"
 small_stop=$(calc "$lead + $small_bits * $ui")
-{
-    deck_head "small-signal response, taps off"
-    sources
-    transmitter small_tx.inc
-    taps_off
-    cat <<EOF
-$solver
-.tran 1p $small_stop 0 $tran_max
-.control
-save v(pad_p) v(pad_n) v(sum_e_p) v(sum_e_n)
-run
-$(wave_out)
-wrdata small.txt v(pad_p) v(pad_n) v(sum_e_p) v(sum_e_n)
-echo lane_done
-.endc
-.end
-EOF
-} >small.sp
-spice small.sp
-reached small.txt "$small_stop"
+chain_tran small "small-signal response, taps off" small_tx.inc "$small_stop" "$tran_max" \
+    "v(pad_p) v(pad_n) v(sum_e_p) v(sum_e_n)" taps_off
 "$meas" fir --wave small.txt --in 'v(pad_p)' --in-neg 'v(pad_n)' --col 'v(sum_e_p)' --neg 'v(sum_e_n)' \
     --step $dt --taps $fir_taps --ridge $fir_ridge --smooth $fir_smooth --from "$(calc "$lead + $arrival")" --to "$small_stop" \
     --out fir_params.txt >fir.txt || fail "FIR fit failed"
@@ -419,26 +429,8 @@ tap_settle90=$(settle_time 0.9)
     --amp $swing --cm $tx_cm --node-p txs_p --node-n txs_n \
     --deck check_tx.inc --bits-out check_bits.txt >/dev/null || fail "PRBS7 pattern failed"
 check_stop=$(calc "$lead + $check_bits * $ui")
-{
-    deck_head "full-swing PRBS7, taps off"
-    sources
-    transmitter check_tx.inc
-    taps_off
-    cat <<EOF
-$solver
-.tran 1p $check_stop 0 $check_max
-.control
-save v(pad_p) v(pad_n) v(sum_e_p) v(sum_e_n)
-run
-$(wave_out)
-wrdata check.txt v(pad_p) v(pad_n) v(sum_e_p) v(sum_e_n)
-echo lane_done
-.endc
-.end
-EOF
-} >check.sp
-spice check.sp
-reached check.txt "$check_stop"
+chain_tran check "full-swing PRBS7, taps off" check_tx.inc "$check_stop" "$check_max" \
+    "v(pad_p) v(pad_n) v(sum_e_p) v(sum_e_n)" taps_off
 
 # The sum of shifted pulses must match the pads within 5 mV, 2 % of the
 # 225 mV that the pads reach on long runs.
@@ -482,26 +474,9 @@ mv "$out.tmp" "$out"
 # With cal set the CTLE's tail current runs through the dummy pair, so the
 # summer outputs must hold their cal-mode offset while data reaches the pads.
 # Whatever of the data still passes would move the point that calibration finds.
-{
-    deck_head "full-swing PRBS7 with cal set"
-    sources
-    transmitter check_tx.inc
+chain_tran cal_data "full-swing PRBS7 with cal set" check_tx.inc "$check_stop" "$check_max" \
+    "v(sum_e_p) v(sum_e_n) v(sum_o_p) v(sum_o_n)" \
     chain "$(code_nodes 0 6)" "$(code_nodes 0 6)" "chi 0" "chi 0" slicers chi
-    cat <<EOF
-$solver
-.tran 1p $check_stop 0 $check_max
-.control
-save v(sum_e_p) v(sum_e_n) v(sum_o_p) v(sum_o_n)
-run
-$(wave_out)
-wrdata cal_data.txt v(sum_e_p) v(sum_e_n) v(sum_o_p) v(sum_o_n)
-echo lane_done
-.endc
-.end
-EOF
-} >cal_data.sp
-spice cal_data.sp
-reached cal_data.txt "$check_stop"
 cal_feedthrough=$(awk -v from="$check_from" 'NR > 1 && $1 >= from {
         e = 1000 * ($2 - $3); o = 1000 * ($4 - $5); n++
         if (n == 1 || e < e_low) e_low = e; if (n == 1 || e > e_high) e_high = e
