@@ -292,7 +292,8 @@ dc vdiff -$dc_span $dc_span $dc_step vbit 0 $vdd $vdd
 let pad = v(pad_p) - v(pad_n)
 let out = v(sum_e_p) - v(sum_e_n)
 let data = v(d1_p) + v(d2_p)
-wrdata dc.txt pad out data
+let outo = v(sum_o_p) - v(sum_o_n)
+wrdata dc.txt pad out data outo
 echo lane_done
 .endc
 .end
@@ -336,11 +337,12 @@ awk -v a="$h1_per_code" -v b="$h2_per_code" 'BEGIN { exit !(a * a > 1e-4 && b * 
 # sweeps with both inputs at 1 and both at 0 is the chain alone.
 points=$(awk -v s=$dc_span -v d=$dc_step 'BEGIN { printf "%d", 2 * s / d + 1.5 }')
 rm -f dc_high.txt dc_low.txt
-awk -v v=$vdd 'NR > 1 && NF == 4 { print > (($4 > v) ? "dc_high.txt" : "dc_low.txt") }' dc.txt
+awk -v v=$vdd 'NR > 1 && NF == 5 { print > (($4 > v) ? "dc_high.txt" : "dc_low.txt") }' dc.txt
 for file in dc_high.txt dc_low.txt; do
     [ -f $file ] && [ "$(wc -l <$file)" -eq "$points" ] || fail "$file does not hold the $points points of the sweep"
 done
-paste dc_high.txt dc_low.txt | awk '{ printf "%.6f %.6f %.6f\n", 500 * ($2 + $6), 500 * ($3 + $7), 1000 * ($2 - $6) }' >dc_table.txt
+# columns: pad, even summer, the sweeps' disagreement at the pads, odd summer
+paste dc_high.txt dc_low.txt | awk '{ printf "%.6f %.6f %.6f %.6f\n", 500 * ($2 + $7), 500 * ($3 + $8), 1000 * ($2 - $7), 500 * ($5 + $10) }' >dc_table.txt
 awk '{ if ($3 > 0.01 || $3 < -0.01) bad = 1; if (NR > 1 && !($1 > last)) bad = 2; last = $1 }
      END { exit bad }' dc_table.txt || fail "the two DC sweeps disagree at the pads or the pad differential does not rise"
 
@@ -358,19 +360,28 @@ read -r data_even data_odd cal_even cal_odd < <(awk -v v=$vdd '
 # path_offset_data_mv to them. The FIR fit takes its offset as an unknown of
 # its own, and the DC table is shifted by its value at zero pad differential,
 # which the operating point must confirm.
-dc_zero=$(awk '{ x[NR] = $1; y[NR] = $2 } END {
+# Each summer has a table of its own: with mismatch on, their tails, and so
+# their swings, differ (design note 13.20).
+table_zero() {
+    awk -v c=$1 '{ x[NR] = $1; y[NR] = $c } END {
         for (i = 1; i < NR; i++) if (x[i] <= 0 && x[i + 1] > 0) {
-            printf "%.6f", y[i] + (y[i + 1] - y[i]) * (0 - x[i]) / (x[i + 1] - x[i]); exit } }' dc_table.txt)
-[ -n "$dc_zero" ] || fail "the DC table does not cross zero pad differential"
+            printf "%.6f", y[i] + (y[i + 1] - y[i]) * (0 - x[i]) / (x[i + 1] - x[i]); exit } }' dc_table.txt
+}
+dc_zero=$(table_zero 2); dc_zero_odd=$(table_zero 4)
+[ -n "$dc_zero" ] && [ -n "$dc_zero_odd" ] || fail "the DC table does not cross zero pad differential"
 awk -v a="$dc_zero" -v b="$data_even" 'BEGIN { d = a - b; exit !(d * d < 0.01) }' ||
-    fail "the DC table reads $dc_zero mV at zero pad differential where the operating point reads $data_even mV"
+    fail "the DC table reads $dc_zero mV at zero pad differential where the even operating point reads $data_even mV"
+awk -v a="$dc_zero_odd" -v b="$data_odd" 'BEGIN { d = a - b; exit !(d * d < 0.01) }' ||
+    fail "the DC table reads $dc_zero_odd mV at zero pad differential where the odd operating point reads $data_odd mV"
 dc_in=$(awk '{ printf " %.4f", $1 }' dc_table.txt)
 dc_out=$(awk -v z="$dc_zero" '{ printf " %.4f", $2 - z }' dc_table.txt)
+dc_out_odd=$(awk -v z="$dc_zero_odd" '{ printf " %.4f", $4 - z }' dc_table.txt)
 # slope through the points either side of zero
 dc_gain=$(awk '{ x[NR] = $1; y[NR] = $2 } END {
         for (i = 1; i < NR; i++) if (x[i] < 0 && x[i + 1] >= 0) { a = i - 1; b = i + 2 }
         printf "%.6g", (y[b] - y[a]) / (x[b] - x[a]) }' dc_table.txt)
 dc_swing=$(awk 'NR == 1 { lo = $2 } { hi = $2 } END { printf "%.6g", hi - lo }' dc_table.txt)
+dc_swing_odd=$(awk 'NR == 1 { lo = $4 } { hi = $4 } END { printf "%.6g", hi - lo }' dc_table.txt)
 
 noise=$(awk '$1 == "noise_out_mv" && $2 == "=" { print $3; exit }' noise.log)
 [ -n "$noise" ] || fail "the noise analysis printed no total"
@@ -430,7 +441,7 @@ tap_settle90=$(settle_time 0.9)
     --deck check_tx.inc --bits-out check_bits.txt >/dev/null || fail "PRBS7 pattern failed"
 check_stop=$(calc "$lead + $check_bits * $ui")
 chain_tran check "full-swing PRBS7, taps off" check_tx.inc "$check_stop" "$check_max" \
-    "v(pad_p) v(pad_n) v(sum_e_p) v(sum_e_n)" taps_off
+    "v(pad_p) v(pad_n) v(sum_e_p) v(sum_e_n) v(sum_o_p) v(sum_o_n)" taps_off
 
 # The sum of shifted pulses must match the pads within 5 mV, 2 % of the
 # 225 mV that the pads reach on long runs.
@@ -445,6 +456,7 @@ awk -v e="$(value error_worst_mv superpose.txt)" 'BEGIN { exit !(e < 5 && e > -5
     cat fir_params.txt
     echo "dc_in_mv$dc_in"
     echo "dc_out_mv$dc_out"
+    echo "dc_out_odd_mv$dc_out_odd"
     echo "tap1_mv_per_code $h1_per_code"
     echo "tap1_zero_mv $h1_zero"
     echo "tap2_mv_per_code $h2_per_code"
@@ -466,6 +478,12 @@ awk -v l="$lead" -v u="$ui" -v m="$main" -v p="$phase" -v from="$check_from" -v 
 "$meas" fir-check --wave check.txt --in 'v(pad_p)' --in-neg 'v(pad_n)' --col 'v(sum_e_p)' --neg 'v(sum_e_n)' \
     --params "$out.tmp" --samples check_instants.txt --offset "$(calc "($h1_zero + $h2_zero + $data_even) / 1000")" >model_check.txt ||
     fail "the model check failed"
+# the odd summer against its own table, at the same instants
+awk '$1 == "dc_out_odd_mv" { next } $1 == "dc_out_mv" { next } { print }' "$out.tmp" >check_odd.params
+echo "dc_out_mv$dc_out_odd" >>check_odd.params
+"$meas" fir-check --wave check.txt --in 'v(pad_p)' --in-neg 'v(pad_n)' --col 'v(sum_o_p)' --neg 'v(sum_o_n)' \
+    --params check_odd.params --samples check_instants.txt --offset "$(calc "($h1_zero + $h2_zero + $data_odd) / 1000")" >model_check_odd.txt ||
+    fail "the model check of the odd summer failed"
 mv "$out.tmp" "$out"
 
 # ------------------------------------------------------------------------------
@@ -502,6 +520,7 @@ fir_output_rms_mv = $(value output_rms_mv fir.txt)
 fir_tail_ratio = $(value tail_ratio fir.txt)
 dc_gain = $dc_gain
 dc_out_span_mv = $dc_swing
+dc_out_span_odd_mv = $dc_swing_odd
 tap1_mv_per_code = $h1_per_code
 tap1_zero_mv = $h1_zero
 tap2_mv_per_code = $h2_per_code
@@ -519,6 +538,8 @@ frontend_fit_error_worst_mv = $(value error_worst_mv model_check.txt)
 frontend_fit_signal_rms_mv = $(value signal_rms_mv model_check.txt)
 frontend_fit_error_pct = $(calc "100 * $(value error_rms_mv model_check.txt) / $(value signal_rms_mv model_check.txt)")
 frontend_fit_samples = $(value samples model_check.txt)
+frontend_fit_error_odd_mv = $(value error_rms_mv model_check_odd.txt)
+frontend_fit_error_odd_pct = $(calc "100 * $(value error_rms_mv model_check_odd.txt) / $(value signal_rms_mv model_check_odd.txt)")
 cal_feedthrough_mvpp = $cal_feedthrough
 frontend_cpu_s = $cpu
 EOF

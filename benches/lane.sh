@@ -39,12 +39,16 @@ for step in frontend slicer bias; do
     ( cd "$step" && bash "$LRX_ROOT/benches/char_$step.sh" ../$step.params >../$step.txt ) ||
         fail "the $step block runs failed (see $SIGNOFF_DIR/$step)"
 done
+# the slicers' kickback, timed from the slicer's own sampling instant
+mkdir -p kick
+( cd kick && bash "$LRX_ROOT/benches/char_kick.sh" ../kick.params "$(value clock_to_sample_ps ../slicer.txt)" >../kick.txt ) ||
+    fail "the kick block runs failed (see $SIGNOFF_DIR/kick)"
 
 {
     echo "corner $SIGNOFF_CORNER"
     echo "ui_ps 80"
     echo "rj_ps_rms $rj_ps"
-    cat frontend.params slicer.params bias.params
+    cat frontend.params slicer.params bias.params kick.params
 } >params.txt
 
 # ------------------------------------------------------------------------------
@@ -77,7 +81,7 @@ awk -v trims="$trims" '
     }' params.txt >offset_after_trim.txt || fail "params.txt lacks the slicer offsets, path offsets or trim table"
 
 if [ "$mode" = model ]; then
-    cat frontend.txt slicer.txt bias.txt train.txt offset_after_trim.txt
+    cat frontend.txt slicer.txt bias.txt kick.txt train.txt offset_after_trim.txt
     exit 0
 fi
 
@@ -109,6 +113,8 @@ cat <<FIGURES
 eye_model_height_mv = $model_eye
 eye_model_width_ui = $(value eye_width_ui model_eye.txt)
 eye_model_error_pct = $(calc "100 * ($model_eye - $lane_eye) / $lane_eye" | awk '{ print ($1 < 0) ? -$1 : $1 }')
+eye_model_error_even_pct = $(calc "100 * ($(value eye_height_even_mv model_eye.txt) - $(value eye_height_even_mv slice.txt)) / $(value eye_height_even_mv slice.txt)")
+eye_model_error_odd_pct = $(calc "100 * ($(value eye_height_odd_mv model_eye.txt) - $(value eye_height_odd_mv slice.txt)) / $(value eye_height_odd_mv slice.txt)")
 ctle_code = $ctle_code
 h1_code = $LRX_H1
 h2_code = $LRX_H2

@@ -914,28 +914,53 @@ and the tail, the threshold branches are lifted to the supply during reset, and 
 let two clock periods pass before the searches. The difference between the switching points
 after a forced one and a forced zero is at most 0.04 mV at ss.
 
-13.17 Model agreement lost at ff (open)
----------------------------------------
+13.17 Model agreement lost at ff
+--------------------------------
 
 The clean-clone CI run of commit bb430ec, with mismatch seed 1 and the three times larger slicer,
-puts the model's eye at 117.7, 109.0 and 112.6 mV against the transistor lane's 104.7, 104.8
+put the model's eye at 117.7, 109.0 and 112.6 mV against the transistor lane's 104.7, 104.8
 and 84.7 mV at tt, ss and ff: 12.5, 4.0 and 33.0 %, so the model agreement row (at most 20 %)
-fails at ff, where it read 11.2 % before this work. The transistor lanes themselves carry
-PRBS7 error-free at all three corners. The likely cause, not yet shown by a run, is the
-slicers' kickback onto the summer outputs. The front end's block runs hold the slicer clocks
-low, so the model's FIR and DC transfer carry the slicers' input capacitance but none of the
-charge that each evaluation pulls through the input pair's gate-drain capacitance. That charge
-tripled with the slicer, and it arrives earliest at ff, where the slicer resolves 17.7 ps after
-its sampling instant against 34.7 ps at ss. A one-off reading of that run's even summer output
-(outside the project) supports it in part: at ff the mean level of the ones falls from 76.5 mV
-5 ps before the sampling instant to 65.9 mV at it and is back at 71.9 mV 10 ps later, with the
-zeros moving the same way, while at ss the dip is about a third as deep. The best transistor eye
-at ff (88.8 mV, 10 ps early) is still 21 % under the model's, so the kickback does not explain
-all of it. Two ways forward are open: characterise the chain
-with the slicers clocked as in the lane, so that the model's front end takes the mean kickback,
-or cancel the differential kickback in the slicer with cross-coupled capacitors from each X node
-to the opposite input. A 200-bit run of the whole slice at ff with 0.6 fF capacitors of that kind
-found no operating point (the start weakness of 13.18), so the second way is untried.
+failed at ff, where it read 11.2 % before this work; the run of commit 7ce5bd8 repeated it
+(32.95 %). The transistor lanes carried PRBS7 error-free at all three corners.
+
+Three causes were found in that run's waveforms and in reruns of its front-end decks with more
+nodes saved (outside the project, at tt and ff):
+
+* The odd summer's eye is smaller than the even one's in the block runs already: 102.8 against
+  116.2 mV at tt and 86.4 against 98.1 mV at ff on the full-swing PRBS7 with the slicers idle.
+  Its tail carries 151 uA against the even summer's 178 uA (design note 13.20). The model took
+  the even summer's DC transfer for both, so its worst eye was the even one's while the lane's
+  was the odd one's. The odd table alone takes the ff figure from 33.0 to 16.3 % (below).
+* The data slicers kick their summer node when they regenerate. Half the difference between a
+  steady positive and negative pad level, with the slice clocked as in the lane, gives a dip of
+  10.1 mV 2.5 ps after the sampling instant at ff (7.9 at tt, 4.4 at ss), back under 0.5 mV by
+  25 ps, against the decision. The best transistor eye at ff therefore lies 10 ps before the
+  instant, where the kick has not begun and the first post-cursor is larger.
+* At ff the model's form itself reads high: on the block runs' full-swing PRBS7 the chain's best
+  eye is 98.1 mV and the model's 110.2 mV with the same pads. The chain's inner levels spread
+  twice as far as the model's (12.8 against 4.8 mV from their mean), because the PGA's output
+  compresses by about 40 % at full swing at ff and its common-mode loop follows the signal's
+  envelope within a few unit intervals (model-front-end-form in the pending list). Refits of the
+  FIR through the DC table, of the DC table itself, and a second FIR after the table left the
+  model's eye 8 to 16 % over the chain's, so no static form reaches it.
+
+The fixes: the front-end block runs give each summer its own DC table (``dc_out_odd_mv``), and a new
+block run (``benches/char_kick.sh``) measures each data slicer's kick, which the model adds to the
+summer node after each of its decisions (``kick_even_mv``, ``kick_odd_mv``). The kick follows the
+decision, so the slicers in the model never read it; the eye folds it, as the lane's eye does. On
+the CI run's own ff bits and codes the model's eye fell from 112.6 to 98.6 mV with the odd table and
+to 97.1 mV with the kick as well, against the lane's 84.7 mV (14.6 %).
+
+The lane benches of this change at tt, ss and ff (schematic, seed 1, with the kick block run at
+eleven clock periods; cut to six, it moves the tables by under 0.01 mV at ss) trained slightly
+different codes (h1 -2 at tt and ff, dlev 32 to 34) and carried PRBS7 error-free. The model
+agreement read 1.2, 7.7 and 14.3 % (model 103.5, 96.7 and 94.5 mV against the lane's 104.8, 104.8
+and 82.7 mV). Each summer's own figure (``eye_model_error_even_pct`` and ``_odd_pct``) read -3.2 and
+-1.2 % at tt, -7.3 and -7.7 % at ss, and +24.9 and +14.3 % at ff. The row passes on the odd summer,
+whose eye is the worst in both; the even summer at ff keeps the form's error of the third cause
+(pending, model-front-end-form). Cross-coupled capacitors from each X node to the opposite input,
+which would cancel the kick in rx_slicer, remain untried: a 200-bit ff run of the whole slice with
+0.6 fF of them found no operating point (the start weakness of 13.18).
 
 13.18 Doubled wire loads: the lane's operating point at ff and the offset bench's clock at ss
 --------------------------------------------------------------------------------------------
@@ -960,3 +985,19 @@ there, carried 566 PRBS7 bits error-free, but its summer eye was 5.9 mV against 
 14.7 mV (``benches/sensitivity_lane.sh`` on the wire report's tt lane). A disturbance of fixed
 size at the sampling instant, such as the slicers' kickback of 13.17, weighs more at a small
 swing, which fits both this and the miss at ff.
+
+13.20 The summers' tails differ by 15 % with mismatch on (open)
+---------------------------------------------------------------
+
+With seed 1 at tt the even summer's tail carries 178 uA and the odd one's 151 uA, although the
+odd summer's bias diode takes 3.5 % more of the bias block's current (35.9 against 34.7 uA,
+operating point of the CI run's front-end deck). Each summer mirrors its bias through a 24-fin
+diode into a 120-fin tail at about 1.4 uA a fin, where gm/ID is near 20, so the ratio's sigma is
+about 20 x sqrt(25^2/24 + 25^2/120) mV, 11 %: the odd summer sits 1.3 sigma low. The summer
+limits, so its swing follows its tail, and the odd summer's DC transfer spans 135, 136 and 130 mV
+against the even one's 154, 149 and 150 mV at tt, ss and ff (model bench). The lane still carries
+PRBS7, and the model now takes each summer's own table (13.17), but one dlev serves both summers,
+whose levels differ by that much. The mirror is to move to a larger area at a lower gm/ID (for
+example stacked devices, as the tap DACs use) within the tail's VDS row at ss; it stays in the
+pending list (summer-tail-match) until then.
+

@@ -103,10 +103,14 @@ The table lists the first review's findings R1 to R12.
      - Each PGA load keeps at least 20 % of its current at full DC input. The model
        adds the chain's measured DC transfer.
      - DC sweep deck at ss, with the project's own row on
-       ``pga_load_share_min_pct``. The model's front end applies the chain's
-       measured DC transfer, the front-end block runs print
-       ``frontend_fit_error_pct`` against a transistor PRBS7 transient of the
-       chain, and the lane prints ``eye_model_error_pct`` at every corner.
+       ``pga_load_share_min_pct``. The model's front end applies each summer's
+       measured DC transfer and the data slicers' measured kick (kick block run,
+       design note 13.17), the front-end block runs print
+       ``frontend_fit_error_pct`` and ``frontend_fit_error_odd_pct`` against a
+       transistor PRBS7 transient of the chain, and the lane prints
+       ``eye_model_error_pct`` (row ``model_agreement``) with each summer's own
+       figure beside it at every corner. The PGA's common-mode loop still makes
+       the even summer read 24.9 % high at ff (pending, model-front-end-form).
    * - R9
      - The PGA output common mode left the summer tail 40 mV.
      - moderate

@@ -216,11 +216,11 @@ double Core::fir_at(std::int64_t i) const
     return u;
 }
 
-// F from the DC table, linear between points and flat beyond
-double Core::dc_transfer(double pad_mv) const
+// F from the summer's own DC table, linear between points and flat beyond
+double Core::dc_transfer(int phase, double pad_mv) const
 {
     const auto& in = params_.dc_in_mv;
-    const auto& out = params_.dc_out_mv;
+    const auto& out = phase ? params_.dc_out_odd_mv : params_.dc_out_mv;
     if (pad_mv <= in.front())
         return out.front();
     if (pad_mv >= in.back())
@@ -252,7 +252,7 @@ void Core::fir_pair(std::int64_t i, double& u0, double& u1) const
     u1 = b0 + b1;
 }
 
-double Core::front_end(double t_ps) const
+double Core::front_end(int phase, double t_ps) const
 {
     const double position = t_ps / params_.fe_dt_ps;
     const double below = std::floor(position);
@@ -265,7 +265,7 @@ double Core::front_end(double t_ps) const
     } else {
         fir_pair(i, u0, u1);
     }
-    return dc_transfer(1000.0 * ((1.0 - f) * u0 + f * u1) / gain_);
+    return dc_transfer(phase, 1000.0 * ((1.0 - f) * u0 + f * u1) / gain_);
 }
 
 double Core::tap_weight(int tap, int code) const
@@ -274,12 +274,33 @@ double Core::tap_weight(int tap, int code) const
                     : params_.tap2_mv_per_code * code + params_.tap2_zero_mv;
 }
 
-double Core::summer_output(int phase, double t_ps) const
+double Core::summer_signal(int phase, double t_ps) const
 {
     if (!options_.record)
-        throw ModelError("summer_output needs a recorded run");
+        throw ModelError("summer_signal needs a recorded run");
     const auto own = static_cast<std::size_t>(phase);
-    return front_end(t_ps) + params_.path_offset_data_mv[own] + tap1_[own].value(t_ps) + tap2_[own].value(t_ps);
+    return front_end(phase, t_ps) + params_.path_offset_data_mv[own] + tap1_[own].value(t_ps) + tap2_[own].value(t_ps);
+}
+
+// y(t) + sum_n s_n K(t - t_n) over the own data slicer's decisions n, K
+// linear between its points and zero outside them
+double Core::summer_output(int phase, double t_ps) const
+{
+    const auto own = static_cast<std::size_t>(phase);
+    const auto& table = own ? params_.kick_odd_mv : params_.kick_even_mv;
+    const double from = params_.kick_from_ps;
+    const double to = from + static_cast<double>(table.size() - 1) * params_.kick_dt_ps;
+    const auto& made = decisions_[own];
+    auto n = std::lower_bound(made.begin(), made.end(), t_ps - to,
+                              [](const Decision& d, double time) { return d.time < time; });
+    double kick = 0.0;
+    for (; n != made.end() && n->time <= t_ps - from; ++n) {
+        const double position = (t_ps - n->time - from) / params_.kick_dt_ps;
+        const auto i = std::min(static_cast<std::size_t>(position), table.size() - 2);
+        const double f = position - static_cast<double>(i);
+        kick += n->sign * ((1.0 - f) * table[i] + f * table[i + 1]);
+    }
+    return summer_signal(phase, t_ps) + kick;
 }
 
 Word Core::step(const Controls& controls)
@@ -318,7 +339,7 @@ Word Core::step(const Controls& controls)
         double y = noise;
         if (t >= cold_ps && t >= bias_ps) {
             const double signal =
-                controls.cal ? params_.path_offset_cal_mv[own] : front_end(t) + params_.path_offset_data_mv[own];
+                controls.cal ? params_.path_offset_cal_mv[own] : front_end(phase, t) + params_.path_offset_data_mv[own];
             y += signal + tap1_[own].value(t) + tap2_[own].value(t);
         }
 
@@ -336,6 +357,8 @@ Word Core::step(const Controls& controls)
         // h1 of the other summer, h2 of its own
         const double decided = t + params_.decision_ps;
         const double sign = d ? 1.0 : -1.0;
+        if (options_.record)
+            decisions_[own].push_back({t, sign});
         tap1_[other].schedule(decided, sign * w1);
         tap2_[own].schedule(decided, sign * w2);
     }

@@ -94,17 +94,20 @@ public:
     double bit_time_ps(std::int64_t n) const { return static_cast<double>(n) * params_.ui_ps + options_.phase_ps; }
 
     // summer output of phase 0 (even) or 1 (odd) in data mode in mV, path
-    // offset and taps included, for recorded runs
+    // offset and taps included, for recorded runs: summer_signal is what the
+    // slicers decide on, summer_output adds the data slicer's kickback after
+    // each of its decisions, as the summer's node carries it
+    double summer_signal(int phase, double t_ps) const;
     double summer_output(int phase, double t_ps) const;
 
     // pad differential to summer output without taps or offset, mV
-    double front_end(double t_ps) const;
+    double front_end(int phase, double t_ps) const;
 
 private:
     void require_fed(std::int64_t first, std::int64_t last) const;
     double fir_at(std::int64_t i) const;
     void fir_pair(std::int64_t i, double& u0, double& u1) const;
-    double dc_transfer(double pad_mv) const;
+    double dc_transfer(int phase, double pad_mv) const;
     double tap_weight(int tap, int code) const;
 
     Params params_;
@@ -121,6 +124,11 @@ private:
     Gaussian jitter_;
     std::array<Tap, 2> tap1_;  // per summer, driven by the other phase
     std::array<Tap, 2> tap2_;  // per summer, driven by its own phase
+    struct Decision {
+        double time;  // sampling instant, ps
+        double sign;  // +1 for a 1, -1 for a 0
+    };
+    std::array<std::vector<Decision>, 2> decisions_;  // data slicers, recorded runs
 
     std::int64_t next_word_ = 0;
     bool powered_down_ = true;

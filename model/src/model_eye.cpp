@@ -94,15 +94,20 @@ ModelEye measure_model_eye(const Params& params, const Pulse& pulse, const std::
     for (std::size_t n = eye_skip_bits; n + tail_bits < bits.size(); ++n)
         instants[n % 2].push_back({core.bit_time_ps(static_cast<std::int64_t>(n)), bits[n]});
 
+    // The eye is the summer node's, the slicers' kick included. The 1e-12
+    // estimate is a decision margin: a jittered instant carries its kick
+    // along, so it reads what the slicers decide on.
     const auto even = [&](double t) { return core.summer_output(0, t); };
     const auto odd = [&](double t) { return core.summer_output(1, t); };
+    const auto even_signal = [&](double t) { return core.summer_signal(0, t); };
+    const auto odd_signal = [&](double t) { return core.summer_signal(1, t); };
     ModelEye result;
     result.even = fold_eye(even, instants[0], params.ui_ps, eye_step_ps);
     result.odd = fold_eye(odd, instants[1], params.ui_ps, eye_step_ps);
     result.worst = worst({result.even.height, result.even.width_ui}, {result.odd.height, result.odd.width_ui});
     result.folded = instants[0].size() + instants[1].size();
-    result.height_1e12_even = estimate_1e12(even, instants[0], params.ui_ps, spread);
-    result.height_1e12_odd = estimate_1e12(odd, instants[1], params.ui_ps, spread);
+    result.height_1e12_even = estimate_1e12(even_signal, instants[0], params.ui_ps, spread);
+    result.height_1e12_odd = estimate_1e12(odd_signal, instants[1], params.ui_ps, spread);
     result.height_1e12 = std::min(result.height_1e12_even, result.height_1e12_odd);
     return result;
 }

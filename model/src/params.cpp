@@ -28,11 +28,12 @@ struct Key {
 
 const Key keys[] = {
     {"corner", 1},           {"ui_ps", 1},            {"fe_dt_ps", 1},          {"fe_fir", any_count},
-    {"dc_in_mv", any_count}, {"dc_out_mv", any_count}, {"tap1_mv_per_code", 1}, {"tap1_zero_mv", 1},
+    {"dc_in_mv", any_count}, {"dc_out_mv", any_count}, {"dc_out_odd_mv", any_count}, {"tap1_mv_per_code", 1}, {"tap1_zero_mv", 1},
     {"tap2_mv_per_code", 1}, {"tap2_zero_mv", 1},      {"tap_tau_ps", 1},       {"noise_mv_rms", 1},
     {"trim_mv", 64},         {"thr_mv", 64},           {"slicer_offset_mv", 4}, {"decision_ps", 1},
     {"clock_to_sample_ps", 1}, {"bias_settle_ns", 1},  {"cold_settle_us", 1},   {"rj_ps_rms", 1},
-    {"path_offset_cal_mv", 2}, {"path_offset_data_mv", 2},
+    {"path_offset_cal_mv", 2}, {"path_offset_data_mv", 2}, {"kick_from_ps", 1},    {"kick_dt_ps", 1},
+    {"kick_even_mv", any_count}, {"kick_odd_mv", any_count},
 };
 
 struct Entry {
@@ -160,6 +161,7 @@ Params read_params(const std::string& path)
     p.fe_fir = table.numbers("fe_fir");
     p.dc_in_mv = table.numbers("dc_in_mv");
     p.dc_out_mv = table.numbers("dc_out_mv");
+    p.dc_out_odd_mv = table.numbers("dc_out_odd_mv");
     p.tap1_mv_per_code = table.number("tap1_mv_per_code");
     p.tap1_zero_mv = table.number("tap1_zero_mv");
     p.tap2_mv_per_code = table.number("tap2_mv_per_code");
@@ -176,6 +178,10 @@ Params read_params(const std::string& path)
     p.bias_settle_ns = table.number("bias_settle_ns");
     p.cold_settle_us = table.number("cold_settle_us");
     p.rj_ps_rms = table.number("rj_ps_rms");
+    p.kick_from_ps = table.number("kick_from_ps");
+    p.kick_dt_ps = table.number("kick_dt_ps");
+    p.kick_even_mv = table.numbers("kick_even_mv");
+    p.kick_odd_mv = table.numbers("kick_odd_mv");
 
     // ranges
     table.require(p.ui_ps > 0.0, "ui_ps", "must be positive");
@@ -187,6 +193,10 @@ Params read_params(const std::string& path)
                       std::to_string(p.dc_in_mv.size()));
     table.require(increasing(p.dc_in_mv), "dc_in_mv", "does not increase");
     table.require(increasing(p.dc_out_mv), "dc_out_mv", "does not increase");
+    table.require(p.dc_out_odd_mv.size() == p.dc_in_mv.size(), "dc_out_odd_mv",
+                  "has " + std::to_string(p.dc_out_odd_mv.size()) + " points where dc_in_mv has " +
+                      std::to_string(p.dc_in_mv.size()));
+    table.require(increasing(p.dc_out_odd_mv), "dc_out_odd_mv", "does not increase");
     table.require(p.dc_in_mv.front() <= 0.0 && p.dc_in_mv.back() >= 0.0, "dc_in_mv", "does not span zero");
     table.require(p.tap1_mv_per_code != 0.0, "tap1_mv_per_code", "is zero, so its polarity is unknown");
     table.require(p.tap2_mv_per_code != 0.0, "tap2_mv_per_code", "is zero, so its polarity is unknown");
@@ -198,6 +208,11 @@ Params read_params(const std::string& path)
     table.require(p.bias_settle_ns >= 0.0, "bias_settle_ns", "must not be negative");
     table.require(p.cold_settle_us >= 0.0, "cold_settle_us", "must not be negative");
     table.require(p.rj_ps_rms >= 0.0, "rj_ps_rms", "must not be negative");
+    table.require(p.kick_dt_ps > 0.0, "kick_dt_ps", "must be positive");
+    table.require(p.kick_even_mv.size() >= 2, "kick_even_mv", "needs at least two points");
+    table.require(p.kick_odd_mv.size() == p.kick_even_mv.size(), "kick_odd_mv",
+                  "has " + std::to_string(p.kick_odd_mv.size()) + " points where kick_even_mv has " +
+                      std::to_string(p.kick_even_mv.size()));
     return p;
 }
 

@@ -32,7 +32,8 @@ struct Params {
     double fe_dt_ps = 0.0;
     std::vector<double> fe_fir;
     std::vector<double> dc_in_mv;
-    std::vector<double> dc_out_mv;
+    std::vector<double> dc_out_mv;      // even summer
+    std::vector<double> dc_out_odd_mv;  // odd summer, on the same dc_in_mv
     double tap1_mv_per_code = 0.0;
     double tap1_zero_mv = 0.0;
     double tap2_mv_per_code = 0.0;
@@ -49,6 +50,13 @@ struct Params {
     double bias_settle_ns = 0.0;
     double cold_settle_us = 0.0;
     double rj_ps_rms = 0.0;
+    // the data slicer's kickback on its summer after a decision of 1, from
+    // kick_from_ps after the sampling instant every kick_dt_ps; a 0 gives
+    // its negative
+    double kick_from_ps = 0.0;
+    double kick_dt_ps = 0.0;
+    std::vector<double> kick_even_mv;
+    std::vector<double> kick_odd_mv;
 
     double fir_gain() const;
     double trim_at(int code) const { return trim_mv[static_cast<std::size_t>(code - trim_lowest)]; }

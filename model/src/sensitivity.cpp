@@ -70,7 +70,8 @@ void fold_chunk(const Params& params, const PadPattern& pattern, const Codes& co
         const double offset = std::clamp(params.rj_ps_rms * jitter.next(), -clip, clip);
         const double sample_noise = params.noise_mv_rms * noise.next();
         const int phase = static_cast<int>(m & 1);
-        const double y = core.summer_output(phase, core.bit_time_ps(m) + offset) + sample_noise;
+        // what the slicer decides on: its own kick follows the decision
+        const double y = core.summer_signal(phase, core.bit_time_ps(m) + offset) + sample_noise;
         levels[static_cast<std::size_t>(phase)].add(pattern.bit(start + m), y);
     }
 }

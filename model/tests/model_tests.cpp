@@ -112,6 +112,8 @@ void test_parameter_files()
         {"garbled.params", "'-1x5' is not a finite number"},
         {"dc_not_increasing.params", "dc_in_mv does not increase"},
         {"dc_count.params", "dc_out_mv has 3 points"},
+        {"dc_odd_count.params", "dc_out_odd_mv has 3 points"},
+        {"kick_count.params", "kick_odd_mv has 1 points"},
         {"trim_not_monotonic.params", "trim_mv neither increases nor decreases"},
         {"no_value.params", "corner has 0 values"},
         {"absent.params", "cannot read"},
@@ -333,6 +335,26 @@ void test_known_eyes()
     const ModelEye moved = eye_at(shifted, 10, 10);
     expect_near(moved.even.height, 200.0, 0.5, "path offset: even eye keeps its height");
     expect_near(moved.odd.height, 200.0, 0.5, "path offset: odd eye keeps its height");
+
+    // each summer reads its own DC table: the odd one at half the even's gain
+    Params halved = params;
+    for (double& v : halved.dc_out_odd_mv)
+        v *= 0.5;
+    const ModelEye split = eye_at(halved, 10, 10);
+    expect_near(split.even.height, 200.0, 0.5, "odd table halved: even eye keeps 2 h0");
+    expect_near(split.odd.height, 70.0, 0.5,
+                "odd table halved: odd eye 2 (50 - |10 - 20| - |5 - 10|), the taps sized for the even summer");
+
+    // A kick of -10 mV after a 1 (+10 after a 0) through the whole fold
+    // closes the even eye by 20 mV and leaves the odd one.
+    Params kicked = params;
+    kicked.kick_from_ps = -40.0;
+    kicked.kick_dt_ps = 80.0;
+    kicked.kick_even_mv = {-10.0, -10.0};
+    kicked.kick_odd_mv = {0.0, 0.0};
+    const ModelEye kick = eye_at(kicked, 10, 10);
+    expect_near(kick.even.height, 180.0, 0.5, "kick: even eye 2 (h0 - 10)");
+    expect_near(kick.odd.height, 200.0, 0.5, "kick: odd eye without a kick keeps 2 h0");
 
     // With the limiting table the DFE takes 30 mV from the top level, which
     // the limiter has held near 51 mV: F(130 / 0.65) - 30.

@@ -1,0 +1,165 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# char_kick.sh    the data slicers' kickback on their summer, for the model
+# ==============================================================================
+# When a StrongARM slicer regenerates, its X nodes part and their swing
+# couples back through the input pair's gate-drain capacitance onto the
+# summer output that it samples. The kick opposes the decision, so it pulls
+# the summer's eye in just after each sampling instant (design note 13.17).
+#
+# The whole slice runs with a steady differential at the pads, once positive
+# and once negative, with the lane's clock. Half the difference between the
+# two summer waveforms, taken around each sampling instant and less its value
+# before the instant, is the kick that a decision of 1 adds; a decision of 0
+# adds its negative. The error slicers sit at the top threshold code, so they
+# decide 0 in both runs and their own kick drops out of the difference.
+set -euo pipefail
+
+LRX_ROOT=${LRX_ROOT:?LRX_ROOT is not set}
+LRX_STEP=kick
+source "$LRX_ROOT/benches/lrx_lib.sh"
+
+out=${1:?usage: char_kick.sh OUTFILE CLOCK_TO_SAMPLE_PS}
+clock_to_sample=${2:?usage: char_kick.sh OUTFILE CLOCK_TO_SAMPLE_PS}
+: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+command -v ngspice >/dev/null || fail "ngspice is not on PATH"
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+ui=80e-12
+period=160e-12          # slicer clock, half rate
+ck_delay=200e-12        # first rising edge of ck_p at the source
+level=0.1               # pad differential: the summers sit near the eye's inner levels
+ctle_code=${LRX_CTLE:-15}
+periods=5               # clock periods averaged up to, one more simulated
+first=2                 # first period averaged: from the third on, the kick repeats within 0.1 mV (ff)
+kick_from=-20           # ps from the sampling instant
+kick_to=60
+kick_dt=2.5
+
+# sampling instants as the lane places them: the source's 50 % point, 7.5 ps
+# into its 15 ps edge, then the slicer's clock-to-sample time
+sample0=$(calc "$ck_delay + 7.5e-12 + $clock_to_sample * 1e-12")
+stop=$(calc "$ck_delay + ($periods + 1) * $period")
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+run() {
+    local name=$1 sign=$2
+    {
+        deck_head "slicer kickback, steady pads, sign $sign"
+        cat <<EOF
+* KLU as in the lane
+.option klu
+* The channel's coupling capacitors pass no steady level, so the pads are
+* driven from the slice's own common mode through 50 ohm per side, the gain
+* making up for the divider with the termination.
+Vdiff diff 0 $(calc "$sign * $level")
+Esrc_p src_p xslice.vcm diff 0 {(1+rscale)/(2*rscale)}
+Esrc_n src_n xslice.vcm diff 0 {-(1+rscale)/(2*rscale)}
+Rsrc_p src_p pad_p 50
+Rsrc_n src_n pad_n 50
+Vchi chi 0 {vdd}
+Vdd vdd 0 {vdd}
+Iref vdd iref 25u
+Vckp ckp_src 0 pulse(0 {vdd} $ck_delay 15p 15p 65p 160p)
+Vckn ckn_src 0 pulse({vdd} 0 $ck_delay 15p 15p 65p 160p)
+Rckp ckp_src ck_p 50
+Rckn ckn_src ck_n 50
+Vrst rst 0 pwl(0 {vdd} 300p {vdd} 320p 0)
+Xslice pad_p pad_n ck_p ck_n iref rst 0 0
++ $(code_nodes "$ctle_code" 4) $(code_nodes 0 6) $(code_nodes 0 6) $(code_nodes 63 6)
++ $(code_nodes 0 6) $(code_nodes 0 6) $(code_nodes 0 6) $(code_nodes 0 6)
++ q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 e_7 e_6 e_5 e_4 e_3 e_2 e_1 e_0 ck4_out
++ vdd vdd vdd vdd vdd vdd vdd vdd 0 rx_slice
+.tran 1p $stop 0 1p
+.control
+save v(xslice.sum_e_p) v(xslice.sum_e_n) v(xslice.sum_o_p) v(xslice.sum_o_n) v(pad_p) v(pad_n)
+save v(xslice.de_p) v(xslice.de_n) v(xslice.do_p) v(xslice.do_n)
+run
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata $name.txt v(xslice.sum_e_p) v(xslice.sum_e_n) v(xslice.sum_o_p) v(xslice.sum_o_n) v(pad_p) v(pad_n) v(xslice.de_p) v(xslice.de_n) v(xslice.do_p) v(xslice.do_n)
+echo lane_done
+.endc
+.end
+EOF
+    } >"$name.sp"
+    spice "$name.sp"
+    reached "$name.txt" "$stop"
+}
+run high 1
+run low -1
+
+# ------------------------------------------------------------------------------
+# Kick tables
+# ------------------------------------------------------------------------------
+# For each summer (column pair), the mean over periods first..periods-1 of
+# the output at each offset from its sampling instant, high run less low run,
+# halved; then less its value at the first offset. The data slicers must
+# have decided 1 in the high run and 0 in the low run at every instant.
+table() {
+    local column=$1 decision=$2 shift_ps=$3
+    awk -v c=$column -v d=$decision -v s0="$sample0" -v sh="$shift_ps" -v p="$period" \
+        -v first=$first -v n=$periods -v from=$kick_from -v to=$kick_to -v dt=$kick_dt -v v="$vdd" '
+        FNR == 1 { file++; next }
+        { t[file, FNR] = $1; y[file, FNR] = 1000 * ($c - $(c + 1)); q[file, FNR] = $d - $(d + 1); rows[file] = FNR }
+        function at(f, x,   lo, hi, mid) {
+            lo = 2; hi = rows[f]
+            if (x < t[f, lo] || x > t[f, hi]) { bad = 1; return 0 }
+            while (hi - lo > 1) { mid = int((lo + hi) / 2); if (t[f, mid] <= x) lo = mid; else hi = mid }
+            return y[f, lo] + (y[f, hi] - y[f, lo]) * (x - t[f, lo]) / (t[f, hi] - t[f, lo])
+        }
+        function decided(f, x,   lo, hi, mid) {
+            lo = 2; hi = rows[f]
+            while (hi - lo > 1) { mid = int((lo + hi) / 2); if (t[f, mid] <= x) lo = mid; else hi = mid }
+            return q[f, lo]
+        }
+        END {
+            if (file != 2) exit 2
+            steps = int((to - from) / dt + 0.5)
+            for (k = first; k < n; k++) {
+                s = s0 + sh * 1e-12 + k * p
+                # the decision, read 50 ps after the instant
+                if (!(decided(1, s + 50e-12) > v / 2) || !(decided(2, s + 50e-12) < -v / 2)) wrong = 1
+                for (i = 0; i <= steps; i++) {
+                    x = s + (from + i * dt) * 1e-12
+                    sum[i] += (at(1, x) - at(2, x)) / 2
+                }
+            }
+            if (bad) exit 3
+            if (wrong) exit 4
+            for (i = 0; i <= steps; i++) printf " %.4f", (sum[i] - sum[0]) / (n - first)
+            printf "\n"
+        }' high.txt low.txt
+}
+# wrdata columns: time, sum_e p/n, sum_o p/n, pads p/n, de p/n, do p/n
+kick_even=$(table 2 8 0) || fail "the even kick table failed (exit $?: 3 an instant outside the runs, 4 a decision against the pads)"
+kick_odd=$(table 4 10 80) || fail "the odd kick table failed (exit $?: 3 an instant outside the runs, 4 a decision against the pads)"
+
+# the pads' differential in the high run, and the level each summer held
+# just before its instants there
+pad_mv=$(awk -v s0="$sample0" 'FNR > 1 && $1 >= s0 + 4 * 160e-12 { m += 1000 * ($6 - $7); n++ } END { if (n) printf "%.3f", m / n }' high.txt)
+
+{
+    echo "kick_from_ps $kick_from"
+    echo "kick_dt_ps $kick_dt"
+    echo "kick_even_mv$kick_even"
+    echo "kick_odd_mv$kick_odd"
+} >"$out.part"
+mv "$out.part" "$out"
+
+extreme() { awk '{ m = 0; for (i = 1; i <= NF; i++) if ($i < m) m = $i; printf "%.4f", m }' <<<"$1"; }
+times >times.txt
+cpu=$(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += 60 * part[1] + part[2] }
+        printf "%.1f", total }' times.txt)
+cat <<EOF
+kick_pad_mv = $pad_mv
+kick_even_deepest_mv = $(extreme "$kick_even")
+kick_odd_deepest_mv = $(extreme "$kick_odd")
+kick_cpu_s = $cpu
+EOF

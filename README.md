@@ -99,8 +99,13 @@ carries error-free over a million PRBS7 bits, is 35.2, 42.2 and 35.2 mVppd at th
 wire report's wire-1 lanes, commit 86e6d97). At the tt
 point the whole transistor slice, with the codes that the model trains there, carried 566 PRBS7
 bits error-free (`benches/sensitivity_lane.sh`, from that tt lane run), but its summer eye was
-5.9 mV against the model's 14.7 mV, which again points to an effect that the model lacks (design
-note 13.17).
+5.9 mV against the model's 14.7 mV, which again points to an effect that the model lacked then
+(design note 13.17).
+
+After that CI run the model took each summer's own DC transfer and the data slicers' kick on the
+summer nodes, both from new block runs (design note 13.17). The lane benches of that change gave
+model agreements of 1.2, 7.7 and 14.3 % at tt, ss and ff (schematic), with PRBS7 error-free at
+all three corners.
 
 Everything not yet met or built is listed, with its reason, in `signoff/pending`, which CI
 prints.
@@ -151,12 +156,13 @@ below.
 
 | Step | Script | Runs | Result |
 |------|--------|------|--------|
-| 1 | `char_frontend.sh` | transmitter, channel and termination with a single bit; the chain from pad to summer with a small PRBS7, a DC sweep, tap operating points and steps, `.noise`, and a full-swing PRBS7 check | pad pulse, front-end FIR, DC transfer, tap weights and settling, noise, the model form's error |
+| 1 | `char_frontend.sh` | transmitter, channel and termination with a single bit; the chain from pad to summer with a small PRBS7, a DC sweep, tap operating points and steps, `.noise`, and a full-swing PRBS7 check | pad pulse, front-end FIR, each summer's DC transfer, tap weights and settling, noise, the model form's error |
 | 2 | `char_slicer.sh` | clock buffers, divider, slicers and demultiplexers for the clock; slicers replaying it, with binary searches of their switching points | trim and threshold tables, each slicer's own offset, clock-to-sample and decision delays |
 | 3 | `char_bias.sh` | rx_bias with its loads, waking from pd and starting from zero with the board capacitors | bias settling on wake, cold-start settling |
-| 4 | `lrxmodel train` | the model with the Verilated logic: cold start, idle and wake | codes, sampling instant, wake and cold-start times, eyes |
-| 5 | `lane_slice.sh` (lane only) | the whole slice, 580 bits of PRBS7, KLU with a 2 ps largest step | demux words, summer outputs, supply currents |
-| 6 | `lrxmodel eye` (lane only) | the model on the same bits, codes and instant | model eye, `eye_model_error_pct` |
+| 4 | `char_kick.sh` | the whole slice, clocked as in the lane, with a steady differential of either sign at the pads | each data slicer's kick on its summer around the sampling instant |
+| 5 | `lrxmodel train` | the model with the Verilated logic: cold start, idle and wake | codes, sampling instant, wake and cold-start times, eyes |
+| 6 | `lane_slice.sh` (lane only) | the whole slice, 580 bits of PRBS7, KLU with a 2 ps largest step | demux words, summer outputs, supply currents |
+| 7 | `lrxmodel eye` (lane only) | the model on the same bits, codes and instant | model eye, `eye_model_error_pct` |
 
 The lane compares the demux words with the bits sent, measures the eye of each summer output on
 its own phase's bits over 2 UI around its own sampling instants, and integrates each block's
@@ -170,8 +176,8 @@ lane's own offsets, and the front-end block runs give each summer's path offset 
 clear.
 
 The model (`model/`, C++17) takes the sampled pad waveform, never bits, and applies the
-front-end FIR, the DC transfer, the taps from its own decisions, the slicer tables, the chain's
-noise and a stated jitter. The logic (`rtl/`, SystemVerilog) closes every loop one ck4 period at
+front-end FIR, each summer's DC transfer, the taps from its own decisions, the slicer tables, the
+data slicers' kick on the summer nodes, the chain's noise and a stated jitter. The logic (`rtl/`, SystemVerilog) closes every loop one ck4 period at
 a time. `model/README.rst` gives its equations, parameters and commands.
 
 ## 4 Other benches
@@ -215,4 +221,4 @@ of the chain; the trim's reach, which covers about three sigma of the path's off
 4.5, and its largest step at a carry; the slicer's clock-to-output time at ss; the crossings at ff
 with slow passives, where the trim falls short of the lane's own ee slicer, and at ss with fast
 passives, where the lane's eye falls under 60 mV; the two runs with doubled wire loads that did
-not complete; and the model agreement at ff, which fails CI.
+not complete; and the summers' tail mismatch (design note 13.20).
