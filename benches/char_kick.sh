@@ -39,9 +39,9 @@ kick_from=-20           # ps from the sampling instant
 kick_to=60
 kick_dt=2.5
 
-# sampling instants as the lane places them: the source's 50 % point, 7.5 ps
-# into its 15 ps edge, then the slicer's clock-to-sample time
-sample0=$(calc "$ck_delay + 7.5e-12 + $clock_to_sample * 1e-12")
+# sampling instants as the lane places them: the clock source's middle, then
+# the slicer's clock-to-sample time
+sample0=$(calc "$ck_delay + $slice_clock_half_edge + $clock_to_sample * 1e-12")
 stop=$(calc "$ck_delay + ($periods + 1) * $period")
 
 # ------------------------------------------------------------------------------
@@ -65,11 +65,7 @@ Rsrc_n src_n pad_n 50
 Vchi chi 0 {vdd}
 Vdd vdd 0 {vdd}
 Iref vdd iref 25u
-Vckp ckp_src 0 pulse(0 {vdd} $ck_delay 15p 15p 65p 160p)
-Vckn ckn_src 0 pulse({vdd} 0 $ck_delay 15p 15p 65p 160p)
-Rckp ckp_src ck_p 50
-Rckn ckn_src ck_n 50
-Vrst rst 0 pwl(0 {vdd} 300p {vdd} 320p 0)
+$(slice_clock "$ck_delay")
 Xslice pad_p pad_n ck_p ck_n iref rst 0 0
 + $(code_nodes "$ctle_code" 4) $(code_nodes 0 6) $(code_nodes 0 6) $(code_nodes 63 6)
 + $(code_nodes 0 6) $(code_nodes 0 6) $(code_nodes 0 6) $(code_nodes 0 6)
@@ -80,9 +76,7 @@ Xslice pad_p pad_n ck_p ck_n iref rst 0 0
 save v(xslice.sum_e_p) v(xslice.sum_e_n) v(xslice.sum_o_p) v(xslice.sum_o_n) v(pad_p) v(pad_n)
 save v(xslice.de_p) v(xslice.de_n) v(xslice.do_p) v(xslice.do_n)
 run
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
+$(wave_out)
 wrdata $name.txt v(xslice.sum_e_p) v(xslice.sum_e_n) v(xslice.sum_o_p) v(xslice.sum_o_n) v(pad_p) v(pad_n) v(xslice.de_p) v(xslice.de_n) v(xslice.do_p) v(xslice.do_n)
 echo lane_done
 .endc

@@ -50,11 +50,11 @@ awk -v s="$swing" 'BEGIN { exit !(s > 0 && s < 1) }' || fail "LRX_TX_SWING '$swi
 # ------------------------------------------------------------------------------
 # The clock is launched so that ck_p plus the clock-to-sample delay lands on
 # the sampling instant of bit 0, so the even slicers take the even bits. ck_p
-# crosses half swing 7.5 ps into its period.
+# crosses half swing slice_clock_half_edge into its period.
 ck_period=$(calc "2 * $ui")
 sample0=$(calc "$lead + $sample_phase * 1e-12")
-ck_delay=$(awk -v s="$sample0" -v d="$clock_to_sample" -v p="$ck_period" \
-    'BEGIN { t = s - d * 1e-12 - 7.5e-12; while (t < 0) t += p; while (t >= p) t -= p; printf "%.6g", t }')
+ck_delay=$(awk -v s="$sample0" -v d="$clock_to_sample" -v p="$ck_period" -v h="$slice_clock_half_edge" \
+    'BEGIN { t = s - d * 1e-12 - h; while (t < 0) t += p; while (t >= p) t -= p; printf "%.6g", t }')
 lane_stop=$(calc "$lead + ($lane_bits + 40) * $ui + $sample_phase * 1e-12")
 cat >lane_net.inc <<NET
 .include tx_pwl.inc
@@ -68,11 +68,7 @@ Vdd_dmx  vdd_dmx  0 {vdd}
 Vdd_ckb  vdd_ckb  0 {vdd}
 Vdd_div  vdd_div  0 {vdd}
 Iref vdd_bias iref 25u
-Vckp ckp_src 0 pulse(0 {vdd} $ck_delay 15p 15p 65p 160p)
-Vckn ckn_src 0 pulse({vdd} 0 $ck_delay 15p 15p 65p 160p)
-Rckp ckp_src ck_p 50
-Rckn ckn_src ck_n 50
-Vrst rst 0 pwl(0 {vdd} 300p {vdd} 320p 0)
+$(slice_clock "$ck_delay")
 Xtx txs_p txs_n txo_p txo_n lrx_tx
 Xch txo_p txo_n pad_p pad_n lrx_channel
 Xslice pad_p pad_n ck_p ck_n iref rst 0 0

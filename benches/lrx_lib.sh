@@ -68,3 +68,27 @@ deck_head() {
 .include $LRX_ROOT/benches/lrx_channel.sp
 HEAD
 }
+
+# wrdata settings: one time column, vector names, 15 digits
+wave_out() {
+    cat <<EOF
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+EOF
+}
+
+# The whole slice's clock and reset as the lane drives them: ck_p rises first
+# at the given delay (s), both sources with 15 ps edges through 50 ohm, so
+# ck_p's source crosses its middle slice_clock_half_edge later; the logic's
+# reset falls at 300 ps.
+slice_clock_half_edge=7.5e-12
+slice_clock() {
+    cat <<EOF
+Vckp ckp_src 0 pulse(0 {vdd} $1 15p 15p 65p 160p)
+Vckn ckn_src 0 pulse({vdd} 0 $1 15p 15p 65p 160p)
+Rckp ckp_src ck_p 50
+Rckn ckn_src ck_n 50
+Vrst rst 0 pwl(0 {vdd} 300p {vdd} 320p 0)
+EOF
+}
