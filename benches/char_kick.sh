@@ -47,13 +47,12 @@ stop=$(calc "$ck_delay + ($periods + 1) * $period")
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-run() {
-    local name=$1 sign=$2
+deck() {
+    local name=$1 sign=$2 solver=$3
     {
         deck_head "slicer kickback, steady pads, sign $sign"
         cat <<EOF
-* KLU as in the lane
-.option klu
+.option $solver
 * The channel's coupling capacitors pass no steady level, so the pads are
 * driven from the slice's own common mode through 50 ohm per side, the gain
 * making up for the divider with the termination.
@@ -82,8 +81,26 @@ echo lane_done
 .endc
 .end
 EOF
-    } >"$name.sp"
-    spice "$name.sp"
+    }
+}
+
+# KLU as in the lane. The whole slice's operating point is fragile (design
+# notes 13.18 and 13.21): where KLU's gmin and source stepping both stall, the
+# deck runs once more with 1 Tohm shunts on every node, and fails if that
+# stalls too. Any other error fails at once.
+run() {
+    local name=$1 sign=$2
+    deck "$name" "$sign" klu >"$name.sp"
+    if ngspice -b "$name.sp" >"$name.log" 2>&1 && grep -q lane_done "$name.log" && ! spice_errors "$name.log" >/dev/null; then
+        echo "kick: $name.sp passed" >&2
+    elif grep -q "Transient op failed" "$name.log"; then
+        echo "kick: $name.sp found no operating point, again with 1 Tohm shunts" >&2
+        mv "$name.log" "$name.first.log"
+        deck "$name" "$sign" "klu rshunt=1e12" >"$name.sp"
+        spice "$name.sp"
+    else
+        fail "ngspice failed on $name.sp, see $name.log"
+    fi
     reached "$name.txt" "$stop"
 }
 run high 1

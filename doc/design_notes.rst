@@ -1001,3 +1001,20 @@ whose levels differ by that much. The mirror is to move to a larger area at a lo
 example stacked devices, as the tap DACs use) within the tail's VDS row at ss; it stays in the
 pending list (summer-tail-match) until then.
 
+
+13.21 The kick block run lost its operating point under a planted fault
+------------------------------------------------------------------------
+
+In the clean-clone CI run of commit 28f2a77 the fault group applied ``vcm_pd_pulldown`` (two
+devices more in rx_bias) and reran the model bench. At ff the kick block run's negative-pad deck
+found no operating point: KLU's gmin stepping and then source stepping both stalled ("Transient
+op failed, timestep too small"). The model bench stopped before its training, so no wake figure
+came out at ff, and the fault, caught through ``spec:wake`` before, counted as missed (faults 2 of
+3). The same deck with 1 Tohm shunts on every node (``rshunt``, as the front-end decks use for
+their floating trim plates) passed, while the unchanged deck failed again. With the shunts on
+every kick deck, though, the unfaulted ff deck lost its operating point instead, while the tt and
+ss tables came out as before to the last digit printed: the whole slice's start is fragile either
+way (13.18). The kick decks therefore run with KLU alone first and, only where the operating
+point stalls, once more with the shunts; a second stall or any other error fails the run. Both the
+unfaulted ff decks and the faulted ff decks then passed (the faulted negative-pad deck on the
+second try).

@@ -34,26 +34,27 @@ offset bench over 32 seeds trims the slicers through the logic's calibration and
 after trim at every corner. The logic's flow, the IBIS-AMI model and the datasheet are not built
 yet (section 6).
 
-The figures below come from the clean-clone CI run of commit bb430ec (`signoff run
+The figures below come from the clean-clone CI run of commit 28f2a77 (`signoff run
 signoff/lane.toml` inside `.ci/run`, on 8 cores), unless a row names another run. No layout is
 drawn on ASAP7, so every transistor figure is from the schematic.
 
 | Figure | Corner | Value | Limit | From |
 |--------|--------|-------|-------|------|
 | PRBS7 errors, bits compared, mismatch seed 1 | tt / ss / ff | 0 in 566 at each | 0, at least 500 | lane, schematic |
-| Eye height at the summer outputs, worst of two | tt / ss / ff | 104.7 / 104.8 / 84.7 mVppd | at least 60 at ss | lane, schematic |
-| Eye width at the summer outputs, worst of two | tt / ss / ff | 0.876 / 0.832 / 0.850 UI | at least 0.40 at ss | lane, schematic |
-| Model eye height on the lane's bits and codes | tt / ss / ff | 117.7 / 109.0 / 112.6 mVppd | none | lane, model |
-| Model against transistor eye height | tt / ss / ff | 12.5 / 4.0 / **33.0** % | at most 20 (**missed at ff**) | lane, model and schematic |
+| Eye height at the summer outputs, worst of two | tt / ss / ff | 104.8 / 103.4 / 82.7 mVppd | at least 60 at ss | lane, schematic |
+| Eye width at the summer outputs, worst of two | tt / ss / ff | 0.876 / 0.827 / 0.837 UI | at least 0.40 at ss | lane, schematic |
+| Model eye height on the lane's bits and codes | tt / ss / ff | 103.5 / 95.0 / 94.5 mVppd | none | lane, model |
+| Model against transistor eye height, worst of two | tt / ss / ff | 1.3 / 8.2 / 14.3 % | at most 20 | lane, model and schematic |
+| The same for each summer, even / odd | tt / ss / ff | -3.2 / -1.3, -7.5 / -8.2, **+24.9** / +14.3 % | none (the even summer at ff is pending, model-front-end-form) | lane, model and schematic |
 | Energy per bit, sum of blocks | tt | 0.288 pJ/bit | at most 0.8 (0.5 stretch) | lane, schematic |
 | Energy per bit, sum of blocks | ss / ff | 0.241 / 0.353 pJ/bit | none | lane, schematic |
-| Whole-slice transient CPU time | tt / ss / ff | 3.3 / 3.0 / 3.5 s a bit | about 1 (plan) | lane, CI run |
+| Whole-slice transient CPU time | tt / ss / ff | 3.5 / 3.2 / 3.6 s a bit | about 1 (plan) | lane, CI run |
 | Offset at the slicer input after trim, worst of 32 seeds and 4 slicers | tt / ss / ff | 6.01 / 2.68 / 3.39 mV | at most 10 | offset bench, schematic |
 | Offset before trim, worst | tt / ss / ff | 37.6 / 32.3 / 41.5 mV | none (printed) | offset bench, schematic |
 | Data mode less cal mode at the slicer input, sigma | tt / ss / ff | 0.88 / 0.59 / 1.00 mV | none | offset bench, schematic |
 | Wake from idle with held codes to error-free data | tt / ss / ff | 1.40 / 1.40 / 1.40 µs | at most 5 | model bench, model |
 | Cold start to error-free data | tt / ss / ff | 97.5 / 97.4 / 97.6 µs | none (printed) | model bench, model |
-| Eye at a 1e-12 estimate, 0.3 ps rms jitter and the chain's noise | tt / ss / ff | 98.9 / 89.3 / 94.1 mVppd | at least 30 (stretch) | model bench, model |
+| Eye at a 1e-12 estimate, 0.3 ps rms jitter and the chain's noise | tt / ss / ff | 86.7 / 79.4 / 79.3 mVppd | at least 30 (stretch) | model bench, model |
 | Peaking at CTLE code 15, 6.25 GHz over DC | tt / ss / ff | 9.90 / 9.80 / 8.46 dB | at least 6 at ss | peaking deck, schematic |
 | Trim reach and largest step (every 8 codes and around 0) | tt | -51.0 / +49.4 mV, 1.90 mV | step at most 2 (plan) | slicer block runs, schematic |
 | Trim reach and largest step | ss | -57.2 / +55.5 mV, 2.00 mV | step at most 2 (plan) | slicer block runs, schematic |
@@ -67,27 +68,27 @@ The CTLE stays at its register default, code 15.
 
 | Corner | h1 | h2 | dlev | trim de / do / ee / eo | Sampling instant after bit start |
 |--------|----|----|------|------------------------|----------------------------------|
-| tt | -3 | -1 | 37 | 5 / 11 / 20 / 10 | 1083.7 ps |
-| ss | -1 | -4 | 35 | 2 / 8 / 15 / 7 | 1090.9 ps |
-| ff | -1 | 0 | 35 | 7 / 13 / 23 / 12 | 1077.6 ps |
+| tt | -2 | -1 | 34 | 5 / 11 / 20 / 10 | 1083.3 ps |
+| ss | -1 | -3 | 33 | 2 / 8 / 15 / 7 | 1090.7 ps |
+| ff | -2 | 0 | 32 | 7 / 13 / 23 / 12 | 1078.0 ps |
 
 The energy per bit splits as follows at tt (lane, pJ/bit): summers 0.078, CTLE 0.073, PGA 0.067,
 slicers 0.037, clock buffers 0.013, bias and VCM 0.013 (with the bench's reference current),
 demultiplexers 0.005, divider 0.001. It rose from 0.190 pJ/bit, mostly in the summers' common-mode
 sinks and the three times larger slicers with their always-on trim branches.
 
-The clean-clone CI run of commit bb430ec (empty HOME, a copy of the shared folder beside it,
-8 cores, about 66 minutes while other runs shared the machine) ended `SIGNOFF FAIL` with exit 2.
-The spec group passed 27 of 32 items: the four flow rows are pending, and the model agreement
-row misses at ff (33.0 % against 20), where it read 11.2 % before mismatch and the larger slicer
-came in. All three planted faults were caught, and every other row is met at every corner. Design
-note 13.17 gives what is known of the miss, which is not mended yet. Later commits change
-documents, the pending list, the tables' generator, the offset bench's reading of its logs, one
-loop of the model shared by its eye and sensitivity commands, and a PRBS7 run with cal set in the
-front-end block runs with its own row. After them the offset bench at tt gave the CI run's figures
-again, the model's eye on the CI run's ff lane, its bathtub and its sensitivity at tt came out byte
-for byte the same, and the model bench ran at tt, ss and ff with the new run (the row met at each);
-the whole CI was not rerun.
+The clean-clone CI runs of commits bb430ec and 7ce5bd8 failed the model agreement row at ff
+(33.0 % against 20). The model then took each summer's own DC transfer and the data slicers'
+kick on the summer nodes, both from block runs (design note 13.17). The clean-clone CI run of
+that change, commit 28f2a77 (empty HOME, a copy of the shared folder beside it, 8 cores, 72
+minutes), passed 29 of the spec group's 33 items with the four flow rows pending, so that group
+stood open; every other row was met at every corner. Two of the three planted faults were
+caught. The third, `vcm_pd_pulldown`, was not shown: under it the kick block run lost its
+operating point at ff, so the model bench gave no wake figure there (design note 13.21), and the
+run ended `SIGNOFF FAIL` with exit 2. The kick decks now retry with 1 Tohm shunts where the
+operating point stalls. With that, the faulted ff decks of that run and the unfaulted ff decks
+passed, and the tt and ss kick tables came out as in the CI run; the whole CI rerun is recorded
+in section 6.
 
 Every margin with single and doubled wire loads is in `doc/wire_loads.rst` (`make
 wire-report`), the block benches at the crossed corners with the lane at the worst of them in
@@ -99,13 +100,8 @@ carries error-free over a million PRBS7 bits, is 35.2, 42.2 and 35.2 mVppd at th
 wire report's wire-1 lanes, commit 86e6d97). At the tt
 point the whole transistor slice, with the codes that the model trains there, carried 566 PRBS7
 bits error-free (`benches/sensitivity_lane.sh`, from that tt lane run), but its summer eye was
-5.9 mV against the model's 14.7 mV, which again points to an effect that the model lacked then
-(design note 13.17).
-
-After that CI run the model took each summer's own DC transfer and the data slicers' kick on the
-summer nodes, both from new block runs (design note 13.17). The lane benches of that change gave
-model agreements of 1.2, 7.7 and 14.3 % at tt, ss and ff (schematic), with PRBS7 error-free at
-all three corners.
+5.9 mV against the model's 14.7 mV, which points to an effect that the model lacked then, such
+as the slicers' kick (design note 13.17); this point was not rerun with the kick in the model.
 
 Everything not yet met or built is listed, with its reason, in `signoff/pending`, which CI
 prints.
