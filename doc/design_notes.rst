@@ -1017,4 +1017,4 @@ ss tables came out as before to the last digit printed: the whole slice's start 
 way (13.18). The kick decks therefore run with KLU alone first and, only where the operating
 point stalls, once more with the shunts; a second stall or any other error fails the run. Both the
 unfaulted ff decks and the faulted ff decks then passed (the faulted negative-pad deck on the
-second try).
+second try), and in the clean-clone CI run of commit cf3645f the fault was caught again.
