@@ -89,8 +89,8 @@ run ended `SIGNOFF FAIL` with exit 2. The kick decks now retry with 1 Tohm shunt
 operating point stalls. With that, the faulted ff decks of that run and the unfaulted ff decks
 passed, and the tt and ss kick tables came out as in the CI run. The clean-clone CI run of that
 commit, cf3645f (75 minutes), ended `SIGNOFF OPEN`: the spec group passed 29 of 33 items with
-the four flow rows pending and the figures of the table above (the CPU time a bit within 0.05 s), and all three planted faults
-were caught.
+the four flow rows pending and the figures of the table above (the CPU time a bit within
+0.05 s), and all three planted faults were caught.
 
 Every margin with single and doubled wire loads is in `doc/wire_loads.rst` (`make
 wire-report`), the block benches at the crossed corners with the lane at the worst of them in
