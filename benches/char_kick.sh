@@ -28,7 +28,6 @@ command -v ngspice >/dev/null || fail "ngspice is not on PATH"
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-ui=80e-12
 period=160e-12          # slicer clock, half rate
 ck_delay=200e-12        # first rising edge of ck_p at the source
 level=0.1               # pad differential: the summers sit near the eye's inner levels
@@ -119,17 +118,18 @@ table() {
         -v first=$first -v n=$periods -v from=$kick_from -v to=$kick_to -v dt=$kick_dt -v v="$vdd" '
         FNR == 1 { file++; next }
         { t[file, FNR] = $1; y[file, FNR] = 1000 * ($c - $(c + 1)); q[file, FNR] = $d - $(d + 1); rows[file] = FNR }
-        function at(f, x,   lo, hi, mid) {
+        # the last row at or before x; an x outside the run marks the table bad
+        function row(f, x,   lo, hi, mid) {
             lo = 2; hi = rows[f]
-            if (x < t[f, lo] || x > t[f, hi]) { bad = 1; return 0 }
+            if (x < t[f, lo] || x > t[f, hi]) { bad = 1; return lo }
             while (hi - lo > 1) { mid = int((lo + hi) / 2); if (t[f, mid] <= x) lo = mid; else hi = mid }
-            return y[f, lo] + (y[f, hi] - y[f, lo]) * (x - t[f, lo]) / (t[f, hi] - t[f, lo])
+            return lo
         }
-        function decided(f, x,   lo, hi, mid) {
-            lo = 2; hi = rows[f]
-            while (hi - lo > 1) { mid = int((lo + hi) / 2); if (t[f, mid] <= x) lo = mid; else hi = mid }
-            return q[f, lo]
+        function at(f, x,   i) {
+            i = row(f, x)
+            return y[f, i] + (y[f, i + 1] - y[f, i]) * (x - t[f, i]) / (t[f, i + 1] - t[f, i])
         }
+        function decided(f, x) { return q[f, row(f, x)] }
         END {
             if (file != 2) exit 2
             steps = int((to - from) / dt + 0.5)
@@ -152,9 +152,10 @@ table() {
 kick_even=$(table 2 8 0) || fail "the even kick table failed (exit $?: 3 an instant outside the runs, 4 a decision against the pads)"
 kick_odd=$(table 4 10 80) || fail "the odd kick table failed (exit $?: 3 an instant outside the runs, 4 a decision against the pads)"
 
-# the pads' differential in the high run, and the level each summer held
-# just before its instants there
-pad_mv=$(awk -v s0="$sample0" 'FNR > 1 && $1 >= s0 + 4 * 160e-12 { m += 1000 * ($6 - $7); n++ } END { if (n) printf "%.3f", m / n }' high.txt)
+# the pads' mean differential in the high run over the averaged periods
+pad_mv=$(awk -v s0="$sample0" -v from="$first" -v p="$period" \
+    'FNR > 1 && $1 >= s0 + from * p { m += 1000 * ($6 - $7); n++ } END { if (n) printf "%.3f", m / n }' high.txt)
+[ -n "$pad_mv" ] || fail "high.txt holds no samples after period $first"
 
 {
     echo "kick_from_ps $kick_from"
