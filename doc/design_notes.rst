@@ -958,10 +958,10 @@ carried PRBS7 error-free. The model agreement read 1.2, 7.7 and 14.3 % (model 10
 mV against the lane's 104.8, 104.8 and 82.7 mV). Each summer's own figure
 (``eye_model_error_even_pct`` and ``_odd_pct``) read -3.2 and -1.2 % at tt, -7.3 and -7.7 % at ss,
 and +24.9 and +14.3 % at ff. The row passes on the odd summer, whose eye is the worst in both; the
-even summer at ff keeps the form's error of the third cause (pending, model-front-end-form). Cross-
-coupled capacitors from each X node to the opposite input, which would cancel the kick in rx_slicer,
-remain untried: a 200-bit ff run of the whole slice with 0.6 fF of them found no operating point
-(the start weakness of 13.18).
+even summer at ff keeps the form's error of the third cause (pending, model-front-end-form).
+Cross-coupled capacitors from each X node to the opposite input, which would cancel the kick in
+rx_slicer, remain untried: a 200-bit ff run of the whole slice with 0.6 fF of them found no
+operating point (the start weakness of 13.18).
 
 13.18 Doubled wire loads: the lane's operating point at ff and the offset bench's clock at ss
 --------------------------------------------------------------------------------------------
