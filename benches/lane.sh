@@ -28,6 +28,7 @@ cd "$SIGNOFF_DIR"
 # ------------------------------------------------------------------------------
 ctle_code=${LRX_CTLE:-15}     # the CTLE register's default
 rj_ps=0.3                      # stated random jitter of the sampling clock
+dj_ps=3.2                      # duty error of the 160 ps slicer clock at the duty row's 52 %
 model_seed=1
 export LRX_CTLE=$ctle_code
 
@@ -48,6 +49,7 @@ mkdir -p kick
     echo "corner $SIGNOFF_CORNER"
     echo "ui_ps 80"
     echo "rj_ps_rms $rj_ps"
+    echo "dj_ps_pp $dj_ps"
     cat frontend.params slicer.params bias.params kick.params
 } >params.txt
 

@@ -33,7 +33,9 @@ double estimate_1e12(const std::function<double(double)>& signal, const std::vec
         highest_zero.push_back(zero);
     }
 
-    const int reach = static_cast<int>(std::ceil(q_1e12 * spread.rj_ps / eye_step_ps));
+    // dual Dirac: the two deterministic positions widened by the random tail
+    const double window_ps = 0.5 * spread.dj_ps_pp + q_1e12 * spread.rj_ps;
+    const int reach = static_cast<int>(std::ceil(window_ps / eye_step_ps - 1e-9));
     double best = -std::numeric_limits<double>::infinity();
     for (int i = reach; i + reach < static_cast<int>(lowest_one.size()); ++i) {
         double one = std::numeric_limits<double>::infinity();

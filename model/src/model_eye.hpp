@@ -18,10 +18,12 @@ constexpr double eye_step_ps = 0.5;
 // Q of a Gaussian tail at 1e-12
 constexpr double q_1e12 = 7.034;
 
-// stated noise at the summer output and random jitter of the sampling instant
+// stated noise at the summer output, random and deterministic jitter of the
+// sampling instant
 struct Spread {
     double noise_mv = 0.0;
     double rj_ps = 0.0;
+    double dj_ps_pp = 0.0;
 };
 
 struct ModelEye {

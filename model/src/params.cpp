@@ -32,6 +32,7 @@ const Key keys[] = {
     {"tap2_mv_per_code", 1}, {"tap2_zero_mv", 1},      {"tap_tau_ps", 1},       {"noise_mv_rms", 1},
     {"trim_mv", 64},         {"thr_mv", 64},           {"slicer_offset_mv", 4}, {"decision_ps", 1},
     {"clock_to_sample_ps", 1}, {"bias_settle_ns", 1},  {"cold_settle_us", 1},   {"rj_ps_rms", 1},
+    {"dj_ps_pp", 1},
     {"path_offset_cal_mv", 2}, {"path_offset_data_mv", 2}, {"kick_from_ps", 1},    {"kick_dt_ps", 1},
     {"kick_even_mv", any_count}, {"kick_odd_mv", any_count},
 };
@@ -178,6 +179,7 @@ Params read_params(const std::string& path)
     p.bias_settle_ns = table.number("bias_settle_ns");
     p.cold_settle_us = table.number("cold_settle_us");
     p.rj_ps_rms = table.number("rj_ps_rms");
+    p.dj_ps_pp = table.number("dj_ps_pp");
     p.kick_from_ps = table.number("kick_from_ps");
     p.kick_dt_ps = table.number("kick_dt_ps");
     p.kick_even_mv = table.numbers("kick_even_mv");
@@ -208,6 +210,7 @@ Params read_params(const std::string& path)
     table.require(p.bias_settle_ns >= 0.0, "bias_settle_ns", "must not be negative");
     table.require(p.cold_settle_us >= 0.0, "cold_settle_us", "must not be negative");
     table.require(p.rj_ps_rms >= 0.0, "rj_ps_rms", "must not be negative");
+    table.require(p.dj_ps_pp >= 0.0, "dj_ps_pp", "must not be negative");
     table.require(p.kick_dt_ps > 0.0, "kick_dt_ps", "must be positive");
     table.require(p.kick_even_mv.size() >= 2, "kick_even_mv", "needs at least two points");
     table.require(p.kick_odd_mv.size() == p.kick_even_mv.size(), "kick_odd_mv",

@@ -50,6 +50,8 @@ struct Params {
     double bias_settle_ns = 0.0;
     double cold_settle_us = 0.0;
     double rj_ps_rms = 0.0;
+    // peak-to-peak, as a dual Dirac in the 1e-12 estimate only
+    double dj_ps_pp = 0.0;
     // the data slicer's kickback on its summer after a decision of 1, from
     // kick_from_ps after the sampling instant every kick_dt_ps; a 0 gives
     // its negative

@@ -72,6 +72,7 @@ Training train(const Params& params, const Pulse& pulse, int seed, bool noise, b
         Spread spread;
         spread.noise_mv = noise ? params.noise_mv_rms : 0.0;
         spread.rj_ps = jitter ? params.rj_ps_rms : 0.0;
+        spread.dj_ps_pp = jitter ? params.dj_ps_pp : 0.0;
         result.eye = measure_model_eye(params, pulse, bits, 0.0, result.run.codes, options.phase_ps, spread);
         result.eye_measured = true;
     }

@@ -326,8 +326,14 @@ void test_known_eyes()
     expect_near(measure_model_eye(params, pulse, bits, 1000.0, taps, 45.0, spread).height_1e12, 200.0 - 2.0 * 7.034,
                 1e-6, "1e-12 estimate on a flat eye top: 2 h0 - 2 Q noise, the jitter inside the flat");
     spread.rj_ps = 6.0;
-    expect(measure_model_eye(params, pulse, bits, 1000.0, taps, 45.0, spread).height_1e12 < 200.0 - 2.0 * 7.034 - 1.0,
-           "1e-12 estimate falls once Q rj reaches past the flat top");
+    const double wide_rj = measure_model_eye(params, pulse, bits, 1000.0, taps, 45.0, spread).height_1e12;
+    expect(wide_rj < 200.0 - 2.0 * 7.034 - 1.0, "1e-12 estimate falls once Q rj reaches past the flat top");
+
+    // dual Dirac: dj / 2 widens the window as Q rj does
+    spread.rj_ps = 2.0;
+    spread.dj_ps_pp = 2.0 * 7.034 * 4.0;
+    expect_near(measure_model_eye(params, pulse, bits, 1000.0, taps, 45.0, spread).height_1e12, wide_rj, 1e-9,
+                "1e-12 estimate: dj / 2 + Q rj of 2 ps equals Q rj of 6 ps");
 
     // a path offset moves the levels, never the eye
     Params shifted = params;

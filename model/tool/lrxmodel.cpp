@@ -164,6 +164,7 @@ int run_train(int argc, char** argv)
     print("t_bias_ns", run.t_bias_ns);
     print("noise_mv_rms", noise ? params.noise_mv_rms : 0.0);
     print("rj_ps_rms", jitter ? params.rj_ps_rms : 0.0);
+    print("dj_ps_pp", jitter ? params.dj_ps_pp : 0.0);
     print_int("bits", run.core_bits);
     print("bits_per_second", run.core_seconds > 0.0 ? static_cast<double>(run.core_bits) / run.core_seconds : 0.0);
 

@@ -1,0 +1,363 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# make_datasheet.py    datasheet of the slice from a sign-off run
+# ==============================================================================
+"""Writes doc/datasheet.rst from a sign-off run folder, the AMI load test's
+figures and the project's own files. The datasheet is generated: rerun
+'make datasheet' rather than editing it."""
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def fail(message):
+    sys.exit(f"make_datasheet: {message}")
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+def read_figures(path):
+    if not path.is_file():
+        fail(f"{path} is missing")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    if not figures:
+        fail(f"{path} holds no figure")
+    return figures
+
+
+def figure(figures, name, path):
+    if name not in figures:
+        fail(f"{path} has no {name}")
+    try:
+        return float(figures[name])
+    except ValueError:
+        fail(f"{path}: {name} = {figures[name]} is not a number")
+
+
+def read_rows():
+    rows = []
+    for config in (ROOT / "signoff" / "lane.limits.toml", ROOT / "signoff" / "lane.toml"):
+        with config.open("rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    if not rows:
+        fail("no [[spec]] row in signoff/")
+    return rows
+
+
+def read_values(run):
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        fail(f"{path} is missing")
+    values = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], {})[record["where"]] = record
+    return values
+
+
+def read_statuses(run):
+    """The verdict of the run, and each row's status as sign-off's table gives it."""
+    path = run / "report.json"
+    if not path.is_file():
+        fail(f"{path} is missing")
+    report = json.loads(path.read_text())
+    path = run / "spec" / "table.md"
+    if not path.is_file():
+        fail(f"{path} is missing")
+    statuses = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            fail(f"{path}: unread line '{line}'")
+        statuses[cells[0]] = cells[7]
+    return report, statuses
+
+
+def read_pending():
+    rows = []
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            rows.append((key, reason.strip()))
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Text helpers
+# ------------------------------------------------------------------------------
+def number(value, digits=4):
+    text = f"{value:.{digits}g}"
+    return text.replace("-", "\u2212") if value < 0 else text
+
+
+def table(header, rows):
+    """A grid table, each column as wide as its widest cell."""
+    cells = [header] + rows
+    widths = [max(len(str(row[i])) for row in cells) for i in range(len(header))]
+    rule = "+" + "+".join("-" * (w + 2) for w in widths) + "+"
+    head = "+" + "+".join("=" * (w + 2) for w in widths) + "+"
+
+    def line(row):
+        return "|" + "|".join(f" {str(cell):<{w}} " for cell, w in zip(row, widths)) + "|"
+
+    lines = [rule, line(header), head]
+    for row in rows:
+        lines += [line(row), rule]
+    return lines + [""]
+
+
+def section(lines, number_text, title, underline):
+    heading = f"{number_text} {title}"
+    lines += [heading, underline * len(heading), ""]
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = ", ".join(parts) + (f" {row['unit']}" if parts and row.get("unit") else "") if parts else "none"
+    if row.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def source_of(row):
+    about = row.get("about", "")
+    bench = row["figure"].split(".")[0]
+    if bench == "flow":
+        return "flow, routed logic"
+    if about.endswith("(model)"):
+        return f"{bench} bench, model"
+    if about.endswith("(RTL)"):
+        return f"{bench} bench, RTL"
+    return f"{bench} bench, schematic"
+
+
+# ------------------------------------------------------------------------------
+# Sections
+# ------------------------------------------------------------------------------
+def rows_section(lines, rows, values, statuses, run_name):
+    section(lines, "4", "Performance", "=")
+    lines += [
+        f"Every row of the specification and of the plan is given below with its figure at each corner "
+        f"where it is judged, from the {run_name}. The status is the sign-off verdict of that run. A "
+        f"figure from the model is an estimate of the link model trained on block runs of the same "
+        f"corner, a schematic figure is a transistor simulation without layout, and the flow's figures "
+        f"are timed on the routed logic. No analog layout is drawn, so no figure is from an extracted "
+        f"layout.",
+        "",
+    ]
+    body = []
+    for row in rows:
+        name = row["name"]
+        found = values.get(name, {})
+        figures = " / ".join(
+            f"{corner} {number(float(found[corner]['value']))}" for corner in CORNERS if corner in found
+        )
+        if row.get("about", name) not in statuses:
+            fail(f"the run's table has no row '{row.get('about', name)}'")
+        status = statuses[row.get("about", name)]
+        body.append([row.get("about", name), limit_text(row), figures or "not measured", status,
+                     source_of(row)])
+    lines += table(["Row", "Limit", "Figure", "Status", "From"], body)
+
+
+def energy_section(lines, run, run_name):
+    section(lines, "6", "Energy", "=")
+    lines += [
+        f"The energy of each block is its own supply current over the lane's PRBS7 window, divided by "
+        f"the bits (lane bench, schematic, {run_name}). The bias row includes the bench's reference "
+        f"current.",
+        "",
+    ]
+    blocks = (("bias", "bias and VCM"), ("ctle", "CTLE"), ("pga", "PGA"), ("summers", "summers (2)"),
+              ("slicers", "slicers (4)"), ("clkbuf", "clock buffers"), ("clkdiv", "clock divider"),
+              ("demux", "demultiplexers (2)"))
+    slices = {}
+    for corner in CORNERS:
+        path = run / "spec" / "lane" / corner / "slice.txt"
+        slices[corner] = (read_figures(path), path)
+    body = []
+    for key, label in blocks + (("", "total"),):
+        name = f"energy_{key}_pj_per_bit" if key else "energy_pj_per_bit"
+        body.append([label] + [f"{figure(f, name, p):.4f}" for f, p in slices.values()])
+    lines += table(["Block", "tt (pJ/bit)", "ss (pJ/bit)", "ff (pJ/bit)"], body)
+
+
+def training_section(lines, run, run_name, ami, ami_name):
+    section(lines, "7", "Training and wake", "=")
+    lines += [
+        f"The codes, the training times and the 1e-12 estimate below come from the model bench at each "
+        f"corner (model, {run_name}). The model's transmitter sends PRBS7 through the corner's pad "
+        f"pulse from a transistor run of the bench transmitter and channel, and the Verilated logic "
+        f"runs its own sequence with its register defaults.",
+        "",
+    ]
+    trains = {}
+    for corner in CORNERS:
+        path = run / "spec" / "model" / corner / "train.txt"
+        trains[corner] = (read_figures(path), path)
+    names = (("cold_train_us", "cold start to error-free data (us)", 1),
+             ("wake_us", "wake from idle to error-free data (us)", 3),
+             ("t_cold_us", "cold-start wait of the sequencer (us)", 1),
+             ("t_bias_ns", "bias wait of the sequencer (ns)", 1),
+             ("ctle_code", "ctle", 0), ("h1_code", "h1", 0), ("h2_code", "h2", 0), ("dlev_code", "dlev", 0),
+             ("trim_de", "trim_de", 0), ("trim_do", "trim_do", 0), ("trim_ee", "trim_ee", 0),
+             ("trim_eo", "trim_eo", 0),
+             ("eye_height_mv", "eye height at the trained codes (mVppd)", 1),
+             ("eye_1e12_mv", "eye height at a 1e-12 estimate (mVppd)", 1),
+             ("noise_mv_rms", "noise at the summer output, from .noise (mV rms)", 3),
+             ("rj_ps_rms", "random jitter assumed (ps rms)", 2),
+             ("dj_ps_pp", "deterministic jitter assumed (ps pp)", 2))
+    body = []
+    for name, label, digits in names:
+        cells = []
+        for f, p in trains.values():
+            value = figure(f, name, p)
+            cells.append(f"{value:.0f}" if digits == 0 else f"{value:.{digits}f}")
+        body.append([label] + cells)
+    lines += table(["Figure", "tt", "ss", "ff"], body)
+    lines += [
+        "The 1e-12 estimate folds the noise-free summer output at the trained codes, takes the worst "
+        "levels over a dual-Dirac window of the deterministic jitter's half plus 7.034 times the random "
+        "jitter, and subtracts 7.034 times the noise on both levels. The noise is the chain's output "
+        "noise from an ngspice .noise analysis of the block runs from 1 MHz to 12.5 GHz. The random "
+        "jitter of the sampling clock is a stated figure, and the deterministic jitter is the duty error "
+        "that the duty row allows the 160 ps slicer clock (2 %). The estimate is from the model, and "
+        "no bit error rate was measured.",
+        "",
+    ]
+
+    lines += [
+        f"The IBIS-AMI model's GetWave runs the same core and logic on a waveform handed to it by the "
+        f"simulator. Its load test gives the times below ({ami_name}).",
+        "",
+    ]
+    body = [[name, ami[name]] for name in sorted(ami)]
+    lines += table(["AMI load test figure", "Value"], body)
+
+
+def flow_section(lines, rows, values, statuses, run_name):
+    section(lines, "9", "Logic", "=")
+    lines += [
+        "The logic runs on ck4_out (1.5625 GHz) in its 8:16 stage and on the word clock (781.25 MHz) "
+        "elsewhere. It is placed and routed by the kit's stock OpenROAD flow (``benches/flow.sh``, "
+        f"settings in ``flow/``), and its figures below are from the {run_name}.",
+        "",
+    ]
+    body = []
+    for name, label in (("flow_setup_slack", "worst setup slack (ns)"), ("flow_hold_slack", "worst hold slack (ns)"),
+                        ("flow_derate", "derate (%)"), ("flow_violations", "routing and antenna violations")):
+        found = values.get(name, {}).get("tt")
+        about = next(row.get("about", name) for row in rows if row["name"] == name)
+        body.append([label, number(float(found["value"])) if found else "not measured", statuses[about]])
+    lines += table(["Figure", "Value", "Status"], body)
+
+
+def wire_section(lines):
+    section(lines, "5", "Margins with doubled wire loads", "=")
+    source = ROOT / "doc" / "wire_loads.rst"
+    text = source.read_text()
+    run = re.search(r"1\.1 Run\n-+\n\n(.*?)\n\n", text, re.S)
+    if not run:
+        fail(f"{source} has no run section")
+    lines += [
+        "Every net of the schematics carries an estimated wire capacitance, and every bench that gives a "
+        "margin was repeated with doubled wire loads. The figures below are the wire report's (schematic "
+        "and model, as marked), whose run is described as follows.",
+        "",
+        " ".join(run.group(1).split()),
+        "",
+    ]
+    body = []
+    for line in text.splitlines():
+        if not line.startswith("|"):
+            continue
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) < 8 or cells[0] == "Figure":
+            continue
+        body.append([cells[0], cells[1], cells[2] or "", cells[3] or "", cells[4], cells[5], cells[7]])
+    if not body:
+        fail(f"{source} holds no table")
+    lines += table(["Figure", "Corner", "Limit", "From", "Wire 1", "Wire 2", "Broken by doubled wires"], body)
+
+
+def open_section(lines):
+    section(lines, "11", "Open items", "=")
+    lines += ["Every row not met and every part not built is listed below with its reason, as CI prints it.", ""]
+    lines += table(["Item", "Reason"], [[key, reason] for key, reason in read_pending()])
+
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+STATIC = ROOT / "doc" / "datasheet_static.rst"
+
+
+def static_part(name):
+    text = STATIC.read_text()
+    match = re.search(rf"^\.\. part {name}\n(.*?)(?=^\.\. part |\Z)", text, re.S | re.M)
+    if not match:
+        fail(f"{STATIC} has no part {name}")
+    return match.group(1).rstrip("\n").split("\n") + [""]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", required=True, type=Path, help="sign-off run folder, e.g. build/signoff/lane")
+    parser.add_argument("--run-name", required=True, help="the run, as the datasheet names it")
+    parser.add_argument("--ami", required=True, type=Path, help="figures of the AMI load test")
+    parser.add_argument("--ami-name", required=True, help="the AMI load test run, as the datasheet names it")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.rst")
+    options = parser.parse_args()
+
+    rows = read_rows()
+    values = read_values(options.run)
+    report, statuses = read_statuses(options.run)
+    ami = read_figures(options.ami)
+
+    lines = [
+        ".. " + "=" * 76,
+        ".. datasheet.rst    datasheet of the lithe-rx receiver slice",
+        ".. " + "=" * 76,
+        ".. Generated by doc/make_datasheet.py from a sign-off run and doc/datasheet_static.rst.",
+        ".. Edit those, not this file.",
+        "",
+        "==================",
+        "lithe-rx datasheet",
+        "==================",
+        "",
+    ]
+    lines += static_part("design")
+    lines += static_part("pins")
+    lines += static_part("registers")
+    rows_section(lines, rows, values, statuses, options.run_name)
+    lines += [f"The run's verdict was ``SIGNOFF {report['verdict']}``.", ""]
+    wire_section(lines)
+    energy_section(lines, options.run, options.run_name)
+    training_section(lines, options.run, options.run_name, ami, options.ami_name)
+    lines += static_part("model")
+    flow_section(lines, rows, values, statuses, options.run_name)
+    lines += static_part("plots")
+    open_section(lines)
+    options.out.write_text("\n".join(lines).rstrip("\n") + "\n")
+
+
+if __name__ == "__main__":
+    main()
