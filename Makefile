@@ -12,7 +12,13 @@ MARGIN_RUN  ?= $(BUILD)/signoff/lane/spec
 MARGIN_OUT  ?= $(BUILD)/margins
 MARGIN_BITS ?= 1000000
 
-.PHONY: all tools model test check lane model-tt signoff wire-report crossed tables plots margins lane-standins clean
+# plots and datasheet from a whole sign-off run, named as the documents cite it
+REPORT_RUN      ?= $(BUILD)/signoff/lane
+REPORT_RUN_NAME ?= sign-off run in $(REPORT_RUN)
+AMI_FIGURES     ?= $(BUILD)/ami/load_test.txt
+AMI_RUN_NAME    ?= AMI load test in $(AMI_FIGURES)
+
+.PHONY: all tools model test check lane model-tt signoff wire-report crossed tables plots margins datasheet lane-standins clean
 
 all: tools
 
@@ -38,6 +44,7 @@ test: tools
 	ctest --test-dir $(BUILD)/channel --output-on-failure
 	ctest --test-dir $(BUILD)/model --output-on-failure
 	bash tests/lane/cut_short.sh
+	$(MAKE) ami-test
 
 # ------------------------------------------------------------------------------
 # Sign-off
@@ -75,8 +82,9 @@ tables:
 plots: tools $(BUILD)/venv/bin/python
 	ctest --test-dir $(BUILD)/channel -R channel_check
 	$(BUILD)/venv/bin/python doc/plots/channel_loss.py $(BUILD)/channel/run/loss.txt
-	$(BUILD)/venv/bin/python doc/plots/lane_eyes.py $(BUILD)/signoff/lane.sim.lane/spec/lane/tt/slice
-	$(BUILD)/venv/bin/python doc/plots/training_trace.py $(BUILD)/signoff/lane.sim.lane/spec/lane/tt/trace.csv doc/training_tt.png
+	$(BUILD)/venv/bin/python doc/plots/lane_eyes.py $(REPORT_RUN)/spec/lane/tt/slice "$(REPORT_RUN_NAME)"
+	$(BUILD)/venv/bin/python doc/plots/training_trace.py $(REPORT_RUN)/spec/lane/tt/trace.csv doc/training_tt.png \
+	    "$(REPORT_RUN_NAME)"
 
 # bathtub and sensitivity on the model at every corner, after 'make signoff'
 margins: tools $(BUILD)/venv/bin/python
@@ -84,9 +92,40 @@ margins: tools $(BUILD)/venv/bin/python
 	$(BUILD)/venv/bin/python doc/plots/margin_scan.py doc/margin_scan.png $(MARGIN_OUT) $(MARGIN_RUN)/lane \
 	    "sign-off run $(MARGIN_RUN)"
 
+# the datasheet's tables from a whole sign-off run and the AMI load test
+datasheet:
+	$(PYTHON) doc/make_datasheet.py --run $(REPORT_RUN) --run-name "$(REPORT_RUN_NAME)" \
+	    --ami $(AMI_FIGURES) --ami-name "$(AMI_RUN_NAME)"
+
 $(BUILD)/venv/bin/python:
 	$(PYTHON) -m venv $(BUILD)/venv
-	$(BUILD)/venv/bin/pip install --quiet matplotlib numpy
+	$(BUILD)/venv/bin/pip install --quiet matplotlib numpy -r ami/requirements.txt
+
+# ------------------------------------------------------------------------------
+# IBIS-AMI model
+# ------------------------------------------------------------------------------
+.PHONY: ami ami-files ami-test
+
+# the library, with the model built again as position-independent code
+ami: model
+	@grep -qsx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/ami' $(BUILD)/ami/CMakeCache.txt || rm -rf $(BUILD)/ami
+	$(CMAKE) -S ami -B $(BUILD)/ami -DCMAKE_BUILD_TYPE=Release
+	$(CMAKE) --build $(BUILD)/ami -j$(JOBS)
+
+# a virtualenv made before pyibis-ami was required gets it here
+$(BUILD)/venv/ami.stamp: $(BUILD)/venv/bin/python ami/requirements.txt
+	$(BUILD)/venv/bin/pip install --quiet -r ami/requirements.txt
+	touch $@
+
+# lithe_rx.ami, lithe_rx.ibs and the library's parameter table from ami/lithe_rx.py
+ami-files: $(BUILD)/venv/ami.stamp
+	$(BUILD)/venv/bin/python ami/lithe_rx.py
+
+# pyibis-ami loads the library and runs it on the project's channel and a lossier one
+ami-test: ami $(BUILD)/venv/ami.stamp
+	$(BUILD)/venv/bin/python tests/ami/ami_load_test.py --library $(BUILD)/ami/lithe_rx_x86_amd64.so \
+	    --model $(BUILD)/model/lrxmodel --out $(BUILD)/ami
+
 
 # ------------------------------------------------------------------------------
 # Lane on behavioural stand-ins (development only, never signed off)

@@ -100,7 +100,7 @@ def read_pending():
 # Text helpers
 # ------------------------------------------------------------------------------
 def number(value, digits=4):
-    text = f"{value:.{digits}g}"
+    text = f"{value:.0f}" if value == round(value) and abs(value) < 1e9 else f"{value:.{digits}g}"
     return text.replace("-", "\u2212") if value < 0 else text
 
 
@@ -246,11 +246,31 @@ def training_section(lines, run, run_name, ami, ami_name):
 
     lines += [
         f"The IBIS-AMI model's GetWave runs the same core and logic on a waveform handed to it by the "
-        f"simulator. Its load test gives the times below ({ami_name}).",
+        f"simulator, here PRBS7 through the project's channel and through a channel with 3.5 dB more "
+        f"loss at 6.25 GHz, at tt with the model bench's parameters ({ami_name}). The figures beside "
+        f"them are the link model's own training on the same pulse.",
         "",
     ]
-    body = [[name, ami[name]] for name in sorted(ami)]
-    lines += table(["AMI load test figure", "Value"], body)
+    names = (("ami_cold_train_us", "cold start to error-free data, GetWave (us)"),
+             ("model_cold_train_us", "cold start to error-free data, link model (us)"),
+             ("ami_wake_us", "wake to error-free data, GetWave (us)"),
+             ("model_wake_us", "wake to error-free data, link model (us)"),
+             ("cold_bits_after_training", "bits compared after a cold start"),
+             ("cold_errors_after_training", "errors after a cold start"),
+             ("wake_bits_after_training", "bits compared after a wake"),
+             ("wake_errors_after_training", "errors after a wake"),
+             ("sample_phase_ps", "sampling instant after the bit start (ps)"),
+             ("model_eye_height_mv", "eye height at the trained codes, link model (mVppd)"))
+    body = []
+    for name, label in names:
+        cells = []
+        for channel in ("project", "lossy"):
+            key = f"{channel}_{name}"
+            if key not in ami:
+                fail(f"the AMI load test's figures have no {key}")
+            cells.append(number(float(ami[key])))
+        body.append([label] + cells)
+    lines += table(["Figure", "Project's channel", "Lossier channel"], body)
 
 
 def flow_section(lines, rows, values, statuses, run_name):

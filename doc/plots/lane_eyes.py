@@ -29,9 +29,9 @@ def read_samples(path):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: lane_eyes.py RUN_FOLDER")
-    run = Path(sys.argv[1])
+    if len(sys.argv) != 3:
+        sys.exit("usage: lane_eyes.py RUN_FOLDER RUN_NAME")
+    run, run_name = Path(sys.argv[1]), sys.argv[2]
     wave = read_wave(run / "lane_sum.txt")
     time = wave["time"]
     offsets = np.linspace(-UI, UI, 321)
@@ -49,7 +49,8 @@ def main():
         axis.set_xlabel("time from sampling instant (UI)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("differential (mV)")
-    figure.suptitle("Lane bench at tt, transistor schematic, own-phase bits of 580 PRBS7 bits, codes trained on the model", fontsize=9)
+    figure.suptitle("Lane bench at tt, transistor schematic, own-phase bits of 580 PRBS7 bits, codes trained on the model\n"
+                    + run_name, fontsize=9)
     figure.tight_layout()
     out = Path(__file__).resolve().parents[1] / "eye_tt.png"
     figure.savefig(out, dpi=90)

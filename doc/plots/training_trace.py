@@ -41,8 +41,8 @@ def state_spans(time, states):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: training_trace.py TRACE.csv OUT.png")
+    if len(sys.argv) != 4:
+        sys.exit("usage: training_trace.py TRACE.csv OUT.png RUN_NAME")
     time, codes, states = read_trace(sys.argv[1])
     spans = state_spans(time, states)
     training_start = next((start for state, start, _ in spans if state == "CAL"), None)
@@ -68,7 +68,7 @@ def main():
                          fontsize=7, rotation=90 if end - start < 2 else 0)
     axes[1].set_xlim(training_start - 1, time[-1])
     axes[1].set_xlabel("time after power-up (us), from the end of the cold-start wait")
-    figure.suptitle("Training at tt, link model: cold start, idle and wake", fontsize=10)
+    figure.suptitle("Training at tt, link model: cold start, idle and wake\n" + sys.argv[3], fontsize=10)
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=90)
 
