@@ -1019,3 +1019,46 @@ way (13.18). The kick decks therefore run with KLU alone first and, only where t
 point stalls, once more with the shunts; a second stall or any other error fails the run. Both the
 unfaulted ff decks and the faulted ff decks then passed (the faulted negative-pad deck on the
 second try), and in the clean-clone CI run of commit cf3645f the fault was caught again.
+
+14 IBIS-AMI model
+=================
+
+14.1 Boolean parameters refused their own default
+-------------------------------------------------
+
+The parameter parser turned True and False into 1 and 0 before it checked a value against the
+parameter's list, so ``(noise True)`` was refused as not one of its values. A Boolean now passes
+its own True or False check and skips the list check.
+
+14.2 GetWave and the link model parted on the lossier channel
+-------------------------------------------------------------
+
+On the load test's lossier channel the cold start through GetWave left the link model's trace at
+85 us, in adaptation, while the project's channel agreed. The pad pulse that AMI_Init forms for
+the model was cut at its first and last summed sample, while GetWave's resampler ramps the
+waveform to zero over one sample beyond each end, so the pads differed by up to 5.3e-5 V, and a
+sign-sign loop near a tie went the other way. The pulse is now interpolated with zeros beyond its
+ends exactly as the resampler reads the waveform, and the two traces agree line for line.
+
+14.3 Clock times lost across pyibis-ami's calls
+-----------------------------------------------
+
+pyibis-ami's ``getWave`` joins each call's whole clock buffer (the bits of the call plus eight)
+and cuts the joined list to one entry a bit, so clock times written after the first call fell
+off. The load test therefore calls ``getWave`` once a block, and the library writes at most one
+clock time a bit of a whole-bit call, then -1.
+
+14.4 Sample interval not exactly 10 ps
+--------------------------------------
+
+The sample interval, 10e-12 s, times 1e12 is not exactly 10 in floating point, so the core's
+2.5 ps grid and the waveform's drifted apart over a cold start. The interval is now snapped to the
+unit interval over the whole number of samples a UI.
+
+14.5 Codes compared at the wrong moment
+---------------------------------------
+
+The load test first compared GetWave's final codes with the codes that ``lrxmodel train`` prints,
+which are taken at the end of its data check. Sign-sign adaptation dithers by one code in data
+mode, so the two differed by one without any fault. The test now reads GetWave's codes from its
+trace at the end of the same data check.

@@ -176,7 +176,10 @@ below with the part that will carry each.
        transmitter and channel are applied outside the core.
      - The model bench feeds the core the pad waveform summed from the pad pulse
        of the corner, and the lane's agreement run feeds it the lane's own bits
-       the same way. The IBIS-AMI library is not built yet (pending).
+       the same way. The AMI load test in ``make test`` feeds GetWave PRBS7
+       through the project's channel and through one with 3.5 dB more loss; the
+       library applies no channel of its own, trains to error-free data on both
+       and matches ``lrxmodel train`` on the same pulse (``ami/README.rst``).
    * - C3
      - At power-up VCM must charge both board capacitors from 0 V before the CTLE
        works, which takes far longer than the wake bias wait.
