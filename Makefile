@@ -85,6 +85,7 @@ plots: tools $(BUILD)/venv/bin/python
 	$(BUILD)/venv/bin/python doc/plots/lane_eyes.py $(REPORT_RUN)/spec/lane/tt/slice "$(REPORT_RUN_NAME)"
 	$(BUILD)/venv/bin/python doc/plots/training_trace.py $(REPORT_RUN)/spec/lane/tt/trace.csv doc/training_tt.png \
 	    "$(REPORT_RUN_NAME)"
+	$(PYTHON_EXE) doc/plots/layout_logic.py $(REPORT_RUN)/spec/flow/tt/orfs/results/asap7/lrx_top/base/6_final.gds
 
 # bathtub and sensitivity on the model at every corner, after 'make signoff'
 margins: tools $(BUILD)/venv/bin/python

@@ -214,3 +214,8 @@ The training trace of a cold start, idle and wake at tt is plotted in ``doc/trai
 (model).
 
 .. image:: training_tt.png
+
+The routed logic from the flow is plotted in ``doc/layout_logic.png`` (layout of the logic, the
+run named in its title).
+
+.. image:: layout_logic.png

@@ -1062,3 +1062,74 @@ The load test first compared GetWave's final codes with the codes that ``lrxmode
 which are taken at the end of its data check. Sign-sign adaptation dithers by one code in data
 mode, so the two differed by one without any fault. The test now reads GetWave's codes from its
 trace at the end of the same data check.
+
+15 Logic flow
+=============
+
+15.1 The word clock needed a named root
+---------------------------------------
+
+A generated clock on the divider register's own output stops the clock tree builder, so the word
+clock is created on a buffer that ``flow/wck_root.tcl`` puts after the divider. ``insert_buffer``
+numbers the names that it is given, so the buffer is renamed to ``wck_root`` afterwards, where the
+SDC finds it.
+
+15.2 A held root buffer stopped the resizer
+-------------------------------------------
+
+With ``wck_root`` marked don't-touch, repair_design failed with RSZ-3006 during placement, since
+it could not buffer the divider's net behind the held input. The buffer is left free, because
+remove_buffers already spares the source of a generated clock.
+
+15.3 Timing-driven placement crashed
+------------------------------------
+
+Timing-driven global placement aborted inside OpenSTA (``RequiredCmp::requiredsSave`` under
+``rsz::Rebuffer``) on this design. Placement is wirelength-driven (``GPL_TIMING_DRIVEN = 0``),
+and the timing is repaired after the clock tree.
+
+15.4 The clock tree builder skipped the word clock
+--------------------------------------------------
+
+The resizer had grown ``wck_root`` into one of the clock tree builder's own buffers, so the
+builder took the net as already buffered (CTS-0105), and wck drove 480 sinks from one buffer.
+``wck_root`` is now marked as a netlist cell (``setSourceType NETLIST``), and the builder buffers
+its net.
+
+15.5 Hold repair crashed on the word registers
+----------------------------------------------
+
+Hold repair stopped with ODB-1200 on 308 misses of about -584 ps, every one a same-edge hold
+check from the word registers of the 8:16 stage to the word clock. Those registers load only on
+the ck4 edge that takes wck low, so a new word never meets a rising wck edge. The SDC moves their
+hold check one ck4 period later, against the wck edge before the load.
+
+15.6 Setup repair on the word path ran for minutes
+--------------------------------------------------
+
+Unbounded setup repair on the paths from the word registers into calibration ran for over eight
+minutes without closing them. Setup repair after the tree is capped at 100 iterations, and hold is
+repaired on its own, so that a setup miss left over does not stop it.
+
+15.7 Setup missed on the logic's word path and register read (open)
+--------------------------------------------------------------------
+
+The routed logic misses setup by 0.36 ns at the slow corner and 0.09 ns at the fast one (flow
+bench runs on the tree of commit f5d50e3 with the flow added). The word is completed on the ck4
+edge that takes wck low, and the word clock logic reads it at the next rising edge, 640 ps later,
+while calibration counts the ones of a word, adds them to its sum, compares it with half the
+window and steps the trim in that time. Standard, low and super-low threshold cells gave
+-1481 ps (netlist before placement), -612 ps (repair stalled) and -360 ps (routed), so the cells
+are super-low threshold and the row stays pending.
+
+A fourth attempt registered the word and the error word once on wck ahead of calibration,
+adaptation and the PRBS checker. The word path then closed, and the worst path became the
+register read, which is combinational from reg_addr to reg_rdata and carries the host's 40 %
+input and 40 % output budgets of the word period, plus the hold buffers that repair put on it:
+-382 ps at the slow corner (-119 ps at the fast one). The model bench retrained with it at tt, ss
+and ff gave codes that differed by one step in h1 at tt and ss (the sign-sign dither) and the same
+codes at ff, and the logic bench passed. The change was not kept, because the setup row would
+still miss and the transistor lanes at tt and ss would have needed new runs with the new codes.
+Both changes are to be made together: the registered word, and a read port whose data is
+registered on wck one period after the address, with the model's and the bench's reads moved to
+that period.

@@ -1,0 +1,110 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# flow.sh    the logic through the asap7 flow, timed after routing
+# ==============================================================================
+set -euo pipefail
+
+LRX_ROOT=$(pwd)
+LRX_STEP=flow
+source "$LRX_ROOT/benches/lrx_lib.sh"
+: "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+for tool in make yosys openroad klayout; do
+    command -v "$tool" >/dev/null || fail "no $tool on the path"
+done
+[ -f "$FLOW_HOME/Makefile" ] || fail "no flow Makefile in $FLOW_HOME"
+
+work=$SIGNOFF_DIR/orfs
+logs=$work/logs/asap7/lrx_top/base
+reports=$work/reports/asap7/lrx_top/base
+results=$work/results/asap7/lrx_top/base
+# make runs in the run folder, because the flow's extraction writes a scratch
+# file into its working directory
+orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$LRX_ROOT/flow/config.mk"
+      WORK_HOME="$work" NUM_CORES="${LRX_FLOW_CORES:-2}")
+
+# ------------------------------------------------------------------------------
+# Synthesis to the final layout
+# ------------------------------------------------------------------------------
+# The flow's own lvs target fails as installed, so the run stops at finish.
+rm -rf "$work"
+mkdir -p "$work"
+start=$SECONDS
+(cd "$work" && "${orfs[@]}" finish) >"$SIGNOFF_DIR/orfs.log" 2>&1 ||
+    { grep -v 'STA-1111' "$SIGNOFF_DIR/orfs.log" | tail -20 >&2; fail "the flow stopped, see $SIGNOFF_DIR/orfs.log"; }
+for file in 6_final.odb 6_final.spef 6_final.gds; do
+    [ -s "$results/$file" ] || fail "the flow left no $file"
+done
+
+# ------------------------------------------------------------------------------
+# Routing violations
+# ------------------------------------------------------------------------------
+drc_report=$reports/5_route_drc.rpt
+[ -f "$drc_report" ] || fail "no detailed routing report $drc_report"
+grep -q 'Complete detail routing' "$logs/5_2_route.log" ||
+    fail "detailed routing did not finish, see $logs/5_2_route.log"
+drc_violations=$(grep -c 'violation type' "$drc_report" || true)
+
+# ------------------------------------------------------------------------------
+# Slack at each corner
+# ------------------------------------------------------------------------------
+# the derate as the timer holds it, from its own write_sdc
+derate_of() {
+    awk '$1 == "set_timing_derate" && NF == 3 {
+             if ($2 == "-early") early = $3
+             if ($2 == "-late")  late = $3
+         }
+         END {
+             if (early == "" || late == "") exit 1
+             low = (1 - early) * 100; high = (late - 1) * 100
+             printf "%.2f\n", (low < high ? low : high)
+         }' "$1" || fail "no early and late derate on every delay in $1"
+}
+
+setup_slack=""
+hold_slack=""
+derate_pct=""
+for corner in slow fast; do
+    key=$(echo "$corner" | tr a-z A-Z)_LIB_FILES
+    libs=$(cd "$work" && "${orfs[@]}" -s "print-$key" | sed -n "s/^$key: //p")
+    [ -n "$libs" ] || fail "the flow names no $key"
+    out=$SIGNOFF_DIR/timing_$corner
+    LRX_LIBS=$libs LRX_RESULTS=$results LRX_SDC=$LRX_ROOT/flow/constraint.sdc LRX_OUT=$out.txt \
+        openroad -no_init -exit -threads 1 "$LRX_ROOT/flow/timing.tcl" >"$out.log" 2>&1 ||
+        { tail -20 "$out.log" >&2; fail "timing at $corner failed, see $out.log"; }
+
+    setup=$(value setup_slack_ns "$out.txt")
+    hold=$(value hold_slack_ns "$out.txt")
+    derate=$(derate_of "$out.sdc")
+    antennas=$(value antenna_violations "$out.txt")
+    cells=$(value cells "$out.txt")
+    [[ $antennas =~ ^[0-9]+$ ]] || fail "antenna count '$antennas' in $out.txt is not a number"
+    echo "setup_slack_${corner}_ns = $setup"
+    echo "hold_slack_${corner}_ns = $hold"
+    setup_slack=$(calc "${setup_slack:-$setup} < $setup ? ${setup_slack:-$setup} : $setup")
+    hold_slack=$(calc "${hold_slack:-$hold} < $hold ? ${hold_slack:-$hold} : $hold")
+    derate_pct=$(calc "${derate_pct:-$derate} < $derate ? ${derate_pct:-$derate} : $derate")
+done
+
+# ------------------------------------------------------------------------------
+# Run time
+# ------------------------------------------------------------------------------
+# CPU seconds of every child process, the flow's and both timing runs
+times >"$SIGNOFF_DIR/times.txt"
+cpu_s=$(awk 'NR == 2 {
+    n = split($0, part, /[ms]+/)
+    print part[1] * 60 + part[2] + part[3] * 60 + part[4]
+}' "$SIGNOFF_DIR/times.txt")
+[ -n "$cpu_s" ] || fail "could not read the CPU time"
+
+cat <<FIGURES
+setup_slack_ns = $setup_slack
+hold_slack_ns = $hold_slack
+derate_pct = $derate_pct
+routing_violations = $drc_violations
+antenna_violations = $antennas
+violations = $(( drc_violations + antennas ))
+cells = $cells
+wall_s = $(( SECONDS - start ))
+cpu_s = $cpu_s
+FIGURES

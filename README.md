@@ -125,7 +125,8 @@ The model's training at the typical corner (block runs on transistors, then the 
     make model-tt
 
 The tests (C++ unit tests of the measurement code and the model, the channel check, the lane's
-cut-short test, and `signoff run signoff/lane.toml` whole over every bench and corner):
+cut-short test, the IBIS-AMI load test, and `signoff run signoff/lane.toml` whole over every
+bench and corner):
 
     make check
 
@@ -136,6 +137,13 @@ Outside CI, after `make check` or `make signoff` for the margins:
     make wire-report    # every margin with wire loads of 1 and 2 at tt, ss and ff, doc/wire_loads.rst
     make crossed        # block benches at the crossed corners, the lane at the worst, doc/crossed_corners.rst
     make margins        # the model's bathtub and sensitivity at every corner, doc/margin_scan.png
+    make plots          # channel loss, the tt lane's eyes and training trace from a sign-off run
+    make datasheet      # doc/datasheet.rst from a sign-off run and the AMI load test's figures
+
+The plots and the datasheet read the run in `REPORT_RUN` (default `build/signoff/lane`) and cite
+it as `REPORT_RUN_NAME`. The IBIS-AMI library and its load test alone:
+
+    make ami-test       # build/ami/lithe_rx_x86_amd64.so, figures in build/ami/load_test.txt
 
 The front-end block runs also drive PRBS7 at the pads with cal set and print what reaches the
 summers (`cal_feedthrough_mvpp`: 1.07, 0.65 and 1.06 mVpp at tt, ss and ff, model bench runs on
@@ -188,12 +196,15 @@ a time. `model/README.rst` gives its equations, parameters and commands.
 | rl | deck, `.ac` | `return_loss_db`, worst from 10 MHz to 6.25 GHz |
 | dcsweep | deck, DC | each block's smallest tail VDS and the PGA loads' smallest share with ±240 mV at the pads |
 | clock | deck, transient | ck4_out edges while pd is high, slicer clock edges while pd is high, runt pulses |
+| flow | command, no corners | the logic through the kit's stock OpenROAD flow for asap7 (`flow/`), timed after routing at the slow and fast corners with a 5 % derate: `setup_slack_ns`, `hold_slack_ns`, `derate_pct`, routing and antenna `violations`, `cells` |
 
-Three planted faults run with the sign-off: calibration that flags no failure at the trim's end
+Four planted faults run with the sign-off: calibration that flags no failure at the trim's end
 (`tests/faults/cal_no_flag.patch`, caught by the logic bench), VCM pulled down in power-down
-(`tests/faults/vcm_pd_pulldown.patch`, caught by the model's wake row), and the CTLE ladder's
+(`tests/faults/vcm_pd_pulldown.patch`, caught by the model's wake row), the CTLE ladder's
 switch gates taken from the complement code bus (`tests/faults/ctle_switch.patch`, caught by the
-peaking row at ss).
+peaking row at ss), and the flow's post-clock-tree hook exported under a misspelt name, so that
+timing is never repaired over the built tree (`tests/faults/flow_no_post_cts_repair.patch`,
+caught by the flow's hold row).
 
 ## 5 Layout of the repository
 
@@ -201,13 +212,15 @@ peaking row at ss).
 |------|----------|
 | `spice/` | one subcircuit per block, the top `rx_slice.sp`, and the mismatch functions |
 | `rtl/` | the training logic, one module a file |
+| `flow/` | the logic's settings for the stock OpenROAD flow, its SDC and the timing script |
 | `model/` | the link model, its tool and tests |
+| `ami/` | the IBIS-AMI model: .ibs and .ami from pyibis-ami, the library around the model, its parameters per corner |
 | `benches/` | the model and lane scripts, block runs, decks, and the bench transmitter and channel |
 | `meas/` | C++ measurement code (eye, pulse and FIR fits, bit check, energy) and its tests |
 | `tests/` | the channel check, the logic's checks, planted faults and the test inputs |
 | `tables/` | sizing tables swept from the kit's models, with their generator (`make tables`), and the offset sigma at the slicer input from them (`tables/offset_sigma.py`) |
 | `sim/behavioural/` | behavioural stand-ins used only while closing the lane |
-| `doc/` | design review record, design notes, plots |
+| `doc/` | datasheet and its generator, design review record, design notes, plots |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
 
 ## 6 Open items
