@@ -211,11 +211,11 @@ plotted in ``doc/margin_scan.png`` (model, the run named in its title).
 .. image:: margin_scan.png
 
 The training trace of a cold start, idle and wake at tt is plotted in ``doc/training_tt.png``
-(model).
+(model, the run named in its title).
 
 .. image:: training_tt.png
 
-The routed logic from the flow is plotted in ``doc/layout_logic.png`` (layout of the logic, the
-run named in its title).
+The routed logic is plotted in ``doc/layout_logic.png`` (the flow bench's layout of the logic in
+the RUN_NAME).
 
 .. image:: layout_logic.png
