@@ -88,10 +88,12 @@ The clean-clone CI runs of commits bb430ec and 7ce5bd8 failed the model agreemen
 (33.0 % against 20) until the model took each summer's own DC transfer and the data slicers' kick
 on the summer nodes, both from block runs (design note 13.17), and the run of 28f2a77 lost the
 wake fault at ff to a kick deck's operating point (design note 13.21). The clean-clone CI run of
-commit 1e53233 (empty HOME, a copy of the shared folder beside it, 8 cores, 71 minutes, 313 CPU minutes) ended
-`SIGNOFF OPEN` with exit 0. The spec group passed 32 of its 33 items, and the one left, the flow's
-setup slack, is pending. All four planted faults were caught, the flow's by its hold row (-0.0066 ns). The transistor lanes gave the same figures as in the run of
-cf3645f, since the codes and sampling instants that the model trained were the same.
+commit 1e53233 (empty HOME, a copy of the shared folder beside it, 8 cores, 71 minutes and 313
+CPU minutes) ended `SIGNOFF OPEN` with exit 0. The spec group passed 32 of its 33 items, and the
+one left, the flow's setup slack, is pending. All four planted faults were caught, the flow's by
+its hold row at -0.0066 ns, a thin miss. The transistor lanes gave the same figures as in the run
+of cf3645f, since the model trained the same codes and sampling instants. The datasheet's tables
+and the plots of `doc/` were generated from this run.
 
 No release run has been made. `signoff/pending` still holds the flow's setup row and figures of
 the plan that are not met, and only the trim's reach among them has three recorded attempts, so no
