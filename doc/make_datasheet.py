@@ -320,7 +320,8 @@ def wire_section(lines):
 
 def open_section(lines):
     section(lines, "11", "Open items", "=")
-    lines += ["Every row of the specification and every figure of the plan not met is listed below with its reason, as CI prints it.", ""]
+    lines += ["Every row of the specification and every figure of the plan not met is listed below with "
+              "its reason, as CI prints it.", ""]
     lines += table(["Item", "Reason"], [[key, reason] for key, reason in read_pending()])
 
 
