@@ -39,11 +39,14 @@ done
 # ------------------------------------------------------------------------------
 # Routing violations
 # ------------------------------------------------------------------------------
+# The router's own last count is the figure, so that a report in a form not
+# parsed here is never read as clean.
 drc_report=$reports/5_route_drc.rpt
 [ -f "$drc_report" ] || fail "no detailed routing report $drc_report"
 grep -q 'Complete detail routing' "$logs/5_2_route.log" ||
     fail "detailed routing did not finish, see $logs/5_2_route.log"
-drc_violations=$(grep -c 'violation type' "$drc_report" || true)
+drc_violations=$(sed -n 's/^\[INFO DRT-0199\] *Number of violations = \([0-9][0-9]*\)\.$/\1/p' "$logs/5_2_route.log" | tail -1)
+[ -n "$drc_violations" ] || fail "the router printed no final violation count in $logs/5_2_route.log"
 
 # ------------------------------------------------------------------------------
 # Slack at each corner
