@@ -166,31 +166,38 @@ module lrx_regs (
     // -------------------------------------------------------------------------
     // Reads
     // -------------------------------------------------------------------------
-    // Combinational from reg_addr.
+    // Registered, so the host sees the addressed register one word after it
+    // presents reg_addr, and no host budget runs through the read mux.
+    logic [15:0] read_value;
+
     always_comb
         case (reg_addr)
-            ADDR_CTRL:         reg_rdata = {13'd0, lms_freeze, sleep_bit, 1'b0};
-            ADDR_CTLE:         reg_rdata = {12'd0, ctle};
-            ADDR_OVR_EN:       reg_rdata = {9'd0, ovr_en};
-            ADDR_OVR_TAP:      reg_rdata = {2'd0, ovr_h2, 2'd0, ovr_h1};
-            ADDR_OVR_DLEV:     reg_rdata = {10'd0, ovr_dlev};
-            ADDR_OVR_TRIM_D:   reg_rdata = {2'd0, ovr_trim_do, 2'd0, ovr_trim_de};
-            ADDR_OVR_TRIM_E:   reg_rdata = {2'd0, ovr_trim_eo, 2'd0, ovr_trim_ee};
-            ADDR_POL:          reg_rdata = {12'd0, pol};
-            ADDR_STEP:         reg_rdata = {step_wake, step_cal, step_dlev, step_tap};
-            ADDR_T_COLD:       reg_rdata = t_cold;
-            ADDR_T_BIAS:       reg_rdata = t_bias;
-            ADDR_T_ADAPT:      reg_rdata = t_adapt;
-            ADDR_T_WAKE:       reg_rdata = t_wake;
-            ADDR_T_CAL:        reg_rdata = t_cal;
-            ADDR_STATUS:       reg_rdata = {4'd0, trained, data_valid, prbs_lock, timeout_seen,
-                                            slicer_fail, state};
-            ADDR_ERRCNT:       reg_rdata = errcnt;
-            ADDR_CODES_TAP:    reg_rdata = {2'd0, code_h2, 2'd0, code_h1};
-            ADDR_CODES_DLEV:   reg_rdata = {4'd0, ctle, 2'd0, code_dlev};
-            ADDR_CODES_TRIM_D: reg_rdata = {2'd0, code_trim_do, 2'd0, code_trim_de};
-            ADDR_CODES_TRIM_E: reg_rdata = {2'd0, code_trim_eo, 2'd0, code_trim_ee};
-            default:           reg_rdata = 16'd0;
+            ADDR_CTRL:         read_value = {13'd0, lms_freeze, sleep_bit, 1'b0};
+            ADDR_CTLE:         read_value = {12'd0, ctle};
+            ADDR_OVR_EN:       read_value = {9'd0, ovr_en};
+            ADDR_OVR_TAP:      read_value = {2'd0, ovr_h2, 2'd0, ovr_h1};
+            ADDR_OVR_DLEV:     read_value = {10'd0, ovr_dlev};
+            ADDR_OVR_TRIM_D:   read_value = {2'd0, ovr_trim_do, 2'd0, ovr_trim_de};
+            ADDR_OVR_TRIM_E:   read_value = {2'd0, ovr_trim_eo, 2'd0, ovr_trim_ee};
+            ADDR_POL:          read_value = {12'd0, pol};
+            ADDR_STEP:         read_value = {step_wake, step_cal, step_dlev, step_tap};
+            ADDR_T_COLD:       read_value = t_cold;
+            ADDR_T_BIAS:       read_value = t_bias;
+            ADDR_T_ADAPT:      read_value = t_adapt;
+            ADDR_T_WAKE:       read_value = t_wake;
+            ADDR_T_CAL:        read_value = t_cal;
+            ADDR_STATUS:       read_value = {4'd0, trained, data_valid, prbs_lock, timeout_seen,
+                                             slicer_fail, state};
+            ADDR_ERRCNT:       read_value = errcnt;
+            ADDR_CODES_TAP:    read_value = {2'd0, code_h2, 2'd0, code_h1};
+            ADDR_CODES_DLEV:   read_value = {4'd0, ctle, 2'd0, code_dlev};
+            ADDR_CODES_TRIM_D: read_value = {2'd0, code_trim_do, 2'd0, code_trim_de};
+            ADDR_CODES_TRIM_E: read_value = {2'd0, code_trim_eo, 2'd0, code_trim_ee};
+            default:           read_value = 16'd0;
         endcase
+
+    always_ff @(posedge wck or negedge wrst_n)
+        if (!wrst_n) reg_rdata <= '0;
+        else         reg_rdata <= read_value;
 
 endmodule
