@@ -18,9 +18,9 @@ constexpr int status_fail_shift = 4;
 constexpr int status_timeout_bit = 8;
 constexpr int pol_trim = 8;  // POL bit 3
 
-int state_of(const LogicPins& pins)
+int state_of(const Logic& logic)
 {
-    return pins.rdata & 0xf;
+    return logic.status() & 0xf;
 }
 
 bool ends(int state)
@@ -107,30 +107,36 @@ Calibration calibrate(const CalibrationSetup& setup)
     for (int i = 0; i < 16; ++i)
         word_clock();
 
-    // POL holds the trim's sign; the taps and dlev take no part here
-    logic.set_register_port(true, reg::pol, falling ? pol_trim : 0);
-    word_clock();
-    logic.set_register_port(false, reg::pol, 0);
-    const int pol = logic.pins().rdata & 0xf;
-    logic.set_register_port(false, reg::status, 0);
-    if (pol != (falling ? pol_trim : 0))
-        throw ModelError("POL reads back " + std::to_string(pol) + " after the write");
-
-    // the sequencer's own timers, and as long again as a bound
-    auto timer = [&](int address) {
+    // A read holds its address over one word clock, since reg_rdata is
+    // registered, and then gives the port back to STATUS.
+    auto read = [&](int address) {
         logic.set_register_port(false, address, 0);
+        word_clock();
+        if (logic.taken_address() != address)
+            throw ModelError("the read port did not take address " + std::to_string(address));
         const long value = logic.pins().rdata;
         logic.set_register_port(false, reg::status, 0);
         return value;
     };
-    const long bound = 2 * (64 * timer(reg::t_cold) + timer(reg::t_bias) + 64 * timer(reg::t_cal)) + 64;
 
+    // POL holds the trim's sign; the taps and dlev take no part here
+    logic.set_register_port(true, reg::pol, falling ? pol_trim : 0);
+    word_clock();
+    const long pol = read(reg::pol) & 0xf;
+    if (pol != (falling ? pol_trim : 0))
+        throw ModelError("POL reads back " + std::to_string(pol) + " after the write");
+
+    // the sequencer's own timers, and as long again as a bound
+    const long bound = 2 * (64 * read(reg::t_cold) + read(reg::t_bias) + 64 * read(reg::t_cal)) + 64;
+
+    // STATUS is back on the port from the next word clock
+    word_clock();
     long in_cal = 0;
     long elapsed = 0;
-    while (!ends(state_of(logic.pins()))) {
+    while (!ends(state_of(logic))) {
         if (elapsed++ > bound)
             throw ModelError("calibration did not end within " + std::to_string(bound) + " word clocks of reset");
-        if (state_of(logic.pins()) == static_cast<int>(State::cal))
+        if (state_of(logic) == static_cast<int>(State::cal))
             ++in_cal;
         word_clock();
     }
@@ -138,7 +144,7 @@ Calibration calibrate(const CalibrationSetup& setup)
     // codes reach the pins one word clock after the search ends
     for (int i = 0; i < 2; ++i)
         word_clock();
-    const int status = logic.pins().rdata;
+    const int status = logic.status();
     if (status & (1 << status_timeout_bit))
         throw ModelError("calibration timed out after " + std::to_string(in_cal) + " word clocks in CAL");
 
@@ -146,7 +152,7 @@ Calibration calibrate(const CalibrationSetup& setup)
     result.trim = logic.pins().codes.trim;
     for (std::size_t s = 0; s < 4; ++s)
         result.failed[s] = (status >> (status_fail_shift + static_cast<int>(s))) & 1;
-    result.cal_fail = state_of(logic.pins()) == static_cast<int>(State::cal_fail);
+    result.cal_fail = state_of(logic) == static_cast<int>(State::cal_fail);
     result.cal_word_clocks = in_cal;
     return result;
 }

@@ -94,13 +94,26 @@ void Link::write_register(int address, int value)
         throw ModelError("the word clock did not rise during a register write");
 }
 
-// reg_rdata is combinational from reg_addr.
+// The address is held until one rising edge of wck has taken it, since
+// reg_rdata is registered. ck4 stands still under reset, and the port then
+// reads 0 whatever the address.
 int Link::read_register(int address)
 {
+    if (reset_)
+        return pins_.rdata;
     logic_.set_register_port(false, address, 0);
-    const int value = logic_.pins().rdata;
+    refresh();
+    bool taken = false;
+    for (int period = 0; period < 4 && !taken; ++period) {
+        const bool before = pins_.wck;
+        run_word();
+        taken = !before && pins_.wck;
+    }
+    const int value = pins_.rdata;
     logic_.set_register_port(false, reg::status, 0);
     refresh();
+    if (!taken)
+        throw ModelError("the word clock did not rise during a register read");
     return value;
 }
 

@@ -44,7 +44,9 @@ public:
     bool run_until(const std::function<bool(const LogicPins&)>& done, double limit_us);
 
     const LogicPins& pins() const { return pins_; }
-    int state() const { return pins_.rdata & 0xf; }
+
+    // STATUS as the read port last gave it, one word clock behind the sequencer
+    int state() const { return logic_.status() & 0xf; }
 
     // q against the bits sent, over words in which data_valid was high
     void restart_check();

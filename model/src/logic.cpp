@@ -51,6 +51,10 @@ void Logic::set_reset(bool high)
 {
     model_->top.rst = high;
     model_->top.eval();
+    if (high) {
+        taken_ = -1;
+        status_ = 0;
+    }
 }
 
 void Logic::set_sleep(bool high)
@@ -73,8 +77,14 @@ void Logic::clock(const Word& word)
     auto& top = model_->top;
     top.q = word.q;
     top.e = word.e;
+    const bool before = top.wck;
     top.ck4 = 1;
     top.eval();
+    if (!before && top.wck) {
+        taken_ = top.reg_addr;
+        if (taken_ == reg::status)
+            status_ = top.reg_rdata;
+    }
     top.ck4 = 0;
     top.eval();
 }

@@ -57,9 +57,16 @@ public:
 
     LogicPins pins() const;
 
+    // reg_rdata is registered on wck, so it shows the address presented at
+    // the last rising edge, and 0 while the port is held in reset
+    int taken_address() const { return taken_; }
+    int status() const { return status_; }
+
 private:
     struct Model;
     std::unique_ptr<Model> model_;
+    int taken_ = -1;
+    int status_ = 0;
 };
 
 }  // namespace lrx

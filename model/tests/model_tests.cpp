@@ -3,6 +3,7 @@
 // =============================================================================
 #include "cases.hpp"
 #include "core.hpp"
+#include "link.hpp"
 #include "model_eye.hpp"
 #include "params.hpp"
 #include "pattern.hpp"
@@ -425,6 +426,34 @@ void test_train()
            "train exits non-zero when dlev sits at the end of its range");
 }
 
+// reg_rdata is registered on wck, so a read takes one word clock and the
+// polled state lags the sequencer by one
+void test_register_reads()
+{
+    const Params params = read_params(logic_cases + "/front_pol0.params");
+    Link link(params, trapezoid_pulse(params, 0.2, 10.0), LinkOptions{});
+    link.set_reset(true);
+    link.run_for(0.1);
+    expect(link.read_register(reg::t_cold) == 0, "read: the port reads 0 while reset is held");
+    link.set_reset(false);
+    link.run_for(16 * link.word_us());
+
+    const double before = link.now_us();
+    expect(link.read_register(reg::t_cold) == 1024, "read: T_COLD default through the registered port");
+    const double taken = link.now_us() - before;
+    expect(taken > 0.0 && taken <= 2.0 * link.word_us() + 1e-9, "read: taken on the next rising edge of wck");
+    link.write_register(reg::t_bias, 40);
+    expect(link.read_register(reg::t_bias) == 40, "read: T_BIAS after a write");
+    expect(link.state() == static_cast<int>(State::cold_wait), "read: state polled in the cold wait");
+
+    // pd falls on the edge that enters the bias wait, and STATUS shows it on the next
+    link.write_register(reg::t_cold, 1);
+    const bool woke = link.run_until([](const LogicPins& pins) { return !pins.pd; }, 1.0);
+    expect(woke && link.state() == static_cast<int>(State::cold_wait), "read: STATUS one word clock behind pd");
+    link.run_until([&](const LogicPins&) { return link.state() != static_cast<int>(State::cold_wait); }, 0.01);
+    expect(link.state() == static_cast<int>(State::bias_wait), "read: STATUS then in the bias wait");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -445,6 +474,7 @@ int main(int argc, char** argv)
         test_known_eyes();
         test_eye_command();
         test_parameter_files();
+        test_register_reads();
         test_train();
     } catch (const std::exception& error) {
         std::printf("FAIL  a test stopped: %s\n", error.what());

@@ -82,7 +82,7 @@ module reset_tb;
         if (pd !== 1'b1 || cal !== 1'b0 || data_valid !== 1'b0 || prbs_lock !== 1'b0 ||
             cal_fail !== 1'b0 || wck !== 1'b0 || ctle !== 4'd15 || h1 !== '0 || h2 !== '0 ||
             dlev !== '0 || trim_de !== '0 || trim_do !== '0 || trim_ee !== '0 ||
-            trim_eo !== '0 || word !== '0) begin
+            trim_eo !== '0 || word !== '0 || reg_rdata !== '0) begin
             wrong++;
             $display("wrong reset value %s at %0t ps", where, $time);
         end
@@ -96,6 +96,27 @@ module reset_tb;
         @(negedge wck);
         reg_we    = 1'b0;
         reg_addr  = 5'h10;
+    endtask
+
+    // The registered port still shows the previous address until the next
+    // rising edge of wck.
+    task automatic read_reg(input logic [4:0] addr, input logic [15:0] expected, input string where);
+        logic [15:0] shown;
+        @(negedge wck);
+        shown    = reg_rdata;
+        reg_addr = addr;
+        #1 check_known(where);
+        if (reg_rdata !== shown) begin
+            wrong++;
+            $display("read port changed before a clock edge %s at %0t ps", where, $time);
+        end
+        @(posedge wck);
+        #1 check_known(where);
+        if (reg_rdata !== expected) begin
+            wrong++;
+            $display("wrong read value %s at %0t ps: %h", where, $time, reg_rdata);
+        end
+        reg_addr = 5'h10;
     endtask
 
     task automatic run_checked(input int words);
@@ -126,6 +147,8 @@ module reset_tb;
         check_reset_values("after release with the clock still");
         running = 1'b1;
         run_checked(40);
+        read_reg(5'h01, 16'h000F, "reading CTLE after the first release");
+        read_reg(5'h10, 16'h0000, "reading STATUS in the cold wait");
 
         // into training with short timers
         write_reg(5'h09, 16'd1);
@@ -173,6 +196,7 @@ module reset_tb;
         rst = 1'b0;
         running = 1'b1;
         run_checked(100);
+        read_reg(5'h01, 16'h000F, "reading CTLE after the last release");
 
         $display("samples = %0d", samples);
         $display("wrong_reset_values = %0d", wrong);

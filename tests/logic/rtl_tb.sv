@@ -306,8 +306,12 @@ module rtl_tb;
         @(negedge wck);
     endtask
 
+    // reg_rdata is registered, so the value is taken after the rising edge of
+    // wck that sees the address.
     task automatic read_reg(input logic [4:0] addr, output logic [15:0] data);
+        @(negedge wck);
         reg_addr = addr;
+        @(posedge wck);
         #1 data  = reg_rdata;
         reg_addr = STATUS;
     endtask
