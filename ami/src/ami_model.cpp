@@ -254,10 +254,13 @@ void AmiModel::train_to_idle(const Pulse& pulse)
     rx.begin_cold_start(timing);
     while (!rx.cold_start_done())
         run_word();
+    const auto read = [&](int address) { return rx.read_register(address, run_word); };
     const double word_clock_us = 2.0 * rx.word_us();
-    const double bound = 2.0 * word_clock_us *
-                         (64.0 * rx.read_register(reg::t_cold) + rx.read_register(reg::t_bias) +
-                          64.0 * rx.read_register(reg::t_cal) + 64.0 * rx.read_register(reg::t_adapt));
+    const double cold = 64.0 * read(reg::t_cold);
+    const double bias = read(reg::t_bias);
+    const double cal = 64.0 * read(reg::t_cal);
+    const double adapt = 64.0 * read(reg::t_adapt);
+    const double bound = 2.0 * (cold + bias + cal + adapt) * word_clock_us;
     const double stop = rx.release_us() + bound;
 
     // data declared and then error-free
@@ -290,11 +293,11 @@ void AmiModel::get_wave(double* wave, long size, double* clock_times)
 {
     if (size < 0 || (size > 0 && !wave))
         throw ParameterError("GetWave was given no wave");
-    for (long i = 0; i < size; ++i) {
+    // A refused call must leave no sample queued, so all are checked first.
+    for (long i = 0; i < size; ++i)
         if (!std::isfinite(wave[i]))
             throw ParameterError("wave sample " + std::to_string(received_ + i) + " is not finite");
-        input_.push_back(wave[i]);
-    }
+    input_.insert(input_.end(), wave, wave + size);
     received_ += size;
 
     // in slices, so that a long call holds no more than a slice on the core's grid

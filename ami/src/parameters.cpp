@@ -104,6 +104,17 @@ private:
 // -----------------------------------------------------------------------------
 // Values
 // -----------------------------------------------------------------------------
+// An integer is written in digits, with a sign at most, so 1e0 and 1.0 are
+// refused although they name a whole number.
+bool is_integer(const std::string& token)
+{
+    const std::size_t first = !token.empty() && (token[0] == '+' || token[0] == '-') ? 1 : 0;
+    if (token.size() == first)
+        return false;
+    return std::all_of(token.begin() + static_cast<std::ptrdiff_t>(first), token.end(),
+                       [](unsigned char c) { return std::isdigit(c) != 0; });
+}
+
 bool parse_real(const std::string& token, double& value)
 {
     if (token.empty())
@@ -136,22 +147,21 @@ std::string checked_value(const ParameterSpec& spec, const Node& value)
         double number = 0.0;
         if (value.quoted || !parse_real(value.atom, number))
             throw ParameterError("parameter " + name + " value '" + value.atom + "' is not a number");
-        if (spec.kind == Kind::integer && number != std::floor(number))
+        if (spec.kind == Kind::integer && !is_integer(value.atom))
             throw ParameterError("parameter " + name + " value '" + value.atom + "' is not an integer");
         if (spec.highest > spec.lowest && (number < spec.lowest || number > spec.highest))
             throw ParameterError("parameter " + name + " value " + value.atom + " lies outside " +
                                  std::to_string(spec.lowest) + " to " + std::to_string(spec.highest));
         break;
     }
-    case Kind::boolean: {
-        std::string lower = value.atom;
-        std::transform(lower.begin(), lower.end(), lower.begin(), [](unsigned char c) { return std::tolower(c); });
-        if (value.quoted || (lower != "true" && lower != "false"))
+    case Kind::boolean:
+        if (value.quoted || (value.atom != "True" && value.atom != "False"))
             throw ParameterError("parameter " + name + " value '" + value.atom + "' is not True or False");
-        result = lower == "true" ? "1" : "0";
+        result = value.atom == "True" ? "1" : "0";
         break;
-    }
     case Kind::text:
+        if (!value.quoted)
+            throw ParameterError("parameter " + name + " value " + value.atom + " is not a quoted string");
         break;
     }
 
@@ -216,6 +226,10 @@ ParameterValues parse_parameters(const char* text)
     const Node root = Reader(source).document();
     if (root.items.empty() || root.items.front().list || root.items.front().atom.empty())
         throw ParameterError("the parameter string does not begin with a root name");
+    const Node& name = root.items.front();
+    if (name.quoted || name.atom != model_root())
+        throw ParameterError("the root name " + name.atom + " is not " + model_root() + " (at character " +
+                             std::to_string(name.at) + ")");
 
     ParameterValues values;
     for (std::size_t i = 1; i < root.items.size(); ++i) {

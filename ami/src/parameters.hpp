@@ -48,9 +48,10 @@ private:
     std::map<std::string, std::string> values_;
 };
 
-// Parses AMI_parameters_in, "(root (name value) ...)". Anything else, an
-// unknown or repeated name, or a value outside its type, range or list
-// raises ParameterError.
+// Parses AMI_parameters_in, "(root (name value) ...)". Anything else, a root
+// other than the model's, an unknown or repeated name, or a value outside its
+// type, range or list raises ParameterError. Strings must be quoted, Booleans
+// are True or False and integers are plain digits.
 ParameterValues parse_parameters(const char* text);
 
 // Quotes a string value for AMI_parameters_out.

@@ -88,17 +88,33 @@ void Receiver::set_sleep(bool high)
     trace();
 }
 
-int Receiver::read_register(int address)
+// The address is held until one rising edge of wck has taken it, since
+// reg_rdata is registered. ck4 stands still under reset, and the port then
+// reads 0 whatever the address.
+int Receiver::read_register(int address, const std::function<void()>& run_word)
 {
+    if (stage_ != Stage::idle && stage_ != Stage::running)
+        throw ModelError("register read during the cold start's own port sequence");
+    if (reset_)
+        return pins_.rdata;
     logic_.set_register_port(false, address, 0);
-    const int value = logic_.pins().rdata;
+    refresh();
+    bool taken = false;
+    for (int period = 0; period < 4 && !taken; ++period) {
+        const bool before = pins_.wck;
+        run_word();
+        taken = !before && pins_.wck;
+    }
+    const int value = pins_.rdata;
     logic_.set_register_port(false, reg::status, 0);
     refresh();
+    if (!taken)
+        throw ModelError("the word clock did not rise during a register read");
     return value;
 }
 
-// Reset is held, released, and POL written once both reset synchronisers
-// have let go, word for word as lrx::cold_start does it.
+// Reset is held, released, POL written once both reset synchronisers have
+// let go, and read back, word for word as lrx::cold_start does it.
 void Receiver::begin_cold_start(const BenchTiming& timing)
 {
     set_reset(true);
@@ -118,27 +134,36 @@ void Receiver::before_word()
         logic_.set_register_port(true, reg::pol, polarity_of(params_).register_value());
         refresh();
         stage_ = Stage::writing;
-        write_words_ = 0;
+        port_words_ = 0;
     }
-    if (stage_ == Stage::writing)
+    if (stage_ == Stage::writing || stage_ == Stage::reading)
         wck_before_ = pins_.wck;
 }
 
+// Write and read each hold the port until a rising edge of wck has taken it.
 void Receiver::after_word()
 {
-    if (stage_ != Stage::writing)
+    if (stage_ != Stage::writing && stage_ != Stage::reading)
         return;
-    ++write_words_;
-    if (!wck_before_ && pins_.wck) {
+    ++port_words_;
+    const bool taken = !wck_before_ && pins_.wck;
+
+    if (stage_ == Stage::writing && taken) {
+        logic_.set_register_port(false, reg::pol, 0);
+        refresh();
+        stage_ = Stage::reading;
+        port_words_ = 0;
+    } else if (stage_ == Stage::reading && taken) {
+        const int value = pins_.rdata;
         logic_.set_register_port(false, reg::status, 0);
         refresh();
         const int pol = polarity_of(params_).register_value();
-        if ((read_register(reg::pol) & 0xf) != pol)
-            throw ModelError("POL reads back " + std::to_string(read_register(reg::pol)) + " after writing " +
-                             std::to_string(pol));
+        if ((value & 0xf) != pol)
+            throw ModelError("POL reads back " + std::to_string(value) + " after writing " + std::to_string(pol));
         stage_ = Stage::running;
-    } else if (write_words_ >= 4) {
-        throw ModelError("the word clock did not rise during a register write");
+    } else if (port_words_ >= 4) {
+        throw ModelError(std::string("the word clock did not rise during a register ") +
+                         (stage_ == Stage::writing ? "write" : "read"));
     }
 }
 

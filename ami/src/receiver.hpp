@@ -12,6 +12,7 @@
 #include <cstdint>
 #include <deque>
 #include <fstream>
+#include <functional>
 #include <memory>
 #include <string>
 #include <vector>
@@ -52,10 +53,12 @@ public:
     void begin_cold_start(const BenchTiming& timing);
     bool cold_start_done() const { return stage_ == Stage::running; }
     double release_us() const { return release_us_; }
-    int read_register(int address);
+    // run_word steps one word with the pads supplied
+    int read_register(int address, const std::function<void()>& run_word);
 
     const LogicPins& pins() const { return pins_; }
-    int state() const { return pins_.rdata & 0xf; }
+    // STATUS as the read port last gave it, one word clock behind the sequencer
+    int state() const { return logic_.status() & 0xf; }
     std::int64_t words() const { return word_; }
     double word_us() const { return 8.0 * params_.ui_ps * 1e-6; }
     double now_us() const { return static_cast<double>(word_) * word_us(); }
@@ -76,7 +79,7 @@ public:
     void flush_trace();
 
 private:
-    enum class Stage { idle, reset, settle, writing, running };
+    enum class Stage { idle, reset, settle, writing, reading, running };
 
     struct WordRecord {
         std::int64_t word;
@@ -111,7 +114,7 @@ private:
 
     Stage stage_ = Stage::idle;
     std::int64_t stage_word_ = 0;
-    int write_words_ = 0;
+    int port_words_ = 0;
     bool wck_before_ = false;
     double release_us_ = -1.0;
 

@@ -52,6 +52,10 @@ BLOCKS = [4096]
 ODD_BLOCKS = [1000, 37, 4096, 1, 2500, 129]
 ONE_CALL = 1 << 40
 
+# a copy of this wake block with one sample not a number goes first
+SPOILT_BLOCK = 2
+SPOILT_SAMPLE = 5
+
 CODE_RANGES = {"h1": (-32, 31), "h2": (-32, 31), "dlev": (0, 63),
                "trim_de": (-32, 31), "trim_do": (-32, 31), "trim_ee": (-32, 31), "trim_eo": (-32, 31)}
 
@@ -192,7 +196,7 @@ class Run:
     pass
 
 
-def run_model(library, reserved, root, impulse, start, microseconds, blocks, trace):
+def run_model(library, reserved, root, impulse, start, microseconds, blocks, trace, spoilt=None):
     init = AMIModelInitializer({"root_name": root, "corner": CORNER, "start": start, "seed": SEED,
                                 "noise": True, "jitter": True, "trace_file": str(trace)},
                                info_params=reserved)
@@ -217,8 +221,14 @@ def run_model(library, reserved, root, impulse, start, microseconds, blocks, tra
     at = 0
     block = 0
     began = time.time()
+    run.refusal = None
     while at < len(wave):
         size = min(blocks[block % len(blocks)] * PER_UI, len(wave) - at)
+        if block == spoilt:
+            bad = wave[at:at + size].copy()
+            bad[SPOILT_SAMPLE] = np.nan
+            _, _, bad_params = model.getWave(bad, bits_per_call=size // PER_UI)
+            run.refusal = (at + SPOILT_SAMPLE, bad_params)
         block += 1
         chunk_out, chunk_clocks, chunk_params = model.getWave(wave[at:at + size], bits_per_call=size // PER_UI)
         if len(chunk_out) != size or len(chunk_params) != 1:
@@ -318,13 +328,26 @@ def check_run(tally, label, run, ready_us):
 
 
 def same_runs(tally, label, first, second):
-    tally.check(f"{label}_blocks_clock_times", first.clocks.shape == second.clocks.shape
+    tally.check(f"{label}_clock_times", first.clocks.shape == second.clocks.shape
                 and np.array_equal(first.clocks, second.clocks),
                 f"{len(first.clocks)} and {len(second.clocks)} clock times")
-    tally.check(f"{label}_blocks_codes", first.trace == second.trace and first.final == second.final,
+    tally.check(f"{label}_codes", first.trace == second.trace and first.final == second.final,
                 "traces and final AMI_parameters_out")
-    tally.check(f"{label}_blocks_wave", np.array_equal(first.output, second.output),
+    tally.check(f"{label}_wave", np.array_equal(first.output, second.output),
                 f"largest difference {np.max(np.abs(first.output - second.output)):.3g} V")
+
+
+# A refused block must leave nothing queued, so the clean block that follows
+# it gives the clean run's output exactly.
+def check_spoilt_block(tally, library, reserved, root, impulse, clean, work):
+    spoilt = run_model(library, reserved, root, impulse, "wake", WAKE_US, BLOCKS, work / "project_wake_spoilt.csv",
+                       spoilt=SPOILT_BLOCK)
+    sample, params = spoilt.refusal
+    outs = [parse_out(text) for text in params]
+    message = outs[0].get("error", "") if len(outs) == 1 else ""
+    tally.check("project_wake_nan_block_refused", f"sample {sample} is not finite" in message,
+                f"'{message}'" if message else f"{len(outs)} calls, no error")
+    same_runs(tally, "project_wake_nan_block", clean, spoilt)
 
 
 # ------------------------------------------------------------------------------
@@ -380,6 +403,10 @@ def check_refusals(tally, library, impulse):
         "given_twice": "(lithe_rx (seed 1) (seed 2))",
         "two_values": "(lithe_rx (seed 1 2))",
         "output_parameter": "(lithe_rx (latency_ps 0))",
+        "wrong_root": '(lithe_tx (corner "tt"))',
+        "unquoted_string": "(lithe_rx (corner tt))",
+        "boolean_lower_case": "(lithe_rx (noise true))",
+        "seed_exponent": "(lithe_rx (seed 1e0))",
     }
     for name, text in cases.items():
         status, message, handle = init(text)
@@ -512,8 +539,10 @@ def main():
                                                             ("wake", wake, WAKE_US, [ONE_CALL], "wake_one_call")]:
                     second = run_model(library, reserved, root, impulse, start, seconds, sizes,
                                        work / f"project_{label}_blocks.csv")
-                    same_runs(tally, f"project_{label}", first, second)
+                    same_runs(tally, f"project_{label}_blocks", first, second)
             tally.run("project_blocks", blocks)
+            tally.run("project_wake_nan_block",
+                      lambda: check_spoilt_block(tally, library, reserved, root, impulse, wake, work))
             tally.run("refusals", lambda: check_refusals(tally, library, impulse))
 
     tally.figure("load_test_seconds", time.time() - began)
