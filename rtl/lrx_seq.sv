@@ -63,7 +63,13 @@ module lrx_seq (
     // -------------------------------------------------------------------------
     // Transitions
     // -------------------------------------------------------------------------
+    // A restart in COLD_WAIT is ignored. The wait covers the bias and VCM
+    // start-up from power-up, and the training after it is fresh anyway, so
+    // restarting the wait would only delay the link.
+    logic       restart_taken;
     logic [3:0] next;
+
+    assign restart_taken = restart && state != COLD_WAIT;
 
     always_comb begin
         next = state;
@@ -83,7 +89,7 @@ module lrx_seq (
             CAL_FAIL:  ;
             default:                               next = COLD_WAIT;
         endcase
-        if (restart)
+        if (restart_taken)
             next = BIAS_WAIT;
     end
 
@@ -95,15 +101,17 @@ module lrx_seq (
             timeout_seen <= 1'b0;
         end else begin
             state <= next;
-            if (next != state || restart)
+            if (next != state || restart_taken)
                 count <= '0;
             else if (!expired)
                 count <= count + 22'd1;
-            if (restart)
+            if (restart_taken)
                 trained <= 1'b0;
             else if (next == DATA)
                 trained <= 1'b1;
-            if (state == CAL && next == CAL_FAIL && !cal_done)
+            if (restart_taken)
+                timeout_seen <= 1'b0;
+            else if (state == CAL && next == CAL_FAIL && !cal_done)
                 timeout_seen <= 1'b1;
         end
 

@@ -241,6 +241,21 @@ module lrx_top (
     );
 
     // -------------------------------------------------------------------------
+    // Trim overrides
+    // -------------------------------------------------------------------------
+    // The trim overrides are sampled as calibration starts and held until it
+    // ends. A slicer overridden in mid-search would otherwise keep the trim
+    // that the search is moving, walk to the end of its range and be flagged.
+    logic [3:0] trim_skip;
+    logic [3:0] trim_select;
+
+    always_ff @(posedge wck or negedge wrst_n)
+        if (!wrst_n)        trim_skip <= '0;
+        else if (cal_start) trim_skip <= ovr_en[6:3];
+
+    assign trim_select = (cal_next && !cal_start) ? trim_skip : ovr_en[6:3];
+
+    // -------------------------------------------------------------------------
     // Codes to the analog
     // -------------------------------------------------------------------------
     // Registered, with dlev at code 0 from the edge that sets cal. A tap DAC
@@ -269,10 +284,10 @@ module lrx_top (
             h1      <= cal_next ? {6{tap_dither}} : ovr_en[0] ? ovr_h1   : lms_h1;
             h2      <= cal_next ? {6{tap_dither}} : ovr_en[1] ? ovr_h2   : lms_h2;
             dlev    <= cal_next ? 6'd0 : ovr_en[2] ? ovr_dlev : lms_dlev;
-            trim_de <= ovr_en[3] ? ovr_trim_de : cal_trim_de;
-            trim_do <= ovr_en[4] ? ovr_trim_do : cal_trim_do;
-            trim_ee <= ovr_en[5] ? ovr_trim_ee : cal_trim_ee;
-            trim_eo <= ovr_en[6] ? ovr_trim_eo : cal_trim_eo;
+            trim_de <= trim_select[0] ? ovr_trim_de : cal_trim_de;
+            trim_do <= trim_select[1] ? ovr_trim_do : cal_trim_do;
+            trim_ee <= trim_select[2] ? ovr_trim_ee : cal_trim_ee;
+            trim_eo <= trim_select[3] ? ovr_trim_eo : cal_trim_eo;
         end
 
 endmodule

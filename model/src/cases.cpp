@@ -40,6 +40,8 @@ struct Case {
 
 using Figures = std::map<std::string, double>;
 
+constexpr int status_trained_bit = 11;
+
 // -----------------------------------------------------------------------------
 // Case files
 // -----------------------------------------------------------------------------
@@ -188,12 +190,12 @@ Figures run_cal_fail(const Params& params, const Pulse& pulse, const LinkOptions
     return figures;
 }
 
-// sleep or reset while training, then on to data
+// sleep, reset or restart while training, then on to data
 Figures run_interrupt(const Case& c, const Params& params, const Pulse& pulse, const LinkOptions& options)
 {
     const BenchTiming timing;
     Link link(params, pulse, options);
-    cold_start(link, params, timing);
+    const double release = cold_start(link, params, timing);
     const double bound = training_bound_us(link);
     const int target = state_number(c.interrupt_state);
     if (!link.run_until([&](const LogicPins&) { return link.state() == target; }, bound))
@@ -201,20 +203,33 @@ Figures run_interrupt(const Case& c, const Params& params, const Pulse& pulse, c
     link.run_for(c.interrupt_after_us);
 
     Figures figures;
-    figures["interrupted_in"] = link.state();
+    const int interrupted_in = link.state();
+    figures["interrupted_in"] = interrupted_in;
     double start = 0.0;
     if (c.interrupt == "sleep") {
         link.set_sleep(true);
-        link.run_until([](const LogicPins& pins) { return pins.pd; }, 1.0);
+        figures["idle_entered"] =
+            link.run_until([&](const LogicPins&) { return link.state() == static_cast<int>(State::idle); }, 1.0);
         link.run_for(timing.idle_us);
+        figures["trained_in_idle"] = (link.read_register(reg::status) >> status_trained_bit) & 1;
         link.set_sleep(false);
         start = link.now_us();
     } else if (c.interrupt == "reset") {
         start = cold_start(link, params, timing);
+    } else if (c.interrupt == "restart") {
+        link.write_register(reg::ctrl, 1);
+        start = link.now_us();
+        if (interrupted_in == static_cast<int>(State::cold_wait)) {
+            link.run_until([&](const LogicPins&) { return link.state() != static_cast<int>(State::cold_wait); },
+                           bound);
+            figures["cold_wait_us"] = link.now_us() - release;
+        }
     } else {
-        throw ModelError(c.name + ": interrupt is sleep or reset, not '" + c.interrupt + "'");
+        throw ModelError(c.name + ": interrupt is sleep, reset or restart, not '" + c.interrupt + "'");
     }
 
+    // the path from here to data
+    link.mark_states();
     const Settling settling = settle_data(link, start, bound, timing);
     put_codes(figures, link.pins().codes);
     figures["cal_fail"] = link.pins().cal_fail;
@@ -222,6 +237,8 @@ Figures run_interrupt(const Case& c, const Params& params, const Pulse& pulse, c
     figures["error_free"] = settling.error_free;
     figures["errors"] = static_cast<double>(settling.errors);
     figures["ready_us"] = settling.ready_us;
+    figures["cal_after"] = link.state_seen(State::cal);
+    figures["readapt_after"] = link.state_seen(State::readapt);
     return figures;
 }
 

@@ -54,6 +54,7 @@ double Link::now_us() const
 void Link::refresh()
 {
     pins_ = logic_.pins();
+    states_seen_ |= 1u << state();
 }
 
 // -----------------------------------------------------------------------------

@@ -48,6 +48,10 @@ public:
     // STATUS as the read port last gave it, one word clock behind the sequencer
     int state() const { return logic_.status() & 0xf; }
 
+    // states that STATUS has shown since the mark
+    void mark_states() { states_seen_ = 1u << state(); }
+    bool state_seen(State state) const { return (states_seen_ >> static_cast<int>(state)) & 1u; }
+
     // q against the bits sent, over words in which data_valid was high
     void restart_check();
     std::int64_t errors() const { return errors_; }
@@ -72,6 +76,7 @@ private:
     LogicPins pins_;
     bool reset_ = false;
     bool sleep_ = false;
+    unsigned states_seen_ = 0;
     std::int64_t word_ = 0;
     bool fed_ = false;
     std::vector<double> block_;

@@ -286,9 +286,9 @@ module rtl_tb;
 
     task automatic end_case(input string name);
         if (case_errors == 0) begin
-            $display("case %-16s pass", name);
+            $display("case %-22s pass", name);
         end else begin
-            $display("case %-16s FAIL (%0d)", name, case_errors);
+            $display("case %-22s FAIL (%0d)", name, case_errors);
             failures++;
         end
     endtask
@@ -341,8 +341,13 @@ module rtl_tb;
     logic lock_seen  = 1'b0;
     logic pd_low     = 1'b0;
 
+    int adapt_words   = 0;
+    int readapt_words = 0;
+
     // sampled mid-word, away from the edges that move them
     always @(negedge wck) begin
+        if (state_now() == ADAPT)   adapt_words++;
+        if (state_now() == READAPT) readapt_words++;
         if (data_valid) valid_seen = 1'b1;
         if (cal)        cal_seen   = 1'b1;
         if (!prbs_lock) lock_lost  = 1'b1;
@@ -613,6 +618,30 @@ module rtl_tb;
         expect_that(waited >= 0 && cal_seen, "wake runs calibration and adaptation again");
         end_case("sleep_untrained");
 
+        // sleep during adaptation, before anything was trained
+        begin_case();
+        write_reg(CTRL, 16'h0001);
+        wait_state(ADAPT, 64 * 64, waited);
+        expect_that(waited >= 0, "restart reaches adaptation");
+        run_words(20);
+        valid_seen = 1'b0;
+        sleep = 1'b1;
+        wait_state(IDLE, 6, waited);
+        expect_that(waited >= 0 && pd, "sleep during adaptation enters idle");
+        run_words(50);
+        read_reg(STATUS, value);
+        expect_that(value[3:0] == IDLE && !value[11], "idle with trained clear");
+        expect_that(!valid_seen, "no data declared around the sleep");
+        cal_seen      = 1'b0;
+        adapt_words   = 0;
+        readapt_words = 0;
+        sleep = 1'b0;
+        wait_state(DATA, 64 * 64, waited);
+        expect_that(waited >= 0 && cal_seen, "wake calibrates again");
+        expect_that(readapt_words == 0 && adapt_words >= 4 * 64 - 2,
+                    $sformatf("wake adapts for %0d words, readapts for %0d", adapt_words, readapt_words));
+        end_case("sleep_in_adapt");
+
         // a slicer always deciding 1 whatever its trim
         begin_case();
         stuck_one  = 4'b0001;
@@ -651,6 +680,34 @@ module rtl_tb;
         write_reg(T_CAL, 16'd64);
         end_case("cal_timeout");
 
+        // a restart clears the time-out flag
+        begin_case();
+        write_reg(CTRL, 16'h0001);
+        read_reg(STATUS, value);
+        expect_that(!value[8], "time-out flag cleared by the restart");
+        wait_state(DATA, 64 * 64, waited);
+        read_reg(STATUS, value);
+        expect_that(waited >= 0 && value[3:0] == DATA && !value[8] && value[7:4] == 0,
+                    "data after a good calibration, no time-out flagged");
+        end_case("timeout_cleared");
+
+        // a trim override written in mid-search
+        begin_case();
+        write_reg(OVR_TRIM_D, {2'd0, 6'd0, 2'd0, 6'd3});
+        write_reg(CTRL, 16'h0001);
+        wait_state(CAL, 100, waited);
+        run_words(5);
+        write_reg(OVR_EN, 16'h0008);
+        wait_state(ADAPT, 64 * 64, waited);
+        read_reg(STATUS, value);
+        expect_that(waited >= 0 && !cal_fail && value[7:4] == 0, "calibration passes, no slicer flagged");
+        expect_that(trim_de == 6'd3, "de override in force once calibration ends");
+        write_reg(OVR_EN, 16'h0000);
+        expect_that(distance(code_of(trim_de), 10) <= 2,
+                    $sformatf("trim_de %0d found under the override", code_of(trim_de)));
+        wait_state(DATA, 4 * 64 + 4, waited);
+        end_case("trim_override_in_cal");
+
         // trim polarity
         begin_case();
         write_reg(POL, 16'h0008);
@@ -672,6 +729,22 @@ module rtl_tb;
         expect_that(unit_miss == 0, $sformatf("%0d words with codes off the reference", unit_miss));
         expect_that(unit_moves > 0, "h1 reached its top code");
         end_case("lms_reference");
+
+        // a restart written during the cold wait
+        begin_case();
+        rst = 1'b1;
+        #5000;
+        rst = 1'b0;
+        model_pol = 1'b0;
+        held = words;
+        run_words(4);
+        write_reg(T_COLD, 16'd3);
+        run_words(40);
+        write_reg(CTRL, 16'h0001);
+        wait_state(BIAS_WAIT, 400, waited);
+        expect_that(waited >= 0 && words - held >= 3 * 64 && words - held <= 3 * 64 + 8,
+                    $sformatf("cold wait of %0d words with a restart in it", words - held));
+        end_case("restart_in_cold_wait");
 
         $display("failures = %0d", failures);
         $finish;
