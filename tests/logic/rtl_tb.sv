@@ -705,7 +705,6 @@ module rtl_tb;
         write_reg(OVR_EN, 16'h0000);
         expect_that(distance(code_of(trim_de), 10) <= 2,
                     $sformatf("trim_de %0d found under the override", code_of(trim_de)));
-        wait_state(DATA, 4 * 64 + 4, waited);
         end_case("trim_override_in_cal");
 
         // trim polarity
