@@ -87,7 +87,10 @@ transistors by the model bench and written to the POL register, never assumed.
 |                                     |      | slicer clocks     |                               |
 +-------------------------------------+------+-------------------+-------------------------------+
 
-The logic (``lrx_top``) has the pins listed below. The register port is synchronous to wck.
+The logic (``lrx_top``) has the pins listed below. The register port is synchronous to wck. A
+write is taken on the rising edge of wck that sees reg_we. reg_rdata is registered, so it shows the
+register addressed at the previous rising edge of wck, one word clock (1.28 ns) after the address
+is presented, and it reads 0 while reset is held.
 
 +--------------------------+-----------+---------------------------------------------------------+
 | Pin                      | Direction | Function                                                |
@@ -124,7 +127,8 @@ periods (81.92 ns), except t_bias, which counts single periods.
 +---------+--------------+--------------------------------------------------------+---------------+
 | Address | Name         | Fields                                                 | Default       |
 +=========+==============+========================================================+===============+
-| 0x00    | CTRL         | [0] restart (self-clearing), [1] sleep, [2] LMS freeze | 0             |
+| 0x00    | CTRL         | [0] restart (self-clearing, ignored in the cold wait), | 0             |
+|         |              | [1] sleep, [2] LMS freeze                              |               |
 +---------+--------------+--------------------------------------------------------+---------------+
 | 0x01    | CTLE         | [3:0] CTLE code                                        | 15            |
 +---------+--------------+--------------------------------------------------------+---------------+
@@ -154,8 +158,9 @@ periods (81.92 ns), except t_bias, which counts single periods.
 +---------+--------------+--------------------------------------------------------+---------------+
 | 0x0D    | T_CAL        | calibration time-out                                   | 512           |
 +---------+--------------+--------------------------------------------------------+---------------+
-| 0x10    | STATUS       | [3:0] state, [7:4] cal_fail per slicer, [8] time-out,  | read only     |
-|         |              | [9] prbs_lock, [10] data_valid, [11] trained           |               |
+| 0x10    | STATUS       | [3:0] state, [7:4] cal_fail per slicer, [8] time-out   | read only     |
+|         |              | (cleared by a restart), [9] prbs_lock, [10]            |               |
+|         |              | data_valid, [11] trained                               |               |
 +---------+--------------+--------------------------------------------------------+---------------+
 | 0x11    | ERRCNT       | PRBS7 errors, cleared by a write                       | read only     |
 +---------+--------------+--------------------------------------------------------+---------------+
@@ -170,6 +175,13 @@ periods (81.92 ns), except t_bias, which counts single periods.
 
 The sequencer's states, as STATUS reads them, are 0 cold wait, 1 bias wait, 2 calibration,
 3 adaptation, 4 data, 5 idle, 6 readaptation after a wake and 7 calibration failed.
+
+A restart written during the cold wait is ignored, so the cold-start wait always runs its whole
+T_COLD from the reset release. Any other restart clears trained and the time-out flag and starts a
+new calibration. The trim overrides (OVR_EN [6:3]) in force when calibration starts are held until
+it ends, and an override written during calibration takes effect once it ends. A sleep during
+calibration or adaptation enters idle at once, and since trained is then still clear, the wake
+calibrates and adapts in full rather than re-adapting.
 
 .. part model
 8 Link model and IBIS-AMI model

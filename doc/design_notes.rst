@@ -699,6 +699,41 @@ saw pd after the edge that lowered it, while Icarus saw it before. The
 monitors now sample on the falling word clock, away from every edge that moves
 them, and the bench passes in both simulators.
 
+11.6 Restart during the cold wait
+---------------------------------
+
+The sequencer took a restart in every state, so a restart written in COLD_WAIT went straight to
+BIAS_WAIT, and calibration started at word 88 instead of after the 65,536-word wait, on a bias
+and VCM that had not settled. A restart is now ignored in COLD_WAIT. The training after the wait
+is a fresh one in any case, so restarting the wait would only delay the link.
+
+11.7 Time-out flag kept after a good restart
+--------------------------------------------
+
+``timeout_seen`` was set by a calibration time-out and cleared only by reset, so STATUS kept
+showing a time-out after a later good calibration. A restart that the sequencer takes now clears
+it.
+
+11.8 Trim override during calibration
+-------------------------------------
+
+Calibration read its skip mask from OVR_EN once at its start, while the trim mux to the analog
+followed OVR_EN live. An override written in mid-search froze the trim of a slicer still being
+searched, so the search walked to the end of its range and flagged a false failure. The trim
+overrides' select is now sampled with the calibration's start and held until calibration ends, so
+a write during calibration takes effect when it ends and no host write is lost.
+
+11.9 Register reads after the read port was registered
+------------------------------------------------------
+
+Once reg_rdata was registered on wck, the model still took it in the same evaluation as the
+address and so read the previously addressed register. The POL read-back failed, three of the
+model's four test programs failed and the logic bench's training cases could not run. Every read
+now holds its address over one rising edge of wck, and the state that the model polls is STATUS
+as the port last showed it, one word clock late. The cold-start and wake figures of the model on
+the logic bench's synthetic front ends did not move, because the sequencer's timers run from the
+reset release whatever the host reads.
+
 12 Link model and its block runs
 ================================
 
@@ -1062,6 +1097,31 @@ The load test first compared GetWave's final codes with the codes that ``lrxmode
 which are taken at the end of its data check. Sign-sign adaptation dithers by one code in data
 mode, so the two differed by one without any fault. The test now reads GetWave's codes from its
 trace at the end of the same data check.
+
+14.6 The library read the registered read port as combinational
+----------------------------------------------------------------
+
+Once reg_rdata was registered on wck, the library's reads returned what the port had taken at the
+previous rising edge: the POL read-back, the four timers behind its training bound and the state
+that it polled from STATUS. With the timers read as 0, the wake's training bound ended at the
+reset release, and the wake on both channels of the load test gave no clock times in 10 us. Every
+read now holds its address until a rising edge of wck has taken it and then sets the port back to
+STATUS, and the POL read-back is a step of its own after the write, as in the model. The polled
+state is STATUS as the port last showed it, one word clock late.
+
+14.7 A refused GetWave block left part of itself queued
+-------------------------------------------------------
+
+Samples were checked and queued one at a time, so a block refused for a NaN at sample 5 kept
+samples 0 to 4, and every later output was shifted against a clean run (by up to 0.12 V in the
+load test's wake on the project's channel). Every sample is now checked before any is queued.
+
+14.8 The parameter parser took values that it should refuse
+-----------------------------------------------------------
+
+A wrong root name, an unquoted string, ``(noise true)`` and ``(seed 1e0)`` were all accepted. The
+root must now be ``lithe_rx``, a string must be quoted, a Boolean must be exactly True or False
+and an integer must be plain digits, and each refusal gives a message.
 
 15 Logic flow
 =============
