@@ -67,6 +67,8 @@ derate_of() {
 setup_slack=""
 hold_slack=""
 derate_pct=""
+unclocked=0
+unconstrained=0
 for corner in slow fast; do
     key=$(echo "$corner" | tr a-z A-Z)_LIB_FILES
     libs=$(cd "$work" && "${orfs[@]}" -s "print-$key" | sed -n "s/^$key: //p")
@@ -81,12 +83,18 @@ for corner in slow fast; do
     derate=$(derate_of "$out.sdc")
     antennas=$(value antenna_violations "$out.txt")
     cells=$(value cells "$out.txt")
-    [[ $antennas =~ ^[0-9]+$ ]] || fail "antenna count '$antennas' in $out.txt is not a number"
+    corner_unclocked=$(value unclocked_registers "$out.txt")
+    corner_unconstrained=$(value unconstrained_endpoints "$out.txt")
+    for count in "$antennas" "$corner_unclocked" "$corner_unconstrained"; do
+        [[ $count =~ ^[0-9]+$ ]] || fail "count '$count' in $out.txt is not a number"
+    done
     echo "setup_slack_${corner}_ns = $setup"
     echo "hold_slack_${corner}_ns = $hold"
     setup_slack=$(calc "${setup_slack:-$setup} < $setup ? ${setup_slack:-$setup} : $setup")
     hold_slack=$(calc "${hold_slack:-$hold} < $hold ? ${hold_slack:-$hold} : $hold")
     derate_pct=$(calc "${derate_pct:-$derate} < $derate ? ${derate_pct:-$derate} : $derate")
+    if (( corner_unclocked > unclocked )); then unclocked=$corner_unclocked; fi
+    if (( corner_unconstrained > unconstrained )); then unconstrained=$corner_unconstrained; fi
 done
 
 # ------------------------------------------------------------------------------
@@ -107,6 +115,8 @@ derate_pct = $derate_pct
 routing_violations = $drc_violations
 antenna_violations = $antennas
 violations = $(( drc_violations + antennas ))
+unclocked_registers = $unclocked
+unconstrained_endpoints = $unconstrained
 cells = $cells
 wall_s = $(( SECONDS - start ))
 cpu_s = $cpu_s

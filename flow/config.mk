@@ -13,6 +13,10 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(LRX_FLOW)/constraint.sdc
 export ASAP7_USE_VT       = SLVT
 
+# The kit's adder map builds counts from HAxp5, which the don't-use list keeps
+# repair from sizing, so adders are left to ordinary cells.
+export ADDER_MAP_FILE     =
+
 # the stages after synthesis no longer see SDC_FILE
 export LRX_SDC            = $(SDC_FILE)
 
@@ -31,6 +35,11 @@ export CORE_UTILIZATION   = 40
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.60
+
+# A free site on each side of every cell gives the router room on M2, where
+# three quarters of the first routing pass's violations were.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Timing-driven global placement aborts in OpenSTA (RequiredCmp::requiredsSave
 # under rsz::Rebuffer) on this design, so placement is wirelength-driven.
@@ -51,3 +60,15 @@ export SETUP_SLACK_MARGIN      = 0
 export TNS_END_PERCENT         = 5
 export SKIP_LAST_GASP          = 1
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# ------------------------------------------------------------------------------
+# Routing and reports
+# ------------------------------------------------------------------------------
+# Global routing runs the pin access search first, so detailed routing reuses
+# its access points instead of searching again. The other arguments are the
+# flow's own defaults.
+export DETAILED_ROUTE_ARGS     = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
+# The stage reports of the flow are not read by the bench, which times the
+# routed design itself.
+export SKIP_REPORT_METRICS     = 1

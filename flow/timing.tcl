@@ -20,6 +20,28 @@ set_propagated_clock [all_clocks]
 set sta_recovery_removal_checks_enabled 1
 
 # ------------------------------------------------------------------------------
+# Clocks of the SDC
+# ------------------------------------------------------------------------------
+# The SDC creates some clocks only where their pins exist, so every clock that
+# its text names must be defined in the timer.
+set sdc_file [open $::env(LRX_SDC)]
+set sdc_text [read $sdc_file]
+close $sdc_file
+
+set sdc_clocks {}
+foreach {match name} [regexp -all -inline {create(?:_generated)?_clock\s[^\n]*?-name\s+(\S+)} $sdc_text] {
+    lappend sdc_clocks $name
+}
+if {![llength $sdc_clocks]} { error "timing.tcl: the SDC names no clock" }
+foreach name $sdc_clocks {
+    if {![llength [get_clocks -quiet $name]]} { error "timing.tcl: clock $name of the SDC is not defined" }
+}
+
+# A generated clock whose source no clock reaches would be timed as ideal.
+set unreached [sta::check_timing_cmd 0 0 0 0 0 0 1]
+if {[llength $unreached]} { error "timing.tcl: [join [lindex $unreached 0] { }]" }
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 # OpenSTA gives slack in seconds, whatever the SDC's unit.
@@ -27,6 +49,21 @@ proc slack_ns {side} {
     set slack [sta::worst_slack_cmd $side]
     if {abs($slack) > 1e-6} { error "timing.tcl: no $side path was timed" }
     return [format %.4f [expr {$slack * 1e9}]]
+}
+
+# Registers without a clock and endpoints without a check, counted from the
+# timer's own lists. A message that does not state its count fails.
+proc untimed {kind} {
+    set flags [dict create no_clock {0 0 0 1 0 0 0} unconstrained {0 0 0 0 1 0 0}]
+    set found [sta::check_timing_cmd {*}[dict get $flags $kind]]
+    if {![llength $found]} { return 0 }
+    if {[llength $found] != 1} { error "timing.tcl: [llength $found] $kind reports from the timer, not one" }
+    set objects [lrange [lindex $found 0] 1 end]
+    set message [lindex $found 0 0]
+    if {![regexp {There (?:is|are) (\d+) } $message -> stated] || $stated != [llength $objects]} {
+        error "timing.tcl: no count in the timer's '$message'"
+    }
+    return $stated
 }
 
 # logic cells, without taps, fillers and decaps
@@ -38,11 +75,14 @@ foreach inst [[ord::get_db_block] getInsts] {
 set out [open $::env(LRX_OUT) w]
 puts $out "setup_slack_ns = [slack_ns max]"
 puts $out "hold_slack_ns = [slack_ns min]"
+puts $out "unclocked_registers = [untimed no_clock]"
+puts $out "unconstrained_endpoints = [untimed unconstrained]"
 puts $out "cells = $logic_cells"
 puts $out "antenna_violations = [check_antennas]"
 close $out
 
 write_sdc -no_timestamp [file rootname $::env(LRX_OUT)].sdc
+check_setup -verbose -unconstrained_endpoints -no_clock
 report_checks -path_delay max -group_path_count 5 -digits 2
 report_checks -path_delay min -group_path_count 5 -digits 2
 report_check_types -max_slew -max_capacitance -violators

@@ -3,7 +3,8 @@
 # ==============================================================================
 # The divider's output feeds the word clock registers, the 8:16 stage's
 # enables and the wck pin. Only the register clock pins move behind wck_root,
-# which the SDC's generated clock starts from. The buffer is not held, because
+# which the SDC's generated clock starts from. The wck pin follows once the
+# tree is built (post_cts.tcl). The buffer is not held, because
 # a held pin stops repair_design from buffering the divider's net, and
 # remove_buffers leaves a generated clock's source alone.
 set divider_net [get_nets -quiet wck]
