@@ -576,7 +576,7 @@ sampling shift, so each pass closes only half the remaining gap. The lane allows
 =======
 
 10.1 Unterminated bias output
-----------------------------
+-----------------------------
 
 The behavioural bias drove ib_dac, which has no user yet, from an ideal current source, and the
 operating point failed on a singular matrix. The stand-in ends that output in a resistor. The
@@ -999,7 +999,7 @@ rx_slicer, remain untried: a 200-bit ff run of the whole slice with 0.6 fF of th
 operating point (the start weakness of 13.18).
 
 13.18 Doubled wire loads: the lane's operating point at ff and the offset bench's clock at ss
---------------------------------------------------------------------------------------------
+---------------------------------------------------------------------------------------------
 
 In the wire report of commit 86e6d97, two runs with wire = 2 did not complete. The whole slice
 found no operating point at ff ("Transient op failed, timestep too small", trouble at the bias
@@ -1171,8 +1171,8 @@ Unbounded setup repair on the paths from the word registers into calibration ran
 minutes without closing them. Setup repair after the tree is capped at 100 iterations, and hold is
 repaired on its own, so that a setup miss left over does not stop it.
 
-15.7 Setup missed on the logic's word path and register read (open)
---------------------------------------------------------------------
+15.7 Setup missed on the logic's word path and register read
+-------------------------------------------------------------
 
 The routed logic misses setup by 0.36 ns at the slow corner and 0.09 ns at the fast one (flow
 bench runs on the tree of commit f5d50e3 with the flow added). The word is completed on the ck4
@@ -1193,3 +1193,66 @@ still miss and the transistor lanes at tt and ss would have needed new runs with
 Both changes are to be made together: the registered word, and a read port whose data is
 registered on wck one period after the address, with the model's and the bench's reads moved to
 that period.
+
+The cause was found later in the flow's adder map (15.8), and the read port is now registered.
+
+15.8 The adder map's half adders could not be sized
+----------------------------------------------------
+
+The kit's adder map builds counters and adders from HAxp5 half adders, which match the flow's own
+don't-use list, so repair could never upsize calibration's 16-bit count, and the word registers
+missed by 655 ps into calibration on the synthesised netlist at the slow corner. The design's
+config now leaves ``ADDER_MAP_FILE`` empty, so the adders are built from ordinary cells, and
+reg_rdata is registered on wck. The routed logic meets setup by +0.1015 and +0.1102 ns and hold by
++0.0273 and +0.0143 ns at the slow and fast corners (flow bench run on commit eccf481).
+
+15.9 The forwarded word clock led the registers by the tree
+-----------------------------------------------------------
+
+The host's budgets counted from the mean arrival at the registers, while the wck port, taken from
+the divider's net, switched about 160 ps before the word registers at the slow corner. Timed from
+a generated clock on the port, hold repair then put 1,301 buffers on the host inputs. Once the
+tree is built, ``post_cts.tcl`` moves the port onto the leaf net of the wck tree nearest to it and
+removes the port's output buffer, so the port switches within about 2 ps of that leaf's registers,
+and the routed run needed 28 hold buffers.
+
+15.10 A generated clock on a port took one corner's latency in the repair session
+---------------------------------------------------------------------------------
+
+With both corners loaded, as in the flow's own repair, OpenSTA gave the port's generated clock the
+slow corner's latency at the fast corner too (449.6 ps), and hold repair stopped with RSZ-0060 at
+1,336 buffers chasing misses of about -180 ps that do not exist. In a two-corner session the SDC
+counts the host ports from a register clock pin on the port's leaf net (``-reference_pin``), while
+the bench's timing runs, one corner each, use the generated clock ``wck_pin``.
+
+15.11 The word registers' hold multicycle left out stopped the flow
+-------------------------------------------------------------------
+
+Without the hold multicycle of the word registers, hold repair met 262 endpoints at up to -266 ps
+and stopped with RSZ-0060 after 1,329 buffers at the clock-tree stage. A flow that stops catches
+nothing, so the planted flow fault takes the adder map back instead (section 4 of the README).
+
+15.12 The synchronised inputs counted as unconstrained
+------------------------------------------------------
+
+OpenSTA counts an endpoint that is reached only under ``set_max_delay`` from an input with no input
+delay as unconstrained. ``rst`` and ``sleep`` now carry an input delay of 0 on ck4, with the 640 ps
+bound in place of the clock check, and the wck port carries a 640 ps bound.
+
+15.13 Setup repair after the tree took only the worst endpoints
+---------------------------------------------------------------
+
+Setup repair after the tree worked on the worst 5 % of failing endpoints (``TNS_END_PERCENT``), so
+it repaired one of eight failing word outputs and left -24 ps. ``post_cts.tcl`` raises the share
+to every failing endpoint for that repair only.
+
+15.14 Flow run time (open)
+--------------------------
+
+The flow bench costs 3,002.5 CPU s a run (1,839 s of wall time on two threads, flow bench run on
+commit eccf481) against 900, and its planted fault runs it again. Detailed routing takes 2,483 s,
+and its first three passes cost 809, 898 and 389 CPU s whatever the number of violations left.
+Cell padding cut the pin access search before global routing from about 250 to 45 CPU s, and
+detailed routing now reuses its result. A utilisation of 50 % (3,115.9 CPU s), one tie cell for
+every set pin and a utilisation of 55 % (both stopped after a first routing pass no faster than
+before) did not help. The attempts are listed in section 7 of the flow's README.

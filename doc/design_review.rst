@@ -374,3 +374,220 @@ gm/ID tables and the netlists) puts the whole path's sigma at the slicer input a
 trim's reach, so the trim covers about three sigma (L1, pending). The one flagged slicer at ff is
 the case that the 4.5 sigma rule guards against. The row still holds there, since no slicer at ff
 is left more than 3.39 mV off after trim, the flagged one included.
+
+6 Findings of the review of the trained slice
+==============================================
+
+The slice as trained by its own logic was read as netlists, logic, flow scripts, model and
+measurement code, and rerun in parts. The table lists the findings T1 to T14 with their cover.
+Findings whose fix is not built yet name the key under which the pending list holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At CTLE code 15 the summer's pulse at tt has h1 +5.3 mV against h0 91.9 mV,
+       so the logic trains h1 to -2 and the direct h1 loop, the slice's hardest
+       timing path, never carries a useful weight on transistors.
+     - serious
+     - Open. The CTLE's register default is to be chosen from a sweep of codes on
+       the model so that the DFE takes the first post-cursor, with the ss lane
+       running at a trained h1 of at least 8 codes.
+     - Not yet covered (pending ``dfe-h1-at-work``).
+   * - T2
+     - The summer flattens near +-108 mV out at tt while the code-15 pulse reaches
+       106 mV at its input, and on a lossier channel sign-sign LMS settles h1 at 0
+       where the best eye lies at +4 to +6 (54.6 against 65.1 mV).
+     - serious
+     - Open. The summer's 1 dB compression point is to lie above the largest
+       sampled level plus abs(h1) and abs(h2), or the adaptation is to take a target
+       that does not read compression as ISI.
+     - Not yet covered (pending ``summer-compression-margin`` and
+       ``logic-compression-case``).
+   * - T3
+     - ``eye_1e12_mv`` is read from a noise-free fold of 1024 PRBS7 bits. On a
+       lossier channel it gave 58.5 mV where 100,000 random bits leave at most
+       33.7 mV before jitter.
+     - serious
+     - Open. A statistical eye from the summer's pulse response at the trained
+       codes, checked against a long random run of the model.
+     - Not yet covered (pending ``statistical-eye``).
+   * - T4
+     - ``worst()`` returns the lower eye with its own width, so heights 48 and
+       31 mV with widths 0.42 and 0.61 UI give 0.61 UI, and the width row at ss
+       can pass while one eye is narrower than 0.40 UI.
+     - serious
+     - Open. The lowest height and the narrowest width are to be taken separately.
+     - Not yet covered (pending ``worst-of-two-width``).
+   * - T5
+     - Model agreement compares the worse eyes only. At ff the even summer reads
+       +24.9 % while the row passes on the odd one.
+     - serious
+     - Open. The figure is to become the larger of the two summers' errors.
+     - The lane prints ``eye_model_error_even_pct`` and
+       ``eye_model_error_odd_pct`` today. The row's figure is not changed yet
+       (pending ``model-agreement-each-summer`` and ``model-front-end-form``).
+   * - T6
+     - The CTLE's output common mode is 565 mV at ss and 651 mV at ff against
+       0.46 to 0.50 V, so the PGA's conducting input device has 5 mV to triode at
+       ff and the injection PMOS is in triode at ss. The tail rows at 80 mV pass a
+       tail in triode.
+     - serious
+     - Open. The CTLE's output common mode is to be brought into the window at
+       ss, with rows of VDS less vdssat for every tail, the PGA pair and the
+       injection devices at ss and ff.
+     - Not yet covered (pending ``frontend-saturation-rows``).
+   * - T7
+     - One slicer of 128 at ff ended calibration flagged failed, and
+       ``trimmed_mv`` still counted it as trimmed.
+     - serious
+     - Open. ``cal_failures`` is to become a row at 0 at every corner, and a
+       flagged slicer is to count as failing the offset row. The trim's reach
+       (L1) mends the cause.
+     - The offset bench prints ``cal_failures`` today with no row (pending
+       ``cal-failures-row`` and ``slicer-trim-reach``).
+   * - T8
+     - At ss with fast passives the eye read 57.9 against 60 mVppd, and at ff
+       with slow passives the model bench exited, but both misses stood under
+       plan keys.
+     - moderate
+     - Open. The crossed runs are to be repeated on the current design and each
+       miss listed as the specification's row at that crossing.
+     - Not yet covered (pending ``crossed-eye-height``, ``crossed-trim-reach`` and
+       ``crossed-rows``).
+   * - T9
+     - The flow's adder map built calibration's 16-bit count from HAxp5 half
+       adders, which repair may not size, and the register read was combinational
+       from reg_addr to reg_rdata: the routed logic missed setup by 0.36 ns at the
+       slow corner.
+     - serious
+     - The design's flow config gives no adder map, and reg_rdata is registered on
+       wck, with the model, the logic bench, the AMI library and the datasheet's
+       register port reading one word later (design notes 11.9, 14.6 and 15.8).
+     - The flow bench's rows ``flow_setup_slack``, ``flow_hold_slack``,
+       ``flow_derate`` and ``flow_violations`` (+0.1015 / +0.1102 ns setup and
+       +0.0273 / +0.0143 ns hold at the slow and fast corners, no violation, in
+       the flow bench run on commit eccf481), and the planted fault
+       ``tests/faults/flow_adder_map.patch`` (T12).
+   * - T10
+     - With the word clock's root buffer missing, 479 register pins were unclocked
+       and 562 endpoints unconstrained, and the slack still read clean.
+     - serious
+     - ``flow/timing.tcl`` fails when a clock that the SDC defines is missing or a
+       generated clock is reached by no clock, and counts unclocked registers and
+       unconstrained endpoints from the timer's own lists. The SDC fails over a
+       built tree without ``wck_root``.
+     - The rows ``flow_unclocked_registers`` and ``flow_unconstrained_endpoints``
+       (0 and 0 in the flow bench run on eccf481). During the work an SDC without
+       the forwarded clock made the timing script fail, and an SDC with the host
+       output delays removed counted 83 unconstrained endpoints while its slack
+       read clean. The misspelt pre-synthesis hook itself was not run.
+   * - T11
+     - The host's port budgets counted from the mean register arrival, 70 to
+       115 ps after the wck pin switched at the slow corner.
+     - moderate
+     - A generated clock ``wck_pin`` on the forwarded wck port, which is moved
+       onto a leaf of the wck tree once the tree is built, and the host budgets
+       counted from it (design notes 15.9 and 15.10).
+     - The flow bench's setup and hold rows, timed one corner at a time with the
+       generated clock (flow bench run on eccf481).
+   * - T12
+     - The planted post-clock-tree slip missed hold by 6 to 7 ps on six endpoints,
+       which moves with placement.
+     - moderate
+     - The planted fault takes the kit's adder map back (the design's config no
+       longer empties ``ADDER_MAP_FILE``). The word registers' hold multicycle left
+       out was tried first and stopped the flow in hold repair, which catches
+       nothing (design note 15.11).
+     - ``tests/faults/flow_adder_map.patch``, caught by ``flow_setup_slack``: the
+       flow runs to its end and misses setup by 0.329 ns at the slow corner on 46
+       endpoints, 40 of them by more than 50 ps (flow bench run on a patched copy
+       of eccf481).
+   * - T13
+     - With ADAPT ignoring sleep, or with ``trained`` set on entering ADAPT, every
+       case of the logic bench passed, because the sleep case checked only the
+       final codes. A restart written in COLD_WAIT started calibration at word 88
+       against 65,536, the time-out bit stayed set after a good restart, and a trim
+       override written during CAL flagged a false failure.
+     - serious
+     - Restart is ignored in COLD_WAIT, a restart that the sequencer takes clears
+       the time-out bit, and the trim overrides' select is sampled with the
+       calibration's start and held until it ends (design notes 11.6 to 11.8). The
+       sleep cases check that idle was entered with trained clear and that the wake
+       calibrates and adapts in full with no readaptation.
+     - Logic bench cases ``sleep_in_adapt`` (RTL and model),
+       ``restart_in_cold_wait`` (RTL and model), ``timeout_cleared`` and
+       ``trim_override_in_cal`` (RTL). Each fails on the mutant that it guards in
+       ``tests/mutants/`` (run outside CI by ``tests/mutants/run.sh`` on commit
+       800a909): ``adapt_ignores_sleep`` and ``trained_on_adapt`` fail
+       sleep_in_adapt in RTL and model, ``restart_in_cold_wait`` fails its case
+       in RTL and model (the model's cold wait reads 1.02 against 83.89 us),
+       ``timeout_kept`` fails timeout_cleared and ``trim_override_live`` fails
+       trim_override_in_cal, with no mutant escaping and no case failing on the
+       unpatched tree.
+   * - T14
+     - The clean-clone CI runs took 52 to 84 minutes on 8 cores (about 313 CPU
+       minutes), and one run beside other simulations ended SIGNOFF FAIL when the
+       model bench ran past its 20-minute limit.
+     - serious
+     - Open, apart from the flow's share (T9 above). Each bench is to print its CPU
+       time and finish within a third of its limit, with the whole run under 200
+       CPU minutes and 45 minutes of wall time.
+     - The README records the wall and CPU time of each clean-clone CI run
+       (pending ``lane-cpu``, ``model-bench-cpu`` and ``offset-bench-cpu``).
+
+7 Findings of the review of the repair plan
+===========================================
+
+The repair plan with T1 to T14 folded in was read by arithmetic only. The table lists the
+findings P1 to P5. They shape fixes of T1, T2, T6, T7 and T14 that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - 31 steps a side must cover 4.5 sigma of about 11.7 mV, so the step must lie
+       between 1.70 and 2.00 mV at every corner (1.18:1), where a resistor
+       reference spreads about 1.35:1.
+     - serious
+     - Open. The trim's reference is to track the slicer pair's gm, or the path's
+       sigma is to fall.
+     - Not yet covered (pending ``slicer-trim-reach``).
+   * - P2
+     - A resistive CTLE load cannot hold one output window at both ss and ff.
+     - moderate
+     - Open. The window is to hold at ss, and the saturation rows judge ff.
+     - Not yet covered (pending ``frontend-saturation-rows``).
+   * - P3
+     - The main pair compresses on its own swing before the taps subtract, so the
+       sampled level alone hides the main pair's swing.
+     - moderate
+     - Open. The 1 dB point is to be compared with the sampled level plus abs(h1)
+       and abs(h2).
+     - Not yet covered (pending ``summer-compression-margin``).
+   * - P4
+     - A fourth whole-slice transient needs about 1.25 CPU s a bit to fit 200 CPU
+       minutes.
+     - moderate
+     - Open. The DFE's lane case is preferably the ss lane at a new CTLE default.
+     - Not yet covered (pending ``dfe-h1-at-work`` and ``lane-cpu``).
+   * - P5
+     - Codes kept through a restart would put h1 on the summers while the slicers
+       are trimmed.
+     - none
+     - Already handled: the logic forces both taps to codes 0 and -1 in alternate
+       words whenever cal is set, whatever the overrides.
+     - The RTL case ``cold_start`` of the logic bench checks that both taps
+       alternate between 0 and -1 while cal is set.
