@@ -26,18 +26,17 @@ each corner, and the transistor lane takes the codes that the logic found on the
 
 ## 1 Status and results
 
-The lane carries PRBS7 from the bench transmitter through the pads, the project's channel and
-every block of the data path as transistors, at tt, ss and ff, with mismatch on (one fixed seed,
-25 mV/sqrt(fins) on every device), junction area and perimeter on every device, and the codes and
+The lane carries PRBS7 from the bench transmitter through the pads, the project's channel and every
+block of the data path as transistors, at tt, ss and ff, with mismatch on (one fixed seed, 25
+mV/sqrt(fins) on every device), junction area and perimeter on every device, and the codes and
 sampling instant that the logic and the model found at the same corner on the same mismatch. An
 offset bench over 32 seeds trims the slicers through the logic's calibration and measures them
-after trim at every corner. The logic goes through the kit's stock OpenROAD flow for asap7,
-which routes it without a violation and meets hold, while setup misses by 0.36 ns at the slow
-corner (section 6). The IBIS-AMI model (`ami/`) runs the same model core and logic from GetWave
-on the waveform that a simulator hands it, and the datasheet (`doc/datasheet.rst`) is generated
-from the CI run.
+after trim at every corner. The logic goes through the kit's stock OpenROAD flow for asap7, which
+routes it without a violation and meets setup and hold at the slow and fast corners. The IBIS-AMI
+model (`ami/`) runs the same model core and logic from GetWave on the waveform that a simulator
+hands it, and the datasheet (`doc/datasheet.rst`) is generated from the CI run.
 
-The figures below come from the clean-clone CI run of commit 1e53233 (`signoff run
+The figures below come from the clean-clone CI run of commit c9d8224 (`signoff run
 signoff/lane.toml` inside `.ci/run`, on 8 cores), unless a row names another run. No analog
 layout is drawn on ASAP7, so every transistor figure is from the schematic, and the flow's
 figures are from the routed logic.
@@ -52,8 +51,8 @@ figures are from the routed logic.
 | The same for each summer, even / odd | tt / ss / ff | -3.2 / -1.3, -7.5 / -8.2, **+24.9** / +14.3 % | none (the even summer at ff is pending, model-front-end-form) | lane, model and schematic |
 | Energy per bit, sum of blocks | tt | 0.288 pJ/bit | at most 0.8 (0.5 stretch) | lane, schematic |
 | Energy per bit, sum of blocks | ss / ff | 0.241 / 0.353 pJ/bit | none | lane, schematic |
-| Whole-slice transient CPU time | tt / ss / ff | 3.0 / 2.8 / 3.1 s a bit | about 1 (plan) | lane, CI run |
-| Offset at the slicer input after trim, worst of 32 seeds and 4 slicers | tt / ss / ff | 6.01 / 2.68 / 3.39 mV | at most 10 | offset bench, schematic |
+| Whole-slice transient CPU time | tt / ss / ff | 4.2 / 3.8 / 4.4 s a bit | about 1 (plan) | lane, CI run |
+| Offset at the slicer input after trim, worst of 32 seeds and 4 slicers | tt / ss / ff | 6.01 / 2.68 / 3.39 mV, with one slicer of 128 flagged failed at ff and still counted (pending cal-failures-row) | at most 10 | offset bench, schematic |
 | Offset before trim, worst | tt / ss / ff | 37.6 / 32.3 / 41.5 mV | none (printed) | offset bench, schematic |
 | Data mode less cal mode at the slicer input, sigma | tt / ss / ff | 0.88 / 0.59 / 1.00 mV | none | offset bench, schematic |
 | Wake from idle with held codes to error-free data | tt / ss / ff | 1.40 / 1.40 / 1.40 µs | at most 5 | model bench, model |
@@ -67,8 +66,10 @@ figures are from the routed logic.
 | Summer output (slicer input) common mode | tt / ss / ff | 473 / 460 / 488 mV | 450 to 500 (plan) | slicer block runs, schematic |
 | Slicer clock to output at 10 mVppd | tt / ss / ff | 32.7 / 44.7 / 24.6 ps | at most 35 (plan) | slicer block runs, schematic |
 | Logic bench failures, unknown outputs after reset | none | 0 and 0 | 0 and 0 | logic, RTL and model |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | none | **-0.360** and +0.014 ns | at least 0 | flow, routed logic |
-| Routing and antenna violations, logic cells | none | 0, 5325 | 0 | flow, routed logic |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | none | +0.1015 and +0.0143 ns | at least 0 | flow, routed logic |
+| Routing and antenna violations, logic cells | none | 0, 6276 | 0 | flow, routed logic |
+| Unclocked registers and unconstrained endpoints, worse of slow and fast | none | 0 and 0 | 0 and 0 | flow, routed logic |
+| Flow CPU time and wall time on 2 threads | none | 2,918 CPU s, 1,795 s | 900 CPU s (plan) | flow, CI run |
 
 The trained codes at each corner are listed below (model bench, model, seed 1 of the mismatch).
 The CTLE stays at its register default, code 15.
@@ -87,17 +88,29 @@ sinks and the three times larger slicers with their always-on trim branches.
 The clean-clone CI runs of commits bb430ec and 7ce5bd8 failed the model agreement row at ff
 (33.0 % against 20) until the model took each summer's own DC transfer and the data slicers' kick
 on the summer nodes, both from block runs (design note 13.17), and the run of 28f2a77 lost the
-wake fault at ff to a kick deck's operating point (design note 13.21). The clean-clone CI run of
-commit 1e53233 (empty HOME, a copy of the shared folder beside it, 8 cores, 71 minutes and 313
-CPU minutes) ended `SIGNOFF OPEN` with exit 0. The spec group passed 32 of its 33 items, and the
-one left, the flow's setup slack, is pending. All four planted faults were caught, the flow's by
-its hold row at -0.0066 ns, a thin miss. The transistor lanes gave the same figures as in the run
-of cf3645f, since the model trained the same codes and sampling instants. The datasheet's tables
+wake fault at ff to a kick deck's operating point (design note 13.21). The run of 1e53233 ended
+`SIGNOFF OPEN` with the flow's setup row pending.
+
+The clean-clone CI run of commit c9d8224 (empty HOME, a copy of the shared folder beside it, 8
+cores and nothing else running) ended `SIGNOFF PASS` with exit 0. It took 5,778 s of wall time
+(96 minutes) and 409.5 CPU minutes (24,142 s user and 430 s system, every child process), of
+which the spec group took 3,777 s and the faults 1,679 s. The flow bench cost 2,918 CPU s (1,795 s
+of wall time) and its fault 2,618 CPU s (1,573 s), and the fault group waits for the spec group,
+so the two flow runs lie on the run's longest path. The spec group passed its 35 items and the
+faults group its four. The logic bench caught the calibration fault (two failures), the model's
+wake row read 20 us against 5 at every corner under the VCM fault, the peaking row at ss caught
+the CTLE switch fault, and the flow's setup row read -0.329 ns at the slow corner under the adder
+map fault, with the flow run to its end. The transistor lanes gave the same figures as in the run
+of 1e53233, since the model trained the same codes and sampling instants. The datasheet's tables
 and the plots of `doc/` were generated from this run.
 
-No release run has been made. `signoff/pending` still holds the flow's setup row and figures of
-the plan that are not met, and only the trim's reach among them has three recorded attempts, so no
-release can be cut yet.
+The wall time of 96 minutes lies under CI's 120-minute cut on this machine but well over the
+specification's aim of 30 minutes, and a slower machine may not finish inside the cut. The
+lane's, the model bench's, the offset bench's and the flow's CPU time stand in the pending list.
+
+No release run has been made. `signoff/pending` holds figures of the plan that are not met and
+parts of the review of the trained slice that are not built yet, and only the trim's reach and
+the flow's CPU time among them have three recorded attempts, so no release can be cut yet.
 
 Every margin with single and doubled wire loads is in `doc/wire_loads.rst` (`make
 wire-report`), the block benches at the crossed corners with the lane at the worst of them in
@@ -153,8 +166,8 @@ it as `REPORT_RUN_NAME`. The IBIS-AMI library and its load test alone:
     make ami-test       # build/ami/lithe_rx_x86_amd64.so, figures in build/ami/load_test.txt
 
 The front-end block runs also drive PRBS7 at the pads with cal set and print what reaches the
-summers (`cal_feedthrough_mvpp`: 1.07, 0.65 and 1.06 mVpp at tt, ss and ff, model bench runs on
-the tree of commit d14db90, not yet in a CI run).
+summers (`cal_feedthrough_mvpp`: 1.07, 0.65 and 1.06 mVpp at tt, ss and ff in the CI run of
+section 1, against the project's own row of 2 mVpp).
 
 `benches/sensitivity_lane.sh LANE_RUN OUT` runs the whole transistor slice at the model's
 sensitivity swing with the codes that the model trains there, from a lane bench's run folder.
@@ -203,15 +216,22 @@ a time. `model/README.rst` gives its equations, parameters and commands.
 | rl | deck, `.ac` | `return_loss_db`, worst from 10 MHz to 6.25 GHz |
 | dcsweep | deck, DC | each block's smallest tail VDS and the PGA loads' smallest share with ±240 mV at the pads |
 | clock | deck, transient | ck4_out edges while pd is high, slicer clock edges while pd is high, runt pulses |
-| flow | command, no corners | the logic through the kit's stock OpenROAD flow for asap7 (`flow/`), timed after routing at the slow and fast corners with a 5 % derate: `setup_slack_ns`, `hold_slack_ns`, `derate_pct`, routing and antenna `violations`, `cells` |
+| flow | command, no corners | the logic through the kit's stock OpenROAD flow for asap7 (`flow/`), timed after routing at the slow and fast corners with a 5 % derate: `setup_slack_ns`, `hold_slack_ns`, `derate_pct`, routing and antenna `violations`, `unclocked_registers`, `unconstrained_endpoints`, `cells`, `cpu_s` |
 
 Four planted faults run with the sign-off: calibration that flags no failure at the trim's end
 (`tests/faults/cal_no_flag.patch`, caught by the logic bench), VCM pulled down in power-down
 (`tests/faults/vcm_pd_pulldown.patch`, caught by the model's wake row), the CTLE ladder's
 switch gates taken from the complement code bus (`tests/faults/ctle_switch.patch`, caught by the
-peaking row at ss), and the flow's post-clock-tree hook exported under a misspelt name, so that
-timing is never repaired over the built tree (`tests/faults/flow_no_post_cts_repair.patch`,
-caught by the flow's hold row).
+peaking row at ss), and the flow's config without its empty adder map, so that synthesis builds
+the logic's counters from half adders that repair may not size
+(`tests/faults/flow_adder_map.patch`, caught by the flow's setup row).
+
+Five mutants of the logic (`tests/mutants/`) guard the sequencing cases of the logic bench: sleep
+ignored in adaptation, trained set on entering adaptation, a restart taken in the cold wait, the
+time-out flag kept through a restart, and trim overrides followed live during calibration.
+`tests/mutants/run.sh` applies each to a copy and runs the logic bench's RTL and model cases,
+outside CI. On commit 800a909 every mutant failed the cases that it guards and the unpatched tree
+failed none.
 
 ## 5 Layout of the repository
 
@@ -224,7 +244,7 @@ caught by the flow's hold row).
 | `ami/` | the IBIS-AMI model: .ibs and .ami from pyibis-ami, the library around the model, its parameters per corner |
 | `benches/` | the model and lane scripts, block runs, decks, and the bench transmitter and channel |
 | `meas/` | C++ measurement code (eye, pulse and FIR fits, bit check, energy) and its tests |
-| `tests/` | the channel check, the logic's checks, planted faults and the test inputs |
+| `tests/` | the channel check, the logic's checks, planted faults, the logic's mutants and the test inputs |
 | `tables/` | sizing tables swept from the kit's models, with their generator (`make tables`), and the offset sigma at the slicer input from them (`tables/offset_sigma.py`) |
 | `sim/behavioural/` | behavioural stand-ins used only while closing the lane |
 | `doc/` | datasheet and its generator, design review record, design notes, plots |
@@ -232,14 +252,19 @@ caught by the flow's hold row).
 
 ## 6 Open items
 
-`signoff/pending` lists every item not met with its reason. The flow's setup slack misses by
-0.36 ns at the slow corner: calibration's count and compare get half a word period from the word
-registers of the 8:16 stage, and once the word is registered on the word clock the combinational
-register read becomes the worst path (design note 15.7). The word register and a registered read
-port are to be made together. The plan's figures not met are the CPU time of the lane, the model
-bench, the offset bench and the flow; the model's front-end form against a PRBS7 transient of the
-chain; the trim's reach, which covers about three sigma of the path's offset rather than 4.5, and
-its largest step at a carry; the slicer's clock-to-output time at ss; the crossings at ff with
-slow passives, where the trim falls short of the lane's own ee slicer, and at ss with fast
-passives, where the lane's eye falls under 60 mV; the two runs with doubled wire loads that did
-not complete; and the summers' tail mismatch (design note 13.20).
+`signoff/pending` lists every item not met with its reason, and every row or part that is not
+built yet. Every row of the specification is met in the CI run of section 1. The plan's figures
+not met are the CPU time of the lane, the model bench, the offset bench and the flow (3,002.5 CPU s
+a run against 900, with three attempts in design note 15.14); the model's front-end form against
+a PRBS7 transient of the chain; the trim's reach, which covers about three sigma of the path's
+offset rather than 4.5, and its largest step at a carry; the slicer's clock-to-output time at ss;
+the crossings at ff with slow passives, where the trim falls short of the lane's own ee slicer,
+and at ss with fast passives, where the lane's eye falls under 60 mV; the two runs with doubled
+wire loads that did not complete; and the summers' tail mismatch (design note 13.20).
+
+The review of the trained slice (section 6 of the design review record) left fixes that are not
+built yet and stand in the pending list: the DFE at work on the project's channel with a CTLE
+default chosen for it, the summer's compression margin and the logic bench's case on a
+compressing front end, saturation rows for the front end, model agreement on each summer, a row
+for the offset bench's calibration failures, a statistical eye at 1e-12, the narrower width taken
+as the worst of two eyes, and the crossings' misses as rows.
