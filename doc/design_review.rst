@@ -473,7 +473,8 @@ Findings whose fix is not built yet name the key under which the pending list ho
      - The flow bench's rows ``flow_setup_slack``, ``flow_hold_slack``,
        ``flow_derate`` and ``flow_violations`` (+0.1015 / +0.1102 ns setup and
        +0.0273 / +0.0143 ns hold at the slow and fast corners, no violation, in
-       the flow bench run on commit eccf481), and the planted fault
+       the flow bench run on commit eccf481 and again in the clean-clone CI run
+       of commit c9d8224), and the planted fault
        ``tests/faults/flow_adder_map.patch`` (T12).
    * - T10
      - With the word clock's root buffer missing, 479 register pins were unclocked
@@ -508,7 +509,8 @@ Findings whose fix is not built yet name the key under which the pending list ho
      - ``tests/faults/flow_adder_map.patch``, caught by ``flow_setup_slack``: the
        flow runs to its end and misses setup by 0.329 ns at the slow corner on 46
        endpoints, 40 of them by more than 50 ps (flow bench run on a patched copy
-       of eccf481).
+       of eccf481). The clean-clone CI run of commit c9d8224 gave the same
+       -0.329 ns under this fault.
    * - T13
      - With ADAPT ignoring sleep, or with ``trained`` set on entering ADAPT, every
        case of the logic bench passed, because the sleep case checked only the
