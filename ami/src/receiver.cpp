@@ -99,12 +99,7 @@ int Receiver::read_register(int address, const std::function<void()>& run_word)
         return pins_.rdata;
     logic_.set_register_port(false, address, 0);
     refresh();
-    bool taken = false;
-    for (int period = 0; period < 4 && !taken; ++period) {
-        const bool before = pins_.wck;
-        run_word();
-        taken = !before && pins_.wck;
-    }
+    const bool taken = run_to_wck_rise(pins_, run_word);
     const int value = pins_.rdata;
     logic_.set_register_port(false, reg::status, 0);
     refresh();

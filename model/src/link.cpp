@@ -83,12 +83,7 @@ void Link::write_register(int address, int value)
         throw ModelError("register write while reset is held");
     logic_.set_register_port(true, address, value);
     refresh();
-    bool taken = false;
-    for (int period = 0; period < 4 && !taken; ++period) {
-        const bool before = pins_.wck;
-        run_word();
-        taken = !before && pins_.wck;
-    }
+    const bool taken = run_to_wck_rise(pins_, [this] { run_word(); });
     logic_.set_register_port(false, reg::status, 0);
     refresh();
     if (!taken)
@@ -104,12 +99,7 @@ int Link::read_register(int address)
         return pins_.rdata;
     logic_.set_register_port(false, address, 0);
     refresh();
-    bool taken = false;
-    for (int period = 0; period < 4 && !taken; ++period) {
-        const bool before = pins_.wck;
-        run_word();
-        taken = !before && pins_.wck;
-    }
+    const bool taken = run_to_wck_rise(pins_, [this] { run_word(); });
     const int value = pins_.rdata;
     logic_.set_register_port(false, reg::status, 0);
     refresh();

@@ -23,6 +23,17 @@ const char* state_name(int state)
     return state >= 0 && state < 8 ? names[state] : "UNKNOWN";
 }
 
+bool run_to_wck_rise(const LogicPins& pins, const std::function<void()>& run_word)
+{
+    for (int period = 0; period < 4; ++period) {
+        const bool before = pins.wck;
+        run_word();
+        if (!before && pins.wck)
+            return true;
+    }
+    return false;
+}
+
 struct Logic::Model {
     VerilatedContext context;
     Vlrx_top top{&context};

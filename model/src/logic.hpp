@@ -6,6 +6,7 @@
 #include "core.hpp"
 
 #include <cstdint>
+#include <functional>
 #include <memory>
 
 namespace lrx {
@@ -40,6 +41,10 @@ struct LogicPins {
     std::uint16_t word = 0;
     std::uint16_t rdata = 0;
 };
+
+// Runs words until one rising edge of wck, at most four, so that a register
+// port held by the caller is taken; false if wck never rose.
+bool run_to_wck_rise(const LogicPins& pins, const std::function<void()>& run_word);
 
 class Logic {
 public:
