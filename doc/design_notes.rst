@@ -1256,3 +1256,17 @@ Cell padding cut the pin access search before global routing from about 250 to 4
 detailed routing now reuses its result. A utilisation of 50 % (3,115.9 CPU s), one tie cell for
 every set pin and a utilisation of 55 % (both stopped after a first routing pass no faster than
 before) did not help. The attempts are listed in section 7 of the flow's README.
+
+16 Continuous integration
+=========================
+
+16.1 The model bench at 19 of its 20 minutes
+--------------------------------------------
+
+In the clean-clone CI run of commit c9d8224 the model bench at tt took 1,141 s of wall time
+against its limit of 20 minutes, for about 13 CPU minutes of block runs and training, because it
+started beside the three lanes, the flow and the three offset benches with four ngspice runs
+each, about 21 processes on 8 cores. The lanes took 55 to 63 minutes against 80 and the flow
+30 minutes against 45. The offset bench, which ended after about 10 of its 40 minutes, now lowers
+its own priority (``renice``), so that its runs take the cores that the model and lane benches
+leave. The offset bench alone at tt was rerun with it, and the whole CI run was not repeated.

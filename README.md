@@ -105,7 +105,13 @@ of 1e53233, since the model trained the same codes and sampling instants. The da
 and the plots of `doc/` were generated from this run.
 
 The wall time of 96 minutes lies under CI's 120-minute cut on this machine but well over the
-specification's aim of 30 minutes, and a slower machine may not finish inside the cut. The
+specification's aim of 30 minutes, and a slower machine may not finish inside the cut. In that
+run the model bench at tt took 19 of its 20 minutes, the lane at ff 63 of its 80 and the flow 30
+of its 45. The offset bench has since lowered its own priority so that the model and lane benches
+take the cores first (design note 16.1). That change and a shared helper for the model's register
+port (behaviour unchanged) came after the run. The offset bench at tt, the model bench at tt, the
+logic bench, the model's tests and the AMI load test were rerun with them, and the whole CI run was
+not repeated. The
 lane's, the model bench's, the offset bench's and the flow's CPU time stand in the pending list.
 
 No release run has been made. `signoff/pending` holds figures of the plan that are not met and
