@@ -110,15 +110,30 @@ codes="$LRX_H1,$LRX_H2,$LRX_DLEV,$LRX_TRIM_DE,$LRX_TRIM_DO,$LRX_TRIM_EE,$LRX_TRI
 lane_eye=$(value eye_height_mv slice.txt); model_eye=$(value eye_height_mv model_eye.txt)
 awk -v l="$lane_eye" 'BEGIN { exit !(l > 0) }' || fail "the transistor eye is closed ($lane_eye mV), no agreement can be judged"
 
+# each summer's model eye against its own transistor eye, and the larger error
+error_even=$(calc "100 * ($(value eye_height_even_mv model_eye.txt) - $(value eye_height_even_mv slice.txt)) / $(value eye_height_even_mv slice.txt)")
+error_odd=$(calc "100 * ($(value eye_height_odd_mv model_eye.txt) - $(value eye_height_odd_mv slice.txt)) / $(value eye_height_odd_mv slice.txt)")
+error_worst=$(awk -v a="$error_even" -v b="$error_odd" 'BEGIN { a = (a < 0) ? -a : a; b = (b < 0) ? -b : b; print (a > b) ? a : b }')
+
+# the h1 loop: the other phase's decision, then the h1 pair and summer to 90 %
+decision=$(value decision_ps slicer.txt); settle=$(value tap_settle_90_ps frontend.txt)
+h1_loop=$(calc "$decision + $settle")
+h1_mv=$(calc "$LRX_H1 * $(value tap1_mv_per_code frontend.txt)")
+
 cat slice.txt offset_after_trim.txt
 cat <<FIGURES
 eye_model_height_mv = $model_eye
 eye_model_width_ui = $(value eye_width_ui model_eye.txt)
-eye_model_error_pct = $(calc "100 * ($model_eye - $lane_eye) / $lane_eye" | awk '{ print ($1 < 0) ? -$1 : $1 }')
-eye_model_error_even_pct = $(calc "100 * ($(value eye_height_even_mv model_eye.txt) - $(value eye_height_even_mv slice.txt)) / $(value eye_height_even_mv slice.txt)")
-eye_model_error_odd_pct = $(calc "100 * ($(value eye_height_odd_mv model_eye.txt) - $(value eye_height_odd_mv slice.txt)) / $(value eye_height_odd_mv slice.txt)")
+eye_model_error_pct = $error_worst
+eye_model_error_even_pct = $error_even
+eye_model_error_odd_pct = $error_odd
+eye_model_error_worse_eyes_pct = $(calc "100 * ($model_eye - $lane_eye) / $lane_eye")
 ctle_code = $ctle_code
 h1_code = $LRX_H1
+h1_code_abs = ${LRX_H1#-}
+h1_mv = $h1_mv
+h1_loop_ps = $h1_loop
+ui_ps = 80
 h2_code = $LRX_H2
 dlev_code = $LRX_DLEV
 trim_de = $LRX_TRIM_DE
