@@ -13,24 +13,24 @@
 .nodeset v(m)=0 v(s)={vdd}
 
 * master
-Npass_mn   m      clk_b  d      vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,1),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ 1 fin, about 2 FO4 clock to q at ss, 10.8 ps FO4 ss table
-Npass_mp   m      clk    d      vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,2),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ as Npass_mn
+Npass_mn   m      clk_b  d      vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,1),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ 1-fin pass gates, about 2 FO4 clock to q at ss, 10.8 ps FO4 ss table
+Npass_mp   m      clk    d      vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,2),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
 Ninv_mp    mb     m      vdd    vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,3),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ FO2 into the slave pass gate
-Ninv_mn    mb     m      vss    vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,4),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ as Ninv_mp
-Nkeep_mpa  mkeep_p mb    vdd    vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,5),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ keeper, off while the pass gate drives, so minimum
-Nkeep_mpe  m      clk_b  mkeep_p vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,6),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ as Nkeep_mpa
-Nkeep_mne  m      clk    mkeep_n vss nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,7),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ as Nkeep_mpa
-Nkeep_mna  mkeep_n mb    vss    vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,8),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ as Nkeep_mpa
+Ninv_mn    mb     m      vss    vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,4),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
+Nkeep_mpa  mkeep_p mb    vdd    vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,5),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ keepers, off while the pass gate drives, so minimum
+Nkeep_mpe  m      clk_b  mkeep_p vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,6),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
+Nkeep_mne  m      clk    mkeep_n vss nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,7),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
+Nkeep_mna  mkeep_n mb    vss    vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,8),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
 
 * slave
-Npass_sn   s      clk    mb     vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,9),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}  $ as Npass_mn
-Npass_sp   s      clk_b  mb     vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,10),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ as Npass_mn
+Npass_sn   s      clk    mb     vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,9),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
+Npass_sp   s      clk_b  mb     vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,10),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
 Ninv_sp    q      s      vdd    vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,11),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ FO3 into the next flop and the keeper
-Ninv_sn    q      s      vss    vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,12),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ as Ninv_sp
-Nkeep_pa   keep_p q      vdd    vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,13),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ keeper, off while the pass gate drives, so minimum
-Nkeep_pe   s      clk    keep_p vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,14),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ as Nkeep_pa
-Nkeep_ne   s      clk_b  keep_n vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,15),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ as Nkeep_pa
-Nkeep_na   keep_n q      vss    vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,16),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ as Nkeep_pa
+Ninv_sn    q      s      vss    vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,12),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
+Nkeep_pa   keep_p q      vdd    vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,13),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
+Nkeep_pe   s      clk    keep_p vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,14),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
+Nkeep_ne   s      clk_b  keep_n vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,15),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
+Nkeep_na   keep_n q      vss    vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,16),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
 
 Cw_m       m      vss {0.15f*cscale*wire}
 Cw_mb      mb     vss {0.15f*cscale*wire}
@@ -49,26 +49,26 @@ Cw_mkeep_n mkeep_n vss {0.15f*cscale*wire}
 * local clocks
 * Each clock and its complement are made here from one input, so the flops
 * stay static when pd holds ck_e and ck_o both low.
-Nce_inv1_p  ce_b   ck_e   vdd  vdd  pmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,1),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}  $ FO2 into 6 fins, 8.1 ps FO4 tt table
-Nce_inv1_n  ce_b   ck_e   vss  vss  nmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,2),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}  $ as Nce_inv1_p
+Nce_inv1_p  ce_b   ck_e   vdd  vdd  pmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,1),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}  $ FO1.5 into 6 fins, 8.1 ps FO4 tt table
+Nce_inv1_n  ce_b   ck_e   vss  vss  nmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,2),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
 Nce_inv2_p  ce     ce_b   vdd  vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,3),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}  $ FO2 into 4 fins of one flop
-Nce_inv2_n  ce     ce_b   vss  vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,4),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}  $ as Nce_inv2_p
-Nco_inv1_p  co_b   ck_o   vdd  vdd  pmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,5),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}  $ as Nce_inv1_p, so ck_e and ck_o see one load
-Nco_inv1_n  co_b   ck_o   vss  vss  nmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,6),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}  $ as Nce_inv1_p
-Nco_inv2_p  co     co_b   vdd  vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,7),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}  $ as Nce_inv2_p
-Nco_inv2_n  co     co_b   vss  vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,8),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}  $ as Nce_inv2_p
+Nce_inv2_n  ce     ce_b   vss  vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,4),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
+Nco_inv1_p  co_b   ck_o   vdd  vdd  pmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,5),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}  $ same load on ck_o as on ck_e
+Nco_inv1_n  co_b   ck_o   vss  vss  nmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,6),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Nco_inv2_p  co     co_b   vdd  vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,7),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
+Nco_inv2_n  co     co_b   vss  vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,8),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
 Nc2_dly1_p  c2_d1  ck2    vdd  vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,9),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}  $ delay stage, FO1 into 2 fins
-Nc2_dly1_n  c2_d1  ck2    vss  vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,10),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ as Nc2_dly1_p
+Nc2_dly1_n  c2_d1  ck2    vss  vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,10),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
 Nc2_dly2_p  c2_d2  c2_d1  vdd  vdd  pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,11),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ delay stage, FO2.5 into 5 fins
-Nc2_dly2_n  c2_d2  c2_d1  vss  vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,12),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ as Nc2_dly2_p
-Nc2_inv1_p  c2_b   c2_d2  vdd  vdd  pmos_lvt l=20n nfin=3 delvtrand={dvt(lrxkey(mkey,13),3)} asej={junc(3,0)} adej={junc(3,0)} psej={junc(3,1)} pdej={junc(3,1)} $ FO6 into 29 fins, its slow edge is part of the c2 delay
-Nc2_inv1_n  c2_b   c2_d2  vss  vss  nmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,14),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)} $ as Nc2_inv1_p
-Nc2_inv2_p  c2     c2_b   vdd  vdd  pmos_lvt l=20n nfin=3 delvtrand={dvt(lrxkey(mkey,15),3)} asej={junc(3,0)} adej={junc(3,0)} psej={junc(3,1)} pdej={junc(3,1)} $ FO5 into 24 fins of six flops
-Nc2_inv2_n  c2     c2_b   vss  vss  nmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,16),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)} $ as Nc2_inv2_p
-Nc4_inv1_p  c4_b   ck4    vdd  vdd  pmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,17),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)} $ FO6 into 57 fins, its edges sit 140 ps from any data change
-Nc4_inv1_n  c4_b   ck4    vss  vss  nmos_lvt l=20n nfin=4 delvtrand={dvt(lrxkey(mkey,18),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)} $ as Nc4_inv1_p
-Nc4_inv2_p  c4     c4_b   vdd  vdd  pmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,19),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)} $ FO5 into 48 fins of twelve flops
-Nc4_inv2_n  c4     c4_b   vss  vss  nmos_lvt l=20n nfin=4 delvtrand={dvt(lrxkey(mkey,20),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)} $ as Nc4_inv2_p
+Nc2_dly2_n  c2_d2  c2_d1  vss  vss  nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,12),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
+Nc2_inv1_p  c2_b   c2_d2  vdd  vdd  pmos_lvt l=20n nfin=3 delvtrand={dvt(lrxkey(mkey,13),3)} asej={junc(3,0)} adej={junc(3,0)} psej={junc(3,1)} pdej={junc(3,1)} $ FO5.8 into 29 fins, its slow edge is part of the c2 delay
+Nc2_inv1_n  c2_b   c2_d2  vss  vss  nmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,14),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Nc2_inv2_p  c2     c2_b   vdd  vdd  pmos_lvt l=20n nfin=3 delvtrand={dvt(lrxkey(mkey,15),3)} asej={junc(3,0)} adej={junc(3,0)} psej={junc(3,1)} pdej={junc(3,1)} $ FO4.8 into 24 fins of six flops
+Nc2_inv2_n  c2     c2_b   vss  vss  nmos_lvt l=20n nfin=2 delvtrand={dvt(lrxkey(mkey,16),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Nc4_inv1_p  c4_b   ck4    vdd  vdd  pmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,17),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)} $ FO6.3 into 57 fins, its edges sit 140 ps from any data change
+Nc4_inv1_n  c4_b   ck4    vss  vss  nmos_lvt l=20n nfin=4 delvtrand={dvt(lrxkey(mkey,18),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)}
+Nc4_inv2_p  c4     c4_b   vdd  vdd  pmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,19),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)} $ FO5.3 into 48 fins of twelve flops
+Nc4_inv2_n  c4     c4_b   vss  vss  nmos_lvt l=20n nfin=4 delvtrand={dvt(lrxkey(mkey,20),4)} asej={junc(4,0)} adej={junc(4,0)} psej={junc(4,1)} pdej={junc(4,1)}
 
 * retiming on ck_o and ck_e
 * d_e moves about 35 ps after ck_e rises and d_o as long after ck_o rises, so
