@@ -3,6 +3,8 @@
 // =============================================================================
 #include "cases.hpp"
 
+#include "model_eye.hpp"
+#include "pattern.hpp"
 #include "text.hpp"
 #include "training.hpp"
 
@@ -11,7 +13,9 @@
 #include <cstdio>
 #include <dirent.h>
 #include <fstream>
+#include <limits>
 #include <map>
+#include <random>
 #include <vector>
 
 namespace lrx {
@@ -35,6 +39,9 @@ struct Case {
     std::string interrupt;        // sleep or reset
     std::string interrupt_state;  // state in which it comes
     double interrupt_after_us = 0.0;
+    long eye_bits = 0;            // random bits of the h1 sweep
+    int eye_seed = 0;
+    std::vector<std::string> shown;  // printed, not judged
     std::vector<Expectation> expectations;
 };
 
@@ -101,6 +108,14 @@ Case read_case(const std::string& folder, const std::string& file)
             c.interrupt = tokens[1];
             c.interrupt_state = tokens[2];
             c.interrupt_after_us = number_at(3);
+        } else if (key == "eye") {
+            need(2);
+            c.eye_bits = static_cast<long>(number_at(1));
+            c.eye_seed = static_cast<int>(number_at(2));
+        } else if (key == "show") {
+            if (tokens.size() < 2)
+                throw ModelError(where + ": show takes at least one figure");
+            c.shown.assign(tokens.begin() + 1, tokens.end());
         } else if (key == "expect") {
             need(3);
             c.expectations.push_back({tokens[1], number_at(2), number_at(3)});
@@ -112,6 +127,8 @@ Case read_case(const std::string& folder, const std::string& file)
         throw ModelError(path + ": a case needs front, pulse, scenario and at least one expect");
     if (c.scenario == "interrupt" && c.interrupt.empty())
         throw ModelError(path + ": scenario interrupt needs an interrupt line");
+    if (c.scenario == "h1_sweep" && (c.eye_bits < 1000 || c.eye_seed < 1))
+        throw ModelError(path + ": scenario h1_sweep needs an eye line of at least 1000 bits and a seed from 1");
     return c;
 }
 
@@ -242,6 +259,116 @@ Figures run_interrupt(const Case& c, const Params& params, const Pulse& pulse, c
     return figures;
 }
 
+// Fair random bits from a fixed seed. mt19937_64 is defined to the bit by the
+// standard, so every host folds the same pattern.
+std::vector<int> random_bits(int seed, long count)
+{
+    std::mt19937_64 generator(static_cast<std::uint64_t>(seed));
+    std::vector<int> bits(static_cast<std::size_t>(count));
+    for (auto& bit : bits)
+        bit = static_cast<int>(generator() >> 63);
+    return bits;
+}
+
+// Eye heights of both summers at fixed codes, noise and jitter off: at the
+// sampling instant itself and folded over one UI either side, as the model's
+// eye reads it. The fold costs about 300 times the instant, so it is taken
+// only where asked.
+struct SweptEye {
+    double at_instant_mv = 0.0;  // worse summer
+    double folded_mv = 0.0;      // worse summer
+};
+
+SweptEye swept_eye(const Params& params, const Pulse& pulse, const std::vector<int>& bits, const Codes& codes,
+                   double phase_ps, bool fold)
+{
+    constexpr std::size_t tail_bits = 4;
+    CoreOptions options;
+    options.phase_ps = phase_ps;
+    options.noise = false;
+    options.jitter = false;
+    options.settled = true;
+    options.record = true;
+    Core core(params, options);
+    const PadPattern pattern(pulse, params, bits, false, 0.0);
+    run_words(core, params, pattern, codes, static_cast<std::int64_t>((bits.size() + 2) / 8 + 1));
+
+    std::vector<Instant> instants[2];
+    for (std::size_t n = eye_skip_bits; n + tail_bits < bits.size(); ++n)
+        instants[n % 2].push_back({core.bit_time_ps(static_cast<std::int64_t>(n)), bits[n]});
+
+    SweptEye eye;
+    eye.at_instant_mv = std::numeric_limits<double>::infinity();
+    eye.folded_mv = std::numeric_limits<double>::infinity();
+    for (int phase = 0; phase < 2; ++phase) {
+        const auto signal = [&](double t) { return core.summer_output(phase, t); };
+        double lowest_one = std::numeric_limits<double>::infinity();
+        double highest_zero = -std::numeric_limits<double>::infinity();
+        for (const auto& instant : instants[phase]) {
+            const double v = signal(instant.time);
+            if (instant.bit)
+                lowest_one = std::min(lowest_one, v);
+            else
+                highest_zero = std::max(highest_zero, v);
+        }
+        eye.at_instant_mv = std::min(eye.at_instant_mv, lowest_one - highest_zero);
+        if (fold)
+            eye.folded_mv = std::min(eye.folded_mv, fold_eye(signal, instants[phase], params.ui_ps, eye_step_ps).height);
+    }
+    return eye;
+}
+
+// Codes whose eye lies within this of the best all count as the optimum. An
+// offset in the summer leaves its two saturation levels unequal, so the top
+// of the eye can stay flat over several codes, where only the taps' settling
+// tail tells them apart, by far less than this.
+constexpr double optimum_tie_mv = 0.01;
+
+// Cold start, then h1 swept over its whole range with every other code as
+// trained, judged on the eye at the sampling instant. The optimum reported
+// is the code of the optimum nearest the trained one.
+Figures run_h1_sweep(const Case& c, const Params& params, const Pulse& pulse, const LinkOptions& options)
+{
+    const TrainRun run = train_once(params, pulse, options);
+    Figures figures;
+    put_codes(figures, run.codes);
+    figures["cal_fail"] = run.cal_fail;
+    figures["declared"] = run.cold.declared;
+    figures["error_free"] = run.cold.error_free;
+
+    const std::vector<int> bits = random_bits(c.eye_seed, c.eye_bits);
+    Codes codes = run.codes;
+    std::vector<double> eyes;
+    for (int h1 = tap_lowest; h1 <= tap_highest; ++h1) {
+        codes.h1 = h1;
+        eyes.push_back(swept_eye(params, pulse, bits, codes, options.phase_ps, false).at_instant_mv);
+    }
+    const double best_eye = *std::max_element(eyes.begin(), eyes.end());
+    int lowest = tap_highest + 1, highest = tap_lowest - 1, nearest = 0;
+    for (int h1 = tap_lowest; h1 <= tap_highest; ++h1) {
+        if (eyes[static_cast<std::size_t>(h1 - tap_lowest)] < best_eye - optimum_tie_mv)
+            continue;
+        if (lowest > tap_highest || std::abs(h1 - run.codes.h1) < std::abs(nearest - run.codes.h1))
+            nearest = h1;
+        lowest = std::min(lowest, h1);
+        highest = std::max(highest, h1);
+    }
+
+    codes.h1 = run.codes.h1;
+    const SweptEye trained = swept_eye(params, pulse, bits, codes, options.phase_ps, true);
+    codes.h1 = nearest;
+    const SweptEye optimum = swept_eye(params, pulse, bits, codes, options.phase_ps, true);
+    figures["h1_optimum"] = nearest;
+    figures["h1_optimum_lowest"] = lowest;
+    figures["h1_optimum_highest"] = highest;
+    figures["h1_from_optimum"] = run.codes.h1 - nearest;
+    figures["eye_trained_mv"] = trained.at_instant_mv;
+    figures["eye_optimum_mv"] = optimum.at_instant_mv;
+    figures["folded_eye_trained_mv"] = trained.folded_mv;
+    figures["folded_eye_optimum_mv"] = optimum.folded_mv;
+    return figures;
+}
+
 std::string format(double value)
 {
     char text[32];
@@ -313,10 +440,18 @@ int run_logic_cases(const std::string& folder)
             figures = run_cal_fail(params, pulse, options);
         else if (c.scenario == "interrupt")
             figures = run_interrupt(c, params, pulse, options);
+        else if (c.scenario == "h1_sweep")
+            figures = run_h1_sweep(c, params, pulse, options);
         else
             throw ModelError(c.name + ": unknown scenario '" + c.scenario + "'");
 
         std::string misses, shown;
+        for (const auto& figure : c.shown) {
+            const auto found = figures.find(figure);
+            if (found == figures.end())
+                throw ModelError(c.name + ": the scenario gives no figure '" + figure + "'");
+            shown += " " + figure + "=" + format(found->second);
+        }
         for (const auto& expectation : c.expectations) {
             const auto found = figures.find(expectation.figure);
             if (found == figures.end())
@@ -330,7 +465,7 @@ int run_logic_cases(const std::string& folder)
         if (misses.empty()) {
             std::printf("case %-24s pass %s\n", c.name.c_str(), shown.c_str());
         } else {
-            std::printf("case %-24s MISS%s\n", c.name.c_str(), misses.c_str());
+            std::printf("case %-24s MISS%s;%s\n", c.name.c_str(), misses.c_str(), shown.c_str());
             ++failures;
         }
         std::fflush(stdout);

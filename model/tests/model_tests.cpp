@@ -426,6 +426,41 @@ void test_train()
            "train exits non-zero when dlev sits at the end of its range");
 }
 
+// -----------------------------------------------------------------------------
+// h1 sweep of the logic bench
+// -----------------------------------------------------------------------------
+void write_file(const std::string& path, const std::string& text)
+{
+    std::ofstream file(path);
+    file << text;
+}
+
+// On a linear summer the eye at the instant peaks where h1 cancels the first
+// post-cursor exactly, 40 mV at 2 mV a code, and sign-sign LMS lands there.
+void test_h1_sweep()
+{
+    const std::string folder = scratch + "/h1_sweep";
+    std::system(("rm -rf " + folder + " && mkdir -p " + folder).c_str());
+    std::ifstream front(logic_cases + "/front_pol0.params");
+    std::stringstream text;
+    text << front.rdbuf();
+    write_file(folder + "/front_pol0.params", text.str());
+    const std::string common = "front front_pol0.params\npulse 0.2 10\nphase_ps 45\nseed 5\nscenario h1_sweep\n";
+    write_file(folder + "/linear.case", common + "eye 4000 3\nexpect h1_optimum 20 1\nexpect h1_from_optimum 0 2\n"
+                                                 "expect eye_optimum_mv 240 3\n");
+    const Run run = run_tool("logic --cases " + folder);
+    std::ifstream out(scratch + "/tool.out");
+    std::string line;
+    std::getline(out, line);
+    expect(run.status == 0 && line.find(" pass ") != std::string::npos,
+           "h1 sweep: optimum at 20 codes on a linear summer (" + line + ")");
+
+    write_file(folder + "/no_eye.case", common + "expect h1_from_optimum 0 2\n");
+    const Run bad = run_tool("logic --cases " + folder);
+    expect(bad.status != 0 && bad.errors.find("needs an eye line") != std::string::npos,
+           "h1 sweep: a case without an eye line fails");
+}
+
 // reg_rdata is registered on wck, so a read takes one word clock and the
 // polled state lags the sequencer by one
 void test_register_reads()
@@ -476,6 +511,7 @@ int main(int argc, char** argv)
         test_parameter_files();
         test_register_reads();
         test_train();
+        test_h1_sweep();
     } catch (const std::exception& error) {
         std::printf("FAIL  a test stopped: %s\n", error.what());
         ++failed;
