@@ -55,8 +55,15 @@ Cw_pad_n  pad_n     0         {0.15f*cscale*wire}
 * ------------------------------------------------------------------------------
 * The sweep runs from -240 mV to +240 mV at the pads in 25 steps, so index 12
 * is the balanced point and indices 0 and 24 are the ends.
+* vdssat is read from each BSIM-CMG instance. Every vdssat vector is set to
+* zero before it is read, because a failed let keeps the old value, and no
+* saturation figure is printed unless every vdssat read is above zero.
 .control
 save all @n.xpga.nload_p[ids] @n.xpga.nload_n[ids]
++ @n.xctle.ntail_p[vdssat] @n.xctle.ntail_n[vdssat] @n.xctle.nin_p[vdssat] @n.xctle.nin_n[vdssat]
++ @n.xpga.ntail[vdssat] @n.xpga.nin_p[vdssat] @n.xpga.nin_n[vdssat]
++ @n.xpga.ninj_p[vdssat] @n.xpga.ninj_n[vdssat]
++ @n.xsum_e.ntail[vdssat] @n.xsum_o.ntail[vdssat]
 dc vdiff -0.24 0.24 0.02
 
 let pad = v(pad_p) - v(pad_n)
@@ -65,6 +72,7 @@ let ctle_tail_n = v(xctle.src_n)
 let pga_tail = v(xpga.tail)
 let sum_tail_e = v(xsum_e.tail)
 let sum_tail_o = v(xsum_o.tail)
+let ctle_cm = (v(ctle_p) + v(ctle_n))/2
 let pga_cm = (v(pga_p) + v(pga_n))/2
 let load_p = @n.xpga.nload_p[ids]
 let load_n = @n.xpga.nload_n[ids]
@@ -85,6 +93,7 @@ let pga_tail_vds_min_mv = 1000*vecmin(pga_tail)
 let sum_tail_vds_min_mv = 1000*sum_min
 let pga_load_share_min_pct = 100*share_min
 let pga_out_cm_min_mv = 1000*vecmin(pga_cm)
+let ctle_out_cm_mv = 1000*ctle_cm[12]
 let pad_span_mv = 1000*(pad[24] - pad[0])
 
 echo "ctle_tail_vds_min_mv = $&ctle_tail_vds_min_mv"
@@ -92,6 +101,74 @@ echo "pga_tail_vds_min_mv = $&pga_tail_vds_min_mv"
 echo "sum_tail_vds_min_mv = $&sum_tail_vds_min_mv"
 echo "pga_load_share_min_pct = $&pga_load_share_min_pct"
 echo "pga_out_cm_min_mv = $&pga_out_cm_min_mv"
+echo "ctle_out_cm_mv = $&ctle_out_cm_mv"
 echo "pad_span_mv = $&pad_span_mv"
+
+* vdssat of every device judged
+let zero = 0*pad
+let sat_ctle_tail_p = zero
+let sat_ctle_tail_n = zero
+let sat_ctle_in_p = zero
+let sat_ctle_in_n = zero
+let sat_pga_tail = zero
+let sat_pga_in_p = zero
+let sat_pga_in_n = zero
+let sat_pga_inj_p = zero
+let sat_pga_inj_n = zero
+let sat_sum_tail_e = zero
+let sat_sum_tail_o = zero
+let sat_ctle_tail_p = @n.xctle.ntail_p[vdssat]
+let sat_ctle_tail_n = @n.xctle.ntail_n[vdssat]
+let sat_ctle_in_p = @n.xctle.nin_p[vdssat]
+let sat_ctle_in_n = @n.xctle.nin_n[vdssat]
+let sat_pga_tail = @n.xpga.ntail[vdssat]
+let sat_pga_in_p = @n.xpga.nin_p[vdssat]
+let sat_pga_in_n = @n.xpga.nin_n[vdssat]
+let sat_pga_inj_p = abs(@n.xpga.ninj_p[vdssat])
+let sat_pga_inj_n = abs(@n.xpga.ninj_n[vdssat])
+let sat_sum_tail_e = @n.xsum_e.ntail[vdssat]
+let sat_sum_tail_o = @n.xsum_o.ntail[vdssat]
+
+let read_min = vecmin(sat_ctle_tail_p)
+foreach name sat_ctle_tail_n sat_ctle_in_p sat_ctle_in_n sat_pga_tail sat_pga_in_p sat_pga_in_n sat_pga_inj_p sat_pga_inj_n sat_sum_tail_e sat_sum_tail_o
+  let value = vecmin($name)
+  let read_min = (read_min + value - abs(read_min - value))/2
+end
+
+* VDS less vdssat over the sweep, worst device of each group
+let ctle_tail_sat = v(xctle.src_p) - sat_ctle_tail_p
+let ctle_tail_sat_n = v(xctle.src_n) - sat_ctle_tail_n
+let ctle_pair_sat = v(ctle_n) - v(xctle.mid_p) - sat_ctle_in_p
+let ctle_pair_sat_n = v(ctle_p) - v(xctle.mid_n) - sat_ctle_in_n
+let pga_tail_sat = v(xpga.tail) - sat_pga_tail
+let pga_pair_sat = v(pga_n) - v(xpga.tail) - sat_pga_in_p
+let pga_pair_sat_n = v(pga_p) - v(xpga.tail) - sat_pga_in_n
+let pga_inject_sat = v(vdd) - v(pga_p) - sat_pga_inj_p
+let pga_inject_sat_n = v(vdd) - v(pga_n) - sat_pga_inj_n
+let sum_tail_sat = v(xsum_e.tail) - sat_sum_tail_e
+let sum_tail_sat_o = v(xsum_o.tail) - sat_sum_tail_o
+let ctle_tail_sat = (ctle_tail_sat + ctle_tail_sat_n - abs(ctle_tail_sat - ctle_tail_sat_n))/2
+let ctle_pair_sat = (ctle_pair_sat + ctle_pair_sat_n - abs(ctle_pair_sat - ctle_pair_sat_n))/2
+let pga_pair_sat = (pga_pair_sat + pga_pair_sat_n - abs(pga_pair_sat - pga_pair_sat_n))/2
+let pga_inject_sat = (pga_inject_sat + pga_inject_sat_n - abs(pga_inject_sat - pga_inject_sat_n))/2
+let sum_tail_sat = (sum_tail_sat + sum_tail_sat_o - abs(sum_tail_sat - sum_tail_sat_o))/2
+
+let ctle_tail_sat_min_mv = 1000*vecmin(ctle_tail_sat)
+let ctle_pair_sat_min_mv = 1000*vecmin(ctle_pair_sat)
+let pga_tail_sat_min_mv = 1000*vecmin(pga_tail_sat)
+let pga_pair_sat_min_mv = 1000*vecmin(pga_pair_sat)
+let pga_inject_sat_min_mv = 1000*vecmin(pga_inject_sat)
+let sum_tail_sat_min_mv = 1000*vecmin(sum_tail_sat)
+
+if read_min > 0
+  echo "ctle_tail_sat_min_mv = $&ctle_tail_sat_min_mv"
+  echo "ctle_pair_sat_min_mv = $&ctle_pair_sat_min_mv"
+  echo "pga_tail_sat_min_mv = $&pga_tail_sat_min_mv"
+  echo "pga_pair_sat_min_mv = $&pga_pair_sat_min_mv"
+  echo "pga_inject_sat_min_mv = $&pga_inject_sat_min_mv"
+  echo "sum_tail_sat_min_mv = $&sum_tail_sat_min_mv"
+else
+  echo "a vdssat could not be read from the device model, no saturation figures"
+end
 .endc
 .end

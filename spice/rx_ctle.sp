@@ -7,9 +7,9 @@
 * Control inverters
 * ------------------------------------------------------------------------------
 Npd_inv_n   pd_b     pd       vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,1),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ static control, FO4 size
-Npd_inv_p   pd_b     pd       vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,2),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ static control, FO4 size
-Ncal_inv_n  cal_b    cal      vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,3),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ static control, FO4 size
-Ncal_inv_p  cal_b    cal      vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,4),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ static control, FO4 size
+Npd_inv_p   pd_b     pd       vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,2),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Ncal_inv_n  cal_b    cal      vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,3),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Ncal_inv_p  cal_b    cal      vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,4),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
 
 * ------------------------------------------------------------------------------
 * Code buffers
@@ -17,21 +17,21 @@ Ncal_inv_p  cal_b    cal      vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={
 * Each code bit is buffered twice. The first stage gives the complement bus
 * ctle_b, the second drives the ladder's switch gates.
 Ninv3_n     ctle_b3  ctle_3   vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,42),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Ninv3_p     ctle_b3  ctle_3   vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,43),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Nbuf3_n     ctle_g3  ctle_b3  vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,44),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Nbuf3_p     ctle_g3  ctle_b3  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,45),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Ninv2_n     ctle_b2  ctle_2   vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,46),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Ninv2_p     ctle_b2  ctle_2   vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,47),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Nbuf2_n     ctle_g2  ctle_b2  vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,48),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Nbuf2_p     ctle_g2  ctle_b2  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,49),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Ninv1_n     ctle_b1  ctle_1   vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,50),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Ninv1_p     ctle_b1  ctle_1   vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,51),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Nbuf1_n     ctle_g1  ctle_b1  vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,52),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Nbuf1_p     ctle_g1  ctle_b1  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,53),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Ninv0_n     ctle_b0  ctle_0   vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,54),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Ninv0_p     ctle_b0  ctle_0   vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,55),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Nbuf0_n     ctle_g0  ctle_b0  vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,56),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
-Nbuf0_p     ctle_g0  ctle_b0  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,57),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ static control, FO4 size
+Ninv3_p     ctle_b3  ctle_3   vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,43),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Nbuf3_n     ctle_g3  ctle_b3  vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,44),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Nbuf3_p     ctle_g3  ctle_b3  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,45),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Ninv2_n     ctle_b2  ctle_2   vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,46),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Ninv2_p     ctle_b2  ctle_2   vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,47),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Nbuf2_n     ctle_g2  ctle_b2  vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,48),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Nbuf2_p     ctle_g2  ctle_b2  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,49),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Ninv1_n     ctle_b1  ctle_1   vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,50),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Ninv1_p     ctle_b1  ctle_1   vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,51),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Nbuf1_n     ctle_g1  ctle_b1  vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,52),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Nbuf1_p     ctle_g1  ctle_b1  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,53),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Ninv0_n     ctle_b0  ctle_0   vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,54),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Ninv0_p     ctle_b0  ctle_0   vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,55),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Nbuf0_n     ctle_g0  ctle_b0  vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,56),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Nbuf0_p     ctle_g0  ctle_b0  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,57),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
 
 * ------------------------------------------------------------------------------
 * Tail mirror
@@ -40,10 +40,10 @@ Nbuf0_p     ctle_g0  ctle_b0  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={
 * they sit at 0.26 V of VDS against the diode's 0.34 V at ss.
 Nbias       ibias    ibias    vss      vss  nmos_lvt l=20n nfin=5    delvtrand={dvt(lrxkey(mkey,5),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)}         $ 5 uA/fin, gm/ID 10.9 ss table
 Npass       ibias    pd_b     tail_g   vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,6),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ gate line only, no current
-Npd_tail    tail_g   pd       vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,7),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ gate line only, no current
+Npd_tail    tail_g   pd       vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,7),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
 Ctail_g     tail_g   vss      {50f*cscale}
 Ntail_p     src_p    tail_g   vss      vss  nmos_lvt l=20n nfin=124  delvtrand={dvt(lrxkey(mkey,8),124)} asej={junc(124,0)} adej={junc(124,0)} psej={junc(124,1)} pdej={junc(124,1)} $ 0.6 mA at 4.8 uA/fin, gm/ID 11.1 ss table
-Ntail_n     src_n    tail_g   vss      vss  nmos_lvt l=20n nfin=124  delvtrand={dvt(lrxkey(mkey,9),124)} asej={junc(124,0)} adej={junc(124,0)} psej={junc(124,1)} pdej={junc(124,1)} $ 0.6 mA at 4.8 uA/fin, gm/ID 11.1 ss table
+Ntail_n     src_n    tail_g   vss      vss  nmos_lvt l=20n nfin=124  delvtrand={dvt(lrxkey(mkey,9),124)} asej={junc(124,0)} adej={junc(124,0)} psej={junc(124,1)} pdej={junc(124,1)}
 
 * ------------------------------------------------------------------------------
 * Input pair and cal switches
@@ -54,9 +54,9 @@ Ntail_n     src_n    tail_g   vss      vss  nmos_lvt l=20n nfin=124  delvtrand={
 * pairs, so their fins follow from the chain's DC gain to the slicer input
 * (path_dc_gain_db of the peaking bench).
 Nin_p       out_n    in_p     mid_p    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,10),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ 0.59 uA/fin, gm/ID 23.5 ss table, fins from the pair difference
-Nin_n       out_p    in_n     mid_n    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,11),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ 0.59 uA/fin, gm/ID 23.5 ss table, fins from the pair difference
+Nin_n       out_p    in_n     mid_n    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,11),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)}
 Ncal_p      mid_p    cal_b    src_p    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,12),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)} $ 40 ohm from the ss triode sweep, 10.4 kohm per fin
-Ncal_n      mid_n    cal_b    src_n    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,13),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)} $ 40 ohm from the ss triode sweep, 10.4 kohm per fin
+Ncal_n      mid_n    cal_b    src_n    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,13),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)}
 
 * ------------------------------------------------------------------------------
 * Dummy pair
@@ -71,12 +71,12 @@ Rcm_p       in_p     cm_in    {10k*rscale}
 Rcm_n       in_n     cm_in    {10k*rscale}
 Ccm_in      cm_in    vss      {50f*cscale}
 Ncm_pass_n  cm_in    cal      dummy_g  vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,14),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ gate line only, no current
-Ncm_pass_p  cm_in    cal_b    dummy_g  vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,15),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ gate line only, no current
-Ndummy_off  dummy_g  cal_b    vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,16),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ gate line only, no current
+Ncm_pass_p  cm_in    cal_b    dummy_g  vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,15),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
+Ndummy_off  dummy_g  cal_b    vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,16),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
 Ndummy_p    out_n    dummy_g  dmid_p   vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,17),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ matches the input pair
-Ndummy_n    out_p    dummy_g  dmid_n   vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,18),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ matches the input pair
-Ndcal_p     dmid_p   cal      src_p    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,40),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)} $ matches Ncal_p
-Ndcal_n     dmid_n   cal      src_n    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,41),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)} $ matches Ncal_n
+Ndummy_n    out_p    dummy_g  dmid_n   vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,18),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)}
+Ndcal_p     dmid_p   cal      src_p    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,40),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)} $ matches the cal switches
+Ndcal_n     dmid_n   cal      src_n    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,41),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)}
 Rdmid_p     dmid_p   src_p    {1meg*rscale}
 Rdmid_n     dmid_n   src_n    {1meg*rscale}
 
@@ -90,21 +90,21 @@ Rdmid_n     dmid_n   src_n    {1meg*rscale}
 Rdeg        src_p    src_n    {860*rscale}
 
 C3_p        src_p    sw3_p    {80f*cscale}
-Nsw3_p      sw3_p    ctle_g3  vss      vss  nmos_lvt l=20n nfin=104  delvtrand={dvt(lrxkey(mkey,20),104)} asej={junc(104,0)} adej={junc(104,0)} psej={junc(104,1)} pdej={junc(104,1)} $ 100 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+Nsw3_p      sw3_p    ctle_g3  vss      vss  nmos_lvt l=20n nfin=104  delvtrand={dvt(lrxkey(mkey,20),104)} asej={junc(104,0)} adej={junc(104,0)} psej={junc(104,1)} pdej={junc(104,1)} $ 100 ohm from the ss triode sweep
 C3_n        src_n    sw3_n    {80f*cscale}
-Nsw3_n      sw3_n    ctle_g3  vss      vss  nmos_lvt l=20n nfin=104  delvtrand={dvt(lrxkey(mkey,21),104)} asej={junc(104,0)} adej={junc(104,0)} psej={junc(104,1)} pdej={junc(104,1)} $ 100 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+Nsw3_n      sw3_n    ctle_g3  vss      vss  nmos_lvt l=20n nfin=104  delvtrand={dvt(lrxkey(mkey,21),104)} asej={junc(104,0)} adej={junc(104,0)} psej={junc(104,1)} pdej={junc(104,1)}
 C2_p        src_p    sw2_p    {40f*cscale}
-Nsw2_p      sw2_p    ctle_g2  vss      vss  nmos_lvt l=20n nfin=52   delvtrand={dvt(lrxkey(mkey,22),52)} asej={junc(52,0)} adej={junc(52,0)} psej={junc(52,1)} pdej={junc(52,1)}   $ 200 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+Nsw2_p      sw2_p    ctle_g2  vss      vss  nmos_lvt l=20n nfin=52   delvtrand={dvt(lrxkey(mkey,22),52)} asej={junc(52,0)} adej={junc(52,0)} psej={junc(52,1)} pdej={junc(52,1)}   $ 200 ohm from the ss triode sweep
 C2_n        src_n    sw2_n    {40f*cscale}
-Nsw2_n      sw2_n    ctle_g2  vss      vss  nmos_lvt l=20n nfin=52   delvtrand={dvt(lrxkey(mkey,23),52)} asej={junc(52,0)} adej={junc(52,0)} psej={junc(52,1)} pdej={junc(52,1)}   $ 200 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+Nsw2_n      sw2_n    ctle_g2  vss      vss  nmos_lvt l=20n nfin=52   delvtrand={dvt(lrxkey(mkey,23),52)} asej={junc(52,0)} adej={junc(52,0)} psej={junc(52,1)} pdej={junc(52,1)}
 C1_p        src_p    sw1_p    {20f*cscale}
-Nsw1_p      sw1_p    ctle_g1  vss      vss  nmos_lvt l=20n nfin=26   delvtrand={dvt(lrxkey(mkey,24),26)} asej={junc(26,0)} adej={junc(26,0)} psej={junc(26,1)} pdej={junc(26,1)}   $ 400 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+Nsw1_p      sw1_p    ctle_g1  vss      vss  nmos_lvt l=20n nfin=26   delvtrand={dvt(lrxkey(mkey,24),26)} asej={junc(26,0)} adej={junc(26,0)} psej={junc(26,1)} pdej={junc(26,1)}   $ 400 ohm from the ss triode sweep
 C1_n        src_n    sw1_n    {20f*cscale}
-Nsw1_n      sw1_n    ctle_g1  vss      vss  nmos_lvt l=20n nfin=26   delvtrand={dvt(lrxkey(mkey,25),26)} asej={junc(26,0)} adej={junc(26,0)} psej={junc(26,1)} pdej={junc(26,1)}   $ 400 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+Nsw1_n      sw1_n    ctle_g1  vss      vss  nmos_lvt l=20n nfin=26   delvtrand={dvt(lrxkey(mkey,25),26)} asej={junc(26,0)} adej={junc(26,0)} psej={junc(26,1)} pdej={junc(26,1)}
 C0_p        src_p    sw0_p    {10f*cscale}
-Nsw0_p      sw0_p    ctle_g0  vss      vss  nmos_lvt l=20n nfin=13   delvtrand={dvt(lrxkey(mkey,26),13)} asej={junc(13,0)} adej={junc(13,0)} psej={junc(13,1)} pdej={junc(13,1)}   $ 800 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+Nsw0_p      sw0_p    ctle_g0  vss      vss  nmos_lvt l=20n nfin=13   delvtrand={dvt(lrxkey(mkey,26),13)} asej={junc(13,0)} adej={junc(13,0)} psej={junc(13,1)} pdej={junc(13,1)}   $ 800 ohm from the ss triode sweep
 C0_n        src_n    sw0_n    {10f*cscale}
-Nsw0_n      sw0_n    ctle_g0  vss      vss  nmos_lvt l=20n nfin=13   delvtrand={dvt(lrxkey(mkey,27),13)} asej={junc(13,0)} adej={junc(13,0)} psej={junc(13,1)} pdej={junc(13,1)}   $ 800 ohm from the ss triode sweep, 8 ps with its nominal capacitor
+Nsw0_n      sw0_n    ctle_g0  vss      vss  nmos_lvt l=20n nfin=13   delvtrand={dvt(lrxkey(mkey,27),13)} asej={junc(13,0)} adej={junc(13,0)} psej={junc(13,1)} pdej={junc(13,1)}
 
 * ------------------------------------------------------------------------------
 * Cal replicas
@@ -112,28 +112,35 @@ Nsw0_n      sw0_n    ctle_g0  vss      vss  nmos_lvt l=20n nfin=13   delvtrand={
 * Each input device has an off copy, behind a small off switch in place of
 * its cal switch, wired to the other side. In cal their capacitive
 * feedthrough cancels that of the input devices at every corner, where a
-* fixed capacitor left -31 dB at 6.25 GHz at ff. The 1 Mohm resistors give the copies' sources a DC level,
-* because a node held only by off devices stalls the transient.
-Nrep_p      out_p    in_p     rep_p    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,28),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ copy of Nin_p
-Nrep_n      out_n    in_n     rep_n    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,29),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ copy of Nin_n
+* fixed capacitor left -31 dB at 6.25 GHz at ff. The 1 Mohm resistors give
+* the copies' sources a DC level, because a node held only by off devices
+* stalls the transient.
+Nrep_p      out_p    in_p     rep_p    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,28),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ copy of the input device
+Nrep_n      out_n    in_n     rep_n    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,29),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)}
 Ncalrep_p   rep_p    vss      src_n    vss  nmos_lvt l=20n nfin=32   delvtrand={dvt(lrxkey(mkey,30),32)} asej={junc(32,0)} adej={junc(32,0)} psej={junc(32,1)} pdej={junc(32,1)}   $ held off, isolates as a full copy does in the cal sweep
-Ncalrep_n   rep_n    vss      src_p    vss  nmos_lvt l=20n nfin=32   delvtrand={dvt(lrxkey(mkey,31),32)} asej={junc(32,0)} adej={junc(32,0)} psej={junc(32,1)} pdej={junc(32,1)}   $ held off, isolates as a full copy does in the cal sweep
+Ncalrep_n   rep_n    vss      src_p    vss  nmos_lvt l=20n nfin=32   delvtrand={dvt(lrxkey(mkey,31),32)} asej={junc(32,0)} adej={junc(32,0)} psej={junc(32,1)} pdej={junc(32,1)}
 Rrep_p      rep_p    src_n    {1meg*rscale}
 Rrep_n      rep_n    src_p    {1meg*rscale}
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* The loads set the DC gain with Rdeg, which the pair difference limits, and
-* put the output common mode near 0.56 V at ss.
-Rload_p     vdd      out_p    {150*rscale}
-Rload_n     vdd      out_n    {150*rscale}
+* The loads set the DC gain with Rdeg, which the pair difference limits.
+* Both hang from one shared resistor that carries the two tails' current, so
+* it lowers the output common mode without adding current or touching the
+* differential gain. Its 50 ohm puts the common mode at 0.50 V at ss and no
+* lower, because there the conducting input device already sits 5 mV into
+* triode at the ends of a +-240 mV DC input.
+Rload_cm    vdd      load_top {50*rscale}
+Rload_p     load_top out_p    {150*rscale}
+Rload_n     load_top out_n    {150*rscale}
 
 * ------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------
 Cw_out_p    out_p    vss      {0.15f*cscale*wire}
 Cw_out_n    out_n    vss      {0.15f*cscale*wire}
+Cw_load_top load_top vss      {0.15f*cscale*wire}
 Cw_pd_b     pd_b     vss      {0.15f*cscale*wire}
 Cw_cal_b    cal_b    vss      {0.15f*cscale*wire}
 Cw_tail_g   tail_g   vss      {0.15f*cscale*wire}

@@ -13,7 +13,7 @@
 Nbias     ibias   ibias   vss     vss  nmos_lvt l=20n nfin=10  delvtrand={dvt(lrxkey(mkey,1),10)} asej={junc(10,0)} adej={junc(10,0)} psej={junc(10,1)} pdej={junc(10,1)} $ 2.5 uA/fin, gm/ID 15, ss table
 Npd       ibias   pd      vss     vss  nmos_lvt l=20n nfin=2   delvtrand={dvt(lrxkey(mkey,2),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}      $ switch, grounds the mirror gate
 Npd_inv   pd_b    pd      vdd     vdd  pmos_lvt l=20n nfin=1   delvtrand={dvt(lrxkey(mkey,3),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}      $ minimum inverter
-Nnd_inv   pd_b    pd      vss     vss  nmos_lvt l=20n nfin=1   delvtrand={dvt(lrxkey(mkey,4),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}      $ minimum inverter
+Nnd_inv   pd_b    pd      vss     vss  nmos_lvt l=20n nfin=1   delvtrand={dvt(lrxkey(mkey,4),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
 Npoff     inject  pd_b    vdd     vdd  pmos_lvt l=20n nfin=2   delvtrand={dvt(lrxkey(mkey,5),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}      $ switch, parks the injection off
 
 * ------------------------------------------------------------------------------
@@ -21,13 +21,13 @@ Npoff     inject  pd_b    vdd     vdd  pmos_lvt l=20n nfin=2   delvtrand={dvt(lr
 * ------------------------------------------------------------------------------
 Ntail     tail    ibias   vss     vss  nmos_lvt l=20n nfin=300 delvtrand={dvt(lrxkey(mkey,6),300)} asej={junc(300,0)} adej={junc(300,0)} psej={junc(300,1)} pdej={junc(300,1)} $ 2.45 uA/fin, 30x the bias diode
 Nin_p     out_n   in_p    tail    vss  nmos_lvt l=20n nfin=500 delvtrand={dvt(lrxkey(mkey,7),500)} asej={junc(500,0)} adej={junc(500,0)} psej={junc(500,1)} pdej={junc(500,1)} $ gm/ID 23 at 0.73 uA/fin, ss table
-Nin_n     out_p   in_n    tail    vss  nmos_lvt l=20n nfin=500 delvtrand={dvt(lrxkey(mkey,8),500)} asej={junc(500,0)} adej={junc(500,0)} psej={junc(500,1)} pdej={junc(500,1)} $ gm/ID 23 at 0.73 uA/fin, ss table
+Nin_n     out_p   in_n    tail    vss  nmos_lvt l=20n nfin=500 delvtrand={dvt(lrxkey(mkey,8),500)} asej={junc(500,0)} adej={junc(500,0)} psej={junc(500,1)} pdej={junc(500,1)}
 
 * Each output keeps a fixed sink beside the pair. With the injection driven
 * close to zero by the common-mode loop, it holds the starved load above a
 * fifth of its current when the pair is fully steered.
 Nbleed_p  out_p   ibias   vss     vss  nmos_lvt l=20n nfin=22  delvtrand={dvt(lrxkey(mkey,9),22)} asej={junc(22,0)} adej={junc(22,0)} psej={junc(22,1)} pdej={junc(22,1)}  $ 2.7 uA/fin, 59 uA floor
-Nbleed_n  out_n   ibias   vss     vss  nmos_lvt l=20n nfin=22  delvtrand={dvt(lrxkey(mkey,10),22)} asej={junc(22,0)} adej={junc(22,0)} psej={junc(22,1)} pdej={junc(22,1)} $ 2.7 uA/fin, 59 uA floor
+Nbleed_n  out_n   ibias   vss     vss  nmos_lvt l=20n nfin=22  delvtrand={dvt(lrxkey(mkey,10),22)} asej={junc(22,0)} adej={junc(22,0)} psej={junc(22,1)} pdej={junc(22,1)}
 
 * ------------------------------------------------------------------------------
 * Active-inductor loads
@@ -37,9 +37,9 @@ Nbleed_n  out_n   ibias   vss     vss  nmos_lvt l=20n nfin=22  delvtrand={dvt(lr
 * 0.11 uA/fin rather than 0.17, which lowers that VGS and lifts the common
 * mode above 420 mV at ss and -10 C.
 Nload_p   vdd     gate_p  out_p   vss  nmos_lvt l=20n nfin=1120 delvtrand={dvt(lrxkey(mkey,11),1120)} asej={junc(1120,0)} adej={junc(1120,0)} psej={junc(1120,1)} pdej={junc(1120,1)} $ gm/ID 27.8 at 0.11 uA/fin, VGS 0.16 V, ss table
-Nload_n   vdd     gate_n  out_n   vss  nmos_lvt l=20n nfin=1120 delvtrand={dvt(lrxkey(mkey,12),1120)} asej={junc(1120,0)} adej={junc(1120,0)} psej={junc(1120,1)} pdej={junc(1120,1)} $ gm/ID 27.8 at 0.11 uA/fin, VGS 0.16 V, ss table
+Nload_n   vdd     gate_n  out_n   vss  nmos_lvt l=20n nfin=1120 delvtrand={dvt(lrxkey(mkey,12),1120)} asej={junc(1120,0)} adej={junc(1120,0)} psej={junc(1120,1)} pdej={junc(1120,1)}
 Nres_p    gate_p  vss     vdd     vdd  pmos_lvt l=20n nfin=10  delvtrand={dvt(lrxkey(mkey,13),10)} asej={junc(10,0)} adej={junc(10,0)} psej={junc(10,1)} pdej={junc(10,1)}      $ triode, 1.1 kOhm at ss
-Nres_n    gate_n  vss     vdd     vdd  pmos_lvt l=20n nfin=10  delvtrand={dvt(lrxkey(mkey,14),10)} asej={junc(10,0)} adej={junc(10,0)} psej={junc(10,1)} pdej={junc(10,1)}      $ triode, 1.1 kOhm at ss
+Nres_n    gate_n  vss     vdd     vdd  pmos_lvt l=20n nfin=10  delvtrand={dvt(lrxkey(mkey,14),10)} asej={junc(10,0)} adej={junc(10,0)} psej={junc(10,1)} pdej={junc(10,1)}
 Cgate_p   gate_p  out_p   {20f*cscale}
 Cgate_n   gate_n  out_n   {20f*cscale}
 
@@ -52,8 +52,8 @@ Cout_n    out_n   vss     {14f*cscale}
 * ------------------------------------------------------------------------------
 * Current injection
 * ------------------------------------------------------------------------------
-Ninj_p    out_p   inject  vdd     vdd  pmos_lvt l=20n nfin=100 delvtrand={dvt(lrxkey(mkey,15),100)} asej={junc(100,0)} adej={junc(100,0)} psej={junc(100,1)} pdej={junc(100,1)} $ gm/ID 11 at 2.9 uA/fin, ss table
-Ninj_n    out_n   inject  vdd     vdd  pmos_lvt l=20n nfin=100 delvtrand={dvt(lrxkey(mkey,16),100)} asej={junc(100,0)} adej={junc(100,0)} psej={junc(100,1)} pdej={junc(100,1)} $ gm/ID 11 at 2.9 uA/fin, ss table
+Ninj_p    out_p   inject  vdd     vdd  pmos_lvt l=20n nfin=100 delvtrand={dvt(lrxkey(mkey,15),100)} asej={junc(100,0)} adej={junc(100,0)} psej={junc(100,1)} pdej={junc(100,1)} $ 2.9 uA/fin, triode at ss (VSD 164 mV, vdssat 200 mV)
+Ninj_n    out_n   inject  vdd     vdd  pmos_lvt l=20n nfin=100 delvtrand={dvt(lrxkey(mkey,16),100)} asej={junc(100,0)} adej={junc(100,0)} psej={junc(100,1)} pdej={junc(100,1)}
 
 * ------------------------------------------------------------------------------
 * Common-mode loop
@@ -62,7 +62,7 @@ Ninj_n    out_n   inject  vdd     vdd  pmos_lvt l=20n nfin=100 delvtrand={dvt(lr
 * the higher output on large inputs. The loop then cuts the injection before
 * the starved load turns off, which a plain average would not do.
 Nsense_p  vdd     out_p   sense   vss  nmos_lvt l=20n nfin=40  delvtrand={dvt(lrxkey(mkey,17),40)} asej={junc(40,0)} adej={junc(40,0)} psej={junc(40,1)} pdej={junc(40,1)} $ 0.06 uA/fin, gm/ID 28, ss table
-Nsense_n  vdd     out_n   sense   vss  nmos_lvt l=20n nfin=40  delvtrand={dvt(lrxkey(mkey,18),40)} asej={junc(40,0)} adej={junc(40,0)} psej={junc(40,1)} pdej={junc(40,1)} $ 0.06 uA/fin, gm/ID 28, ss table
+Nsense_n  vdd     out_n   sense   vss  nmos_lvt l=20n nfin=40  delvtrand={dvt(lrxkey(mkey,18),40)} asej={junc(40,0)} adej={junc(40,0)} psej={junc(40,1)} pdej={junc(40,1)}
 Nsense_k  sense   ibias   vss     vss  nmos_lvt l=20n nfin=2   delvtrand={dvt(lrxkey(mkey,19),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}      $ 5 uA, 2.5 uA/fin
 
 * replica load at the loads' current density
@@ -74,9 +74,9 @@ Nref_k    ref     ibias   vss     vss  nmos_lvt l=20n nfin=1   delvtrand={dvt(lr
 * error amplifier
 Nerr_t    etail   ibias   vss     vss  nmos_lvt l=20n nfin=20  delvtrand={dvt(lrxkey(mkey,24),20)} asej={junc(20,0)} adej={junc(20,0)} psej={junc(20,1)} pdej={junc(20,1)} $ 40 uA, 2 uA/fin
 Nerr_s    emir    sense   etail   vss  nmos_lvt l=20n nfin=16  delvtrand={dvt(lrxkey(mkey,25),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)} $ gm/ID 20 at 1.25 uA/fin, ss table
-Nerr_r    inject  ref     etail   vss  nmos_lvt l=20n nfin=16  delvtrand={dvt(lrxkey(mkey,26),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)} $ gm/ID 20 at 1.25 uA/fin, ss table
+Nerr_r    inject  ref     etail   vss  nmos_lvt l=20n nfin=16  delvtrand={dvt(lrxkey(mkey,26),16)} asej={junc(16,0)} adej={junc(16,0)} psej={junc(16,1)} pdej={junc(16,1)}
 Nmir_d    emir    emir    vdd     vdd  pmos_lvt l=20n nfin=8   delvtrand={dvt(lrxkey(mkey,27),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}      $ gm/ID 12 at 2.5 uA/fin, ss table
-Nmir_o    inject  emir    vdd     vdd  pmos_lvt l=20n nfin=8   delvtrand={dvt(lrxkey(mkey,28),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}      $ gm/ID 12 at 2.5 uA/fin, ss table
+Nmir_o    inject  emir    vdd     vdd  pmos_lvt l=20n nfin=8   delvtrand={dvt(lrxkey(mkey,28),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}
 Cloop     inject  vdd     {100f*cscale}
 
 * ------------------------------------------------------------------------------
