@@ -434,6 +434,7 @@ trim_of() { awk -v c="$1" '{ printf "%.6f", $(c + 34) }' trim_table.txt; }
 # 4 Calibration by the logic, and the switching points after trim
 # ------------------------------------------------------------------------------
 : >codes.txt
+: >cal_offsets.txt
 for (( seed = 1; seed <= seeds; seed++ )); do
     mapfile -t lines <<<"$(slicer_lines $seed)"
     read_searches untrimmed_$seed.txt $steps $s1 "${lines[@]}" >untrimmed_points_$seed.txt
@@ -441,10 +442,14 @@ for (( seed = 1; seed <= seeds; seed++ )); do
     for s in 0 1 2 3; do
         column=$(column_of $s 2)
         offset=$(awk -v n="${slicers[$s]}" '$1 == n { print $3 }' untrimmed_points_$seed.txt)
-        cal_mv+="${cal_mv:+,}$(awk -v k="$seed" -v c="$column" -v o="$offset" '$1 == k { printf "%.6f", $c - o }' paths.txt)"
+        cal=$(awk -v k="$seed" -v c="$column" -v o="$offset" '$1 == k { printf "%.6f", $c - o }' paths.txt)
+        echo "$seed $s $cal" >>cal_offsets.txt
+        cal_mv+="${cal_mv:+,}$cal"
     done
     "$model" calibrate --trim trim_table.txt --cal-mv "$cal_mv" --noise-mv $cal_noise_mv >calibrate_$seed.txt \
         2>calibrate_$seed.err || { cat calibrate_$seed.err >&2; fail "the logic's calibration failed at seed $seed"; }
+    awk '$1 ~ /^fail_/ { n += $3 } $1 == "cal_fail" { c = $3 } END { exit !(c == 0 || n > 0) }' calibrate_$seed.txt ||
+        fail "the logic ended calibration in CAL_FAIL at seed $seed with no slicer flagged (calibrate_$seed.txt)"
     echo "$seed $(for s in 0 1 2 3; do printf '%s ' "$(value trim_${slicers[$s]} calibrate_$seed.txt)"; done)" \
         "$(for s in 0 1 2 3; do printf '%s ' "$(value fail_${slicers[$s]} calibrate_$seed.txt)"; done)" >>codes.txt
 
@@ -463,7 +468,13 @@ run_decks $(for (( seed = 1; seed <= seeds; seed++ )); do echo trimmed_$seed.sp;
 # ------------------------------------------------------------------------------
 # 5 Offsets at the slicer inputs, data mode
 # ------------------------------------------------------------------------------
-# one line a slicer: seed, slicer number, code, failed, before and after trim
+# A slicer that the logic flags failed leaves its lane in CAL_FAIL, which
+# never carries data, so its switching point at the end code is not a trimmed
+# offset. It is counted at the offset that its calibration saw with cal set,
+# which by the logic's rule lies beyond the trim's reach at that code.
+#
+# one line a slicer: seed, slicer number, code, failed, before and after
+# trim, and the offset counted after trim
 : >samples.txt
 for (( seed = 1; seed <= seeds; seed++ )); do
     mapfile -t lines <trimmed_lines_$seed.txt
@@ -476,7 +487,13 @@ for (( seed = 1; seed <= seeds; seed++ )); do
         after=$(awk -v n="$name" '$1 == n { print $3 }' trimmed_points_$seed.txt)
         code=$(awk -v k="$seed" -v s="$s" '$1 == k { print $(2 + s) }' codes.txt)
         flag=$(awk -v k="$seed" -v s="$s" '$1 == k { print $(6 + s) }' codes.txt)
-        echo "$seed $s $code $flag $(calc "$data - $before") $(calc "$data - $after")"
+        counted=$(calc "$data - $after")
+        if [ "$flag" = 1 ]; then
+            counted=$(awk -v k="$seed" -v s="$s" '$1 == k && $2 == s { print $3 }' cal_offsets.txt)
+            awk -v c="$counted" -v t="$(trim_of "$code")" 'BEGIN { exit !(c * t > 0 && c * c > t * t) }' ||
+                fail "slicer $name of seed $seed is flagged at code $code with a cal offset of $counted mV, within the trim's $(trim_of "$code") mV"
+        fi
+        echo "$seed $s $code $flag $(calc "$data - $before") $(calc "$data - $after") $counted"
     done >>samples.txt
 done
 count=$(wc -l <samples.txt)
@@ -487,7 +504,7 @@ worst() {
     awk -v c="$1" '{ a = ($c < 0) ? -$c : $c; if (NR == 1 || a > m) { m = a; k = $1; s = $2 } }
                    END { printf "%.4f %d %d", m, k, s }' samples.txt
 }
-read -r trimmed_mv trimmed_seed trimmed_slicer <<<"$(worst 6)"
+read -r trimmed_mv trimmed_seed trimmed_slicer <<<"$(worst 7)"
 read -r untrimmed_mv untrimmed_seed untrimmed_slicer <<<"$(worst 5)"
 rms() { awk -v c="$1" '{ q += $c * $c } END { printf "%.4f", sqrt(q / NR) }' samples.txt; }
 
@@ -501,9 +518,10 @@ trimmed_worst_slicer = $trimmed_slicer
 untrimmed_worst_seed = $untrimmed_seed
 untrimmed_worst_slicer = $untrimmed_slicer
 mismatch_sigma_mv_per_sqrt_fin = $sigma_per_sqrt_fin
-trimmed_sigma_mv = $(rms 6)
+trimmed_sigma_mv = $(rms 7)
 untrimmed_sigma_mv = $(rms 5)
 cal_failures = $(awk '{ n += $4 } END { print n + 0 }' samples.txt)
+trimmed_unflagged_mv = $(awk '$4 == 0 { a = ($6 < 0) ? -$6 : $6; if (a > m) m = a } END { printf "%.4f", m }' samples.txt)
 data_minus_cal_worst_mv = $(awk '{ for (c = 2; c <= 5; c += 3) { d = $(c + 1) - $c; if (d < 0) d = -d; if (d > m) m = d } }
     END { printf "%.4f", m }' paths.txt)
 data_minus_cal_sigma_mv = $(awk '{ for (c = 2; c <= 5; c += 3) { d = $(c + 1) - $c; q += d * d; n++ } }
