@@ -29,6 +29,14 @@ case_failures=$(value failures "$SIGNOFF_DIR/cases.txt")
 model_cases=$(grep -c '^case ' "$SIGNOFF_DIR/cases.txt" || true)
 [ "$model_cases" -gt 0 ] || fail "the training cases listed no case"
 grep ' = ' "$SIGNOFF_DIR/rtl.txt" | grep -v -E '^(failures|cases) =' || true
+
+# trained and optimum h1 of the compression case, with their eyes
+compression=$(grep '^case compression_h1 ' "$SIGNOFF_DIR/cases.txt") || fail "the compression case printed no line"
+for figure in h1 h1_optimum eye_trained_mv eye_optimum_mv; do
+    found=$(echo "$compression" | tr ' ' '\n' | awk -F= -v n=$figure '$1 == n { print $2 }')
+    [ -n "$found" ] || fail "the compression case printed no $figure"
+    echo "compression_$figure = $found"
+done
 grep -E '^case .* (MISS|FAIL)' "$SIGNOFF_DIR/rtl.txt" "$SIGNOFF_DIR/cases.txt" >&2 || true
 cat <<FIGURES
 rtl_cases = $(value cases "$SIGNOFF_DIR/rtl.txt")
