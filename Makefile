@@ -18,7 +18,7 @@ REPORT_RUN_NAME ?= sign-off run in $(REPORT_RUN)
 AMI_FIGURES     ?= $(BUILD)/ami/load_test.txt
 AMI_RUN_NAME    ?= AMI load test in $(AMI_FIGURES)
 
-.PHONY: all tools model test check lane model-tt signoff wire-report crossed tables plots margins datasheet lane-standins clean
+.PHONY: all tools model test check lane model-tt signoff wire-report crossed tables plots margins datasheet lane-standins ctle-sweep clean
 
 all: tools
 
@@ -72,6 +72,13 @@ wire-report: tools
 crossed: tools
 	JOBS=$(JOBS) CROSSED_BENCHES="$(CROSSED_BENCHES)" CROSSED_CORNERS="$(CROSSED_CORNERS)" SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) \
 		bash benches/crossed.sh
+
+# the model's training at every CTLE code at ss and tt, outside CI
+ctle-sweep: tools
+	JOBS=$(JOBS) CTLE_SWEEP_CODES="$(CTLE_SWEEP_CODES)" CTLE_SWEEP_CORNERS="$(CTLE_SWEEP_CORNERS)" \
+		CTLE_SWEEP_OUT=$(BUILD)/ctle_sweep SIGNOFF=$(SIGNOFF) \
+		LRX_MEAS=$(abspath $(BUILD))/meas/lrxmeas LRX_MODEL=$(abspath $(BUILD))/model/lrxmodel \
+		bash benches/ctle_sweep.sh
 
 # ------------------------------------------------------------------------------
 # Generated tables and plots
