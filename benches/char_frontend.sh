@@ -495,6 +495,86 @@ cal_feedthrough=$(awk -v from="$check_from" 'NR > 1 && $1 >= from {
     fail "the cal-set PRBS7 run left too few samples after $check_from s"
 
 # ------------------------------------------------------------------------------
+# 7 Summer compression, taps off
+# ------------------------------------------------------------------------------
+# Each summer is driven alone from ideal sources about the PGA's own output
+# common mode, so the PGA's compression stays out of the figure. The chain in
+# front only sets that common mode, with zero differential at the pads.
+# The sweep runs out from zero in two halves, because an operating point
+# taken at the far end failed at tt (timestep too small at chi).
+summer_span=0.4        # summer input differential, either side
+summer_step=0.005
+{
+    deck_head "DC transfer of the summers alone, taps off"
+    sources
+    cat <<EOF
+Vpad pad_p pad_n 0
+Rpad pad_n 0 1e9
+Xbias  iref 0 vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd 0 rx_bias mkey={lrxkey(1,1)}
+Xterm  pad_p pad_n vcm vdd 0 rx_term mkey={lrxkey(1,2)}
+Xctle  pad_p pad_n ctle_p ctle_n $(code_nodes "$ctle_code" 4) 0 ib_ctle 0 vdd 0 rx_ctle mkey={lrxkey(1,3)}
+Xpga   ctle_p ctle_n pga_p pga_n ib_pga 0 vdd 0 rx_pga mkey={lrxkey(1,4)}
+Esum_cm sum_cm 0 vol='(v(pga_p) + v(pga_n)) / 2'
+Vsum_in sum_in 0 0
+Esum_p sum_in_p sum_cm vol='v(sum_in) / 2'
+Esum_n sum_in_n sum_cm vol='-v(sum_in) / 2'
+Xsum_e sum_in_p sum_in_n chi 0 chi 0 sum_e_p sum_e_n $(code_nodes 0 6) $(code_nodes 0 6) ib_sum_e 0 vdd 0 rx_summer mkey={lrxkey(1,5)}
+Xsum_o sum_in_p sum_in_n chi 0 chi 0 sum_o_p sum_o_n $(code_nodes 0 6) $(code_nodes 0 6) ib_sum_o 0 vdd 0 rx_summer mkey={lrxkey(1,6)}
+$dc_solver
+.control
+$(wave_out)
+dc vsum_in 0 -$summer_span -$summer_step
+let even = v(sum_e_p) - v(sum_e_n)
+let odd = v(sum_o_p) - v(sum_o_n)
+wrdata summer_dc_low.txt even odd
+dc vsum_in 0 $summer_span $summer_step
+let even = v(sum_e_p) - v(sum_e_n)
+let odd = v(sum_o_p) - v(sum_o_n)
+wrdata summer_dc_high.txt even odd
+echo lane_done
+.endc
+.end
+EOF
+} >summer_dc.sp
+spice summer_dc.sp
+summer_points=$(awk -v s=$summer_span -v d=$summer_step 'BEGIN { printf "%d", s / d + 1.5 }')
+for file in summer_dc_low.txt summer_dc_high.txt; do
+    [ "$(awk 'NR > 1 && NF == 3' $file | wc -l)" -eq "$summer_points" ] ||
+        fail "$file does not hold the $summer_points points of its half of the summer sweep"
+done
+# columns: summer input, even summer, odd summer, differential mV
+{ awk 'NR > 1 && NF == 3' summer_dc_low.txt | tac; awk 'NR > 2 && NF == 3' summer_dc_high.txt; } |
+    awk '{ printf "%.4f %.6f %.6f\n", 1000 * $1, 1000 * $2, 1000 * $3 }' >summer_dc_table.txt
+
+# 1 dB point: |y(x) - y(0)| where (y(x) - y(0)) / x first falls 1 dB under the slope at zero input
+awk '{ x[NR] = $1; y[1, NR] = $2; y[2, NR] = $3; n = NR; if ($1 * $1 < 1e-8) z = NR }
+    END {
+        if (!z || z < 2 || z >= n) { print "the summer sweep has no point at zero input"; exit 1 }
+        target = exp(-log(10) / 20); worst = -1
+        split("even odd", name, " ")
+        for (s = 1; s <= 2; s++) {
+            y0 = y[s, z]; g0 = (y[s, z + 1] - y[s, z - 1]) / (x[z + 1] - x[z - 1])
+            if (!(g0 > 0)) { printf "the %s summer slope %g at zero input is not positive\n", name[s], g0; exit 1 }
+            for (side = -1; side <= 1; side += 2) {
+                found = 0; ratio_last = 1; level_last = 0
+                for (i = z + side; i >= 1 && i <= n; i += side) {
+                    level = (y[s, i] - y0) * side; ratio = (y[s, i] - y0) / (x[i] * g0)
+                    if (ratio <= target) {
+                        level = level_last + (level - level_last) * (ratio_last - target) / (ratio_last - ratio)
+                        found = 1; break
+                    }
+                    ratio_last = ratio; level_last = level
+                }
+                if (!found) { printf "the %s summer keeps within 1 dB to the %s end of the sweep\n", name[s], (side < 0) ? "negative" : "positive"; exit 1 }
+                printf "summer_comp_1db_%s_%s_mv = %.4f\n", name[s], (side < 0) ? "neg" : "pos", level
+                if (worst < 0 || level < worst) worst = level
+            }
+            printf "summer_gain_%s = %.6g\n", name[s], g0
+        }
+        printf "summer_comp_1db_mv = %.4f\n", worst
+    }' summer_dc_table.txt >summer_comp.txt || fail "summer compression: $(tail -1 summer_comp.txt)"
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 # user and system time of every child process, from the shell's own count
@@ -533,5 +613,6 @@ frontend_fit_samples = $(value samples model_check.txt)
 frontend_fit_error_odd_mv = $(value error_rms_mv model_check_odd.txt)
 frontend_fit_error_odd_pct = $(calc "100 * $(value error_rms_mv model_check_odd.txt) / $(value signal_rms_mv model_check_odd.txt)")
 cal_feedthrough_mvpp = $cal_feedthrough
+$(cat summer_comp.txt)
 frontend_cpu_s = $cpu
 EOF
