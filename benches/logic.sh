@@ -43,5 +43,6 @@ rtl_cases = $(value cases "$SIGNOFF_DIR/rtl.txt")
 model_cases = $model_cases
 rtl_failures = $rtl_failures
 case_failures = $case_failures
+listed_misses = $(value listed_misses "$SIGNOFF_DIR/cases.txt")
 failures = $(( rtl_failures + case_failures ))
 FIGURES

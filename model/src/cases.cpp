@@ -42,6 +42,7 @@ struct Case {
     long eye_bits = 0;            // random bits of the h1 sweep
     int eye_seed = 0;
     std::vector<std::string> shown;  // printed, not judged
+    std::string listed_miss;         // reason, for a known miss kept in
     std::vector<Expectation> expectations;
 };
 
@@ -116,6 +117,11 @@ Case read_case(const std::string& folder, const std::string& file)
             if (tokens.size() < 2)
                 throw ModelError(where + ": show takes at least one figure");
             c.shown.assign(tokens.begin() + 1, tokens.end());
+        } else if (key == "listed_miss") {
+            if (tokens.size() < 2)
+                throw ModelError(where + ": listed_miss takes a reason");
+            for (std::size_t i = 1; i < tokens.size(); ++i)
+                c.listed_miss += (i > 1 ? " " : "") + tokens[i];
         } else if (key == "expect") {
             need(3);
             c.expectations.push_back({tokens[1], number_at(2), number_at(3)});
@@ -426,6 +432,7 @@ int run_logic_cases(const std::string& folder)
         cases.push_back(read_case(folder, file));
 
     int failures = 0;
+    int listed = 0;
     for (const auto& c : cases) {
         const Params params = read_params(c.front);
         const Pulse pulse = trapezoid_pulse(params, c.amplitude_v, c.edge_ps);
@@ -462,7 +469,17 @@ int run_logic_cases(const std::string& folder)
                 misses += " " + expectation.figure + " " + format(got) + " (expected " + format(expectation.value) +
                           " +- " + format(expectation.tolerance) + ")";
         }
-        if (misses.empty()) {
+        // A listed miss that passes counts as a failure, so the list never
+        // outlives the fault.
+        if (!c.listed_miss.empty() && !misses.empty()) {
+            std::printf("case %-24s LISTED MISS%s;%s (%s)\n", c.name.c_str(), misses.c_str(), shown.c_str(),
+                        c.listed_miss.c_str());
+            ++listed;
+        } else if (!c.listed_miss.empty()) {
+            std::printf("case %-24s MISS listed as a miss but passes, take it off the list;%s\n", c.name.c_str(),
+                        shown.c_str());
+            ++failures;
+        } else if (misses.empty()) {
             std::printf("case %-24s pass %s\n", c.name.c_str(), shown.c_str());
         } else {
             std::printf("case %-24s MISS%s;%s\n", c.name.c_str(), misses.c_str(), shown.c_str());
@@ -470,6 +487,7 @@ int run_logic_cases(const std::string& folder)
         }
         std::fflush(stdout);
     }
+    std::printf("listed_misses = %d\n", listed);
     return failures;
 }
 

@@ -459,6 +459,26 @@ void test_h1_sweep()
     const Run bad = run_tool("logic --cases " + folder);
     expect(bad.status != 0 && bad.errors.find("needs an eye line") != std::string::npos,
            "h1 sweep: a case without an eye line fails");
+
+    // a listed miss counts apart while it misses, and as a failure once it passes
+    const auto counted = [&](const std::string& name) {
+        std::ifstream out(scratch + "/tool.out");
+        std::string text;
+        while (std::getline(out, text))
+            if (text.rfind(name + " = ", 0) == 0)
+                return std::stod(text.substr(name.size() + 3));
+        return -1.0;
+    };
+    std::system(("rm -f " + folder + "/*.case").c_str());
+    const std::string listed = common + "eye 4000 3\nlisted_miss a deliberately wrong optimum\n";
+    write_file(folder + "/listed.case", listed + "expect h1_optimum 25 1\n");
+    const Run missing = run_tool("logic --cases " + folder);
+    expect(missing.status == 0 && counted("failures") == 0.0 && counted("listed_misses") == 1.0,
+           "listed miss: counted apart, no failure");
+    write_file(folder + "/listed.case", listed + "expect h1_optimum 20 1\n");
+    const Run passing = run_tool("logic --cases " + folder);
+    expect(passing.status == 0 && counted("failures") == 1.0 && counted("listed_misses") == 0.0,
+           "listed miss: a pass fails until it is taken off the list");
 }
 
 // reg_rdata is registered on wck, so a read takes one word clock and the
