@@ -128,6 +128,25 @@ awk -v l="$lead" -v u="$ui" -v ph="$sample_phase" -v from="$window_from" -v to="
 "$meas" worst --height "$(value height_mv eye_e.txt),$(value height_mv eye_o.txt)" \
     --width "$(value width_ui eye_e.txt),$(value width_ui eye_o.txt)" >eye_worst.txt || fail "worst eye failed"
 
+# The main pair carries the sampled level plus what both taps take off, so
+# its 1 dB point from the front-end runs must lie above that sum.
+frontend=../frontend.txt
+[ -f $frontend ] || fail "no $frontend with the summer's 1 dB point and tap weights"
+level_max() {
+    local phase=$1 summer=$2
+    "$meas" sample --wave lane_sum.txt --col "v(xslice.sum_${summer}_p)" --neg "v(xslice.sum_${summer}_n)" \
+        --times samples_$phase.txt >levels_$phase.txt || fail "sampling the $phase summer failed"
+    awk -v n="$(wc -l <samples_$phase.txt)" '$1 == "sample" { v = 1000 * $4; if (v < 0) v = -v; if (v > m) m = v; k++ }
+        END { if (k == 0 || k != n) exit 1; printf "%.4f", m }' levels_$phase.txt ||
+        fail "levels_$phase.txt does not hold one level for each instant of samples_$phase.txt"
+}
+level_even=$(level_max even e); level_odd=$(level_max odd o)
+level_worst=$(awk -v a="$level_even" -v b="$level_odd" 'BEGIN { print (a > b) ? a : b }')
+comp_1db=$(value summer_comp_1db_mv $frontend)
+tap1_weight=$(value tap1_mv_per_code $frontend); tap2_weight=$(value tap2_mv_per_code $frontend)
+tap_load=$(awk -v a="$h1_code" -v b="$h2_code" -v p="$tap1_weight" -v q="$tap2_weight" \
+    'BEGIN { x = a * p; y = b * q; if (x < 0) x = -x; if (y < 0) y = -y; printf "%.4f", x + y }')
+
 "$meas" energy --wave lane_supply.txt \
     --cols 'i(vdd_bias),i(vdd_ctle),i(vdd_pga),i(vdd_sum),i(vdd_slc),i(vdd_dmx),i(vdd_ckb),i(vdd_div)' \
     --names bias,ctle,pga,summers,slicers,demux,clkbuf,clkdiv --vdd "$vdd" \
@@ -154,5 +173,11 @@ sampling_offset_odd_ui = $(calc "$(value centre_ps eye_o.txt) / 80")
 pad_mean_mv = $(calc "1000 * $(value mean pad.txt)")
 slice_cpu_s = $cpu
 slice_cpu_s_per_bit = $(calc "$cpu / $lane_bits")
+summer_sampled_max_mv = $level_worst
+summer_sampled_max_even_mv = $level_even
+summer_sampled_max_odd_mv = $level_odd
+summer_tap_mv = $tap_load
+summer_comp_1db_mv = $comp_1db
+summer_comp_margin_mv = $(calc "$comp_1db - ($level_worst + $tap_load)")
 FIGURES
 grep -E '^energy_' energy.txt
