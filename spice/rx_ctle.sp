@@ -125,22 +125,18 @@ Rrep_n      rep_n    src_p    {1meg*rscale}
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* The loads set the DC gain with Rdeg, which the pair difference limits.
-* Both hang from one shared resistor that carries the two tails' current, so
-* it lowers the output common mode without adding current or touching the
-* differential gain. Its 50 ohm puts the common mode at 0.50 V at ss and no
-* lower, because there the conducting input device already sits 5 mV into
-* triode at the ends of a +-240 mV DC input.
-Rload_cm    vdd      load_top {50*rscale}
-Rload_p     load_top out_p    {150*rscale}
-Rload_n     load_top out_n    {150*rscale}
+* The loads set the DC gain with Rdeg, which the pair difference limits, and
+* put the output common mode near 0.56 V at ss. A shared 50 ohm resistor above
+* both loads brought it to 0.50 V, but the chain then found no operating point
+* with cal set at ff.
+Rload_p     vdd      out_p    {150*rscale}
+Rload_n     vdd      out_n    {150*rscale}
 
 * ------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------
 Cw_out_p    out_p    vss      {0.15f*cscale*wire}
 Cw_out_n    out_n    vss      {0.15f*cscale*wire}
-Cw_load_top load_top vss      {0.15f*cscale*wire}
 Cw_pd_b     pd_b     vss      {0.15f*cscale*wire}
 Cw_cal_b    cal_b    vss      {0.15f*cscale*wire}
 Cw_tail_g   tail_g   vss      {0.15f*cscale*wire}

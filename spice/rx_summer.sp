@@ -26,7 +26,7 @@ Npd   ibias pd    vss vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,2),8
 Rload_p  vdd out_p {625*rscale}
 Rload_n  vdd out_n {625*rscale}
 Nsink_p  out_p pd_b vss vss nmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,6),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)} $ 5 fins from the common-mode sweep, 0.46 V ss to 0.49 V ff
-Nsink_n  out_n pd_b vss vss nmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,7),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)} $ as Nsink_p
+Nsink_n  out_n pd_b vss vss nmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,7),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)}
 Npd_invn pd_b  pd   vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,8),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ static control, one fin
 Npd_invp pd_b  pd   vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,9),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
 
