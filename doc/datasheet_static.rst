@@ -202,6 +202,38 @@ never applies the project's channel. The library starts from a cold start or wak
 as its parameters select, so that a board team sees what a cold start or a wake costs in time. Its
 parameters are given in ``ami/README.rst``.
 
+The CTLE's register default was checked against the DFE by a sweep of every code at ss and tt
+(``make ctle-sweep`` on commit 891a0a2, seed 1, transistor block runs of the front end with the
+logic's training and the eyes on the model). The table below gives the summer pulse's first
+cursors at the sampling phase that suits a two-tap DFE, the trained codes and the worse model eye
+for a subset of the codes. No code lets the logic train abs(h1) to the 8 codes that the plan
+asks for at ss, and code 15 gives the largest eye at both corners, so the default stays at 15
+and the row on the ss lane's trained h1 stands pending.
+
++--------+------+---------+---------+---------+------+------+------+----------------+
+| Corner | Code | h0 (mV) | h1 (mV) | h2 (mV) | h1   | h2   | dlev | Worse eye (mV) |
++========+======+=========+=========+=========+======+======+======+================+
+| ss     | 0    | 50.3    | 10.9    | 1.4     | 3    | 2    | 26   | 59.4           |
++--------+------+---------+---------+---------+------+------+------+----------------+
+| ss     | 3    | 55.4    | 6.4     | -0.2    | 1    | 0    | 28   | 68.1           |
++--------+------+---------+---------+---------+------+------+------+----------------+
+| ss     | 7    | 60.8    | 2.2     | -2.4    | 0    | -1   | 30   | 79.9           |
++--------+------+---------+---------+---------+------+------+------+----------------+
+| ss     | 11   | 65.2    | -0.9    | -4.3    | -1   | -2   | 32   | 87.6           |
++--------+------+---------+---------+---------+------+------+------+----------------+
+| ss     | 15   | 67.7    | -0.6    | -6.7    | -1   | -3   | 33   | 95.0           |
++--------+------+---------+---------+---------+------+------+------+----------------+
+| tt     | 0    | 56.9    | 12.2    | 2.6     | 2    | 2    | 29   | 67.4           |
++--------+------+---------+---------+---------+------+------+------+----------------+
+| tt     | 3    | 61.0    | 8.5     | 1.4     | 0    | 1    | 30   | 76.8           |
++--------+------+---------+---------+---------+------+------+------+----------------+
+| tt     | 7    | 65.3    | 4.9     | -0.2    | -1   | 1    | 32   | 88.6           |
++--------+------+---------+---------+---------+------+------+------+----------------+
+| tt     | 11   | 68.7    | 2.1     | -1.9    | -1   | -1   | 33   | 99.9           |
++--------+------+---------+---------+---------+------+------+------+----------------+
+| tt     | 15   | 71.3    | 0.3     | -3.5    | -2   | -1   | 34   | 103.5          |
++--------+------+---------+---------+---------+------+------+------+----------------+
+
 .. part plots
 10 Plots
 ========

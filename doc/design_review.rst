@@ -396,19 +396,27 @@ Findings whose fix is not built yet name the key under which the pending list ho
        so the logic trains h1 to -2 and the direct h1 loop, the slice's hardest
        timing path, never carries a useful weight on transistors.
      - serious
-     - Open. The CTLE's register default is to be chosen from a sweep of codes on
-       the model so that the DFE takes the first post-cursor, with the ss lane
-       running at a trained h1 of at least 8 codes.
-     - Not yet covered (pending ``dfe-h1-at-work``).
+     - Open. A sweep of every CTLE code at ss and tt (``make ctle-sweep``) found
+       no default at which the logic trains h1 to 8 codes at ss: at most 3 codes,
+       at code 0, where the worse model eye falls from 95.0 to 59.4 mV. A halved
+       h1 unit with a degenerated summer reached 7 codes at code 0 (design note
+       17.6). The default stays at 15.
+     - Row ``dfe_h1_at_work_ss`` on the ss lane's trained h1, which prints the h1
+       loop's time beside the 80 ps bit (pending ``lane:spec:dfe_h1_at_work_ss``
+       with three attempts).
    * - T2
      - The summer flattens near +-108 mV out at tt while the code-15 pulse reaches
        106 mV at its input, and on a lossier channel sign-sign LMS settles h1 at 0
        where the best eye lies at +4 to +6 (54.6 against 65.1 mV).
      - serious
-     - Open. The summer's 1 dB compression point is to lie above the largest
-       sampled level plus abs(h1) and abs(h2), or the adaptation is to take a target
-       that does not read compression as ISI.
-     - Not yet covered (pending ``summer-compression-margin`` and
+     - Open. The front-end runs measure the summer's 1 dB point (44.2, 50.3 and
+       39.7 mV out at tt, ss and ff). A degenerated main pair raised it to about
+       140 mV but lost the whole slice's operating point at ff, so the summer is
+       unchanged (design note 17.4). The adaptation is unchanged (17.5).
+     - Row ``summer_compression_margin`` in the lane at every corner (pending
+       ``lane:spec:summer_compression_margin``), and the logic bench's case
+       ``compression_h1`` on the summer's measured transfer, a listed miss today
+       (trained 10 against an optimum of 14 to 19, pending
        ``logic-compression-case``).
    * - T3
      - ``eye_1e12_mv`` is read from a noise-free fold of 1024 PRBS7 bits. On a
@@ -429,29 +437,37 @@ Findings whose fix is not built yet name the key under which the pending list ho
      - Model agreement compares the worse eyes only. At ff the even summer reads
        +24.9 % while the row passes on the odd one.
      - serious
-     - Open. The figure is to become the larger of the two summers' errors.
-     - The lane prints ``eye_model_error_even_pct`` and
-       ``eye_model_error_odd_pct`` today. The row's figure is not changed yet
-       (pending ``model-agreement-each-summer`` and ``model-front-end-form``).
+     - ``eye_model_error_pct`` is the larger of the two summers' errors, each
+       summer's model eye against its own transistor eye.
+     - Row ``model_agreement`` at every corner, with the even and odd errors
+       printed beside it (MODEL_AGREEMENT_COVER).
    * - T6
      - The CTLE's output common mode is 565 mV at ss and 651 mV at ff against
        0.46 to 0.50 V, so the PGA's conducting input device has 5 mV to triode at
        ff and the injection PMOS is in triode at ss. The tail rows at 80 mV pass a
        tail in triode.
      - serious
-     - Open. The CTLE's output common mode is to be brought into the window at
-       ss, with rows of VDS less vdssat for every tail, the PGA pair and the
-       injection devices at ss and ff.
-     - Not yet covered (pending ``frontend-saturation-rows``).
+     - Open. A shared 50 ohm resistor above both CTLE loads put the output common
+       mode at 498.5 mV at ss, but the chain then found no operating point with
+       cal set at ff, so the loads are back on vdd (design note 17.1). The
+       PGA's pair stays above vdssat at ss and ff, and the injection PMOS stays
+       in triode at ss after three attempts (17.2).
+     - Rows ``ctle_out_cm_ss``, ``ctle_tail_sat``, ``pga_tail_sat``,
+       ``summer_tail_sat``, ``pga_pair_sat`` and ``pga_inject_sat`` of the DC
+       sweep, which reads vdssat from the device model (pending
+       ``lane:spec:ctle_out_cm_ss`` and ``lane:spec:pga_inject_sat``).
    * - T7
      - One slicer of 128 at ff ended calibration flagged failed, and
        ``trimmed_mv`` still counted it as trimmed.
      - serious
-     - Open. ``cal_failures`` is to become a row at 0 at every corner, and a
-       flagged slicer is to count as failing the offset row. The trim's reach
-       (L1) mends the cause.
-     - The offset bench prints ``cal_failures`` today with no row (pending
-       ``cal-failures-row`` and ``slicer-trim-reach``).
+     - A flagged slicer counts in ``trimmed_mv`` at the offset its calibration
+       saw, beyond the trim's reach. A 275 kohm trim unit reached 4.5 sigma at
+       every corner, but the whole slice then found no operating point at ff,
+       so the 427 kohm unit stays and the flagged slicer at ff fails both
+       offset rows (design note 17.6).
+     - Row ``offset_cal_failures`` at every corner beside ``offset_trimmed``
+       (pending ``lane:spec:offset_trimmed`` and
+       ``lane:spec:offset_cal_failures``).
    * - T8
      - At ss with fast passives the eye read 57.9 against 60 mVppd, and at ff
        with slow passives the model bench exited, but both misses stood under
@@ -548,7 +564,7 @@ Findings whose fix is not built yet name the key under which the pending list ho
 ===========================================
 
 The repair plan with T1 to T14 folded in was read by arithmetic only. The table lists the
-findings P1 to P5. They shape fixes of T1, T2, T6, T7 and T14 that are not built yet.
+findings P1 to P5. They shape the fixes of T1, T2, T6, T7 and T14.
 
 .. list-table::
    :header-rows: 1
@@ -564,27 +580,35 @@ findings P1 to P5. They shape fixes of T1, T2, T6, T7 and T14 that are not built
        between 1.70 and 2.00 mV at every corner (1.18:1), where a resistor
        reference spreads about 1.35:1.
      - serious
-     - Open. The trim's reference is to track the slicer pair's gm, or the path's
-       sigma is to fall.
-     - Not yet covered (pending ``slicer-trim-reach``).
+     - Open. A 275 kohm unit on the resistor reference reached 4.5 sigma at every
+       corner with steps past 2 mV, but lost the whole slice's start at ff
+       (design note 17.6). A reference that tracks the pair's gm was not tried.
+     - The offset rows and the offset bench's trim table at each corner (pending
+       ``slicer-trim-reach``, ``slicer-trim-step`` and
+       ``lane:spec:offset_trimmed``).
    * - P2
      - A resistive CTLE load cannot hold one output window at both ss and ff.
      - moderate
-     - Open. The window is to hold at ss, and the saturation rows judge ff.
-     - Not yet covered (pending ``frontend-saturation-rows``).
+     - The window is held by a row at ss, and the saturation rows judge ss and
+       ff. The shared load that met the window lost the operating point at ff
+       (T6).
+     - Rows ``ctle_out_cm_ss`` and the five saturation rows of the DC sweep
+       (pending ``lane:spec:ctle_out_cm_ss``).
    * - P3
      - The main pair compresses on its own swing before the taps subtract, so the
        sampled level alone hides the main pair's swing.
      - moderate
-     - Open. The 1 dB point is to be compared with the sampled level plus abs(h1)
-       and abs(h2).
-     - Not yet covered (pending ``summer-compression-margin``).
+     - The lane compares the 1 dB point with the largest sampled level plus
+       abs(h1) and abs(h2) at the trained codes.
+     - Row ``summer_compression_margin`` (pending
+       ``lane:spec:summer_compression_margin``).
    * - P4
      - A fourth whole-slice transient needs about 1.25 CPU s a bit to fit 200 CPU
        minutes.
      - moderate
-     - Open. The DFE's lane case is preferably the ss lane at a new CTLE default.
-     - Not yet covered (pending ``dfe-h1-at-work`` and ``lane-cpu``).
+     - No fourth transient was added. No CTLE default puts the DFE to work, so
+       the ss lane stays at code 15 (T1).
+     - Pending ``lane:spec:dfe_h1_at_work_ss`` and ``lane-cpu``.
    * - P5
      - Codes kept through a restart would put h1 on the summers while the slicers
        are trimmed.
