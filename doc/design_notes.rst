@@ -1378,3 +1378,13 @@ slicer had 28 clock fins. The slicer has 136 since it grew for offset, so ck_e a
 280 gate fins against 60 on ckr_e and ckr_o. In the clock bench ckr_e follows ck_p by 28.0 ps at
 tt and 36.8 ps at ss, and ck_e by 40.8 and 52.3 ps, where the buffer's comment claimed equal
 delays. Duty and skew rows are met at both corners, and the comment now gives the delays.
+
+17.8 The CTLE switch fault's patch stopped applying
+---------------------------------------------------
+
+The CTLE's size comments were collapsed to one reason a group, and the planted patch of the CTLE
+switch fault, whose context held the old comments, no longer applied. The clean-clone CI run of
+commit 6858f5a ended its faults group in error on it. The patch was regenerated against the new
+comments with the same change to the switch gates, and on a patched copy the peaking row at ss
+reads 4.23 dB against 6 (peaking deck, commit b0ea84c). Every patch under ``tests/faults/`` is now
+checked with ``patch --dry-run`` after a change to the file that it plants in.

@@ -400,7 +400,7 @@ Findings whose fix is not built yet name the key under which the pending list ho
        no default at which the logic trains h1 to 8 codes at ss: at most 3 codes,
        at code 0, where the worse model eye falls from 95.0 to 59.4 mV. A halved
        h1 unit with a degenerated summer reached 7 codes at code 0 (design note
-       17.6). The default stays at 15.
+       17.5). The default stays at 15.
      - Row ``dfe_h1_at_work_ss`` on the ss lane's trained h1, which prints the h1
        loop's time beside the 80 ps bit (pending ``lane:spec:dfe_h1_at_work_ss``
        with three attempts).
@@ -412,7 +412,7 @@ Findings whose fix is not built yet name the key under which the pending list ho
      - Open. The front-end runs measure the summer's 1 dB point (44.2, 50.3 and
        39.7 mV out at tt, ss and ff). A degenerated main pair raised it to about
        140 mV but lost the whole slice's operating point at ff, so the summer is
-       unchanged (design note 17.4). The adaptation is unchanged (17.5).
+       unchanged (design note 17.3). The adaptation is unchanged (17.4).
      - Row ``summer_compression_margin`` in the lane at every corner (pending
        ``lane:spec:summer_compression_margin``), and the logic bench's case
        ``compression_h1`` on the summer's measured transfer, a listed miss today
@@ -440,7 +440,8 @@ Findings whose fix is not built yet name the key under which the pending list ho
      - ``eye_model_error_pct`` is the larger of the two summers' errors, each
        summer's model eye against its own transistor eye.
      - Row ``model_agreement`` at every corner, with the even and odd errors
-       printed beside it (MODEL_AGREEMENT_COVER).
+       printed beside it. The row misses at ff on the even summer (pending
+       ``lane:spec:model_agreement`` with three attempts).
    * - T6
      - The CTLE's output common mode is 565 mV at ss and 651 mV at ff against
        0.46 to 0.50 V, so the PGA's conducting input device has 5 mV to triode at

@@ -234,6 +234,24 @@ def training_section(lines, run, run_name, ami, ami_name):
         body.append([label] + cells)
     lines += table(["Figure", "tt", "ss", "ff"], body)
     lines += [
+        f"The h1 loop closes in one bit: the other phase's slicer decides, from its sampling instant "
+        f"(slicer block runs), and the h1 pair switches and the summer settles to 90 % (front-end block "
+        f"runs). The lane at each corner gives the loop's time with the trained h1 below (schematic, "
+        f"{run_name}).",
+        "",
+    ]
+    loops = []
+    for name, label, digits in (("h1_code", "trained h1 (codes)", 0), ("h1_mv", "h1 tap at the trained code (mV)", 2),
+                                ("h1_loop_ps", "h1 loop, decision and 90 % settle (ps)", 1),
+                                ("ui_ps", "bit (ps)", 0)):
+        cells = []
+        for corner in CORNERS:
+            path = run / "spec" / "lane" / corner / "command.log"
+            value = figure(read_figures(path), name, path)
+            cells.append(f"{value:.0f}" if digits == 0 else f"{value:.{digits}f}")
+        loops.append([label] + cells)
+    lines += table(["Figure", "tt", "ss", "ff"], loops)
+    lines += [
         "The 1e-12 estimate folds the noise-free summer output at the trained codes, takes the worst "
         "levels over a dual-Dirac window of the deterministic jitter's half plus 7.034 times the random "
         "jitter, and subtracts 7.034 times the noise on both levels. The noise is the chain's output "
