@@ -1386,5 +1386,5 @@ The CTLE's size comments were collapsed to one reason a group, and the planted p
 switch fault, whose context held the old comments, no longer applied. The clean-clone CI run of
 commit 6858f5a ended its faults group in error on it. The patch was regenerated against the new
 comments with the same change to the switch gates, and on a patched copy the peaking row at ss
-reads 4.23 dB against 6 (peaking deck, commit b0ea84c). Every patch under ``tests/faults/`` is now
-checked with ``patch --dry-run`` after a change to the file that it plants in.
+reads 4.23 dB against 6 (peaking deck, commit b0ea84c). The other patches under ``tests/faults/``
+applied with ``patch --dry-run`` on that commit, the VCM fault's with a fuzz of 2.
