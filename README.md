@@ -36,10 +36,11 @@ routes it without a violation and meets setup and hold at the slow and fast corn
 model (`ami/`) runs the same model core and logic from GetWave on the waveform that a simulator
 hands it, and the datasheet (`doc/datasheet.rst`) is generated from the CI run.
 
-The figures below come from the clean-clone CI run of commit c9d8224 (`signoff run
+The figures below come from the clean-clone CI run of commit 6858f5a (`signoff run
 signoff/lane.toml` inside `.ci/run`, on 8 cores), unless a row names another run. No analog
 layout is drawn on ASAP7, so every transistor figure is from the schematic, and the flow's
-figures are from the routed logic.
+figures are from the routed logic. Rows marked pending miss their limit and stand in
+`signoff/pending` with their attempts.
 
 | Figure | Corner | Value | Limit | From |
 |--------|--------|-------|-------|------|
@@ -47,38 +48,58 @@ figures are from the routed logic.
 | Eye height at the summer outputs, worst of two | tt / ss / ff | 104.8 / 103.4 / 82.7 mVppd | at least 60 at ss | lane, schematic |
 | Eye width at the summer outputs, worst of two | tt / ss / ff | 0.876 / 0.827 / 0.837 UI | at least 0.40 at ss | lane, schematic |
 | Model eye height on the lane's bits and codes | tt / ss / ff | 103.5 / 95.0 / 94.5 mVppd | none | lane, model |
-| Model against transistor eye height, worst of two | tt / ss / ff | 1.3 / 8.2 / 14.3 % | at most 20 | lane, model and schematic |
-| The same for each summer, even / odd | tt / ss / ff | -3.2 / -1.3, -7.5 / -8.2, **+24.9** / +14.3 % | none (the even summer at ff is pending, model-front-end-form) | lane, model and schematic |
+| Model against transistor eye height, the larger of the two summers' errors | tt / ss / ff | 3.2 / 8.2 / **24.9** % | at most 20 (pending at ff) | lane, model and schematic |
+| The same for each summer, even / odd | tt / ss / ff | -3.2 / -1.3, -7.5 / -8.2, **+24.9** / +14.3 % | none | lane, model and schematic |
 | Energy per bit, sum of blocks | tt | 0.288 pJ/bit | at most 0.8 (0.5 stretch) | lane, schematic |
 | Energy per bit, sum of blocks | ss / ff | 0.241 / 0.353 pJ/bit | none | lane, schematic |
-| Whole-slice transient CPU time | tt / ss / ff | 4.2 / 3.8 / 4.4 s a bit | about 1 (plan) | lane, CI run |
-| Offset at the slicer input after trim, worst of 32 seeds and 4 slicers | tt / ss / ff | 6.01 / 2.68 / 3.39 mV, with one slicer of 128 flagged failed at ff and still counted (pending cal-failures-row) | at most 10 | offset bench, schematic |
+| Whole-slice transient CPU time | tt / ss / ff | 4.0 / 3.6 / 4.1 s a bit | about 1 (plan) | lane, CI run |
+| Trained h1, in codes and mV | tt / ss / ff | -2 (3.0 mV) / **-1** (1.6 mV) / -2 (2.7 mV) | abs(h1) at least 8 codes at ss (pending) | lane, model training |
+| h1 loop: the other phase's decision plus the h1 tap's 90 % settle | tt / ss / ff | 29.9 / 41.3 / 23.2 ps, against the 80 ps bit | none | lane, from the slicer and front-end block runs, schematic |
+| Summer 1 dB compression point, taps off, worse summer | tt / ss / ff | 44.2 / 50.3 / 39.7 mV out | none | lane, front-end block runs, schematic |
+| Largest sampled level plus abs(h1) and abs(h2), worse summer | tt / ss / ff | 94.1 / 85.2 / 87.0 mV | none | lane, schematic |
+| Summer compression margin | tt / ss / ff | **-49.9 / -34.9 / -47.3** mV | at least 0 (pending) | lane, schematic |
+| Offset at the slicer input after trim, worst of 32 seeds and 4 slicers, a flagged slicer counted at its cal offset | tt / ss / ff | 6.01 / 2.68 / **43.8** mV | at most 10 (pending at ff) | offset bench, schematic |
+| Offset after trim among the slicers not flagged | tt / ss / ff | 6.01 / 2.68 / 3.39 mV | none | offset bench, schematic |
+| Slicers ending calibration flagged failed | tt / ss / ff | 0 / 0 / **1** of 128 | 0 (pending at ff) | offset bench, schematic |
 | Offset before trim, worst | tt / ss / ff | 37.6 / 32.3 / 41.5 mV | none (printed) | offset bench, schematic |
-| Data mode less cal mode at the slicer input, sigma | tt / ss / ff | 0.88 / 0.59 / 1.00 mV | none | offset bench, schematic |
 | Wake from idle with held codes to error-free data | tt / ss / ff | 1.40 / 1.40 / 1.40 µs | at most 5 | model bench, model |
 | Cold start to error-free data | tt / ss / ff | 97.5 / 97.4 / 97.6 µs | none (printed) | model bench, model |
 | Eye at a 1e-12 estimate, 0.3 ps rms and 3.2 ps pp jitter and the chain's noise | tt / ss / ff | 85.5 / 77.5 / 78.9 mVppd | at least 30 (stretch) | model bench, model |
-| Cold start and wake through GetWave, project's channel and one 3.5 dB lossier | tt | 97.5 and 1.40 µs on both, 0 errors in about 105 000 bits after each | none | AMI load test, model |
+| Cold start and wake through GetWave, project's channel and one 3.5 dB lossier | tt | 97.5 and 1.40 µs on both, 0 errors in about 105 000 bits after each, 61 of 61 checks passed | none | AMI load test, model |
 | Peaking at CTLE code 15, 6.25 GHz over DC | tt / ss / ff | 9.90 / 9.80 / 8.46 dB | at least 6 at ss | peaking deck, schematic |
-| Trim reach and largest step (every 8 codes and around 0) | tt | -51.0 / +49.4 mV, 1.90 mV | step at most 2 (plan) | slicer block runs, schematic |
-| Trim reach and largest step | ss | -57.2 / +55.5 mV, 2.00 mV | step at most 2 (plan) | slicer block runs, schematic |
-| Trim reach and largest step | ff | -46.7 / +45.2 mV, 1.78 mV | step at most 2 (plan) | slicer block runs, schematic |
+| CTLE output common mode at zero input | ss / ff | **565.0** / 651.3 mV | 460 to 500 at ss (pending) | dcsweep deck, schematic |
+| VDS less vdssat over a ±240 mV DC sweep: CTLE tails, PGA tail, summer tails | ss / ff | 26.5, 213.6, 138.5 / 99.0, 311.1, 186.1 mV | at least 0 | dcsweep deck, schematic |
+| VDS less vdssat over the same sweep: PGA input pair, PGA injection | ss / ff | 13.0, **-44.0** / 4.9, 78.1 mV | at least 0 (injection pending at ss) | dcsweep deck, schematic |
+| Trim reach and largest step (every 8 codes and around 0) | tt, ss, ff | -51.0 / +49.4 mV and 1.90 mV, -57.2 / +55.5 mV and 2.00 mV, -46.7 / +45.2 mV and 1.78 mV | step at most 2 (plan) | slicer block runs, schematic |
 | Summer output (slicer input) common mode | tt / ss / ff | 473 / 460 / 488 mV | 450 to 500 (plan) | slicer block runs, schematic |
 | Slicer clock to output at 10 mVppd | tt / ss / ff | 32.7 / 44.7 / 24.6 ps | at most 35 (plan) | slicer block runs, schematic |
-| Logic bench failures, unknown outputs after reset | none | 0 and 0 | 0 and 0 | logic, RTL and model |
+| Logic bench failures, listed misses, unknown outputs after reset | none | 0 failures, 1 listed miss (`compression_h1`: h1 trained to 10 against an optimum of 14), 0 unknown | 0 failures, 0 unknown | logic, RTL and model |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | none | +0.1015 and +0.0143 ns | at least 0 | flow, routed logic |
 | Routing and antenna violations, logic cells | none | 0, 6276 | 0 | flow, routed logic |
 | Unclocked registers and unconstrained endpoints, worse of slow and fast | none | 0 and 0 | 0 and 0 | flow, routed logic |
-| Flow CPU time and wall time on 2 threads | none | 2,918 CPU s, 1,795 s | 900 CPU s (plan) | flow, CI run |
+| Flow CPU time and wall time on 2 threads | none | 2,808 CPU s, 1,696 s | 900 CPU s (plan) | flow, CI run |
 
 The trained codes at each corner are listed below (model bench, model, seed 1 of the mismatch).
-The CTLE stays at its register default, code 15.
+The CTLE stays at its register default, code 15, because a sweep of every code found none at
+which the DFE takes the first post-cursor without giving up eye (section 8 of the datasheet).
 
 | Corner | h1 | h2 | dlev | trim de / do / ee / eo | Sampling instant after bit start |
 |--------|----|----|------|------------------------|----------------------------------|
 | tt | -2 | -1 | 34 | 5 / 11 / 20 / 10 | 1083.3 ps |
 | ss | -1 | -3 | 33 | 2 / 8 / 15 / 7 | 1090.7 ps |
 | ff | -2 | 0 | 32 | 7 / 13 / 23 / 12 | 1078.0 ps |
+
+The CTLE's default was checked against the DFE by a sweep of every code at ss and tt (`make
+ctle-sweep` on commit 891a0a2, transistor block runs with the logic's training and the eyes on
+the model). A subset is listed below, with the summer pulse's first post-cursor, the trained h1
+and the worse model eye. No code lets the logic train abs(h1) to 8 codes at ss, and code 15
+gives the largest eye at both corners (design note 17.5, section 8 of the datasheet for h0 and
+h2).
+
+| Corner | CTLE code | Pulse h1 (mV) | Trained h1 | Worse model eye (mV) |
+|--------|-----------|---------------|------------|----------------------|
+| ss | 0 / 3 / 7 / 11 / 15 | 10.9 / 6.4 / 2.2 / -0.9 / -0.6 | 3 / 1 / 0 / -1 / -1 | 59.4 / 68.1 / 79.9 / 87.6 / 95.0 |
+| tt | 0 / 3 / 7 / 11 / 15 | 12.2 / 8.5 / 4.9 / 2.1 / 0.3 | 2 / 0 / -1 / -1 / -2 | 67.4 / 76.8 / 88.6 / 99.9 / 103.5 |
 
 The energy per bit splits as follows at tt (lane, pJ/bit): summers 0.078, CTLE 0.073, PGA 0.067,
 slicers 0.037, clock buffers 0.013, bias and VCM 0.013 (with the bench's reference current),
@@ -91,32 +112,41 @@ on the summer nodes, both from block runs (design note 13.17), and the run of 28
 wake fault at ff to a kick deck's operating point (design note 13.21). The run of 1e53233 ended
 `SIGNOFF OPEN` with the flow's setup row pending.
 
-The clean-clone CI run of commit c9d8224 (empty HOME, a copy of the shared folder beside it, 8
-cores and nothing else running) ended `SIGNOFF PASS` with exit 0. It took 5,778 s of wall time
-(96 minutes) and 409.5 CPU minutes (24,142 s user and 430 s system, every child process), of
-which the spec group took 3,777 s and the faults 1,679 s. The flow bench cost 2,918 CPU s (1,795 s
-of wall time) and its fault 2,618 CPU s (1,573 s), and the fault group waits for the spec group,
-so the two flow runs lie on the run's longest path. The spec group passed its 35 items and the
-faults group its four. The logic bench caught the calibration fault (two failures), the model's
-wake row read 20 us against 5 at every corner under the VCM fault, the peaking row at ss caught
-the CTLE switch fault, and the flow's setup row read -0.329 ns at the slow corner under the adder
-map fault, with the flow run to its end. The transistor lanes gave the same figures as in the run
-of 1e53233, since the model trained the same codes and sampling instants. The datasheet's tables
-and the plots of `doc/` were generated from this run.
+The design in the clean-clone CI run of commit 6858f5a is that of commit c9d8224, from which its
+netlists differ only in comments. Three fixes met their own figure but lost the whole slice's
+operating point at ff, so they are not in it: a shared 50 ohm resistor above the CTLE's loads
+(design note 17.1), a degenerated summer (17.3) and a 275 kohm trim unit (17.6). What changed is
+what the benches hold. Model agreement is the larger of the two summers' errors, a slicer that
+calibration flags failed counts against the offset row, and rows of the project's own hold the
+CTLE's output common mode, VDS less vdssat of every tail and of the PGA's pair and injection
+devices, the calibration failures, the summer's compression margin and the trained h1 at ss. The
+lane prints the h1 loop's time beside the 80 ps bit. The transistor lanes gave the same figures
+as in the run of c9d8224.
 
-The wall time of 96 minutes lies under CI's 120-minute cut on this machine but well over the
-specification's aim of 30 minutes, and a slower machine may not finish inside the cut. In that
-run the model bench at tt took 19 of its 20 minutes, the lane at ff 63 of its 80 and the flow 30
-of its 45. The offset bench has since lowered its own priority so that the model and lane benches
-take the cores first (design note 16.1). That change and a shared helper for the model's register
-port (behaviour unchanged) came after the run. The offset bench at tt, the model bench at tt, the
-logic bench, the model's tests and the AMI load test were rerun with them, and the whole CI run was
-not repeated. The
-lane's, the model bench's, the offset bench's and the flow's CPU time stand in the pending list.
+That run (empty HOME, a copy of the shared folder beside it, 8 cores and nothing else running)
+ended `SIGNOFF FAIL` with exit 2 after 5,042 s of wall time (84 minutes) and 381.4 CPU minutes
+(22,450 s user and 432 s system, every child process). Its spec group ended `OPEN` after 3,223 s:
+37 of its 44 items passed, and the seven that failed all stand in the pending list, two of them
+rows of the specification (the offset after trim and the model agreement, both at ff). In the
+faults group (1,501 s) the logic bench caught the calibration fault (two failures), the model's
+wake row read 20 us against 5 at every corner under the VCM fault, and the flow's setup row read
+-0.329 ns under the adder map fault. The CTLE switch fault's patch no longer applied, because the
+CTLE's comments had changed, so the faults group ended in error. The patch was regenerated in
+commit b0ea84c, and on a patched copy the peaking row at ss reads 4.23 dB against 6 (peaking
+deck). A run of the faults group alone (`signoff run signoff/lane.toml --only faults`) on a clean
+clone of b0ea84c caught all four: the logic bench read two failures, the wake row 20 us at every
+corner, the flow's setup row -0.329 ns and the peaking row at ss 4.23 dB. That run's rerun of the
+unpatched lanes had not ended when these figures were read, so it has no verdict here, and no
+whole CI run was made on b0ea84c or later. The datasheet's tables were generated from the run of 6858f5a, and the plots of
+`doc/` stand from the run of c9d8224, whose design is the same.
 
-No release run has been made. `signoff/pending` holds figures of the plan that are not met and
-parts of the review of the trained slice that are not built yet, and only the trim's reach and
-the flow's CPU time among them have three recorded attempts, so no release can be cut yet.
+In that run the model bench took at most 13.2 of its 20 minutes, the offset bench 17.4 of its 40,
+the lanes at most 53.7 of their 80 (the lane at ff) and the flow 28 of its 45. The whole run lies
+under CI's 120-minute cut but well over the specification's aim of 30 minutes. The lane's, the model bench's, the offset bench's and the flow's CPU time stand in the
+pending list.
+
+No release run has been made. Rows of the specification stand in the pending list (the offset
+after trim and the model agreement at ff), so no release can be cut.
 
 Every margin with single and doubled wire loads is in `doc/wire_loads.rst` (`make
 wire-report`), the block benches at the crossed corners with the lane at the worst of them in
@@ -163,6 +193,7 @@ Outside CI, after `make check` or `make signoff` for the margins:
     make wire-report    # every margin with wire loads of 1 and 2 at tt, ss and ff, doc/wire_loads.rst
     make crossed        # block benches at the crossed corners, the lane at the worst, doc/crossed_corners.rst
     make margins        # the model's bathtub and sensitivity at every corner, doc/margin_scan.png
+    make ctle-sweep     # the model's training at every CTLE code at ss and tt, one table
     make plots          # channel loss, the tt lane's eyes and training trace from a sign-off run
     make datasheet      # doc/datasheet.rst from a sign-off run and the AMI load test's figures
 
@@ -216,11 +247,11 @@ a time. `model/README.rst` gives its equations, parameters and commands.
 
 | Bench | Kind | Prints |
 |-------|------|--------|
-| offset | command, every block | 32 mismatch seeds, four slicers each: the offset before trim, the trim that the logic's calibration finds with cal set, and the offset after trim with cal clear and zero differential at the pads (`trimmed_mv`, `untrimmed_mv`, `samples`, the worst seed and slicer, `cal_failures`) |
-| logic | command, no corners | RTL lint warnings, latches, the Icarus reset test's unknown outputs, the RTL cases and the model's training cases, and their failures |
+| offset | command, every block | 32 mismatch seeds, four slicers each: the offset before trim, the trim that the logic's calibration finds with cal set, and the offset after trim with cal clear and zero differential at the pads (`trimmed_mv`, `untrimmed_mv`, `samples`, the worst seed and slicer, `cal_failures`); a slicer that the logic flags failed counts in `trimmed_mv` at the offset its calibration saw |
+| logic | command, no corners | RTL lint warnings, latches, the Icarus reset test's unknown outputs, the RTL cases and the model's training cases, and their failures; the case `compression_h1`, whose trained h1 must land within 2 codes of the model's eye optimum over 100,000 random bits on a compressing front end, is a listed miss that the bench counts apart |
 | peaking | deck, `.ac` | `peaking_db` of CTLE and PGA together at code 15, each one's own peaking, and the peaking at every code with its smallest step and largest step over the mean |
 | rl | deck, `.ac` | `return_loss_db`, worst from 10 MHz to 6.25 GHz |
-| dcsweep | deck, DC | each block's smallest tail VDS and the PGA loads' smallest share with ±240 mV at the pads |
+| dcsweep | deck, DC | each block's smallest tail VDS, the smallest VDS less vdssat of every tail, the CTLE's and the PGA's input pairs and the PGA's injection devices (vdssat read from the device model), the PGA loads' smallest share with ±240 mV at the pads, and the CTLE's output common mode |
 | clock | deck, transient | ck4_out edges while pd is high, slicer clock edges while pd is high, runt pulses |
 | flow | command, no corners | the logic through the kit's stock OpenROAD flow for asap7 (`flow/`), timed after routing at the slow and fast corners with a 5 % derate: `setup_slack_ns`, `hold_slack_ns`, `derate_pct`, routing and antenna `violations`, `unclocked_registers`, `unconstrained_endpoints`, `cells`, `cpu_s` |
 
@@ -258,19 +289,22 @@ failed none.
 
 ## 6 Open items
 
-`signoff/pending` lists every item not met with its reason, and every row or part that is not
-built yet. Every row of the specification is met in the CI run of section 1. The plan's figures
-not met are the CPU time of the lane, the model bench, the offset bench and the flow (3,002.5 CPU s
-a run against 900, with three attempts in design note 15.14); the model's front-end form against
-a PRBS7 transient of the chain; the trim's reach, which covers about three sigma of the path's
-offset rather than 4.5, and its largest step at a carry; the slicer's clock-to-output time at ss;
-the crossings at ff with slow passives, where the trim falls short of the lane's own ee slicer,
-and at ss with fast passives, where the lane's eye falls under 60 mV; the two runs with doubled
-wire loads that did not complete; and the summers' tail mismatch (design note 13.20).
+`signoff/pending` lists every item not met with its reason and attempts, and every row or part
+that is not built yet. The specification's rows missed in the CI run of section 1 are the offset
+after trim at ff, where one slicer of 128 ends calibration flagged failed and now counts as
+failing, and the model agreement at ff, where the even summer's model eye reads about 25 % over
+the lane's. The project's own rows missed are the CTLE's output common mode at ss, the PGA's
+injection devices in saturation at ss, the summer's compression margin at every corner, the
+calibration failures at ff and the trained h1 at ss. Each has its attempts in design notes 17.1
+to 17.6 and 13.17. The fixes that met their figures (a shared CTLE load, a degenerated summer
+and a 275 kohm trim unit) each lost the whole slice's operating point at ff, so they are not in
+the design, and the lane's start at ff is the common thread to mend.
 
-The review of the trained slice (section 6 of the design review record) left fixes that are not
-built yet and stand in the pending list: the DFE at work on the project's channel with a CTLE
-default chosen for it, the summer's compression margin and the logic bench's case on a
-compressing front end, saturation rows for the front end, model agreement on each summer, a row
-for the offset bench's calibration failures, a statistical eye at 1e-12, the narrower width taken
-as the worst of two eyes, and the crossings' misses as rows.
+The plan's figures not met are the CPU time of the lane, the model bench, the offset bench and
+the flow (3,002.5 CPU s a run against 900, with three attempts in design note 15.14); the trim's
+reach, which covers about three sigma of the path's offset rather than 4.5, and its largest step
+at a carry; the slicer's clock-to-output time at ss; the crossings at ff with slow passives and
+at ss with fast passives; the two runs with doubled wire loads that did not complete; and the
+summers' tail mismatch (design note 13.20). The logic bench's compression case is a listed
+miss. Not built yet are a statistical eye at 1e-12, the narrower width taken as the worst of
+two eyes, and the crossings' misses as rows.
