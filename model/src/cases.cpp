@@ -160,15 +160,22 @@ int state_number(const std::string& name)
     throw ModelError("unknown sequencer state '" + name + "'");
 }
 
-// cold start, data, idle and wake
-Figures run_cold(const Params& params, const Pulse& pulse, const LinkOptions& options)
+// codes and cold-start flags of a training run
+Figures cold_figures(const TrainRun& run)
 {
-    const TrainRun run = train_once(params, pulse, options);
     Figures figures;
     put_codes(figures, run.codes);
     figures["cal_fail"] = run.cal_fail;
     figures["declared"] = run.cold.declared;
     figures["error_free"] = run.cold.error_free;
+    return figures;
+}
+
+// cold start, data, idle and wake
+Figures run_cold(const Params& params, const Pulse& pulse, const LinkOptions& options)
+{
+    const TrainRun run = train_once(params, pulse, options);
+    Figures figures = cold_figures(run);
     figures["errors"] = static_cast<double>(run.cold.errors);
     figures["cold_train_us"] = run.cold.ready_us;
     figures["prbs_lock"] = run.prbs_lock;
@@ -336,11 +343,7 @@ constexpr double optimum_tie_mv = 0.01;
 Figures run_h1_sweep(const Case& c, const Params& params, const Pulse& pulse, const LinkOptions& options)
 {
     const TrainRun run = train_once(params, pulse, options);
-    Figures figures;
-    put_codes(figures, run.codes);
-    figures["cal_fail"] = run.cal_fail;
-    figures["declared"] = run.cold.declared;
-    figures["error_free"] = run.cold.error_free;
+    Figures figures = cold_figures(run);
 
     const std::vector<int> bits = random_bits(c.eye_seed, c.eye_bits);
     Codes codes = run.codes;

@@ -12,7 +12,8 @@ root=$(pwd)
 cells=${LRX_CELLS:-$root/spice}
 out=${LRX_FRONT_OUT:-$root/tests/cases/logic/front_compressed.params}
 work=${1:-$root/build/front_compressed}
-fail() { echo "make_front_compressed: $*" >&2; exit 1; }
+LRX_STEP=make_front_compressed
+source "$root/benches/lrx_lib.sh"
 
 command -v ngspice >/dev/null || fail "ngspice is not on PATH"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
@@ -44,15 +45,6 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 printf 'set num_threads=1\nosdi %s\n' "$models/osdi/bsimcmg.osdi" >.spiceinit
-
-code_nodes() {
-    local code=$1 width=$2 text="" bit
-    (( code < 0 )) && code=$(( code + (1 << width) ))
-    for (( bit = width - 1; bit >= 0; bit-- )); do
-        if (( (code >> bit) & 1 )); then text+=" chi"; else text+=" 0"; fi
-    done
-    echo "$text"
-}
 
 # One deck: the chain in front sets the summers' bias and input common mode,
 # and ideal sources drive the summers' inputs around that common mode, so the
