@@ -1338,8 +1338,63 @@ Where the summer compresses, the ones after a 1 lie on its flat part, so their s
 is left short. On the summer of commit 0ca689b the logic trains h1 to 10 while the eye is best at
 14 to 19 (72.3 against 83.2 mV, logic bench on commit 59aabdb, model), and the case stays in as a
 listed miss. With the degenerated summer of 17.3 it trained 22 against 24 and passed at the limit
-(116.9 against 120.2 mV). An adaptation that aligns a lower quantile of the ones would also mend it,
-but it moves every code trained for the transistor lane and has not been made.
+(116.9 against 120.2 mV).
+
+An adaptation that aligns a lower quantile of the ones was tried next, on a private tree of commit
+c832e76 with the logic bench's cases on the model. The dlev vote weighs a one below dlev w times a
+one above it, so dlev settles where 1/(w+1) of the ones lie below it, and the taps align that
+quantile after a 1 and after a 0. The trained and optimum h1 were as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dlev target
+     - Tap votes
+     - Adaptation
+     - Trained h1
+     - Optimum h1
+     - Other cases
+   * - median (today)
+     - every one
+     - 13 us
+     - 10
+     - 14 to 19
+     - pass
+   * - 1/4, 1/8, 1/16
+     - every one
+     - 13 us
+     - 10, 10, 11
+     - 16, 16, 15
+     - pass
+   * - 1/32, 1/64, 1/128
+     - every one
+     - 13 us
+     - 11
+     - 14
+     - dlev 3 codes below the median, codes not held on wake
+   * - 1/128
+     - ones below dlev
+     - 52 us
+     - 10
+     - 14
+     - pass
+   * - 1/256, 1/512
+     - ones below dlev
+     - 52 us
+     - 11
+     - 13
+     - pass, but for dlev 3 codes below the median that two cases expect
+
+With the rarer targets every tap vote counted toward h1 is noise unless it falls below dlev, so
+the taps vote on those ones only, with a tap step of 8 and four times the adaptation time. The
+1/256 target passes the case at its limit (11 against 13, because h2 rose to 11 and moved the
+optimum). The cause is a difference of tail shapes, not of medians. The eye's inner edge is set by
+the tail h3 to h8 leave, which the summer passes with a gain g- after a 0 and a smaller g+ after a
+1, so the optimum lies (g- - g+) R / 2 above the median's h1 for a tail reach R. Only a target in
+the far tail follows that, and its votes are rare, so it costs four times the adaptation time (and
+the model's CPU time in every bench that trains) to land two codes short. It was not adopted. A
+summer linear over the sampled levels removes the cause (design note 17.3), and the case stays a
+listed miss until then.
 
 17.5 The CTLE's default and the h1 loop (open)
 ----------------------------------------------
