@@ -101,12 +101,7 @@ done
 # Run time
 # ------------------------------------------------------------------------------
 # CPU seconds of every child process, the flow's and both timing runs
-times >"$SIGNOFF_DIR/times.txt"
-cpu_s=$(awk 'NR == 2 {
-    n = split($0, part, /[ms]+/)
-    print part[1] * 60 + part[2] + part[3] * 60 + part[4]
-}' "$SIGNOFF_DIR/times.txt")
-[ -n "$cpu_s" ] || fail "could not read the CPU time"
+children_cpu_s cpu_s
 
 cat <<FIGURES
 setup_slack_ns = $setup_slack

@@ -37,6 +37,7 @@ for figure in h1 h1_optimum eye_trained_mv eye_optimum_mv; do
     [ -n "$found" ] || fail "the compression case printed no $figure"
     echo "compression_$figure = $found"
 done
+children_cpu_s cpu_s
 grep -E '^case .* (MISS|FAIL)' "$SIGNOFF_DIR/rtl.txt" "$SIGNOFF_DIR/cases.txt" >&2 || true
 cat <<FIGURES
 rtl_cases = $(value cases "$SIGNOFF_DIR/rtl.txt")
@@ -45,4 +46,5 @@ rtl_failures = $rtl_failures
 case_failures = $case_failures
 listed_misses = $(value listed_misses "$SIGNOFF_DIR/cases.txt")
 failures = $(( rtl_failures + case_failures ))
+cpu_s = $cpu_s
 FIGURES

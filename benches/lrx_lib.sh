@@ -8,6 +8,19 @@ fail() { echo "${LRX_STEP:-bench}: $*" >&2; exit 1; }
 
 calc() { awk "BEGIN { printf \"%.12g\", $* }"; }
 
+# CPU seconds, user and system, of every child the shell has waited for, into
+# the variable named. The times builtin runs in this shell, because a
+# subshell's own count starts at zero.
+children_cpu_s() {
+    local file cpu
+    file=$(mktemp)
+    times >"$file"
+    cpu=$(awk 'NR == 2 { n = split($0, part, /[ms]+/); printf "%.1f", part[1] * 60 + part[2] + part[3] * 60 + part[4] }' "$file")
+    rm -f "$file"
+    [ -n "$cpu" ] || fail "could not read the CPU time"
+    printf -v "$1" '%s' "$cpu"
+}
+
 # one 'name = value' line of a result file
 value() {
     local found

@@ -499,7 +499,7 @@ done
 count=$(wc -l <samples.txt)
 [ "$count" -eq $(( 4 * seeds )) ] || fail "samples.txt holds $count slicers, not $(( 4 * seeds ))"
 
-times >times.txt
+children_cpu_s cpu_s
 worst() {
     awk -v c="$1" '{ a = ($c < 0) ? -$c : $c; if (NR == 1 || a > m) { m = a; k = $1; s = $2 } }
                    END { printf "%.4f %d %d", m, k, s }' samples.txt
@@ -531,5 +531,5 @@ trim_step_max_mv = $(awk '{ m = 0; for (i = 3; i <= NF; i++) { d = $i - $(i - 1)
 trim_low_mv = $(trim_of -32)
 trim_high_mv = $(trim_of 31)
 summer_source_ohm = $(calc "($ohm_e + $ohm_o) / 2")
-offset_cpu_s = $(awk -F '[ms ]+' 'NR == 2 { print 60 * $1 + $2 + 60 * $3 + $4 }' times.txt)
+offset_cpu_s = $cpu_s
 EOF
