@@ -120,9 +120,10 @@ Eye fold_eye(const std::function<double(double)>& signal, const std::vector<Inst
 // -----------------------------------------------------------------------------
 EyeFigure worst(const EyeFigure& a, const EyeFigure& b)
 {
-    if (a.height != b.height)
-        return a.height < b.height ? a : b;
-    return a.width_ui <= b.width_ui ? a : b;
+    for (const auto& eye : {a, b})
+        if (std::isnan(eye.height) || std::isnan(eye.width_ui))
+            throw MeasError("worst: an eye's height or width is not a number");
+    return {std::min(a.height, b.height), std::min(a.width_ui, b.width_ui)};
 }
 
 EyeFigure worst(const std::vector<EyeFigure>& eyes)

@@ -42,7 +42,8 @@ Eye fold_eye(const std::function<double(double)>& signal, const std::vector<Inst
 // fails unless the trace covers [t - ui, t + ui] around every instant
 void require_windows(const Trace& signal, const std::vector<Instant>& instants, double ui, const std::string& what);
 
-// the smaller eye, judged on height, and the width of that same eye
+// Each figure takes its own worst: the lowest height and the narrowest width,
+// which can come from different eyes.
 struct EyeFigure {
     double height = 0.0;
     double width_ui = 0.0;

@@ -415,20 +415,26 @@ void test_worst()
     section("worst: unequal eyes in both orders");
     const EyeFigure tall_narrow{48.0, 0.42}, short_wide{31.0, 0.61};
     auto pick = worst(tall_narrow, short_wide);
-    expect(pick.height == 31.0 && pick.width_ui == 0.61, "(tall, short) gives the short eye and its own width");
+    expect(pick.height == 31.0 && pick.width_ui == 0.42, "(tall, short) gives the lower height and the narrower width");
     pick = worst(short_wide, tall_narrow);
-    expect(pick.height == 31.0 && pick.width_ui == 0.61, "(short, tall) gives the short eye and its own width");
+    expect(pick.height == 31.0 && pick.width_ui == 0.42, "(short, tall) gives the lower height and the narrower width");
     pick = worst(std::vector<EyeFigure>{{52.0, 0.5}, {-4.0, 0.0}, {20.0, 0.3}});
     expect(pick.height == -4.0 && pick.width_ui == 0.0, "a list gives its closed eye");
     pick = worst(std::vector<EyeFigure>{{20.0, 0.3}, {-4.0, 0.0}, {52.0, 0.5}});
     expect(pick.height == -4.0 && pick.width_ui == 0.0, "the reversed list gives the same eye");
+    pick = worst(std::vector<EyeFigure>{{52.0, 0.35}, {20.0, 0.5}, {30.0, 0.45}});
+    expect(pick.height == 20.0 && pick.width_ui == 0.35, "a list: lowest height and narrowest width from two eyes");
+    pick = worst(std::vector<EyeFigure>{{30.0, 0.45}, {20.0, 0.5}, {52.0, 0.35}});
+    expect(pick.height == 20.0 && pick.width_ui == 0.35, "the reversed list gives the same figures");
     expect_error([] { worst(std::vector<EyeFigure>{}); }, "an empty list");
+    expect_error([] { worst(EyeFigure{31.0, 0.4}, EyeFigure{std::nan(""), 0.5}); }, "a NaN height");
+    expect_error([] { worst(EyeFigure{31.0, std::nan("")}, EyeFigure{40.0, 0.5}); }, "a NaN width");
 
     auto run = run_tool("worst --height 48,31 --width 0.42,0.61");
-    expect(run.status == 0 && figure(run, "height_mv") == 31.0 && figure(run, "width_ui") == 0.61,
+    expect(run.status == 0 && figure(run, "height_mv") == 31.0 && figure(run, "width_ui") == 0.42,
            "tool worst, first order");
     run = run_tool("worst --height 31,48 --width 0.61,0.42");
-    expect(run.status == 0 && figure(run, "height_mv") == 31.0 && figure(run, "width_ui") == 0.61,
+    expect(run.status == 0 && figure(run, "height_mv") == 31.0 && figure(run, "width_ui") == 0.42,
            "tool worst, second order");
     expect_tool_failure("worst --height 31,48 --width 0.61", "worst with unequal list lengths");
     expect_tool_failure("worst --height 31,nan --width 0.61,0.4", "worst with a NaN height");

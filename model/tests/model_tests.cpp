@@ -11,6 +11,7 @@
 
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -315,6 +316,9 @@ void test_known_eyes()
     expect_near(full.odd.height, 200.0, 0.5, "both taps: 2 h0, odd");
     expect(full.worst.width_ui > 0.95 && full.worst.width_ui <= 1.0,
            "both taps: width near 1 UI (got " + std::to_string(full.worst.width_ui) + ")");
+    expect(full.worst.height == std::min(full.even.height, full.odd.height) &&
+               full.worst.width_ui == std::min(full.even.width_ui, full.odd.width_ui),
+           "worse eye: the lower height and the narrower width, each of its own summer");
     expect_near(full.even.centre, 0.0, 2.0, "both taps: centre on the sampling instant");
     expect(full.folded == 620 - 24 - 4, "bits folded: all but the first 24 and the last 4");
     expect_near(full.height_1e12, 200.0, 1e-9, "1e-12 estimate without noise or jitter equals the eye");
