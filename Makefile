@@ -7,6 +7,9 @@ CMAKE   ?= cmake
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
+# a Python with klayout, for the layout plot
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) $(PYTHON))
+
 # model margins beside the lane of a whole sign-off run
 MARGIN_RUN  ?= $(BUILD)/signoff/lane/spec
 MARGIN_OUT  ?= $(BUILD)/margins
