@@ -137,43 +137,114 @@ def limit_text(row):
     return text
 
 
+# rows whose about text does not say where the figure comes from
+SOURCE_OF_ROW = {
+    "model_agreement": "model against schematic",
+    "dfe_h1_at_work_ss": "model",
+    "logic_bench": "RTL and model",
+}
+SOURCE_OF_BENCH = {
+    "flow": "extracted layout of the logic",
+    "logic": "RTL",
+}
+
+
 def source_of(row):
     about = row.get("about", "")
     bench = row["figure"].split(".")[0]
-    if bench == "flow":
-        return "flow, routed logic"
-    if about.endswith("(model)"):
-        return f"{bench} bench, model"
-    if about.endswith("(RTL)"):
-        return f"{bench} bench, RTL"
-    return f"{bench} bench, schematic"
+    if row["name"] in SOURCE_OF_ROW:
+        source = SOURCE_OF_ROW[row["name"]]
+    elif bench in SOURCE_OF_BENCH:
+        source = SOURCE_OF_BENCH[bench]
+    elif about.endswith("(model)"):
+        source = "model"
+    elif about.endswith("(RTL)"):
+        source = "RTL"
+    else:
+        source = "schematic"
+    return f"{bench} bench, {source}"
+
+
+# Sign-off writes "on the schematic" after every verdict of a cell without
+# layout, the model's rows included, so the verdict is kept and the source is
+# given from the row instead.
+STATUS = re.compile(r"^(?P<verdict>[a-z][a-z ]*?)(?: on the [a-z ]+?)?(?P<stretch> \(stretch\))?$")
+
+
+def verdict_of(status):
+    match = STATUS.match(status)
+    if not match:
+        fail(f"unread status '{status}' in the run's table")
+    return match.group("verdict") + (match.group("stretch") or "")
+
+
+# The flow times the routed logic at the asap7 library's own corners, and the
+# logic bench runs at none. Sign-off files both under tt.
+FLOW_CORNERS = ("slow", "fast")
+CORNER_FIGURES = {
+    "flow_setup_slack": "setup_slack_{}_ns",
+    "flow_hold_slack": "hold_slack_{}_ns",
+}
+WHERE_OF_ROW = {
+    "flow_derate": "slow and fast",
+    "flow_unclocked_registers": "slow and fast",
+    "flow_unconstrained_endpoints": "slow and fast",
+}
+
+
+def cornerless_benches():
+    with (ROOT / "signoff" / "lane.toml").open("rb") as handle:
+        benches = tomllib.load(handle).get("bench", [])
+    return {bench["name"] for bench in benches if "no_corners" in bench}
+
+
+def flow_figures(run):
+    path = run / "spec" / "flow" / "tt" / "command.log"
+    return read_figures(path), path
+
+
+def figure_text(row, found, run, cornerless):
+    """The row's figure at each corner where it is judged, named as that bench runs it."""
+    name = row["name"]
+    bench = row["figure"].split(".")[0]
+    if bench not in cornerless:
+        return " / ".join(
+            f"{corner} {number(float(found[corner]['value']))}" for corner in CORNERS if corner in found
+        )
+    if "tt" not in found:
+        return ""
+    if name in CORNER_FIGURES:
+        figures, path = flow_figures(run)
+        return " / ".join(f"{corner} {number(figure(figures, CORNER_FIGURES[name].format(corner), path))}"
+                          for corner in FLOW_CORNERS)
+    return f"{WHERE_OF_ROW.get(name, 'no corner')} {number(float(found['tt']['value']))}"
 
 
 # ------------------------------------------------------------------------------
 # Sections
 # ------------------------------------------------------------------------------
-def rows_section(lines, rows, values, statuses, run_name):
+def rows_section(lines, rows, values, statuses, run, run_name):
     section(lines, "4", "Performance", "=")
     lines += [
-        f"Every row of the specification and of the plan is given below with its figure at each corner "
-        f"where it is judged, from the {run_name}. The status is the sign-off verdict of that run. A "
+        f"Every row that sign-off judges, the specification's and the project's own, is given below with "
+        f"its figure at each corner where it is judged, from the {run_name}. The status is the sign-off "
+        f"verdict of that run, and the last column gives the bench and what the figure comes from. A "
         f"figure from the model is an estimate of the link model trained on block runs of the same "
-        f"corner, a schematic figure is a transistor simulation without layout, and the flow's figures "
-        f"are timed on the routed logic. No analog layout is drawn, so no figure is from an extracted "
-        f"layout.",
+        f"corner, and a schematic figure is a transistor simulation without layout. The flow's figures "
+        f"are timed on the extracted layout of the routed logic at the asap7 library's own slow and fast "
+        f"corners, and the logic bench runs the RTL and the model at no corner. No analog layout is "
+        f"drawn, so no figure of the slice is from an extracted layout.",
         "",
     ]
+    cornerless = cornerless_benches()
     body = []
     for row in rows:
         name = row["name"]
-        found = values.get(name, {})
-        figures = " / ".join(
-            f"{corner} {number(float(found[corner]['value']))}" for corner in CORNERS if corner in found
-        )
-        if row.get("about", name) not in statuses:
-            fail(f"the run's table has no row '{row.get('about', name)}'")
-        status = statuses[row.get("about", name)]
-        body.append([row.get("about", name), limit_text(row), figures or "not measured", status,
+        about = row.get("about", name)
+        if about not in statuses:
+            fail(f"the run's table has no row '{about}'")
+        figures = figure_text(row, values.get(name, {}), run, cornerless)
+        body.append([about, limit_text(row), figures or "not measured", verdict_of(statuses[about]),
                      source_of(row)])
     lines += table(["Row", "Limit", "Figure", "Status", "From"], body)
 
@@ -213,26 +284,27 @@ def training_section(lines, run, run_name, ami, ami_name):
     for corner in CORNERS:
         path = run / "spec" / "model" / corner / "train.txt"
         trains[corner] = (read_figures(path), path)
-    names = (("cold_train_us", "cold start to error-free data (us)", 1),
-             ("wake_us", "wake from idle to error-free data (us)", 3),
-             ("t_cold_us", "cold-start wait of the sequencer (us)", 1),
-             ("t_bias_ns", "bias wait of the sequencer (ns)", 1),
-             ("ctle_code", "ctle", 0), ("h1_code", "h1", 0), ("h2_code", "h2", 0), ("dlev_code", "dlev", 0),
-             ("trim_de", "trim_de", 0), ("trim_do", "trim_do", 0), ("trim_ee", "trim_ee", 0),
-             ("trim_eo", "trim_eo", 0),
-             ("eye_height_mv", "eye height at the trained codes (mVppd)", 1),
-             ("eye_1e12_mv", "eye height at a 1e-12 estimate (mVppd)", 1),
-             ("noise_mv_rms", "noise at the summer output, from .noise (mV rms)", 3),
-             ("rj_ps_rms", "random jitter assumed (ps rms)", 2),
-             ("dj_ps_pp", "deterministic jitter assumed (ps pp)", 2))
+    names = (("cold_train_us", "cold start to error-free data (us)", 1, "model"),
+             ("wake_us", "wake from idle to error-free data (us)", 3, "model"),
+             ("t_cold_us", "cold-start wait of the sequencer (us)", 1, "register default"),
+             ("t_bias_ns", "bias wait of the sequencer (ns)", 1, "register default"),
+             ("ctle_code", "ctle", 0, "register default"), ("h1_code", "h1", 0, "model"),
+             ("h2_code", "h2", 0, "model"), ("dlev_code", "dlev", 0, "model"),
+             ("trim_de", "trim_de", 0, "model"), ("trim_do", "trim_do", 0, "model"),
+             ("trim_ee", "trim_ee", 0, "model"), ("trim_eo", "trim_eo", 0, "model"),
+             ("eye_height_mv", "eye height at the trained codes (mVppd)", 1, "model"),
+             ("eye_1e12_mv", "eye height at a 1e-12 estimate (mVppd)", 1, "model"),
+             ("noise_mv_rms", "noise at the summer output, from .noise (mV rms)", 3, "schematic"),
+             ("rj_ps_rms", "random jitter assumed (ps rms)", 2, "stated"),
+             ("dj_ps_pp", "deterministic jitter assumed (ps pp)", 2, "stated"))
     body = []
-    for name, label, digits in names:
+    for name, label, digits, source in names:
         cells = []
         for f, p in trains.values():
             value = figure(f, name, p)
             cells.append(f"{value:.0f}" if digits == 0 else f"{value:.{digits}f}")
-        body.append([label] + cells)
-    lines += table(["Figure", "tt", "ss", "ff"], body)
+        body.append([label] + cells + [source])
+    lines += table(["Figure", "tt", "ss", "ff", "From"], body)
     lines += [
         f"The h1 loop closes in one bit: the other phase's slicer decides, from its sampling instant "
         f"(slicer block runs), and the h1 pair switches and the summer settles to 90 % (front-end block "
@@ -241,16 +313,18 @@ def training_section(lines, run, run_name, ami, ami_name):
         "",
     ]
     loops = []
-    for name, label, digits in (("h1_code", "trained h1 (codes)", 0), ("h1_mv", "h1 tap at the trained code (mV)", 2),
-                                ("h1_loop_ps", "h1 loop, decision and 90 % settle (ps)", 1),
-                                ("ui_ps", "bit (ps)", 0)):
+    for name, label, digits, source in (
+            ("h1_code", "trained h1 (codes)", 0, "model"),
+            ("h1_mv", "h1 tap at the trained code (mV)", 2, "model code, schematic tap"),
+            ("h1_loop_ps", "h1 loop, decision and 90 % settle (ps)", 1, "schematic"),
+            ("ui_ps", "bit (ps)", 0, "specification")):
         cells = []
         for corner in CORNERS:
             path = run / "spec" / "lane" / corner / "command.log"
             value = figure(read_figures(path), name, path)
             cells.append(f"{value:.0f}" if digits == 0 else f"{value:.{digits}f}")
-        loops.append([label] + cells)
-    lines += table(["Figure", "tt", "ss", "ff"], loops)
+        loops.append([label] + cells + [source])
+    lines += table(["Figure", "tt", "ss", "ff", "From"], loops)
     lines += [
         "The 1e-12 estimate folds the noise-free summer output at the trained codes, takes the worst "
         "levels over a dual-Dirac window of the deterministic jitter's half plus 7.034 times the random "
@@ -266,7 +340,8 @@ def training_section(lines, run, run_name, ami, ami_name):
         f"The IBIS-AMI model's GetWave runs the same core and logic on a waveform handed to it by the "
         f"simulator, here PRBS7 through the project's channel and through a channel with 3.5 dB more "
         f"loss at 6.25 GHz, at tt with the model bench's parameters ({ami_name}). The figures beside "
-        f"them are the link model's own training on the same pulse.",
+        f"them are the link model's own training on the same pulse, so every figure of the table is "
+        f"from the model.",
         "",
     ]
     names = (("ami_cold_train_us", "cold start to error-free data, GetWave (us)"),
@@ -291,20 +366,24 @@ def training_section(lines, run, run_name, ami, ami_name):
     lines += table(["Figure", "Project's channel", "Lossier channel"], body)
 
 
-def flow_section(lines, rows, values, statuses, run_name):
+def flow_section(lines, rows, values, statuses, run, run_name):
     section(lines, "9", "Logic", "=")
     lines += [
         "The logic runs on ck4_out (1.5625 GHz) in its 8:16 stage and on the word clock (781.25 MHz) "
         "elsewhere. It is placed and routed by the kit's stock OpenROAD flow (``benches/flow.sh``, "
-        f"settings in ``flow/``), and its figures below are from the {run_name}.",
+        "settings in ``flow/``), and its figures below are from the extracted layout of the routed logic, "
+        "timed at the asap7 library's own slow and fast corners with the flow's SPEF, in the "
+        f"{run_name}.",
         "",
     ]
+    cornerless = cornerless_benches()
     body = []
     for name, label in (("flow_setup_slack", "worst setup slack (ns)"), ("flow_hold_slack", "worst hold slack (ns)"),
                         ("flow_derate", "derate (%)"), ("flow_violations", "routing and antenna violations")):
-        found = values.get(name, {}).get("tt")
-        about = next(row.get("about", name) for row in rows if row["name"] == name)
-        body.append([label, number(float(found["value"])) if found else "not measured", statuses[about]])
+        row = next(row for row in rows if row["name"] == name)
+        about = row.get("about", name)
+        found = figure_text(row, values.get(name, {}), run, cornerless)
+        body.append([label, found or "not measured", verdict_of(statuses[about])])
     lines += table(["Figure", "Value", "Status"], body)
 
 
@@ -387,13 +466,13 @@ def main():
     lines += static_part("design", options.run_name)
     lines += static_part("pins", options.run_name)
     lines += static_part("registers", options.run_name)
-    rows_section(lines, rows, values, statuses, options.run_name)
+    rows_section(lines, rows, values, statuses, options.run, options.run_name)
     lines += [f"The run's verdict was ``SIGNOFF {report['verdict']}``.", ""]
     wire_section(lines)
     energy_section(lines, options.run, options.run_name)
     training_section(lines, options.run, options.run_name, ami, options.ami_name)
     lines += static_part("model", options.run_name)
-    flow_section(lines, rows, values, statuses, options.run_name)
+    flow_section(lines, rows, values, statuses, options.run, options.run_name)
     lines += static_part("plots", options.run_name)
     open_section(lines)
     options.out.write_text("\n".join(lines).rstrip("\n") + "\n")
