@@ -36,17 +36,18 @@ routes it without a violation and meets setup and hold at the slow and fast corn
 model (`ami/`) runs the same model core and logic from GetWave on the waveform that a simulator
 hands it, and the datasheet (`doc/datasheet.rst`) is generated from the CI run.
 
-The figures below come from the clean-clone CI run of commit 6858f5a (`signoff run
-signoff/lane.toml` inside `.ci/run`, on 8 cores), unless a row names another run. No analog
+The figures below come from the clean-clone CI run of commit 6858f5a (`.ci/run` on 8 cores,
+whose `make check` runs the unit tests and then the whole sign-off, `signoff run
+signoff/lane.toml`, every bench at every corner), unless a row names another run. No analog
 layout is drawn on ASAP7, so every transistor figure is from the schematic, and the flow's
-figures are from the routed logic. Rows marked pending miss their limit and stand in
-`signoff/pending` with their attempts.
+figures are from the extracted layout of the routed logic. Rows marked pending miss their limit
+and stand in `signoff/pending` with their attempts.
 
 | Figure | Corner | Value | Limit | From |
 |--------|--------|-------|-------|------|
 | PRBS7 errors, bits compared, mismatch seed 1 | tt / ss / ff | 0 in 566 at each | 0, at least 500 | lane, schematic |
 | Eye height at the summer outputs, worst of two | tt / ss / ff | 104.8 / 103.4 / 82.7 mVppd | at least 60 at ss | lane, schematic |
-| Eye width at the summer outputs, worst of two | tt / ss / ff | 0.876 / 0.827 / 0.837 UI | at least 0.40 at ss | lane, schematic |
+| Eye width at the summer outputs, the narrower of the two summers' own widths (the run's `eye_width_ui` gave the lower eye's width, 0.876 / 0.827 / 0.837) | tt / ss / ff | 0.868 / 0.824 / 0.830 UI | at least 0.40 at ss | lane, schematic |
 | Model eye height on the lane's bits and codes | tt / ss / ff | 103.5 / 95.0 / 94.5 mVppd | none | lane, model |
 | Model against transistor eye height, the larger of the two summers' errors | tt / ss / ff | 3.2 / 8.2 / **24.9** % | at most 20 (pending at ff) | lane, model and schematic |
 | The same for each summer, even / odd | tt / ss / ff | -3.2 / -1.3, -7.5 / -8.2, **+24.9** / +14.3 % | none | lane, model and schematic |
@@ -67,6 +68,8 @@ figures are from the routed logic. Rows marked pending miss their limit and stan
 | Eye at a 1e-12 estimate, 0.3 ps rms and 3.2 ps pp jitter and the chain's noise | tt / ss / ff | 85.5 / 77.5 / 78.9 mVppd | at least 30 (stretch) | model bench, model |
 | Cold start and wake through GetWave, project's channel and one 3.5 dB lossier | tt | 97.5 and 1.40 µs on both, 0 errors in about 105 000 bits after each, 61 of 61 checks passed | none | AMI load test, model |
 | Peaking at CTLE code 15, 6.25 GHz over DC | tt / ss / ff | 9.90 / 9.80 / 8.46 dB | at least 6 at ss | peaking deck, schematic |
+| Differential return loss, worst from 10 MHz to 6.25 GHz | tt / ss / ff | -14.9 / -13.0 / -15.5 dB | at most -10 | rl deck, schematic |
+| Summer output swing with cal set and full-swing PRBS7 at the pads | tt / ss / ff | 1.07 / 0.65 / 1.06 mVpp | at most 2 | model bench, front-end block runs, schematic |
 | CTLE output common mode at zero input | ss / ff | **565.0** / 651.3 mV | 460 to 500 at ss (pending) | dcsweep deck, schematic |
 | VDS less vdssat over a ±240 mV DC sweep: CTLE tails, PGA tail, summer tails | ss / ff | 26.5, 213.6, 138.5 / 99.0, 311.1, 186.1 mV | at least 0 | dcsweep deck, schematic |
 | VDS less vdssat over the same sweep: PGA input pair, PGA injection | ss / ff | 13.0, **-44.0** / 4.9, 78.1 mV | at least 0 (injection pending at ss) | dcsweep deck, schematic |
@@ -74,9 +77,9 @@ figures are from the routed logic. Rows marked pending miss their limit and stan
 | Summer output (slicer input) common mode | tt / ss / ff | 473 / 460 / 488 mV | 450 to 500 (plan) | slicer block runs, schematic |
 | Slicer clock to output at 10 mVppd | tt / ss / ff | 32.7 / 44.7 / 24.6 ps | at most 35 (plan) | slicer block runs, schematic |
 | Logic bench failures, listed misses, unknown outputs after reset | none | 0 failures, 1 listed miss (`compression_h1`: h1 trained to 10 against an optimum of 14), 0 unknown | 0 failures, 0 unknown | logic, RTL and model |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | none | +0.1015 and +0.0143 ns | at least 0 | flow, routed logic |
+| Setup slack and hold slack, 5 % derate | slow / fast | +0.1015 / +0.1102 ns and +0.0273 / +0.0143 ns | at least 0 | flow, extracted layout of the logic |
 | Routing and antenna violations, logic cells | none | 0, 6276 | 0 | flow, routed logic |
-| Unclocked registers and unconstrained endpoints, worse of slow and fast | none | 0 and 0 | 0 and 0 | flow, routed logic |
+| Unclocked registers and unconstrained endpoints, worse of slow and fast | slow and fast | 0 and 0 | 0 and 0 | flow, extracted layout of the logic |
 | Flow CPU time and wall time on 2 threads | none | 2,808 CPU s, 1,696 s | 900 CPU s (plan) | flow, CI run |
 
 The trained codes at each corner are listed below (model bench, model, seed 1 of the mismatch).
