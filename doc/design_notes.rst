@@ -1443,3 +1443,24 @@ commit 6858f5a ended its faults group in error on it. The patch was regenerated 
 comments with the same change to the switch gates, and on a patched copy the peaking row at ss
 reads 4.23 dB against 6 (peaking deck, commit b0ea84c). The other patches under ``tests/faults/``
 applied with ``patch --dry-run`` on that commit, the VCM fault's with a fuzz of 2.
+
+18 Figures and cost
+===================
+
+18.1 The worse eye's width
+--------------------------
+
+The worst of two eyes took the lower eye with its own width, so the eye-width row could pass on
+the wider summer. It now takes the lowest height and the narrowest width on their own. In the
+clean-clone CI run of commit 6858f5a the lower eye was the wider one at every corner, and from
+that run's printed figures the width row at ss reads the even summer's 0.824 UI rather than 0.827
+UI (lane, schematic), well above 0.40.
+
+18.2 The VCM fault's patch
+--------------------------
+
+The patch of the VCM power-down fault applied only with a fuzz of 2, and its two added devices
+had no junction areas. It was regenerated on today's bias cell with the same two devices, now
+with junction areas and perimeters. On a patched copy at tt the bias settled in 48.2 us and the
+model's wake row read 20 us against 5 (model bench on commit ef9b26e).
+

@@ -431,8 +431,12 @@ Findings whose fix is not built yet name the key under which the pending list ho
        31 mV with widths 0.42 and 0.61 UI give 0.61 UI, and the width row at ss
        can pass while one eye is narrower than 0.40 UI.
      - serious
-     - Open. The lowest height and the narrowest width are to be taken separately.
-     - Not yet covered (pending ``worst-of-two-width``).
+     - ``worst()`` takes the lowest height and the narrowest width separately, so
+       the eye-width rows judge the narrower summer.
+     - The unit tests of the measurement code expect 31 mV and 0.42 UI for heights
+       48 and 31 mV with widths 0.42 and 0.61 UI in both orders, in the library
+       and the tool, and the model's test checks the worse eye against each
+       summer's own figures (``make test``).
    * - T5
      - Model agreement compares the worse eyes only. At ff the even summer reads
        +24.9 % while the row passes on the odd one.
