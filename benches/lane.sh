@@ -83,7 +83,16 @@ awk -v trims="$trims" '
     }' params.txt >offset_after_trim.txt || fail "params.txt lacks the slicer offsets, path offsets or trim table"
 
 if [ "$mode" = model ]; then
+    # The long run samples at the trained instant, so the statistical eye is
+    # read there too, at the lowest probability that 4e6 bits can show.
+    trained="$(value h1_code train.txt),$(value h2_code train.txt),$(value dlev_code train.txt),${trims// /,}"
+    "$model" stateye --params params.txt --pulse frontend/pad_pulse.txt --codes "$trained" \
+        --phase-ps "$(value sample_phase_ps train.txt)" --probability 1e-5 --bits 4000000 --seed $model_seed \
+        >stat_check.txt 2>stat_check.err ||
+        { cat stat_check.err >&2; fail "the statistical eye's long-run check failed (see $SIGNOFF_DIR/stat_check.txt)"; }
     cat frontend.txt slicer.txt bias.txt kick.txt train.txt offset_after_trim.txt
+    grep -E '^(stat_eye_(probability|at_phase(_even|_odd)?_mv)|long_run_[a-z_]+) = ' stat_check.txt ||
+        fail "stat_check.txt holds none of the long-run check's figures"
     exit 0
 fi
 

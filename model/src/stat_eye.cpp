@@ -110,19 +110,6 @@ double Density::highest() const
     throw ModelError("statistical eye: an empty density has no highest value");
 }
 
-void Density::deposit(double mv, double weight)
-{
-    const double position = (mv - first_mv) / bin_mv;
-    const double below = std::floor(position);
-    const double f = position - below;
-    if (below < 0.0 || below + (f > 0.0 ? 1.0 : 0.0) >= static_cast<double>(mass.size()))
-        throw ModelError("statistical eye: " + std::to_string(mv) + " mV lies outside the density's grid");
-    const auto i = static_cast<std::size_t>(below);
-    mass[i] += weight * (1.0 - f);
-    if (f > 0.0)
-        mass[i + 1] += weight * f;
-}
-
 Density isi_density(const std::vector<double>& cursors, double bin_mv)
 {
     if (!(bin_mv > 0.0))
@@ -503,6 +490,8 @@ StatEye statistical_eye(const SummerResponse& summer, const StatSettings& settin
         }
         const double height = lower_edge(ones, settings.noise_mv, settings.probability) -
                               upper_edge(zeros, settings.noise_mv, settings.probability);
+        eye.scan_ps.push_back(centre_ps + static_cast<double>(at) * h);
+        eye.scan_height_mv.push_back(height);
         if (s == 0)
             eye.centre_height_mv = height;
         if (height > eye.height_mv) {
@@ -557,6 +546,7 @@ ModelStatEye model_stat_eye(const Params& params, const Pulse& pulse, const Code
     eye.even = statistical_eye(summer_response(params, pulse, codes, 0), settings, phase_ps);
     eye.odd = statistical_eye(summer_response(params, pulse, codes, 1), settings, phase_ps);
     eye.height_mv = std::min(eye.even.height_mv, eye.odd.height_mv);
+    eye.ui_ps = params.ui_ps;
     return eye;
 }
 

@@ -31,7 +31,6 @@ struct Density {
     double total() const;
     double lowest() const;   // lowest bin that holds mass
     double highest() const;
-    void deposit(double mv, double weight);  // split between the two nearest bins
 };
 
 // sum_k b_k c_k over independent, equally likely b_k = +-1. Each step splits
@@ -55,8 +54,8 @@ struct SummerResponse {
     double dt_ps = 0.0;
     double first_ps = 0.0;          // time of sample 0 from the bit start
     std::vector<double> mv;         // g, linear in the bits
-    std::vector<double> in_mv;      // F as an increasing table, flat beyond
-    std::vector<double> out_mv;     // its ends; identity when empty
+    std::vector<double> in_mv;      // F, a rising table flat beyond its ends,
+    std::vector<double> out_mv;     // or the identity when both are empty
     double offset_mv = 0.0;
     double tap1_mv = 0.0;           // added as b[n-1] tap1_mv once settled
     double tap2_mv = 0.0;
@@ -113,6 +112,8 @@ struct StatEye {
     double worst_case_mv = 0.0;     // at the given instant, noise and jitter off
     int cursors = 0;                // at the given instant, main cursor included
     double tail_fraction = 0.0;
+    std::vector<double> scan_ps;    // every instant of the scan, with its height
+    std::vector<double> scan_height_mv;
 };
 
 // Opening between the ones' lower edge and the zeros' upper edge at the
@@ -129,6 +130,7 @@ struct ModelStatEye {
     StatEye even;
     StatEye odd;
     double height_mv = 0.0;  // the lower of the two
+    double ui_ps = 0.0;
 };
 
 ModelStatEye model_stat_eye(const Params& params, const Pulse& pulse, const Codes& codes, double phase_ps,

@@ -8,9 +8,11 @@
 #include "prbs.hpp"
 #include "options.hpp"
 #include "sensitivity.hpp"
+#include "stat_eye.hpp"
 #include "text.hpp"
 #include "training.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -29,6 +31,8 @@ const char* usage_text = R"(usage: lrxmodel COMMAND --option value ...
   eye    --params P --pulse F --bits FILE --lead T --phase-ps X
          --codes h1,h2,dlev,trim_de,trim_do,trim_ee,trim_eo
   logic  --cases DIR
+  stateye --params P --pulse F --codes h1,h2,dlev,trim_de,trim_do,trim_ee,trim_eo --phase-ps X
+         [--probability P] [--noise on|off] [--jitter on|off] [--out CSV] [--bits N --seed S]
   bathtub --params P --pulse F --codes h1,h2,dlev,trim_de,trim_do,trim_ee,trim_eo --bits N --seed S
          [--from-ps A --to-ps B] [--step-ps D] [--out CSV] [--noise on|off] [--jitter on|off]
   sensitivity --params P --pulse F --seed S [--bits N] [--resolution R]
@@ -115,6 +119,71 @@ void print_eye(const ModelEye& eye)
     print("eye_centre_odd_ps", eye.odd.centre);
 }
 
+// Stretch around the highest point over which a curve stays above 0,
+// interpolated at both crossings.
+struct Span {
+    double width_ps = 0.0;
+    bool bounded = false;  // closed again before either end
+};
+
+Span open_span(const std::vector<double>& ps, const std::vector<double>& height)
+{
+    Span span;
+    const auto top = static_cast<std::size_t>(std::max_element(height.begin(), height.end()) - height.begin());
+    if (!(height[top] > 0.0))
+        return span;
+    std::size_t left = top, right = top;
+    while (left > 0 && height[left - 1] > 0.0)
+        --left;
+    while (right + 1 < height.size() && height[right + 1] > 0.0)
+        ++right;
+    const auto crossing = [&](std::size_t inside, std::size_t outside) {
+        return ps[inside] + (ps[outside] - ps[inside]) * height[inside] / (height[inside] - height[outside]);
+    };
+    span.bounded = left > 0 && right + 1 < height.size();
+    span.width_ps = (right + 1 < height.size() ? crossing(right, right + 1) : ps.back()) -
+                    (left > 0 ? crossing(left, left - 1) : ps.front());
+    return span;
+}
+
+// noise and jitter as the model states them, or off
+StatSettings stat_settings(const Params& params, bool noise, bool jitter, double probability)
+{
+    StatSettings settings;
+    settings.noise_mv = noise ? params.noise_mv_rms : 0.0;
+    settings.rj_ps = jitter ? params.rj_ps_rms : 0.0;
+    settings.dj_ps_pp = jitter ? params.dj_ps_pp : 0.0;
+    settings.probability = probability;
+    settings.scan_ps = 0.5 * params.ui_ps;
+    return settings;
+}
+
+void print_stat_eye(const std::string& name, const ModelStatEye& eye, double phase_ps, const StatSettings& settings)
+{
+    print(name + "_mv", eye.height_mv);
+    print(name + "_even_mv", eye.even.height_mv);
+    print(name + "_odd_mv", eye.odd.height_mv);
+    print(name + "_probability", settings.probability);
+    print(name + "_noise_mv_rms", settings.noise_mv);
+    print(name + "_rj_ps_rms", settings.rj_ps);
+    print(name + "_dj_ps_pp", settings.dj_ps_pp);
+    print(name + "_best_even_ps", eye.even.best_ps - phase_ps);
+    print(name + "_best_odd_ps", eye.odd.best_ps - phase_ps);
+    print(name + "_at_phase_mv", std::min(eye.even.centre_height_mv, eye.odd.centre_height_mv));
+    print(name + "_worst_case_mv", std::min(eye.even.worst_case_mv, eye.odd.worst_case_mv));
+    print_int(name + "_cursors", eye.even.cursors);
+    print(name + "_pulse_tail_fraction", eye.even.tail_fraction);
+
+    // bathtub of the lower eye at the probability
+    const auto& instants = eye.even.scan_ps;
+    std::vector<double> lower(instants.size());
+    for (std::size_t i = 0; i < instants.size(); ++i)
+        lower[i] = std::min(eye.even.scan_height_mv[i], eye.odd.scan_height_mv[i]);
+    const Span open = open_span(instants, lower);
+    print(name + "_width_ui", open.width_ps / eye.ui_ps);
+    print_int(name + "_width_bounded", open.bounded ? 1 : 0);
+}
+
 // -----------------------------------------------------------------------------
 // Commands
 // -----------------------------------------------------------------------------
@@ -156,9 +225,12 @@ int run_train(int argc, char** argv)
     print("first_phase_ps", training.first_phase_ps);
     if (training.eye_measured) {
         print_eye(training.eye);
-        print("eye_1e12_mv", training.eye.height_1e12);
-        print("eye_1e12_even_mv", training.eye.height_1e12_even);
-        print("eye_1e12_odd_mv", training.eye.height_1e12_odd);
+        const StatSettings settings = stat_settings(params, noise, jitter, stat_probability);
+        const ModelStatEye stat = model_stat_eye(params, pulse, c, run.phase_ps, settings);
+        print_stat_eye("eye_1e12", stat, run.phase_ps, settings);
+        print("eye_1e12_fold_mv", training.eye.height_1e12);
+        print("eye_1e12_fold_even_mv", training.eye.height_1e12_even);
+        print("eye_1e12_fold_odd_mv", training.eye.height_1e12_odd);
     }
     print("t_cold_us", run.t_cold_us);
     print("t_bias_ns", run.t_bias_ns);
@@ -283,6 +355,65 @@ int seed_of(const Options& options)
     if (seed < 1 || seed > 127)
         throw ModelError("--seed must lie in 1..127");
     return seed;
+}
+
+// The statistical eye at the given codes and instant, and with --bits a long
+// random run of the core against it at --probability.
+int run_stat_eye(int argc, char** argv)
+{
+    const Options options(argc, argv, {"params", "pulse", "codes", "phase-ps"},
+                          {"probability", "noise", "jitter", "bits", "seed", "out"});
+    const Params params = read_params(options.text("params"));
+    const Pulse pulse = read_pulse(options.text("pulse"), params);
+    const Codes codes = parse_codes(options.text("codes"));
+    const double phase_ps = options.number("phase-ps");
+    const double probability = options.has("probability") ? options.number("probability") : stat_probability;
+    const StatSettings settings =
+        stat_settings(params, options.switch_on("noise"), options.switch_on("jitter"), probability);
+
+    const ModelStatEye eye = model_stat_eye(params, pulse, codes, phase_ps, settings);
+    print_stat_eye("stat_eye", eye, phase_ps, settings);
+
+    // bathtub, each instant from the given one
+    const auto& instants = eye.even.scan_ps;
+    if (options.has("out")) {
+        std::ofstream out(options.text("out"));
+        if (!out)
+            throw ModelError("cannot write " + options.text("out"));
+        out << "offset_ps,eye_height_even_mv,eye_height_odd_mv\n";
+        char row[96];
+        for (std::size_t i = 0; i < instants.size(); ++i) {
+            std::snprintf(row, sizeof row, "%.3f,%.4f,%.4f\n", instants[i] - phase_ps, eye.even.scan_height_mv[i],
+                          eye.odd.scan_height_mv[i]);
+            out << row;
+        }
+        if (!out)
+            throw ModelError("writing " + options.text("out") + " failed");
+    }
+    if (!options.has("bits"))
+        return 0;
+
+    // The long run samples at the given instant, so it is held against the
+    // statistical eye there and not at its best instant.
+    if (options.has("seed") != options.has("bits"))
+        throw ModelError("--bits and --seed go together");
+    const std::int64_t bits = bit_count(options, "bits", 0);
+    const int seed = seed_of(options);
+    const LongRun run = long_run(params, pulse, codes, phase_ps, settings, bits, static_cast<std::uint64_t>(seed));
+    const double stat = std::min(eye.even.centre_height_mv, eye.odd.centre_height_mv);
+    print("long_run_eye_mv", run.height_mv);
+    print("long_run_eye_even_mv", run.height_even_mv);
+    print("long_run_eye_odd_mv", run.height_odd_mv);
+    print("stat_eye_at_phase_even_mv", eye.even.centre_height_mv);
+    print("stat_eye_at_phase_odd_mv", eye.odd.centre_height_mv);
+    print("long_run_less_stat_eye_mv", run.height_mv - stat);
+    print("long_run_less_stat_eye_even_mv", run.height_even_mv - eye.even.centre_height_mv);
+    print("long_run_less_stat_eye_odd_mv", run.height_odd_mv - eye.odd.centre_height_mv);
+    print("long_run_stat_eye_error_mv", std::max(std::fabs(run.height_even_mv - eye.even.centre_height_mv),
+                                                 std::fabs(run.height_odd_mv - eye.odd.centre_height_mv)));
+    print_int("long_run_bits", run.bits);
+    print_int("long_run_tail_samples", run.tail_samples);
+    return 0;
 }
 
 int run_bathtub(int argc, char** argv)
@@ -412,6 +543,8 @@ int main(int argc, char** argv)
             return run_eye(argc, argv);
         if (command == "logic")
             return run_logic(argc, argv);
+        if (command == "stateye")
+            return run_stat_eye(argc, argv);
         if (command == "bathtub")
             return run_bathtub(argc, argv);
         if (command == "calibrate")
