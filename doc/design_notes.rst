@@ -1464,3 +1464,25 @@ had no junction areas. It was regenerated on today's bias cell with the same two
 with junction areas and perimeters. On a patched copy at tt the bias settled in 48.2 us and the
 model's wake row read 20 us against 5 (model bench on commit ef9b26e).
 
+18.3 The 1e-12 eye from the pulse response
+------------------------------------------
+
+The vertical eye at 1e-12 was read from a noise-free fold of 1024 PRBS7 bits less 2Q sigma of
+noise, which a long random pattern does not bound. It is now computed from each summer's pulse
+response at the trained codes and sampling instant. The pad pulse passes through the front end's
+FIR and every UI of it gives a cursor. The ISI of the cursors beyond the taps' reach is formed by
+convolution of each cursor's two values on a 0.05 mV grid. The main cursor and the four cursors
+that the taps see are kept apart, so the DC transfer is applied to the whole sum, and the taps
+are added after it at the values they have reached at the sampling instant. Gaussian noise from
+the chain's ``.noise`` run is added in voltage and dual-Dirac jitter is mixed in time on a
+0.25 ps grid. A pulse whose first or last UI still holds more than 1e-3 of its peak is rejected.
+Decision errors fed back through the taps, the taps' own switching jitter and the slicers'
+kickback are left out.
+
+On the model bench at tt and ss the eye reads 83.9 and 75.4 mV against the fold's 85.5 and
+77.5 mV (commit f0fc773, model). A run of 4e6 random bits of the model's core with the same noise
+and jitter agrees with it within 0.13 and 0.22 mV at 1e-5, the lowest probability that run shows,
+and seeds 2 to 5 at tt moved the run's eye by at most 0.48 mV. On the compressing front end of the
+logic bench's compression case the statistical eye reads 59.9 mV where the fold gave 70.0 mV, and
+the long run at 1e-5 agrees within 0.11 mV.
+

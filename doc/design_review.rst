@@ -423,9 +423,15 @@ Findings whose fix is not built yet name the key under which the pending list ho
        lossier channel it gave 58.5 mV where 100,000 random bits leave at most
        33.7 mV before jitter.
      - serious
-     - Open. A statistical eye from the summer's pulse response at the trained
-       codes, checked against a long random run of the model.
-     - Not yet covered (pending ``statistical-eye``).
+     - ``eye_1e12_mv`` is the lower of the two summers' statistical eyes at 1e-12,
+       from each summer's pulse response at the trained codes with the DC transfer
+       applied to the whole sum, the taps at their settled values, the chain's
+       noise from ``.noise`` and dual-Dirac jitter, each printed beside it. The
+       PRBS7 fold stays printed as ``eye_1e12_fold_mv``.
+     - Unit tests of the statistical eye (known cursors, doubled noise, a flipped
+       cursor, truncated pulses; ``make test``), and in every model bench a run of
+       4e6 random bits of the model's core against the statistical eye at 1e-5
+       (row ``stat_eye_long_run``).
    * - T4
      - ``worst()`` returns the lower eye with its own width, so heights 48 and
        31 mV with widths 0.42 and 0.61 UI give 0.61 UI, and the width row at ss
