@@ -101,7 +101,7 @@ plots: tools $(BUILD)/venv/bin/python
 margins: tools $(BUILD)/venv/bin/python
 	bash doc/plots/margin_runs.sh $(MARGIN_RUN) $(MARGIN_OUT) $(MARGIN_BITS) $(BUILD)/model/lrxmodel
 	$(BUILD)/venv/bin/python doc/plots/margin_scan.py doc/margin_scan.png $(MARGIN_OUT) $(MARGIN_RUN)/lane \
-	    "sign-off run $(MARGIN_RUN)"
+	    "$(or $(MARGIN_RUN_NAME),sign-off run $(MARGIN_RUN))"
 
 # the datasheet's tables from a whole sign-off run and the AMI load test
 datasheet:

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# margin_runs.sh    model bathtub and sensitivity at every corner
+# margin_runs.sh    model eyes and sensitivity at every corner
 # ==============================================================================
 # usage: margin_runs.sh SIGNOFF_SPEC_DIR OUT_DIR BITS MODEL
 set -euo pipefail
@@ -10,6 +10,8 @@ out_dir=${2:?}
 bits=${3:?}
 model=${4:?}
 [ -x "$model" ] || { echo "margin_runs: no model at $model" >&2; exit 1; }
+
+probabilities="1e-6 1e-9 1e-12"
 
 for corner in tt ss ff; do
     run=$run_dir/model/$corner
@@ -22,10 +24,21 @@ for corner in tt ss ff; do
         END { n = split("h1_code h2_code dlev_code trim_de trim_do trim_ee trim_eo", k, " ")
               for (i = 1; i <= n; i++) { if (!(k[i] in v)) exit 1; printf "%s%s", (i > 1 ? "," : ""), v[k[i]] } }' \
         "$run/train.txt") || { echo "margin_runs: trained codes missing in $run/train.txt" >&2; exit 1; }
-    common=(--params "$run/params.txt" --pulse "$run/frontend/pad_pulse.txt" --seed 1)
+    phase=$(awk '$1 == "sample_phase_ps" && $2 == "=" { print $3; found = 1 } END { exit !found }' "$run/train.txt") ||
+        { echo "margin_runs: no sample_phase_ps in $run/train.txt" >&2; exit 1; }
+    ui=$(awk '$1 == "ui_ps" { print $2; found = 1 } END { exit !found }' "$run/params.txt") ||
+        { echo "margin_runs: no ui_ps in $run/params.txt" >&2; exit 1; }
+    printf 'sample_phase_ps = %s\nui_ps = %s\ncodes = %s\n' "$phase" "$ui" "$codes" >"$out/trained.txt"
+    common=(--params "$run/params.txt" --pulse "$run/frontend/pad_pulse.txt")
 
-    "$model" bathtub "${common[@]}" --codes "$codes" --bits "$bits" --out "$out/bathtub.csv" >"$out/bathtub.txt"
-    "$model" bathtub "${common[@]}" --codes "$codes" --bits 2000 --noise off --jitter off \
-        --out "$out/bathtub_noise_free.csv" >"$out/bathtub_noise_free.txt"
-    "$model" sensitivity "${common[@]}" --bits "$bits" >"$out/sensitivity.txt"
+    # statistical eye at the trained instant, one bathtub a probability
+    for probability in $probabilities; do
+        "$model" stateye "${common[@]}" --codes "$codes" --phase-ps "$phase" --probability "$probability" \
+            --out "$out/stat_eye_$probability.csv" >"$out/stat_eye_$probability.txt"
+    done
+
+    # simulated PRBS7 bathtub and sensitivity
+    "$model" bathtub "${common[@]}" --seed 1 --codes "$codes" --bits "$bits" --out "$out/bathtub.csv" \
+        >"$out/bathtub.txt"
+    "$model" sensitivity "${common[@]}" --seed 1 --bits "$bits" >"$out/sensitivity.txt"
 done
