@@ -93,6 +93,8 @@ if [ "$mode" = model ]; then
     cat frontend.txt slicer.txt bias.txt kick.txt train.txt offset_after_trim.txt
     grep -E '^(stat_eye_(probability|at_phase(_even|_odd)?_mv)|long_run_[a-z_]+) = ' stat_check.txt ||
         fail "stat_check.txt holds none of the long-run check's figures"
+    children_cpu_s cpu_s
+    echo "cpu_s = $cpu_s"
     exit 0
 fi
 
@@ -129,6 +131,7 @@ decision=$(value decision_ps slicer.txt); settle=$(value tap_settle_90_ps fronte
 h1_loop=$(calc "$decision + $settle")
 h1_mv=$(calc "$LRX_H1 * $(value tap1_mv_per_code frontend.txt)")
 
+children_cpu_s cpu_s
 cat slice.txt offset_after_trim.txt
 cat <<FIGURES
 eye_model_height_mv = $model_eye
@@ -151,4 +154,5 @@ trim_ee = $LRX_TRIM_EE
 trim_eo = $LRX_TRIM_EO
 sample_phase_ps = $LRX_SAMPLE_PHASE_PS
 clock_to_sample_ps = $LRX_CLOCK_TO_SAMPLE_PS
+cpu_s = $cpu_s
 FIGURES
