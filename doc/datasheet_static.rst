@@ -249,8 +249,10 @@ are plotted in ``doc/eye_tt.png`` (schematic, the lane run named in its title an
 
 .. image:: eye_tt.png
 
-The model's eye height against the sampling instant at each corner, with the sensitivity, is
-plotted in ``doc/margin_scan.png`` (model, the run named in its title).
+The model's statistical eye of the worse summer against the sampling instant is plotted in
+``doc/margin_scan.png`` for each corner at 1e-12, 1e-9 and 1e-6. It is taken at the trained codes
+with the chain's Gaussian noise and dual-Dirac jitter, and the sensitivity and the schematic
+lane's eye at the trained instant are shown beside it (model, the run named in its title).
 
 .. image:: margin_scan.png
 

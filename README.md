@@ -153,8 +153,9 @@ after trim and the model agreement at ff), so no release can be cut.
 
 Every margin with single and doubled wire loads is in `doc/wire_loads.rst` (`make
 wire-report`), the block benches at the crossed corners with the lane at the worst of them in
-`doc/crossed_corners.rst` (`make crossed`), and the model's eye against the sampling instant with
-the receiver's sensitivity in `doc/margin_scan.png` (`make margins`). All three are outside CI.
+`doc/crossed_corners.rst` (`make crossed`), and the model's statistical eye against the sampling
+instant at 1e-12, 1e-9 and 1e-6 (`lrxmodel stateye`, the bathtub) with the receiver's sensitivity
+in `doc/margin_scan.png` (`make margins`). All three are outside CI.
 The receiver's sensitivity, the smallest transmitter swing that the model trains on and then
 carries error-free over a million PRBS7 bits, is 35.2, 42.2 and 35.2 mVppd at the pads' DC level
 (0.078, 0.094 and 0.078 of the bench's 0.45 Vppd) at tt, ss and ff (model, block runs of the
