@@ -8,7 +8,7 @@ cd "$(dirname "$0")/.."
 slots=${JOBS:-4}
 benches=${CROSSED_BENCHES:-"model clock dcsweep peaking rl lane"}
 corners=${CROSSED_CORNERS:-"ss_cold ff_hot_low ss_fast_rc ff_slow_rc"}
-config=signoff/crossed.toml
+config=benches/crossed.toml
 out=build/crossed
 signoff=${SIGNOFF:-signoff}
 python=${PYTHON:-python3}

@@ -1486,3 +1486,31 @@ and seeds 2 to 5 at tt moved the run's eye by at most 0.48 mV. On the compressin
 logic bench's compression case the statistical eye reads 59.9 mV where the fold gave 70.0 mV, and
 the long run at 1e-5 agrees within 0.11 mV.
 
+18.4 Kick runs at -10 C
+-----------------------
+
+On the ss and ff models at -10 C the whole slice's operating point in the kick block runs was
+found neither by KLU's gmin and source stepping nor with 1 Tohm shunts, and node voltages ran away
+to gigavolts, so the model bench stopped at ss_cold and ff_slow_rc in the crossed run of commit
+c832e76. Fixed pads in place of the common-mode source, nodesets from a converged 27 C point,
+finer gmin stepping, a looser abstol and a start from ramped supplies (VCM still at 34 mV after
+5 ns) did not serve. At ss the point converges down to 10 C, and a temperature sweep from there
+fails between 2 and 1 C. With 1 Gohm shunts on every node it converges in about 25 s. Where both
+earlier tries stall, the kick run now takes that shunted point, holds every node at it with
+``.ic`` while the devices' internal nodes are solved, and runs the transient unshunted. Forced at
+tt, this start reproduced the kick tables within 0.015 mV at every offset. At ss_cold the model
+bench then reads a wake of 1.399 us, cold training of 97.5 us and a 1e-12 eye of 89.4 mVppd. At
+ff_slow_rc it starts and then stops at the trim's reach, with trim_ee at 31 (model bench runs on
+commit a356ee0, model on schematic block runs). Each stalled try costs time, so the kick runs take
+263 to 289 CPU s at -10 C.
+
+18.5 The crossed runs on the current design
+-------------------------------------------
+
+The crossed runs were repeated on commit c832e76 (``doc/crossed_corners.rst``). At ss_fast_rc,
+where the model's eye was the lowest of the crossings that trained, the lane carried its PRBS7
+bits error-free with the worse summer's eye at 54.4 mVppd against the slow corner's 60 (57.9 on
+the design of the earlier crossed run). Each miss now stands in the pending list under the crossed
+configuration's row. The configuration moved from ``signoff/`` to ``benches/``, because CI runs
+every configuration in ``signoff/`` whole and the crossings run outside CI.
+

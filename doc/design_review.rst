@@ -295,7 +295,7 @@ still open, and the sign-off configuration's pending list holds it with its atte
        which lifts its output common mode to 428 mV at ss, 0.665 V and -10 C.
      - ``make crossed`` runs every block's shortest bench at the four crossings
        and the lane at the worst, outside CI (``doc/crossed_corners.rst``), with
-       the rows of ``signoff/crossed.toml``.
+       the rows of ``benches/crossed.toml``.
    * - L8
      - No device passes junction area or perimeter, so no schematic carries
        junction capacitance.
@@ -484,10 +484,13 @@ Findings whose fix is not built yet name the key under which the pending list ho
        with slow passives the model bench exited, but both misses stood under
        plan keys.
      - moderate
-     - Open. The crossed runs are to be repeated on the current design and each
-       miss listed as the specification's row at that crossing.
-     - Not yet covered (pending ``crossed-eye-height``, ``crossed-trim-reach`` and
-       ``crossed-rows``).
+     - The crossed runs were repeated on commit c832e76 and each miss stands in
+       the pending list under the crossed configuration's row
+       (``crossed:spec:eye_height_ss`` at ss_fast_rc, 54.4 mVppd, and
+       ``crossed:spec:wake``, ``cold_train`` and ``eye_1e12``, not measured at
+       ff_slow_rc where the trim cannot reach). The kick deck's start at -10 C was
+       mended (design note 18.4). The configuration moved out of ``signoff/``.
+     - ``make crossed`` (``doc/crossed_corners.rst``), outside CI.
    * - T9
      - The flow's adder map built calibration's 16-bit count from HAxp5 half
        adders, which repair may not size, and the register read was combinational
