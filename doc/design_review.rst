@@ -568,9 +568,10 @@ Findings whose fix is not built yet name the key under which the pending list ho
        minutes), and one run beside other simulations ended SIGNOFF FAIL when the
        model bench ran past its 20-minute limit.
      - serious
-     - Open, apart from the flow's share (T9 above). Each bench is to print its CPU
-       time and finish within a third of its limit, with the whole run under 200
-       CPU minutes and 45 minutes of wall time.
+     - Open, apart from the flow's share (T9 above) and the benches' own CPU time,
+       which every command bench now prints. Each bench is to finish within a third
+       of its limit, with the whole run under 200 CPU minutes and 45 minutes of
+       wall time.
      - The README records the wall and CPU time of each clean-clone CI run
        (pending ``lane-cpu``, ``model-bench-cpu`` and ``offset-bench-cpu``).
 

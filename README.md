@@ -307,8 +307,12 @@ the design, and the lane's start at ff is the common thread to mend.
 The plan's figures not met are the CPU time of the lane, the model bench, the offset bench and
 the flow (3,002.5 CPU s a run against 900, with three attempts in design note 15.14); the trim's
 reach, which covers about three sigma of the path's offset rather than 4.5, and its largest step
-at a carry; the slicer's clock-to-output time at ss; the crossings at ff with slow passives and
-at ss with fast passives; the two runs with doubled wire loads that did not complete; and the
-summers' tail mismatch (design note 13.20). The logic bench's compression case is a listed
-miss. Not built yet are a statistical eye at 1e-12, the narrower width taken as the worst of
-two eyes, and the crossings' misses as rows.
+at a carry; the slicer's clock-to-output time at ss; the two runs with doubled wire loads that
+did not complete; and the summers' tail mismatch (design note 13.20). The logic bench's
+compression case is a listed miss, and targets for dlev at lower quantiles of the ones were tried
+and not adopted (design note 17.4).
+
+The crossed corners' misses stand under the crossed configuration's rows: the eye at ss with
+fast passives (54.4 mVppd against 60) and the model's training at ff with slow passives, where
+the trim cannot reach (design notes 18.4 and 18.5). A whole CI run does not yet fit in 45 minutes
+and 200 CPU minutes. Each command bench prints its own CPU time (`cpu_s`, `offset_cpu_s` in the offset bench).
