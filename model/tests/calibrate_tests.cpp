@@ -3,6 +3,7 @@
 // =============================================================================
 #include "calibrate.hpp"
 #include "params.hpp"
+#include "tally.hpp"
 
 #include <sys/wait.h>
 
@@ -15,20 +16,12 @@
 #include <string>
 
 using namespace lrx;
+using namespace lrx::tally;
 
 namespace {
 
 std::string tool;     // the lrxmodel executable
 std::string scratch;  // files written here, under the build tree
-
-int passed = 0;
-int failed = 0;
-
-void expect(bool ok, const std::string& what)
-{
-    std::printf("%s  %s\n", ok ? "ok  " : "FAIL", what.c_str());
-    (ok ? passed : failed)++;
-}
 
 // step_mv a code
 std::array<double, 64> linear_table(double step_mv)
@@ -151,14 +144,9 @@ int main(int argc, char** argv)
     }
     tool = argv[1];
     scratch = argv[2];
-    try {
+    return run_all([] {
         test_in_range();
         test_out_of_range();
         test_tool();
-    } catch (const std::exception& error) {
-        std::printf("FAIL  a test stopped: %s\n", error.what());
-        ++failed;
-    }
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    });
 }

@@ -3,6 +3,7 @@
 // =============================================================================
 #include "cases.hpp"
 #include "params.hpp"
+#include "tally.hpp"
 
 #include <sys/wait.h>
 
@@ -16,6 +17,7 @@
 #include <vector>
 
 using namespace lrx;
+using namespace lrx::tally;
 
 namespace {
 
@@ -23,25 +25,9 @@ std::string tool;
 std::string logic_cases;
 std::string scratch;
 
-int passed = 0;
-int failed = 0;
-
 // -----------------------------------------------------------------------------
-// Tally and tool runs
+// Tool runs
 // -----------------------------------------------------------------------------
-void expect(bool ok, const std::string& what)
-{
-    std::printf("%s  %s\n", ok ? "ok  " : "FAIL", what.c_str());
-    (ok ? passed : failed)++;
-}
-
-void expect_near(double got, double want, double tolerance, const std::string& what)
-{
-    char text[160];
-    std::snprintf(text, sizeof text, " (got %.6g, want %.6g +- %.2g)", got, want, tolerance);
-    expect(std::fabs(got - want) <= tolerance, what + text);
-}
-
 struct Run {
     int status = -1;
     std::map<std::string, double> figures;
@@ -199,15 +185,10 @@ int main(int argc, char** argv)
     logic_cases = argv[2];
     scratch = argv[3];
 
-    try {
+    return run_all([] {
         const Params params = read_params(front());
         write_pulse(pulse_file(), trapezoid_pulse(params, 0.2, 10.0), params);
         test_bathtub();
         test_sensitivity();
-    } catch (const std::exception& error) {
-        std::printf("FAIL  a test stopped: %s\n", error.what());
-        ++failed;
-    }
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    });
 }

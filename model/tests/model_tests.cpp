@@ -8,6 +8,7 @@
 #include "params.hpp"
 #include "pattern.hpp"
 #include "prbs.hpp"
+#include "tally.hpp"
 
 #include <sys/wait.h>
 
@@ -23,6 +24,7 @@
 #include <vector>
 
 using namespace lrx;
+using namespace lrx::tally;
 
 namespace {
 
@@ -31,37 +33,9 @@ std::string cases;       // committed model inputs
 std::string logic_cases; // committed logic bench inputs
 std::string scratch;     // files written here, under the build tree
 
-int passed = 0;
-int failed = 0;
-
 // -----------------------------------------------------------------------------
-// Tally
+// Tool runs
 // -----------------------------------------------------------------------------
-void expect(bool ok, const std::string& what)
-{
-    std::printf("%s  %s\n", ok ? "ok  " : "FAIL", what.c_str());
-    (ok ? passed : failed)++;
-}
-
-void expect_near(double got, double want, double tolerance, const std::string& what)
-{
-    char text[160];
-    std::snprintf(text, sizeof text, " (got %.6g, want %.6g +- %.2g)", got, want, tolerance);
-    expect(std::fabs(got - want) <= tolerance, what + text);
-}
-
-void expect_error(const std::function<void()>& action, const std::string& hint, const std::string& what)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        const std::string message = error.what();
-        expect(message.find(hint) != std::string::npos, what + " (" + message + ")");
-        return;
-    }
-    expect(false, what + " (no error raised)");
-}
-
 struct Run {
     int status = -1;
     std::map<std::string, double> figures;
@@ -526,7 +500,7 @@ int main(int argc, char** argv)
     logic_cases = argv[3];
     scratch = argv[4];
 
-    try {
+    return run_all([] {
         test_pattern();
         test_gaussian();
         test_core_timing();
@@ -536,10 +510,5 @@ int main(int argc, char** argv)
         test_register_reads();
         test_train();
         test_h1_sweep();
-    } catch (const std::exception& error) {
-        std::printf("FAIL  a test stopped: %s\n", error.what());
-        ++failed;
-    }
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    });
 }

@@ -4,6 +4,7 @@
 #include "cases.hpp"
 #include "params.hpp"
 #include "stat_eye.hpp"
+#include "tally.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -13,42 +14,15 @@
 #include <vector>
 
 using namespace lrx;
+using namespace lrx::tally;
 
 namespace {
 
 std::string cases;  // committed model inputs
 
-int passed = 0;
-int failed = 0;
-
 // -----------------------------------------------------------------------------
-// Tally
+// Gaussian tail
 // -----------------------------------------------------------------------------
-void expect(bool ok, const std::string& what)
-{
-    std::printf("%s  %s\n", ok ? "ok  " : "FAIL", what.c_str());
-    (ok ? passed : failed)++;
-}
-
-void expect_near(double got, double want, double tolerance, const std::string& what)
-{
-    char text[160];
-    std::snprintf(text, sizeof text, " (got %.6g, want %.6g +- %.2g)", got, want, tolerance);
-    expect(std::fabs(got - want) <= tolerance, what + text);
-}
-
-void expect_error(const std::function<void()>& action, const std::string& hint, const std::string& what)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        const std::string message = error.what();
-        expect(message.find(hint) != std::string::npos, what + " (" + message + ")");
-        return;
-    }
-    expect(false, what + " (no error raised)");
-}
-
 // Q such that a Gaussian tail beyond Q sigma holds p
 double tail_q(double p)
 {
@@ -284,7 +258,7 @@ int main(int argc, char** argv)
     }
     cases = argv[1];
 
-    try {
+    return run_all([] {
         test_isi_density();
         test_levels();
         test_worst_case();
@@ -294,10 +268,5 @@ int main(int argc, char** argv)
         test_jitter();
         test_truncated();
         test_model();
-    } catch (const std::exception& error) {
-        std::printf("FAIL  a test stopped: %s\n", error.what());
-        ++failed;
-    }
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    });
 }
