@@ -296,13 +296,7 @@ SweptEye swept_eye(const Params& params, const Pulse& pulse, const std::vector<i
                    double phase_ps, bool fold)
 {
     constexpr std::size_t tail_bits = 4;
-    CoreOptions options;
-    options.phase_ps = phase_ps;
-    options.noise = false;
-    options.jitter = false;
-    options.settled = true;
-    options.record = true;
-    Core core(params, options);
+    Core core(params, CoreOptions::recorded(phase_ps));
     const PadPattern pattern(pulse, params, bits, false, 0.0);
     run_words(core, params, pattern, codes, static_cast<std::int64_t>((bits.size() + 2) / 8 + 1));
 

@@ -39,6 +39,18 @@ struct CoreOptions {
     std::uint64_t seed = 1;
     bool settled = false;   // front end valid from the start, for eye runs
     bool record = false;    // keep the input and the tap history for summer_output
+
+    // noise-free, settled and recorded, for eyes read from summer_output
+    static CoreOptions recorded(double phase_ps)
+    {
+        CoreOptions options;
+        options.phase_ps = phase_ps;
+        options.noise = false;
+        options.jitter = false;
+        options.settled = true;
+        options.record = true;
+        return options;
+    }
 };
 
 // Seeded normal deviates, the same sequence on every host

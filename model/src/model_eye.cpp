@@ -80,13 +80,7 @@ ModelEye measure_model_eye(const Params& params, const Pulse& pulse, const std::
     if (bits.size() < eye_skip_bits + tail_bits + 2 * eye_minimum_per_level * 2)
         throw ModelError("eye: " + std::to_string(bits.size()) + " bits are too few to fold");
 
-    CoreOptions options;
-    options.phase_ps = lead_ps + phase_ps;
-    options.noise = false;
-    options.jitter = false;
-    options.settled = true;
-    options.record = true;
-    Core core(params, options);
+    Core core(params, CoreOptions::recorded(lead_ps + phase_ps));
 
     const PadPattern pattern(pulse, params, bits, false, lead_ps);
     const std::int64_t words = static_cast<std::int64_t>((bits.size() + 2) / 8 + 1);

@@ -54,13 +54,7 @@ void fold_chunk(const Params& params, const PadPattern& pattern, const Codes& co
                 std::array<Levels, 2>& levels)
 {
     const std::int64_t start = first_bit - warm_bits;
-    CoreOptions options;
-    options.phase_ps = static_cast<double>(start) * params.ui_ps + phase_ps;
-    options.noise = false;
-    options.jitter = false;
-    options.settled = true;
-    options.record = true;
-    Core core(params, options);
+    Core core(params, CoreOptions::recorded(static_cast<double>(start) * params.ui_ps + phase_ps));
 
     const std::int64_t words = (warm_bits + count + 7) / 8;
     run_words(core, params, pattern, codes, words);

@@ -185,37 +185,13 @@ double lower_edge(const Density& density, double sigma_mv, double p)
 
 double upper_edge(const Density& density, double sigma_mv, double p)
 {
-    check_probability(p);
-    std::vector<double> sums(density.mass.size() + 1, 0.0);  // mass at and above each bin
-    for (std::size_t i = density.mass.size(); i-- > 0;)
-        sums[i] = sums[i + 1] + density.mass[i];
-    if (!(sigma_mv > 0.0)) {
-        for (std::size_t i = density.mass.size(); i-- > 0;)
-            if (sums[i] >= p)
-                return density.value(i);
-        throw ModelError("statistical eye: the density holds less than the probability asked for");
-    }
-
-    const double reach = noise_reach_sigma * sigma_mv;
-    const double root2 = std::sqrt(2.0) * sigma_mv;
-    const auto above = [&](double x) {
-        const double from = std::ceil((x - reach - density.first_mv) / density.bin_mv);
-        const double to = std::floor((x + reach - density.first_mv) / density.bin_mv);
-        const auto size = static_cast<double>(density.mass.size());
-        const auto first = static_cast<std::size_t>(std::clamp(from, 0.0, size));
-        const auto last = static_cast<std::size_t>(std::clamp(to + 1.0, 0.0, size));
-        double sum = sums[last];
-        for (std::size_t i = first; i < last; ++i)
-            sum += density.mass[i] * 0.5 * std::erfc((x - density.value(i)) / root2);
-        return sum;
-    };
-    double low = density.lowest() - 2.0 * reach;
-    double high = density.highest() + 2.0 * reach;
-    for (int k = 0; k < edge_iterations; ++k) {
-        const double middle = 0.5 * (low + high);
-        (above(middle) < p ? high : low) = middle;
-    }
-    return 0.5 * (low + high);
+    if (density.mass.empty())
+        throw ModelError("statistical eye: an empty density has no edge");
+    Density mirrored;
+    mirrored.bin_mv = density.bin_mv;
+    mirrored.first_mv = -density.value(density.mass.size() - 1);
+    mirrored.mass.assign(density.mass.rbegin(), density.mass.rend());
+    return -lower_edge(mirrored, sigma_mv, p);
 }
 
 // -----------------------------------------------------------------------------
@@ -587,13 +563,7 @@ LongRun long_run(const Params& params, const Pulse& pulse, const Codes& codes, d
     for (std::int64_t done = 0; done < bits; done += chunk_bits) {
         const std::int64_t count = std::min(chunk_bits, bits - done);
         const std::int64_t start = lead + done - warm_bits;
-        CoreOptions options;
-        options.phase_ps = static_cast<double>(start) * params.ui_ps + phase_ps;
-        options.noise = false;
-        options.jitter = false;
-        options.settled = true;
-        options.record = true;
-        Core core(params, options);
+        Core core(params, CoreOptions::recorded(static_cast<double>(start) * params.ui_ps + phase_ps));
         run_words(core, params, pattern, codes, (warm_bits + count + 7) / 8);
 
         for (std::int64_t m = warm_bits; m < warm_bits + count; ++m) {
