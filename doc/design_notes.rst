@@ -1444,6 +1444,24 @@ comments with the same change to the switch gates, and on a patched copy the pea
 reads 4.23 dB against 6 (peaking deck, commit b0ea84c). The other patches under ``tests/faults/``
 applied with ``patch --dry-run`` on that commit, the VCM fault's with a fuzz of 2.
 
+17.9 Starting the ff decks from a neighbouring point (open)
+----------------------------------------------------------
+
+The three fixes taken back for want of an operating point at ff (17.1, 17.3 and the 275 kohm
+trim unit of 17.6) were rerun as private schematic decks at mismatch seed 1 on today's cells, and
+each failure was reproduced. Each deck converged once its nodesets were taken from a point of
+the same deck that converges readily, but the point that served differs from deck to deck. The
+front end's DC deck with the shared CTLE load converges from its own point with cal clear at tt,
+ss and ff, and its figures then agree with the unchanged deck's within 0.04 mV. The whole slice
+with the 275 kohm unit converges from the same deck at 25 C, but not from the tt point. The kick
+deck with a 240 ohm degenerated summer converges from the same deck at zero pad differential or
+from the tt point, but not from 25 C. The default solver, 1 Tohm shunts and a supply ramp did not
+serve as a general start. The ramp took 190 s and left VCM about 2 mV short after 2 us, because
+the bias filter and the VCM divider settle slowly. With seeds 2 and 3 the unchanged front-end deck
+converges at ff even with the shared load, so the failure is particular to seed 1. The benches
+were not changed. Each needs its own neighbouring start, tried only after a plain start fails,
+before the three fixes can come back.
+
 18 Figures and cost
 ===================
 
@@ -1502,7 +1520,10 @@ tt, this start reproduced the kick tables within 0.015 mV at every offset. At ss
 bench then reads a wake of 1.399 us, cold training of 97.5 us and a 1e-12 eye of 89.4 mVppd. At
 ff_slow_rc it starts and then stops at the trim's reach, with trim_ee at 31 (model bench runs on
 commit a356ee0, model on schematic block runs). Each stalled try costs time, so the kick runs take
-263 to 289 CPU s at -10 C.
+263 to 289 CPU s at -10 C. The held start is not exactly the operating point. On a private kick
+deck with a degenerated summer at ff it began 0.4 mV off in common mode and 0.02 mV in
+differential, which the bias filter does not relax within the run, so the kick at the crossings
+that take this start carries that much uncertainty.
 
 18.5 The crossed runs on the current design
 -------------------------------------------
