@@ -293,7 +293,9 @@ def training_section(lines, run, run_name, ami, ami_name):
              ("trim_de", "trim_de", 0, "model"), ("trim_do", "trim_do", 0, "model"),
              ("trim_ee", "trim_ee", 0, "model"), ("trim_eo", "trim_eo", 0, "model"),
              ("eye_height_mv", "eye height at the trained codes (mVppd)", 1, "model"),
-             ("eye_1e12_mv", "eye height at a 1e-12 estimate (mVppd)", 1, "model"),
+             ("eye_1e12_mv", "eye height at 1e-12, statistical eye (mVppd)", 1, "model"),
+             ("eye_1e12_width_ui", "eye width at 1e-12, statistical eye (UI)", 3, "model"),
+             ("eye_1e12_fold_mv", "eye height at 1e-12 from the PRBS7 fold, for comparison (mVppd)", 1, "model"),
              ("noise_mv_rms", "noise at the summer output, from .noise (mV rms)", 3, "schematic"),
              ("rj_ps_rms", "random jitter assumed (ps rms)", 2, "stated"),
              ("dj_ps_pp", "deterministic jitter assumed (ps pp)", 2, "stated"))
@@ -326,13 +328,17 @@ def training_section(lines, run, run_name, ami, ami_name):
         loops.append([label] + cells + [source])
     lines += table(["Figure", "tt", "ss", "ff", "From"], loops)
     lines += [
-        "The 1e-12 estimate folds the noise-free summer output at the trained codes, takes the worst "
-        "levels over a dual-Dirac window of the deterministic jitter's half plus 7.034 times the random "
-        "jitter, and subtracts 7.034 times the noise on both levels. The noise is the chain's output "
-        "noise from an ngspice .noise analysis of the block runs from 1 MHz to 12.5 GHz. The random "
-        "jitter of the sampling clock is a stated figure, and the deterministic jitter is the duty error "
-        "that the duty row allows the 160 ps slicer clock (2 %). The estimate is from the model, and "
-        "no bit error rate was measured.",
+        "The eye at 1e-12 is the statistical eye of each summer's pulse response at the trained codes "
+        "and instant, and the table gives the lower of the two. The ISI of the cursors beyond the taps' "
+        "reach is the convolution of each cursor's two values, the front end's DC transfer is applied "
+        "to the whole sum, and the taps are added at the values they have reached at the sampling "
+        "instant. The chain's noise, from an ngspice .noise analysis of the block runs from 1 MHz to "
+        "12.5 GHz, is added as a Gaussian, and dual-Dirac jitter with the deterministic half and the "
+        "random sigma above is mixed in time. The random jitter of the sampling clock is a stated "
+        "figure, and the deterministic jitter is the duty error that the duty row allows the 160 ps "
+        "slicer clock (2 %). A run of 4e6 random bits of the model's core with the same noise and "
+        "jitter is compared with the statistical eye at 1e-5 in every model bench (row "
+        "stat_eye_long_run). The estimate is from the model, and no bit error rate was measured.",
         "",
     ]
 

@@ -36,7 +36,7 @@ routes it without a violation and meets setup and hold at the slow and fast corn
 model (`ami/`) runs the same model core and logic from GetWave on the waveform that a simulator
 hands it, and the datasheet (`doc/datasheet.rst`) is generated from the CI run.
 
-The figures below come from the clean-clone CI run of commit 6858f5a (`.ci/run` on 8 cores,
+The figures below come from the clean-clone CI run of commit 210bb80 (`.ci/run` on 8 cores,
 whose `make check` runs the unit tests and then the whole sign-off, `signoff run
 signoff/lane.toml`, every bench at every corner), unless a row names another run. No analog
 layout is drawn on ASAP7, so every transistor figure is from the schematic, and the flow's
@@ -47,13 +47,13 @@ and stand in `signoff/pending` with their attempts.
 |--------|--------|-------|-------|------|
 | PRBS7 errors, bits compared, mismatch seed 1 | tt / ss / ff | 0 in 566 at each | 0, at least 500 | lane, schematic |
 | Eye height at the summer outputs, worst of two | tt / ss / ff | 104.8 / 103.4 / 82.7 mVppd | at least 60 at ss | lane, schematic |
-| Eye width at the summer outputs, the narrower of the two summers' own widths (the run's `eye_width_ui` gave the lower eye's width, 0.876 / 0.827 / 0.837) | tt / ss / ff | 0.868 / 0.824 / 0.830 UI | at least 0.40 at ss | lane, schematic |
+| Eye width at the summer outputs, the narrower of the two summers' own widths | tt / ss / ff | 0.868 / 0.824 / 0.830 UI | at least 0.40 at ss | lane, schematic |
 | Model eye height on the lane's bits and codes | tt / ss / ff | 103.5 / 95.0 / 94.5 mVppd | none | lane, model |
 | Model against transistor eye height, the larger of the two summers' errors | tt / ss / ff | 3.2 / 8.2 / **24.9** % | at most 20 (pending at ff) | lane, model and schematic |
 | The same for each summer, even / odd | tt / ss / ff | -3.2 / -1.3, -7.5 / -8.2, **+24.9** / +14.3 % | none | lane, model and schematic |
 | Energy per bit, sum of blocks | tt | 0.288 pJ/bit | at most 0.8 (0.5 stretch) | lane, schematic |
 | Energy per bit, sum of blocks | ss / ff | 0.241 / 0.353 pJ/bit | none | lane, schematic |
-| Whole-slice transient CPU time | tt / ss / ff | 4.0 / 3.6 / 4.1 s a bit | about 1 (plan) | lane, CI run |
+| Whole-slice transient CPU time | tt / ss / ff | 2.58 / 2.36 / 2.72 s a bit | about 1 (plan) | lane, CI run |
 | Trained h1, in codes and mV | tt / ss / ff | -2 (3.0 mV) / **-1** (1.6 mV) / -2 (2.7 mV) | abs(h1) at least 8 codes at ss (pending) | lane, model training |
 | h1 loop: the other phase's decision plus the h1 tap's 90 % settle | tt / ss / ff | 29.9 / 41.3 / 23.2 ps, against the 80 ps bit | none | lane, from the slicer and front-end block runs, schematic |
 | Summer 1 dB compression point, taps off, worse summer | tt / ss / ff | 44.2 / 50.3 / 39.7 mV out | none | lane, front-end block runs, schematic |
@@ -65,7 +65,8 @@ and stand in `signoff/pending` with their attempts.
 | Offset before trim, worst | tt / ss / ff | 37.6 / 32.3 / 41.5 mV | none (printed) | offset bench, schematic |
 | Wake from idle with held codes to error-free data | tt / ss / ff | 1.40 / 1.40 / 1.40 µs | at most 5 | model bench, model |
 | Cold start to error-free data | tt / ss / ff | 97.5 / 97.4 / 97.6 µs | none (printed) | model bench, model |
-| Eye at a 1e-12 estimate, 0.3 ps rms and 3.2 ps pp jitter and the chain's noise | tt / ss / ff | 85.5 / 77.5 / 78.9 mVppd | at least 30 (stretch) | model bench, model |
+| Eye at 1e-12, the worse summer's statistical eye with 0.3 ps rms and 3.2 ps pp jitter and the chain's noise | tt / ss / ff | 83.9 / 75.4 / 73.9 mVppd, 0.644 / 0.603 / 0.651 UI wide (the PRBS7 fold read 85.5 / 77.5 / 78.9) | at least 30 (stretch) | model bench, model |
+| Statistical eye against 4e6 random bits of the model's core at 1e-5, larger of the two summers' differences | tt / ss / ff | 0.13 / 0.22 / 0.02 mV | at most 1 | model bench, model |
 | Cold start and wake through GetWave, project's channel and one 3.5 dB lossier | tt | 97.5 and 1.40 µs on both, 0 errors in about 105 000 bits after each, 61 of 61 checks passed | none | AMI load test, model |
 | Peaking at CTLE code 15, 6.25 GHz over DC | tt / ss / ff | 9.90 / 9.80 / 8.46 dB | at least 6 at ss | peaking deck, schematic |
 | Differential return loss, worst from 10 MHz to 6.25 GHz | tt / ss / ff | -14.9 / -13.0 / -15.5 dB | at most -10 | rl deck, schematic |
@@ -80,7 +81,7 @@ and stand in `signoff/pending` with their attempts.
 | Setup slack and hold slack, 5 % derate | slow / fast | +0.1015 / +0.1102 ns and +0.0273 / +0.0143 ns | at least 0 | flow, extracted layout of the logic |
 | Routing and antenna violations, logic cells | none | 0, 6276 | 0 | flow, routed logic |
 | Unclocked registers and unconstrained endpoints, worse of slow and fast | slow and fast | 0 and 0 | 0 and 0 | flow, extracted layout of the logic |
-| Flow CPU time and wall time on 2 threads | none | 2,808 CPU s, 1,696 s | 900 CPU s (plan) | flow, CI run |
+| Flow CPU time and wall time on 2 threads | none | 1,888 CPU s, 1,113 s | 900 CPU s (plan) | flow, CI run |
 
 The trained codes at each corner are listed below (model bench, model, seed 1 of the mismatch).
 The CTLE stays at its register default, code 15, because a sweep of every code found none at
@@ -115,38 +116,44 @@ on the summer nodes, both from block runs (design note 13.17), and the run of 28
 wake fault at ff to a kick deck's operating point (design note 13.21). The run of 1e53233 ended
 `SIGNOFF OPEN` with the flow's setup row pending.
 
-The design in the clean-clone CI run of commit 6858f5a is that of commit c9d8224, from which its
-netlists differ only in comments. Three fixes met their own figure but lost the whole slice's
-operating point at ff, so they are not in it: a shared 50 ohm resistor above the CTLE's loads
-(design note 17.1), a degenerated summer (17.3) and a 275 kohm trim unit (17.6). What changed is
-what the benches hold. Model agreement is the larger of the two summers' errors, a slicer that
-calibration flags failed counts against the offset row, and rows of the project's own hold the
-CTLE's output common mode, VDS less vdssat of every tail and of the PGA's pair and injection
-devices, the calibration failures, the summer's compression margin and the trained h1 at ss. The
-lane prints the h1 loop's time beside the 80 ps bit. The transistor lanes gave the same figures
-as in the run of c9d8224.
+The design in the clean-clone CI run of commit 210bb80 is that of commit c9d8224, from which its
+netlists differ only in comments, so the transistor lanes gave the same figures as before. Three
+fixes met their own figure but lost the whole slice's operating point at ff, so they are not in
+it: a shared 50 ohm resistor above the CTLE's loads (design note 17.1), a degenerated summer
+(17.3) and a 275 kohm trim unit (17.6). Each deck started once its nodesets came from a
+neighbouring point of the same deck (17.9), which is the way back for them. What changed in this
+run is what the benches print. The 1e-12 eye is the statistical eye of each summer's pulse
+response, checked against 4e6 random bits of the model's core, the worst of two eyes takes the
+narrower width on its own, and every command bench prints its CPU time.
 
 That run (empty HOME, a copy of the shared folder beside it, 8 cores and nothing else running)
-ended `SIGNOFF FAIL` with exit 2 after 5,042 s of wall time (84 minutes) and 381.4 CPU minutes
-(22,450 s user and 432 s system, every child process). Its spec group ended `OPEN` after 3,223 s:
-37 of its 44 items passed, and the seven that failed all stand in the pending list, two of them
-rows of the specification (the offset after trim and the model agreement, both at ff). In the
-faults group (1,501 s) the logic bench caught the calibration fault (two failures), the model's
-wake row read 20 us against 5 at every corner under the VCM fault, and the flow's setup row read
--0.329 ns under the adder map fault. The CTLE switch fault's patch no longer applied, because the
-CTLE's comments had changed, so the faults group ended in error. The patch was regenerated in
-commit b0ea84c, and on a patched copy the peaking row at ss reads 4.23 dB against 6 (peaking
-deck). A run of the faults group alone (`signoff run signoff/lane.toml --only faults`) on a clean
-clone of b0ea84c caught all four: the logic bench read two failures, the wake row 20 us at every
-corner, the flow's setup row -0.329 ns and the peaking row at ss 4.23 dB. That run's rerun of the
-unpatched lanes had not ended when these figures were read, so it has no verdict here, and no
-whole CI run was made on b0ea84c or later. The datasheet's tables were generated from the run of 6858f5a, and the plots of
-`doc/` stand from the run of c9d8224, whose design is the same.
+ended `SIGNOFF OPEN` with exit 0 after 3,276 s of wall time (54.6 minutes) and 264.5 CPU minutes
+(15,574 s user and 293 s system, every child process). Its spec group ended `OPEN` after 2,140 s:
+38 of its 45 items passed, and the seven that failed all stand in the pending list, two of them
+rows of the specification (the offset after trim and the model agreement, both at ff). The
+faults group passed all four in 958 s: the peaking row at ss read 4.23 dB against 6 under the
+CTLE switch fault, the logic bench two failures under the calibration fault, the wake row 20 us
+against 5 at every corner under the VCM fault, and the flow's setup row -0.329 ns under the adder
+map fault. The datasheet's tables and the margin plot were generated from this run, and the
+other plots of `doc/` stand from the run of c9d8224, whose design is the same. Commits after
+210bb80 change documents only.
 
-In that run the model bench took at most 13.2 of its 20 minutes, the offset bench 17.4 of its 40,
-the lanes at most 53.7 of their 80 (the lane at ff) and the flow 28 of its 45. The whole run lies
-under CI's 120-minute cut but well over the specification's aim of 30 minutes. The lane's, the model bench's, the offset bench's and the flow's CPU time stand in the
-pending list.
+The benches' wall and CPU time in that run are given below (the bench's own `cpu_s`, every child
+process). The run was 29 minutes shorter than that of 6858f5a on the same design and bits, most
+of it in the lanes, and no cause was isolated.
+
+| Bench | Corners | Wall time (limit) | CPU time |
+|-------|---------|-------------------|----------|
+| lane | tt / ss / ff | 33.8 / 31.4 / 35.7 min (80) | 2,012 / 1,871 / 2,126 s |
+| model | tt / ss / ff | 9.0 / 9.1 / 9.8 min (20) | 533 / 534 / 574 s |
+| offset | tt / ss / ff | 11.4 / 10.4 / 11.4 min (40) | 682 / 632 / 692 s |
+| flow | slow and fast | 18.6 min (45) | 1,888 s |
+| logic | none | 0.6 min | 37 s |
+
+The whole run lies under CI's 120-minute cut but over the specification's aim of 30 minutes and
+the 45 minutes and 200 CPU minutes asked of it. The lanes and the model bench take more than a
+third of their limits. The lane's, the model bench's, the offset bench's and the flow's CPU time
+stand in the pending list.
 
 No release run has been made. Rows of the specification stand in the pending list (the offset
 after trim and the model agreement at ff), so no release can be cut.
