@@ -139,8 +139,9 @@ other plots of `doc/` stand from the run of c9d8224, whose design is the same. C
 210bb80 change documents only.
 
 The benches' wall and CPU time in that run are given below (the bench's own `cpu_s`, every child
-process). The run was 29 minutes shorter than that of 6858f5a on the same design and bits, most
-of it in the lanes, and no cause was isolated.
+process). The run was 29 minutes shorter than that of 6858f5a on the same design and bits, in the
+lanes (35.7 against 53.7 minutes at ff) and the faults group (958 against 1,501 s), and no cause
+was isolated.
 
 | Bench | Corners | Wall time (limit) | CPU time |
 |-------|---------|-------------------|----------|
