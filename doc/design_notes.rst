@@ -1462,6 +1462,21 @@ converges at ff even with the shared load, so the failure is particular to seed 
 were not changed. Each needs its own neighbouring start, tried only after a plain start fails,
 before the three fixes can come back.
 
+The shared 50 ohm CTLE load was then rerun in a private tree of commit ecbe01d, with the front
+end's DC deck started from its own point with cal clear. The DC sweep read the CTLE's output
+common mode at 498.5 mV at ss and 595.6 mV at ff, the PGA's pair 74.7 and 57.5 mV above vdssat,
+and its injection device 41.8 mV into triode at ss. Peaking at code 15 read 9.72 dB at ss
+(dcsweep and peaking decks, schematic). The ff lane ran to its end and carried 566 PRBS7 bits
+error-free, with the worse summer's eye at 83.8 mVppd, the model agreement at 23.6 % and 0.352
+pJ/bit (lane, schematic). Its kick runs took the held start of 18.4, and the whole slice started
+after dynamic gmin stepping at the trained dlev of 33. The whole slice's start at ff depends on
+the codes also without the shared resistor. With the other trained ff codes held, op runs of the
+lane deck found no point at dlev 31 and 34 with the loads on vdd, and none at 31, 32 and 34 with
+the shared load. Nodesets from a converged point of the same deck at a neighbouring code served
+at 31 and 32 but not at 34. The shared load can come back once the whole slice has a start that
+serves at every code the training may pick, and the lanes and the offset bench at tt and ss have
+not been run with it.
+
 18 Figures and cost
 ===================
 
