@@ -310,7 +310,9 @@ injection devices in saturation at ss, the summer's compression margin at every 
 calibration failures at ff and the trained h1 at ss. Each has its attempts in design notes 17.1
 to 17.6 and 13.17. The fixes that met their figures (a shared CTLE load, a degenerated summer
 and a 275 kohm trim unit) each lost the whole slice's operating point at ff, so they are not in
-the design, and the lane's start at ff is the common thread to mend.
+the design, and the lane's start at ff is the common thread to mend. That start also depends on
+the trained codes on today's design: at ff the whole slice found no operating point at dlev 31 or
+34 with the other codes held (`lane-ff-start`, design note 17.9).
 
 The plan's figures not met are the CPU time of the lane, the model bench, the offset bench and
 the flow (3,002.5 CPU s a run against 900, with three attempts in design note 15.14); the trim's
