@@ -70,6 +70,9 @@ void fold_chunk(const Params& params, const PadPattern& pattern, const Codes& co
     }
 }
 
+
+}  // namespace
+
 Opening opening_of(const std::vector<double>& phase, const std::vector<double>& height)
 {
     Opening result;
@@ -104,8 +107,6 @@ Opening opening_of(const std::vector<double>& phase, const std::vector<double>& 
     result.centre_ps = 0.5 * (left_ps + right_ps);
     return result;
 }
-
-}  // namespace
 
 // -----------------------------------------------------------------------------
 // Bathtub

@@ -33,6 +33,8 @@ struct Opening {
     bool bounded = true;  // closed again before either end of the scan
 };
 
+Opening opening_of(const std::vector<double>& phase, const std::vector<double>& height);
+
 struct Bathtub {
     std::vector<BathtubPoint> points;
     Opening even;

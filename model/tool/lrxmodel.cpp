@@ -119,33 +119,6 @@ void print_eye(const ModelEye& eye)
     print("eye_centre_odd_ps", eye.odd.centre);
 }
 
-// Stretch around the highest point over which a curve stays above 0,
-// interpolated at both crossings.
-struct Span {
-    double width_ps = 0.0;
-    bool bounded = false;  // closed again before either end
-};
-
-Span open_span(const std::vector<double>& ps, const std::vector<double>& height)
-{
-    Span span;
-    const auto top = static_cast<std::size_t>(std::max_element(height.begin(), height.end()) - height.begin());
-    if (!(height[top] > 0.0))
-        return span;
-    std::size_t left = top, right = top;
-    while (left > 0 && height[left - 1] > 0.0)
-        --left;
-    while (right + 1 < height.size() && height[right + 1] > 0.0)
-        ++right;
-    const auto crossing = [&](std::size_t inside, std::size_t outside) {
-        return ps[inside] + (ps[outside] - ps[inside]) * height[inside] / (height[inside] - height[outside]);
-    };
-    span.bounded = left > 0 && right + 1 < height.size();
-    span.width_ps = (right + 1 < height.size() ? crossing(right, right + 1) : ps.back()) -
-                    (left > 0 ? crossing(left, left - 1) : ps.front());
-    return span;
-}
-
 // noise and jitter as the model states them, or off
 StatSettings stat_settings(const Params& params, bool noise, bool jitter, double probability)
 {
@@ -179,7 +152,7 @@ void print_stat_eye(const std::string& name, const ModelStatEye& eye, double pha
     std::vector<double> lower(instants.size());
     for (std::size_t i = 0; i < instants.size(); ++i)
         lower[i] = std::min(eye.even.scan_height_mv[i], eye.odd.scan_height_mv[i]);
-    const Span open = open_span(instants, lower);
+    const Opening open = opening_of(instants, lower);
     print(name + "_width_ui", open.width_ps / eye.ui_ps);
     print_int(name + "_width_bounded", open.bounded ? 1 : 0);
 }
