@@ -8,9 +8,9 @@ LRX_ROOT=${LRX_ROOT:?LRX_ROOT is not set}
 LRX_STEP=frontend
 source "$LRX_ROOT/benches/lrx_lib.sh"
 
-out=${1:?usage: char_frontend.sh OUTFILE [full|lane]}
+out=${1:?usage: char_frontend.sh OUTFILE [full|lane|extra]}
 scope=${2:-full}
-case "$scope" in full|lane) ;; *) fail "scope '$scope' is neither full nor lane" ;; esac
+case "$scope" in full|lane|extra) ;; *) fail "scope '$scope' is not full, lane or extra" ;; esac
 : "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 meas=${LRX_MEAS:?LRX_MEAS is not set}
@@ -155,6 +155,106 @@ EOF
     spice "$name.sp"
     reached "$name.txt" "$stop"
 }
+
+# ------------------------------------------------------------------------------
+# Checks of the model's parameters
+# ------------------------------------------------------------------------------
+# Only the model bench prints these checks, so the lane leaves them out. The
+# model bench runs them with the rest ('full'), or on the parameters and pad
+# pulse of a lane-scope run ('extra').
+check_stop=$(calc "$lead + $check_bits * $ui")
+check_from=$(calc "$lead + $arrival")
+
+prbs_checks() {
+    local params=$1
+
+    # full-swing PRBS7 through the chain, taps off
+    "$meas" prbs --seed $check_seed --bits $check_bits --ui $ui --edge $edge --lead $lead \
+        --amp $swing --cm $tx_cm --node-p txs_p --node-n txs_n \
+        --deck check_tx.inc --bits-out check_bits.txt >/dev/null || fail "PRBS7 pattern failed"
+    chain_tran check "full-swing PRBS7, taps off" check_tx.inc "$check_stop" "$check_max" \
+        "v(pad_p) v(pad_n) v(sum_e_p) v(sum_e_n) v(sum_o_p) v(sum_o_n)" taps_off
+
+    # The sum of shifted pulses must match the pads within 5 mV, 2 % of the
+    # 225 mV that the pads reach on long runs.
+    "$meas" superpose --pulse pad_pulse.txt --bits check_bits.txt --lead $lead --ui $ui \
+        --wave check.txt --col 'v(pad_p)' --neg 'v(pad_n)' --from "$check_from" --to "$check_stop" --step $dt \
+        >superpose.txt || fail "the pulse superposition check failed"
+    awk -v e="$(value error_worst_mv superpose.txt)" 'BEGIN { exit !(e < 5 && e > -5) }' ||
+        fail "the sum of pad pulses misses the PRBS7 pads by $(value error_worst_mv superpose.txt) mV, more than 5 mV"
+
+    # sampling instants at the transistor output's best phase, from its own
+    # cursor fit, every bit after the window opens
+    "$meas" pulse --wave check.txt --col 'v(sum_e_p)' --neg 'v(sum_e_n)' --bits check_bits.txt \
+        --lead $lead --ui $ui --from "$check_from" --to "$check_stop" --taps 20 --step 1e-12 >check_pulse.txt ||
+        fail "cursor fit of the PRBS7 run failed"
+    main=$(value main_index check_pulse.txt); phase=$(value tau_ps check_pulse.txt)
+    awk -v l="$lead" -v u="$ui" -v m="$main" -v p="$phase" -v from="$check_from" -v to="$check_stop" '
+        { t = l + (NR - 1 + m) * u + p * 1e-12; if (t >= from && t <= to) printf "%.12g %d\n", t, $1 }' check_bits.txt >check_instants.txt
+    "$meas" fir-check --wave check.txt --in 'v(pad_p)' --in-neg 'v(pad_n)' --col 'v(sum_e_p)' --neg 'v(sum_e_n)' \
+        --params "$params" --samples check_instants.txt --offset "$(calc "($h1_zero + $h2_zero + $data_even) / 1000")" >model_check.txt ||
+        fail "the model check failed"
+
+    # the odd summer against its own table, at the same instants
+    awk '$1 == "dc_out_mv" { next }
+         $1 == "dc_out_odd_mv" { sub(/^dc_out_odd_mv/, "dc_out_mv"); odd = $0; next }
+         { print }
+         END { if (odd == "") exit 1; print odd }' "$params" >check_odd.params ||
+        fail "$params holds no odd summer table"
+    "$meas" fir-check --wave check.txt --in 'v(pad_p)' --in-neg 'v(pad_n)' --col 'v(sum_o_p)' --neg 'v(sum_o_n)' \
+        --params check_odd.params --samples check_instants.txt --offset "$(calc "($h1_zero + $h2_zero + $data_odd) / 1000")" >model_check_odd.txt ||
+        fail "the model check of the odd summer failed"
+
+    # With cal set the CTLE's tail current runs through the dummy pair, so the
+    # summer outputs must hold their cal-mode offset while data reaches the
+    # pads. Whatever of the data still passes would move the point that
+    # calibration finds.
+    chain_tran cal_data "full-swing PRBS7 with cal set" check_tx.inc "$check_stop" "$cal_max" \
+        "v(sum_e_p) v(sum_e_n) v(sum_o_p) v(sum_o_n)" \
+        chain "$(code_nodes 0 6)" "$(code_nodes 0 6)" "chi 0" "chi 0" slicers chi
+    cal_feedthrough=$(awk -v from="$check_from" 'NR > 1 && $1 >= from {
+            e = 1000 * ($2 - $3); o = 1000 * ($4 - $5); n++
+            if (n == 1 || e < e_low) e_low = e; if (n == 1 || e > e_high) e_high = e
+            if (n == 1 || o < o_low) o_low = o; if (n == 1 || o > o_high) o_high = o }
+        END { if (n < 100) exit 1; a = e_high - e_low; b = o_high - o_low; printf "%.4f", (a > b) ? a : b }' cal_data.txt) ||
+        fail "the cal-set PRBS7 run left too few samples after $check_from s"
+}
+
+check_figures() {
+    cat <<FIGURES
+pad_pulse_error_rms_mv = $(value error_rms_mv superpose.txt)
+pad_pulse_error_worst_mv = $(value error_worst_mv superpose.txt)
+frontend_fit_error_mv = $(value error_rms_mv model_check.txt)
+frontend_fit_error_worst_mv = $(value error_worst_mv model_check.txt)
+frontend_fit_signal_rms_mv = $(value signal_rms_mv model_check.txt)
+frontend_fit_error_pct = $(calc "100 * $(value error_rms_mv model_check.txt) / $(value signal_rms_mv model_check.txt)")
+frontend_fit_samples = $(value samples model_check.txt)
+frontend_fit_error_odd_mv = $(value error_rms_mv model_check_odd.txt)
+frontend_fit_error_odd_pct = $(calc "100 * $(value error_rms_mv model_check_odd.txt) / $(value signal_rms_mv model_check_odd.txt)")
+cal_feedthrough_mvpp = $cal_feedthrough
+FIGURES
+}
+
+# user and system time of every child process, from the shell's own count
+cpu_seconds() {
+    times >cpu_times.txt
+    awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += 60 * part[1] + part[2] }
+        printf "%.1f", total }' cpu_times.txt
+}
+
+if [ "$scope" = extra ]; then
+    [ -s "$out" ] && [ -s pad_pulse.txt ] || fail "the checks need $out and pad_pulse.txt of a lane-scope run"
+    h1_zero=$(awk '$1 == "tap1_zero_mv" && NF == 2 { print $2 }' "$out")
+    h2_zero=$(awk '$1 == "tap2_zero_mv" && NF == 2 { print $2 }' "$out")
+    data_even=$(awk '$1 == "path_offset_data_mv" && NF == 3 { print $2 }' "$out")
+    data_odd=$(awk '$1 == "path_offset_data_mv" && NF == 3 { print $3 }' "$out")
+    [ -n "$h1_zero" ] && [ -n "$h2_zero" ] && [ -n "$data_even" ] && [ -n "$data_odd" ] ||
+        fail "$out lacks the tap zeros or the data-mode path offsets"
+    prbs_checks "$out"
+    check_figures
+    echo "frontend_checks_cpu_s = $(cpu_seconds)"
+    exit 0
+fi
 
 # ------------------------------------------------------------------------------
 # 1 Pad pulse
@@ -433,29 +533,8 @@ tap_tau=$(settle_time 0.632120559)
 tap_settle90=$(settle_time 0.9)
 
 # ------------------------------------------------------------------------------
-# 5 Full-swing PRBS7 through the chain, taps off
+# 5 Parameters of the model
 # ------------------------------------------------------------------------------
-# The lane bench trains on the same parameters as the model bench, which runs
-# these checks and the cal-set run at every corner, so the lane leaves out
-# the runs whose figures only the model bench prints.
-check_stop=$(calc "$lead + $check_bits * $ui")
-check_from=$(calc "$lead + $arrival")
-if [ "$scope" = full ]; then
-    "$meas" prbs --seed $check_seed --bits $check_bits --ui $ui --edge $edge --lead $lead \
-        --amp $swing --cm $tx_cm --node-p txs_p --node-n txs_n \
-        --deck check_tx.inc --bits-out check_bits.txt >/dev/null || fail "PRBS7 pattern failed"
-    chain_tran check "full-swing PRBS7, taps off" check_tx.inc "$check_stop" "$check_max" \
-        "v(pad_p) v(pad_n) v(sum_e_p) v(sum_e_n) v(sum_o_p) v(sum_o_n)" taps_off
-
-    # The sum of shifted pulses must match the pads within 5 mV, 2 % of the
-    # 225 mV that the pads reach on long runs.
-    "$meas" superpose --pulse pad_pulse.txt --bits check_bits.txt --lead $lead --ui $ui \
-        --wave check.txt --col 'v(pad_p)' --neg 'v(pad_n)' --from "$check_from" --to "$check_stop" --step $dt \
-        >superpose.txt || fail "the pulse superposition check failed"
-    awk -v e="$(value error_worst_mv superpose.txt)" 'BEGIN { exit !(e < 5 && e > -5) }' ||
-        fail "the sum of pad pulses misses the PRBS7 pads by $(value error_worst_mv superpose.txt) mV, more than 5 mV"
-fi
-
 {
     cat fir_params.txt
     echo "dc_in_mv$dc_in"
@@ -470,45 +549,7 @@ fi
     echo "path_offset_cal_mv $cal_even $cal_odd"
     echo "path_offset_data_mv $data_even $data_odd"
 } >"$out.tmp"
-
-if [ "$scope" = full ]; then
-    # sampling instants at the transistor output's best phase, from its own
-    # cursor fit, every bit after the window opens
-    "$meas" pulse --wave check.txt --col 'v(sum_e_p)' --neg 'v(sum_e_n)' --bits check_bits.txt \
-        --lead $lead --ui $ui --from "$check_from" --to "$check_stop" --taps 20 --step 1e-12 >check_pulse.txt ||
-        fail "cursor fit of the PRBS7 run failed"
-    main=$(value main_index check_pulse.txt); phase=$(value tau_ps check_pulse.txt)
-    awk -v l="$lead" -v u="$ui" -v m="$main" -v p="$phase" -v from="$check_from" -v to="$check_stop" '
-        { t = l + (NR - 1 + m) * u + p * 1e-12; if (t >= from && t <= to) printf "%.12g %d\n", t, $1 }' check_bits.txt >check_instants.txt
-    "$meas" fir-check --wave check.txt --in 'v(pad_p)' --in-neg 'v(pad_n)' --col 'v(sum_e_p)' --neg 'v(sum_e_n)' \
-        --params "$out.tmp" --samples check_instants.txt --offset "$(calc "($h1_zero + $h2_zero + $data_even) / 1000")" >model_check.txt ||
-        fail "the model check failed"
-    # the odd summer against its own table, at the same instants
-    awk '$1 == "dc_out_odd_mv" { next } $1 == "dc_out_mv" { next } { print }' "$out.tmp" >check_odd.params
-    echo "dc_out_mv$dc_out_odd" >>check_odd.params
-    "$meas" fir-check --wave check.txt --in 'v(pad_p)' --in-neg 'v(pad_n)' --col 'v(sum_o_p)' --neg 'v(sum_o_n)' \
-        --params check_odd.params --samples check_instants.txt --offset "$(calc "($h1_zero + $h2_zero + $data_odd) / 1000")" >model_check_odd.txt ||
-        fail "the model check of the odd summer failed"
-fi
 mv "$out.tmp" "$out"
-
-# ------------------------------------------------------------------------------
-# 6 Full-swing PRBS7 at the pads with cal set
-# ------------------------------------------------------------------------------
-# With cal set the CTLE's tail current runs through the dummy pair, so the
-# summer outputs must hold their cal-mode offset while data reaches the pads.
-# Whatever of the data still passes would move the point that calibration finds.
-if [ "$scope" = full ]; then
-    chain_tran cal_data "full-swing PRBS7 with cal set" check_tx.inc "$check_stop" "$cal_max" \
-        "v(sum_e_p) v(sum_e_n) v(sum_o_p) v(sum_o_n)" \
-        chain "$(code_nodes 0 6)" "$(code_nodes 0 6)" "chi 0" "chi 0" slicers chi
-    cal_feedthrough=$(awk -v from="$check_from" 'NR > 1 && $1 >= from {
-            e = 1000 * ($2 - $3); o = 1000 * ($4 - $5); n++
-            if (n == 1 || e < e_low) e_low = e; if (n == 1 || e > e_high) e_high = e
-            if (n == 1 || o < o_low) o_low = o; if (n == 1 || o > o_high) o_high = o }
-        END { if (n < 100) exit 1; a = e_high - e_low; b = o_high - o_low; printf "%.4f", (a > b) ? a : b }' cal_data.txt) ||
-        fail "the cal-set PRBS7 run left too few samples after $check_from s"
-fi
 
 # ------------------------------------------------------------------------------
 # 7 Summer compression, taps off
@@ -590,13 +631,12 @@ awk '{ x[NR] = $1; y[1, NR] = $2; y[2, NR] = $3; n = NR; if ($1 * $1 < 1e-8) z =
         printf "summer_comp_1db_mv = %.4f\n", worst
     }' summer_dc_table.txt >summer_comp.txt || fail "summer compression: $(tail -1 summer_comp.txt)"
 
+if [ "$scope" = full ]; then prbs_checks "$out"; fi
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-# user and system time of every child process, from the shell's own count
-times >cpu_times.txt
-cpu=$(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += 60 * part[1] + part[2] }
-        printf "%.1f", total }' cpu_times.txt)
+cpu=$(cpu_seconds)
 
 cat <<EOF
 pad_pulse_peak_mv = $pulse_peak
@@ -623,15 +663,4 @@ $(cat summer_comp.txt)
 frontend_cpu_s = $cpu
 EOF
 [ "$scope" = full ] || exit 0
-cat <<EOF
-pad_pulse_error_rms_mv = $(value error_rms_mv superpose.txt)
-pad_pulse_error_worst_mv = $(value error_worst_mv superpose.txt)
-frontend_fit_error_mv = $(value error_rms_mv model_check.txt)
-frontend_fit_error_worst_mv = $(value error_worst_mv model_check.txt)
-frontend_fit_signal_rms_mv = $(value signal_rms_mv model_check.txt)
-frontend_fit_error_pct = $(calc "100 * $(value error_rms_mv model_check.txt) / $(value signal_rms_mv model_check.txt)")
-frontend_fit_samples = $(value samples model_check.txt)
-frontend_fit_error_odd_mv = $(value error_rms_mv model_check_odd.txt)
-frontend_fit_error_odd_pct = $(calc "100 * $(value error_rms_mv model_check_odd.txt) / $(value signal_rms_mv model_check_odd.txt)")
-cal_feedthrough_mvpp = $cal_feedthrough
-EOF
+check_figures
