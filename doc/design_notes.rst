@@ -1693,3 +1693,40 @@ machine. Its lanes cost 1,978, 1,911 and 2,490 CPU s, the model bench 563, 531 a
 the offset bench 821, 675 and 848 CPU s at tt, ss and ff, the flow 1,800 CPU s and the clock-tree
 stage 175 CPU s, and the faults group took 274 s, while other simulations shared the machine for
 the run's first 40 minutes. A run on a quiet machine is the next measurement.
+
+19.9 One set of block runs for the lane and the model bench
+-----------------------------------------------------------
+
+The lane and the model bench ran the same front-end, slicer, bias and kick block runs at every
+corner, about 450 CPU s a corner for the lane and 550 s for the model bench, whose front end also
+runs the PRBS7 model check and the cal-set run. Within one sign-off run the first of the two
+benches to reach a corner now runs them and leaves a copy in the run's folder, and the other
+takes the copy under a file lock. The copy is keyed by the corner's header and cells, the bench
+scripts, the netlists, the measurement tool and the bench's environment, so a run with other
+inputs never takes it, and outside a sign-off run's folder each bench runs its own. Where the lane
+ran first, the model bench runs only the front end's checks on the lane's parameters and pad
+pulse (``char_frontend.sh ... extra``).
+
+On the tt header and cells of the two-core CI run of 208494e, the lane-scope front end followed by
+the checks printed every figure of the full front end unchanged, and wrote ``frontend.params``
+identical byte for byte, both also identical to that CI run's model bench. The lane-scope runs
+took 72.3 CPU s and the checks 86.6 s, against 153.9 s for the full front end. In the clean-clone
+run of cc27f3c on 8 cores the lanes ran the block runs at every corner and the model bench cost
+110, 112 and 114 CPU s at tt, ss and ff (training, the statistical eye's long run and the
+checks) against 563, 531 and 572 s before, with the same training results, long-run check and
+parameters. The lane's own time is unchanged. In the two-core order the lanes reach every corner
+before the model bench, and on 8 cores the model bench waits on the lane's lock, which gave it 12
+to 14 minutes of wall time there.
+
+19.10 Clock sources without breakpoints (not taken)
+---------------------------------------------------
+
+Every corner of a pulse or PWL source is a breakpoint, after which ngspice restarts with a tenth
+of its step, so each bit of the whole slice takes about 14 points beyond the 32 that the 2.5 ps
+step sets. On a 5 ns copy of the tt lane deck, the same clock written as a behavioural source of
+time, which sets no breakpoints, took 2,165 time points and 8,292 iterations against 2,559 and
+9,439. Run side by side on two idle cores the transient took 154.6 s against 168.5 s, and the
+summer outputs differed by up to 1.28 mV along the whole waveform. The same deck took 146.9 s
+and 168.5 s in two runs on different cores, so single runs here differ by more than the change.
+It is not taken until the full 536 bits at tt, ss and ff hold every eye within 0.2 mV and a
+repeated timing shows the saving.

@@ -180,6 +180,32 @@ The lanes' block runs take 390 to 570 CPU s of their time and the whole-slice tr
 (2.8 to 3.6 CPU s a bit, against 2.4 to 2.7 in the run of 210bb80 at a 2 ps step, so the load
 outweighed the cut there).
 
+The lane and the model bench then shared their block runs at each corner (design note 19.9). The
+clean-clone run of commit cc27f3c on all 8 cores (empty HOME, a copy of the shared folder beside
+it) ended `SIGNOFF OPEN` with exit 0 after 3,179 s of wall time (53.0 minutes) and 13,288 CPU s
+(221 CPU minutes). Its spec group took 2,587 s (41 of 48 items passed, the seven that failed all
+in the pending list) and its faults group 285 s (all four caught). A flow run on two cores and a
+lane run on one shared the machine for the whole run, and the reference deck read 13.9 CPU s
+against 10.05 s on the quiet machine. Every lane figure is unchanged from the two-core run of
+208494e (0 errors in 522 bits, eyes 104.8, 103.3 and 82.6 mV, energy 0.288 pJ/bit at tt, model
+agreement 3.2, 8.1 and 24.9 %), and the model bench's training and long-run check wrote the same
+results and parameters. The bench CPU times of this run are given below.
+
+| Bench | Corners | CPU time | Reference units (13.9 s) |
+|-------|---------|----------|--------------------------|
+| lane, with the block runs | tt / ss / ff | 2,127 / 2,051 / 2,406 s | 153 / 148 / 173 |
+| whole-slice transient alone | tt / ss / ff | 1,703 / 1,663 / 1,906 s | 123 / 120 / 137 |
+| model, on the lane's block runs | tt / ss / ff | 110 / 112 / 114 s | 8 / 8 / 8 |
+| offset | tt / ss / ff | 793 / 732 / 823 s | 57 / 53 / 59 |
+| flow, 2 threads | none | 2,071 s (1,245 s of wall time) | 149 |
+| flow_cts, 2 threads | none | 220 s | 16 |
+| bias | tt / ss / ff | 11 / 11 / 11 s | 1 |
+| logic | none | 56 s | 4 |
+
+On 8 cores every bench starts at once, so the model bench waited on the lane's block runs and
+took 12 to 14 minutes of wall time, within its 20. No run pinned to two cores was made of this
+commit.
+
 The whole run of 210bb80 lies under CI's 120-minute cut but over the specification's aim of 30 minutes and
 the 45 minutes and 200 CPU minutes asked of it. The lanes and the model bench take more than a
 third of their limits. The lane's, the model bench's, the offset bench's and the flow's CPU time
