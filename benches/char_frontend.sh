@@ -235,13 +235,6 @@ cal_feedthrough_mvpp = $cal_feedthrough
 FIGURES
 }
 
-# user and system time of every child process, from the shell's own count
-cpu_seconds() {
-    times >cpu_times.txt
-    awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += 60 * part[1] + part[2] }
-        printf "%.1f", total }' cpu_times.txt
-}
-
 if [ "$scope" = extra ]; then
     [ -s "$out" ] && [ -s pad_pulse.txt ] || fail "the checks need $out and pad_pulse.txt of a lane-scope run"
     h1_zero=$(awk '$1 == "tap1_zero_mv" && NF == 2 { print $2 }' "$out")
@@ -252,7 +245,8 @@ if [ "$scope" = extra ]; then
         fail "$out lacks the tap zeros or the data-mode path offsets"
     prbs_checks "$out"
     check_figures
-    echo "frontend_checks_cpu_s = $(cpu_seconds)"
+    children_cpu_s checks_cpu_s
+    echo "frontend_checks_cpu_s = $checks_cpu_s"
     exit 0
 fi
 
@@ -636,7 +630,7 @@ if [ "$scope" = full ]; then prbs_checks "$out"; fi
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-cpu=$(cpu_seconds)
+children_cpu_s frontend_cpu_s
 
 cat <<EOF
 pad_pulse_peak_mv = $pulse_peak
@@ -660,7 +654,7 @@ path_offset_data_even_mv = $data_even
 path_offset_data_odd_mv = $data_odd
 fir_fit_offset_mv = $(value offset_mv fir.txt)
 $(cat summer_comp.txt)
-frontend_cpu_s = $cpu
+frontend_cpu_s = $frontend_cpu_s
 EOF
 [ "$scope" = full ] || exit 0
 check_figures

@@ -1718,6 +1718,12 @@ parameters. The lane's own time is unchanged. In the two-core order the lanes re
 before the model bench, and on 8 cores the model bench waits on the lane's lock, which gave it 12
 to 14 minutes of wall time there.
 
+In that run the front end's ``frontend_cpu_s`` and ``frontend_checks_cpu_s`` read 0.0, because
+the CPU count had moved into a command substitution, whose subshell counts no children. The front
+end now counts with the benches' shared ``children_cpu_s`` in its own shell. The checks alone then
+read 82.5 CPU s on the tt parameters with every other figure unchanged. The lane-scope count was
+not run again, and no whole CI run covers the mend.
+
 19.10 Clock sources without breakpoints (not taken)
 ---------------------------------------------------
 
