@@ -46,7 +46,7 @@ awk -v s="$swing" 'BEGIN { exit !(s > 0 && s < 1) }' || fail "LRX_TX_SWING '$swi
 # ------------------------------------------------------------------------------
 "$meas" prbs --seed "$seed" --bits "$lane_bits" --ui $ui --edge $edge --lead $lead \
     --amp $swing --cm $tx_cm --node-p txs_p --node-n txs_n \
-    --deck tx_pwl.inc --bits-out sent.txt >prbs.txt || fail "pattern generation failed"
+    --deck tx_pwl.inc --bits-out sent.txt --source expression >prbs.txt || fail "pattern generation failed"
 
 # ------------------------------------------------------------------------------
 # Whole slice
@@ -71,7 +71,7 @@ Vdd_dmx  vdd_dmx  0 {vdd}
 Vdd_ckb  vdd_ckb  0 {vdd}
 Vdd_div  vdd_div  0 {vdd}
 Iref vdd_bias iref 25u
-$(slice_clock "$ck_delay")
+$(slice_clock_expression "$ck_delay")
 Xtx txs_p txs_n txo_p txo_n lrx_tx
 Xch txo_p txo_n pad_p pad_n lrx_channel
 Xslice pad_p pad_n ck_p ck_n iref rst 0 0
@@ -87,6 +87,8 @@ cat >>lane.sp <<DECK
 * matched the default solver at 1 ps, with the summer outputs within 0.4 mV at
 * the sampling instants. At 2.5 ps every eye stays within 0.07 mV of 2 ps at
 * tt, ss and ff, with 15 % fewer time points, where 3 ps moved one by 0.22 mV.
+* The transmitter and the clock are behavioural sources of time, which set no
+* breakpoints, so the step control alone places the points (design note 19.11).
 .option klu
 .include lane_net.inc
 .tran 1p $lane_stop 0 2.5p

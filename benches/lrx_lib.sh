@@ -105,3 +105,20 @@ Rckn ckn_src ck_n 50
 Vrst rst 0 pwl(0 {vdd} 300p {vdd} 320p 0)
 EOF
 }
+
+# The same clock as behavioural sources of time, for the whole-slice lane. A
+# pulse source makes each of its four corners a period a breakpoint, after
+# which ngspice restarts at a tenth of its step; these set none (design note
+# 19.11). ph is the time into the period after the delay, and the trapezoid
+# rises over 0 to 15 ps, is high to 80 ps and falls over 80 to 95 ps.
+slice_clock_expression() {
+    local ph="((time-$1)-160p*floor((time-$1)/160p))"
+    local shape="(time < $1 ? 0 : max(0, min(1, min($ph/15p, (95p-$ph)/15p))))"
+    cat <<EOF
+Bckp ckp_src 0 v = {vdd}*$shape
+Bckn ckn_src 0 v = {vdd}*(1-$shape)
+Rckp ckp_src ck_p 50
+Rckn ckn_src ck_n 50
+Vrst rst 0 pwl(0 {vdd} 300p {vdd} 320p 0)
+EOF
+}

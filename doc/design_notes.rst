@@ -1724,8 +1724,8 @@ end now counts with the benches' shared ``children_cpu_s`` in its own shell. The
 read 82.5 CPU s on the tt parameters with every other figure unchanged. The lane-scope count was
 not run again, and no whole CI run covers the mend.
 
-19.10 Clock sources without breakpoints (not taken)
----------------------------------------------------
+19.10 Clock sources without breakpoints (first look)
+----------------------------------------------------
 
 Every corner of a pulse or PWL source is a breakpoint, after which ngspice restarts with a tenth
 of its step, so each bit of the whole slice takes about 14 points beyond the 32 that the 2.5 ps
@@ -1734,5 +1734,42 @@ time, which sets no breakpoints, took 2,165 time points and 8,292 iterations aga
 9,439. Run side by side on two idle cores the transient took 154.6 s against 168.5 s, and the
 summer outputs differed by up to 1.28 mV along the whole waveform. The same deck took 146.9 s
 and 168.5 s in two runs on different cores, so single runs here differ by more than the change.
-It is not taken until the full 536 bits at tt, ss and ff hold every eye within 0.2 mV and a
-repeated timing shows the saving.
+It was not taken until the full 536 bits at tt, ss and ff held every eye within 0.2 mV and a
+repeated timing showed the saving, which 19.11 did.
+
+19.11 Transmitter and clock without breakpoints
+-----------------------------------------------
+
+The lane now writes both the bench transmitter and the slice clock as behavioural sources of
+time: ``lrxmeas prbs --source expression`` gives the transmitter's corner points as
+``pwl(time, ...)``, whose first and last segments are flat, and ``slice_clock_expression`` gives
+the same 15 ps trapezoid as the pulse sources, with the same delay. Neither sets a breakpoint,
+so the 2.5 ps largest step and the error control alone place the time points. The tool's unit
+test checks that the behavioural deck holds the same points as the PWL deck.
+
+On the 5 ns copy of the tt lane deck the time points fell from 2,559 to 2,015 and the Newton
+iterations from 9,439 to 7,854 (the clock alone: 2,165 and 8,292; the transmitter alone: 2,384
+and 8,953). The full runs were made on the trained codes and sampling instants of the lane runs
+of commit 4709c7e (``signoff sim signoff/lane.toml lane`` at tt, ss and ff, schematic, mismatch
+seed 1), against the 2 ps figures of 19.4, the tight run, and the lane runs themselves (even and
+odd summer eyes, mV). The 2 ps runs took 580 bits, and at tt their eyes read the same over the
+536-bit window (19.4).
+
+==================  ================  ================  ================  =====================
+Run                 tt                ss                ff                Time points, tt
+==================  ================  ================  ================  =====================
+2 ps, 580 bits      117.98 / 104.84   109.56 / 103.40   86.25 / 82.66     31,139
+2.5 ps, lane runs   117.94 / 104.81   109.54 / 103.32   86.25 / 82.64     (not counted)
+2.5 ps, new         117.95 / 104.83   109.38 / 103.36   86.24 / 82.69     19,280
+==================  ================  ================  ================  =====================
+
+Every eye stays within 0.18 mV of the 2 ps run (the even summer at ss, -0.18 mV, and -0.16 mV
+from the lane run; every other within 0.06 mV of both), every run carries its 522 compared bits
+error-free at a latency of 34 bits, every width moves by at most 0.0004 UI, the energy by at most
+0.00002 pJ/bit and the pads' mean by less than 0.001 mV. The largest sampled summer level, which the compression margin reads,
+moves by 0.19, 0.02 and 0.47 mV at tt, ss and ff (90.65 to 90.46, 81.04 to 81.06 and 85.25 to
+85.72 mV), so that pending margin moves by as much. The whole-slice transient took 583, 566 and
+638 CPU s at tt, ss and ff against 771, 738 and 823 s in the lane runs, which ran three at once
+beside the offset bench and the flow; side by side on two otherwise idle cores the 5 ns copies
+took 85.1 s against 93.6 s with the pulse and PWL sources, and 82.6 s against 95.3 s with the
+cores swapped, 9 and 13 % less.

@@ -69,22 +69,35 @@ std::vector<std::pair<double, double>> tx_points(const std::vector<int>& bits, c
     return points;
 }
 
-void write_tx_sources(std::ostream& out, const std::vector<int>& bits, const TxPattern& pattern)
+void write_tx_sources(std::ostream& out, const std::vector<int>& bits, const TxPattern& pattern, TxSource form)
 {
     const struct {
         const char* name;
         const std::string& node;
         int sign;
-    } sides[] = {{"Vtx_p", pattern.node_p, +1}, {"Vtx_n", pattern.node_n, -1}};
+    } sides[] = {{"tx_p", pattern.node_p, +1}, {"tx_n", pattern.node_n, -1}};
 
+    // A pwl source makes each corner a breakpoint of the transient, after
+    // which ngspice restarts at a tenth of its step. The same points as a
+    // behavioural source of time set none, so the step control alone places
+    // the time points. pwl() extends its first and last segments beyond the
+    // points, and both are flat here: cm up to the lead, and the last level
+    // held from the end of the last ramp to the end of the last bit.
+    const bool expression = form == TxSource::expression;
+    const char* separator = expression ? "," : "";
     char text[64];
     for (const auto& side : sides) {
-        out << side.name << ' ' << side.node << " 0 pwl(\n";
+        if (expression)
+            out << 'B' << side.name << ' ' << side.node << " 0 v = pwl(time,\n";
+        else
+            out << 'V' << side.name << ' ' << side.node << " 0 pwl(\n";
         const auto points = tx_points(bits, pattern, side.sign);
         for (std::size_t i = 0; i < points.size(); i += 4) {
             out << '+';
             for (std::size_t j = i; j < points.size() && j < i + 4; ++j) {
-                std::snprintf(text, sizeof text, " %.12g %.9g", points[j].first, points[j].second);
+                const bool last = j + 1 == points.size();
+                std::snprintf(text, sizeof text, " %.12g%s %.9g%s", points[j].first, separator, points[j].second,
+                              last ? "" : separator);
                 out << text;
             }
             out << '\n';

@@ -35,6 +35,11 @@ struct TxPattern {
 // corner points of one side of the transmitter, sign +1 for p and -1 for n
 std::vector<std::pair<double, double>> tx_points(const std::vector<int>& bits, const TxPattern& pattern, int sign);
 
-void write_tx_sources(std::ostream& out, const std::vector<int>& bits, const TxPattern& pattern);
+// pwl: independent PWL voltage sources Vtx_p and Vtx_n. expression: the same
+// points in behavioural sources Btx_p and Btx_n, which set no breakpoints.
+enum class TxSource { pwl, expression };
+
+void write_tx_sources(std::ostream& out, const std::vector<int>& bits, const TxPattern& pattern,
+                      TxSource form = TxSource::pwl);
 
 }  // namespace lrx

@@ -114,7 +114,7 @@ int run_prbs(int argc, char** argv)
 {
     const Options options(argc, argv,
                           {"seed", "bits", "ui", "edge", "lead", "amp", "cm", "node-p", "node-n", "deck", "bits-out"},
-                          {});
+                          {"source"});
     const long seed = options.count("seed", 1);
     const long count = options.count("bits", 1);
 
@@ -134,7 +134,10 @@ int run_prbs(int argc, char** argv)
     // The deck is built in full before the file is opened, so a bad setting
     // leaves no partial deck behind.
     std::ostringstream sources;
-    write_tx_sources(sources, bits, pattern);
+    const std::string form = options.has("source") ? options.text("source") : "pwl";
+    if (form != "pwl" && form != "expression")
+        throw MeasError("--source must be pwl or expression, got '" + form + "'");
+    write_tx_sources(sources, bits, pattern, form == "pwl" ? TxSource::pwl : TxSource::expression);
     write_whole(options.text("deck"), sources.str());
 
     std::ostringstream listing;
