@@ -1773,3 +1773,23 @@ moves by 0.19, 0.02 and 0.47 mV at tt, ss and ff (90.65 to 90.46, 81.04 to 81.06
 beside the offset bench and the flow; side by side on two otherwise idle cores the 5 ns copies
 took 85.1 s against 93.6 s with the pulse and PWL sources, and 82.6 s against 95.3 s with the
 cores swapped, 9 and 13 % less.
+
+On the same 5 ns copy with the new sources, a relative tolerance of 2e-3 cut the iterations from
+7,854 to 7,699, and vntol 1e-5 with abstol 1e-10 to 7,719, both with the same 2,015 time points,
+so neither was taken: the points are set by the step, and Newton took 3.8 to 3.9 iterations a
+point at each tolerance tried.
+
+19.12 The run on two cores after the cuts
+-----------------------------------------
+
+The clean-clone run of commit efe06c6 pinned to two cores of a machine with no other process
+running ended ``SIGNOFF OPEN`` with exit 0 after 54.9 minutes and 6,340 CPU s, within the 70
+minutes asked, and every bench finished within a third of its limit (the README, section 1, has
+the table). The lanes took 16.2, 15.6 and 18.8 minutes, the flow 12.1 minutes on two threads
+and the offset bench 5.5 to 7.0 minutes. This machine is faster than the one of 19.8 (the
+reference deck 6.1 to 7.6 CPU s on most cores, 9.9 s on the two cores of the run, against 10.05
+s there), so the run's time is read against the reference: 6,340 CPU s are 640 reference units,
+against 1,362 units for the two-core run of 208494e, whose first 40 minutes shared its machine
+with other simulations. Every lane figure is that of 19.11. The clean-clone run of the same
+commit on all 8 cores ended ``SIGNOFF OPEN`` after 21.4 minutes and 5,941 CPU s with the same
+figures.

@@ -571,12 +571,15 @@ Findings whose fix is not built yet name the key under which the pending list ho
      - Every command bench prints its CPU time, and the run was cut with no bit
        that a row asks, corner, seed, case or row fewer: the faults aimed at short
        benches, the lane's step and bits, the lane's front-end runs, the clock
-       deck's step, the kick runs and the flow's top layers (design notes 19.1 to
-       19.8). Each bench is to finish within a third of its limit.
-     - The README records the wall and CPU time of the clean-clone CI runs on all
-       cores and pinned to two (pending ``lane-cpu``, ``model-bench-cpu``,
-       ``offset-bench-cpu`` and ``flow-cpu`` where a bench still exceeds its
-       share).
+       deck's step, the kick runs, the flow's top layers, one set of block runs
+       a corner for the lane and the model bench, and the lane's sources without
+       breakpoints (design notes 19.1 to 19.11). Each bench finishes within a
+       third of its limit.
+     - The clean-clone CI run of efe06c6 pinned to two cores (54.9 minutes, 6,340
+       CPU s, every bench within a third of its limit) and the run of the same
+       commit on all cores, both in the README with the table of each bench's
+       time (design note 19.12); pending ``lane-cpu`` and ``flow-cpu`` for the
+       plan's CPU figures still missed.
 
 7 Findings of the review of the repair plan
 ===========================================
@@ -694,11 +697,11 @@ holds them.
      - serious
      - A fixed reference deck rates each CI run's machine, and the run is cut to
        fit two cores with no bit, corner, seed, case or row fewer (design notes
-       19.1 to 19.8).
-     - ``benches/reference.sh`` in every CI run, and the clean-clone runs on all
-       cores and pinned to two cores recorded in the README (pending
-       ``lane-cpu``, ``model-bench-cpu``, ``offset-bench-cpu`` and ``flow-cpu``
-       for the benches still over their share).
+       19.1 to 19.11).
+     - ``benches/reference.sh`` in every CI run; the clean-clone run of efe06c6
+       pinned to two cores ended green in 54.9 minutes (640 reference units,
+       against 1,362 for the two-core run of 208494e), and the run of the same
+       commit on all cores, both recorded in the README (design note 19.12).
    * - S7
      - The bias run loads each tail with a copy of its block's mirror typed into the
        bench, so a changed tail would leave the wake row on the old load.
@@ -756,4 +759,6 @@ findings Q1 to Q4.
      - Simulation benches are read against the reference deck's CPU time, and
        the flow against its own run on the same machine. The README's table
        gives each bench's CPU time and share beside the reference.
-     - The README's time table from the clean-clone CI runs (design note 19.2).
+     - The README's time table from the clean-clone CI run of efe06c6 pinned to
+       two cores, with each bench's and fault rerun's CPU time, share and
+       reference units (design notes 19.2 and 19.12).

@@ -36,8 +36,9 @@ routes it without a violation and meets setup and hold at the slow and fast corn
 model (`ami/`) runs the same model core and logic from GetWave on the waveform that a simulator
 hands it, and the datasheet (`doc/datasheet.rst`) is generated from the CI run.
 
-Rows that name the two-core CI run of 208494e come from the run described at the end of this
-section, whose lane takes 536 bits at a 2.5 ps largest step. The other figures come from the
+Rows that name the two-core CI run of efe06c6 come from the run described at the end of this
+section, whose lane takes 536 bits at a 2.5 ps largest step with the transmitter and the clock as
+behavioural sources of time (design note 19.11). The other figures come from the
 clean-clone CI run of commit 210bb80 (`.ci/run` on 8 cores,
 whose `make check` runs the unit tests and then the whole sign-off, `signoff run
 signoff/lane.toml`, every bench at every corner), unless a row names another run. No analog
@@ -47,20 +48,20 @@ and stand in `signoff/pending` with their attempts.
 
 | Figure | Corner | Value | Limit | From |
 |--------|--------|-------|-------|------|
-| PRBS7 errors, bits compared, mismatch seed 1 | tt / ss / ff | 0 in 522 at each, of 536 simulated | 0, at least 500 | lane, schematic, two-core CI run of 208494e |
-| Eye height at the summer outputs, worst of two | tt / ss / ff | 104.8 / 103.3 / 82.6 mVppd | at least 60 at ss | lane, schematic, two-core CI run of 208494e |
-| Eye width at the summer outputs, the narrower of the two summers' own widths | tt / ss / ff | 0.868 / 0.824 / 0.830 UI | at least 0.40 at ss | lane, schematic, two-core CI run of 208494e |
-| Model eye height on the lane's bits and codes | tt / ss / ff | 103.5 / 95.0 / 94.5 mVppd | none | lane, model, two-core CI run of 208494e |
-| Model against transistor eye height, the larger of the two summers' errors | tt / ss / ff | 3.2 / 8.1 / **24.9** % | at most 20 (pending at ff) | lane, model and schematic, two-core CI run of 208494e |
-| The same for each summer, even / odd | tt / ss / ff | -3.2 / -1.2, -7.5 / -8.1, +24.9 / +14.3 % | none | lane, model and schematic, two-core CI run of 208494e |
-| Energy per bit, sum of blocks | tt | 0.288 pJ/bit | at most 0.8 (0.5 stretch) | lane, schematic, two-core CI run of 208494e |
-| Energy per bit, sum of blocks | ss / ff | 0.241 / 0.353 pJ/bit | none | lane, schematic, two-core CI run of 208494e |
-| Whole-slice transient CPU time | tt / ss / ff | 2.92 / 2.82 / 3.56 s a bit | about 1 (plan) | lane, two-core CI run of 208494e |
+| PRBS7 errors, bits compared, mismatch seed 1 | tt / ss / ff | 0 in 522 at each, of 536 simulated | 0, at least 500 | lane, schematic, two-core CI run of efe06c6 |
+| Eye height at the summer outputs, worst of two | tt / ss / ff | 104.8 / 103.4 / 82.7 mVppd | at least 60 at ss | lane, schematic, two-core CI run of efe06c6 |
+| Eye width at the summer outputs, the narrower of the two summers' own widths | tt / ss / ff | 0.868 / 0.824 / 0.830 UI | at least 0.40 at ss | lane, schematic, two-core CI run of efe06c6 |
+| Model eye height on the lane's bits and codes | tt / ss / ff | 103.5 / 95.0 / 94.5 mVppd | none | lane, model, two-core CI run of efe06c6 |
+| Model against transistor eye height, the larger of the two summers' errors | tt / ss / ff | 3.2 / 8.1 / **24.9** % | at most 20 (pending at ff) | lane, model and schematic, two-core CI run of efe06c6 |
+| The same for each summer, even / odd | tt / ss / ff | -3.2 / -1.2, -7.4 / -8.1, +24.9 / +14.3 % | none | lane, model and schematic, two-core CI run of efe06c6 |
+| Energy per bit, sum of blocks | tt | 0.288 pJ/bit | at most 0.8 (0.5 stretch) | lane, schematic, two-core CI run of efe06c6 |
+| Energy per bit, sum of blocks | ss / ff | 0.241 / 0.353 pJ/bit | none | lane, schematic, two-core CI run of efe06c6 |
+| Whole-slice transient CPU time | tt / ss / ff | 1.38 / 1.33 / 1.58 s a bit | about 1 (plan) | lane, two-core CI run of efe06c6 |
 | Trained h1, in codes and mV | tt / ss / ff | -2 (3.0 mV) / **-1** (1.6 mV) / -2 (2.7 mV) | abs(h1) at least 8 codes at ss (pending) | lane, model training |
 | h1 loop: the other phase's decision plus the h1 tap's 90 % settle | tt / ss / ff | 29.9 / 41.3 / 23.2 ps, against the 80 ps bit | none | lane, from the slicer and front-end block runs, schematic |
 | Summer 1 dB compression point, taps off, worse summer | tt / ss / ff | 44.2 / 50.3 / 39.7 mV out | none | lane, front-end block runs, schematic |
-| Largest sampled level plus abs(h1) and abs(h2), worse summer | tt / ss / ff | 94.5 / 85.2 / 88.0 mV | none | lane, schematic, two-core CI run of 208494e |
-| Summer compression margin | tt / ss / ff | **-50.3 / -35.0 / -48.3** mV | at least 0 (pending) | lane, schematic, two-core CI run of 208494e |
+| Largest sampled level plus abs(h1) and abs(h2), worse summer | tt / ss / ff | 94.3 / 85.2 / 88.5 mV | none | lane, schematic, two-core CI run of efe06c6 |
+| Summer compression margin | tt / ss / ff | **-50.1 / -35.0 / -48.8** mV | at least 0 (pending) | lane, schematic, two-core CI run of efe06c6 |
 | Offset at the slicer input after trim, worst of 32 seeds and 4 slicers, a flagged slicer counted at its cal offset | tt / ss / ff | 6.01 / 2.68 / **43.8** mV | at most 10 (pending at ff) | offset bench, schematic |
 | Offset after trim among the slicers not flagged | tt / ss / ff | 6.01 / 2.68 / 3.39 mV | none | offset bench, schematic |
 | Slicers ending calibration flagged failed | tt / ss / ff | 0 / 0 / **1** of 128 | 0 (pending at ff) | offset bench, schematic |
@@ -80,10 +81,10 @@ and stand in `signoff/pending` with their attempts.
 | Summer output (slicer input) common mode | tt / ss / ff | 473 / 460 / 488 mV | 450 to 500 (plan) | slicer block runs, schematic |
 | Slicer clock to output at 10 mVppd | tt / ss / ff | 32.7 / 44.7 / 24.6 ps | at most 35 (plan) | slicer block runs, schematic |
 | Logic bench failures, listed misses, unknown outputs after reset | none | 0 failures, 1 listed miss (`compression_h1`: h1 trained to 10 against an optimum of 14), 0 unknown | 0 failures, 0 unknown | logic, RTL and model |
-| Setup slack and hold slack, 5 % derate | slow / fast | +0.1042 / +0.1126 ns and +0.0274 / +0.0142 ns | at least 0 | flow, extracted layout of the logic, two-core CI run of 208494e |
+| Setup slack and hold slack, 5 % derate | slow / fast | +0.1042 / +0.1126 ns and +0.0274 / +0.0142 ns | at least 0 | flow, extracted layout of the logic, two-core CI run of efe06c6 |
 | Routing and antenna violations, logic cells | none | 0, 6276 | 0 | flow, routed logic |
 | Unclocked registers and unconstrained endpoints, worse of slow and fast | slow and fast | 0 and 0 | 0 and 0 | flow, extracted layout of the logic |
-| Flow CPU time and wall time on 2 threads | none | 1,800 CPU s, 1,487 s | 900 CPU s (plan) | flow, two-core CI run of 208494e |
+| Flow CPU time and wall time on 2 threads | none | 997 CPU s, 728 s | 900 CPU s (plan) | flow, two-core CI run of efe06c6 |
 
 The trained codes at each corner are listed below (model bench, model, seed 1 of the mismatch).
 The CTLE stays at its register default, code 15, because a sweep of every code found none at
@@ -136,9 +137,9 @@ rows of the specification (the offset after trim and the model agreement, both a
 faults group passed all four in 958 s: the peaking row at ss read 4.23 dB against 6 under the
 CTLE switch fault, the logic bench two failures under the calibration fault, the wake row 20 us
 against 5 at every corner under the VCM fault, and the flow's setup row -0.329 ns under the adder
-map fault. The datasheet's tables and the margin plot were generated from this run, and the
-other plots of `doc/` stand from the run of c9d8224, whose design is the same. Commits after
-210bb80 change documents only.
+map fault. The margin plot was generated from this run, and the other plots of `doc/` stand
+from the run of c9d8224, whose design is the same. The datasheet's tables are generated from the
+two-core CI run of efe06c6 described below.
 
 The benches' wall and CPU time in that run are given below (the bench's own `cpu_s`, every child
 process). The run was 29 minutes shorter than that of 6858f5a on the same design and bits, in the
@@ -153,63 +154,65 @@ was isolated.
 | flow | slow and fast | 18.6 min (45) | 1,888 s |
 | logic | none | 0.6 min | 37 s |
 
-The sign-off was then cut to fit a CI machine with two cores (design notes 19.1 to 19.8). The
-clean-clone run of commit 208494e pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME,
-a copy of the shared folder beside it) ended `SIGNOFF OPEN` with exit 0 after 7,072 s of wall time
-(117.9 minutes) and 13,687 CPU s (228 CPU minutes), against the 70 minutes asked of it and 2
-minutes inside CI's 120-minute cut, so the run on two cores stays open. Its build and unit tests
-took 4.5 minutes, its spec group 6,496 s (41 of 48 items passed, the seven that failed all in the
-pending list) and its faults group 274 s (all four caught, the VCM fault by the bias bench and the
-adder-map fault by the clock-tree stage). No other process ran on its two cores, but for its
-first 40 minutes other simulations, and for 21 of them a run of the same code on the other six
-cores, shared the machine, whose cores run a third to a half slower when all eight are busy: the
-reference deck (`benches/reference.sh`, a fixed ring of kit inverters) read 10.05 CPU s at the
-run's start and 15.77 CPU s in the six-core run. No whole run on all cores was made of this code.
-The bench CPU times of the two-core run are given below, and each is also given in units of the
-reference deck's 10.05 s.
+The sign-off was then cut to fit a CI machine with two cores (design notes 19.1 to 19.11): the
+faults aimed at the shortest bench that their slip moves, the lane's bits and largest step, the
+front-end, kick and clock decks' steps and windows, the flow's top layers, one set of block runs
+a corner for the lane and the model bench, and the lane's transmitter and clock as sources
+without breakpoints. On another machine, whose reference deck (`benches/reference.sh`, a fixed
+ring of kit inverters) read 10.05 CPU s when quiet, the clean-clone run of 208494e pinned to two
+cores had taken 117.9 minutes and 13,687 CPU s (design note 19.8), and that of cc27f3c on all 8
+cores 53.0 minutes and 13,288 CPU s beside other runs (design note 19.9).
 
-| Bench | Corners | CPU time | Reference units |
-|-------|---------|----------|-----------------|
-| lane | tt / ss / ff | 1,978 / 1,911 / 2,490 s | 197 / 190 / 248 |
-| offset | tt / ss / ff | 821 / 675 / 848 s | 82 / 67 / 84 |
-| model | tt / ss / ff | 563 / 531 / 572 s | 56 / 53 / 57 |
-| flow, 2 threads | none | 1,800 s (1,487 s of wall time) | 179 |
-| flow_cts, 2 threads | none | 175 s | 17 |
+The clean-clone run of commit efe06c6 pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty
+HOME, a copy of the shared folder beside it, no other process running on the machine) ended
+`SIGNOFF OPEN` with exit 0 after 3,291 s of wall time (54.9 minutes) and 6,340 CPU s (105.7 CPU
+minutes, every child process), within the 70 minutes asked of it. Its spec group took 2,932 s (41
+of 48 items passed, the seven that failed all in the pending list), its faults group 183 s (all
+four caught), and its packages, build, unit tests and reference deck the other 176 s. The
+reference deck read 9.9 CPU s on its two cores, while on other cores of the same machine it read
+6.1 to 7.6 s, so cores 0 and 1 ran about a third slower than the rest. The clean-clone run of
+the same commit on all 8 cores, made after it with nothing else running, ended `SIGNOFF OPEN`
+with exit 0 after 1,283 s of wall time (21.4 minutes) and 5,941 CPU s (99.0 CPU minutes); its
+spec group took 977 s and its faults group 140 s (all four caught), and its reference deck read
+8.7 CPU s. Both runs printed the same lane figures (0 errors in 522 bits at every corner, eyes
+104.8, 103.4 and 82.7 mV, energy 0.288 pJ/bit at tt, model agreement 3.2, 8.1 and 24.9 %). On 8
+cores the lanes took 890, 839 and 975 CPU s, the offset bench 409, 389 and 432 CPU s, the flow 846
+CPU s in 500 s, and the model bench, which waited on the lanes' block runs at tt and ss, 5.7, 4.9
+and 1.0 minutes of wall time.
 
-The lanes' block runs take 390 to 570 CPU s of their time and the whole-slice transient the rest
-(2.8 to 3.6 CPU s a bit, against 2.4 to 2.7 in the run of 210bb80 at a 2 ps step, so the load
-outweighed the cut there).
+The table gives each bench and each fault's rerun in the two-core run: its CPU time (the bench's
+own `cpu_s`; wall time for the decks, which run one ngspice process each), its wall time against
+a third of its limit, its share of the run's 6,340 CPU s, and its CPU time in units of the
+reference deck's 9.9 s. Every bench finished within a third of its limit.
 
-The lane and the model bench then shared their block runs at each corner (design note 19.9). The
-clean-clone run of commit cc27f3c on all 8 cores (empty HOME, a copy of the shared folder beside
-it) ended `SIGNOFF OPEN` with exit 0 after 3,179 s of wall time (53.0 minutes) and 13,288 CPU s
-(221 CPU minutes). Its spec group took 2,587 s (41 of 48 items passed, the seven that failed all
-in the pending list) and its faults group 285 s (all four caught). A flow run on two cores and a
-lane run on one shared the machine for the whole run, and the reference deck read 13.9 CPU s
-against 10.05 s on the quiet machine. Every lane figure is unchanged from the two-core run of
-208494e (0 errors in 522 bits, eyes 104.8, 103.3 and 82.6 mV, energy 0.288 pJ/bit at tt, model
-agreement 3.2, 8.1 and 24.9 %), and the model bench's training and long-run check wrote the same
-results and parameters. The bench CPU times of this run are given below.
+| Bench or fault | Corners | CPU time | Wall time (a third of the limit) | Share | Reference units |
+|----------------|---------|----------|----------------------------------|-------|-----------------|
+| lane, with the block runs | tt / ss / ff | 969 / 935 / 1,130 s | 16.2 / 15.6 / 18.8 min (26.7) | 47.9 % | 98 / 94 / 114 |
+| whole-slice transient, within the lane | tt / ss / ff | 742 / 715 / 848 s | | 36.4 % | 75 / 72 / 86 |
+| offset | tt / ss / ff | 413 / 328 / 416 s | 6.9 / 5.5 / 7.0 min (13.3) | 18.2 % | 42 / 33 / 42 |
+| flow, 2 threads | none | 997 s | 12.1 min (15) | 15.7 % | 101 |
+| flow_cts, 2 threads | none | 131 s | 3.7 min (6.7) | 2.1 % | 13 |
+| model, on the lane's block runs | tt / ss / ff | 50 / 58 / 62 s | 0.8 / 1.0 / 1.0 min (6.7) | 2.7 % | 5 / 6 / 6 |
+| clock deck | tt / ss / ff | 88 / 66 / 75 s (wall) | 1.5 / 1.1 / 1.3 min (no limit of its own) | 3.6 % | 9 / 7 / 8 |
+| peaking, rl and dcsweep decks | tt, ss, ff | 27 s in all (wall) | at most 9 s each (no limit of their own) | 0.4 % | 3 |
+| bias | tt / ss / ff | 8 / 6 / 9 s | 8 / 6 / 9 s (1.7 min) | 0.4 % | 1 / 1 / 1 |
+| logic | none | 28 s | 28 s (3.3 min) | 0.4 % | 3 |
+| fault: calibration flag, logic bench | none | 28 s | 29 s | 0.4 % | 3 |
+| fault: CTLE switch, peaking deck | ss | 6 s (wall) | 6 s | 0.1 % | 1 |
+| fault: adder map, flow_cts | none | 180 s | 136 s | 2.8 % | 18 |
+| fault: VCM pull-down, bias | tt / ss / ff | 26 s in all | 35 s in all | 0.4 % | 3 |
+| packages, build, unit tests, reference deck and the benches' shells | none | about 300 s (the rest) | 176 s outside the groups | 4.8 % | 30 |
 
-| Bench | Corners | CPU time | Reference units (13.9 s) |
-|-------|---------|----------|--------------------------|
-| lane, with the block runs | tt / ss / ff | 2,127 / 2,051 / 2,406 s | 153 / 148 / 173 |
-| whole-slice transient alone | tt / ss / ff | 1,703 / 1,663 / 1,906 s | 123 / 120 / 137 |
-| model, on the lane's block runs | tt / ss / ff | 110 / 112 / 114 s | 8 / 8 / 8 |
-| offset | tt / ss / ff | 793 / 732 / 823 s | 57 / 53 / 59 |
-| flow, 2 threads | none | 2,071 s (1,245 s of wall time) | 149 |
-| flow_cts, 2 threads | none | 220 s | 16 |
-| bias | tt / ss / ff | 11 / 11 / 11 s | 1 |
-| logic | none | 56 s | 4 |
-
-On 8 cores every bench starts at once, so the model bench waited on the lane's block runs and
-took 12 to 14 minutes of wall time, within its 20. No run pinned to two cores was made of this
-commit.
-
-The whole run of 210bb80 lies under CI's 120-minute cut but over the specification's aim of 30 minutes and
-the 45 minutes and 200 CPU minutes asked of it. The lanes and the model bench take more than a
-third of their limits. The lane's, the model bench's, the offset bench's and the flow's CPU time
-stand in the pending list.
+The cuts were to bring the whole run to at most 120 CPU minutes on the machine whose clean-clone
+run of 65c0c56 took 183, where the whole-slice transient cost 1.6 to 1.85 CPU s a bit at a 2 ps
+step. No run on that machine was made here. On the lane runs of 4709c7e on this machine's other cores, before
+the last cut, the transient cost 1.38 to 1.54 CPU s a bit at 2.5 ps, which takes 15 % fewer time
+points than 2 ps (design note 19.4), so for ngspice this machine is about as fast as that one, and
+the run's 105.7 CPU minutes, made on its slower cores, lie under the 120 asked by that estimate.
+The whole-slice transient at 1.33 to 1.58 CPU s a bit still misses the plan's one, and the flow's
+997 CPU s its 900, so `lane-cpu` and `flow-cpu` stay in the pending list with their attempts;
+the model bench and the offset bench now lie within their CPU figures and a third of their
+limits, and their rows have left it.
 
 No release run has been made. Rows of the specification stand in the pending list (the offset
 after trim and the model agreement at ff), so no release can be cut.
