@@ -71,7 +71,7 @@ Vdd_dmx  vdd_dmx  0 {vdd}
 Vdd_ckb  vdd_ckb  0 {vdd}
 Vdd_div  vdd_div  0 {vdd}
 Iref vdd_bias iref 25u
-$(slice_clock_expression "$ck_delay")
+$(slice_clock "$ck_delay" expression)
 Xtx txs_p txs_n txo_p txo_n lrx_tx
 Xch txo_p txo_n pad_p pad_n lrx_channel
 Xslice pad_p pad_n ck_p ck_n iref rst 0 0

@@ -94,29 +94,27 @@ EOF
 # The whole slice's clock and reset as the lane drives them: ck_p rises first
 # at the given delay (s), both sources with 15 ps edges through 50 ohm, so
 # ck_p's source crosses its middle slice_clock_half_edge later; the logic's
-# reset falls at 300 ps.
+# reset falls at 300 ps. The second argument, 'expression', writes the same
+# trapezoid as behavioural sources of time: a pulse source makes each of its
+# four corners a period a breakpoint, after which ngspice restarts at a tenth
+# of its step, and these set none (design note 19.11). There ph is the time
+# into the period after the delay.
 slice_clock_half_edge=7.5e-12
 slice_clock() {
+    # rise, high and fall of the pulse end 15, 80 and 95 ps into its period
+    local delay=$1 form=${2:-pulse} edge=15p high=65p fall_end=95p period=160p
+    case $form in
+        pulse)
+            echo "Vckp ckp_src 0 pulse(0 {vdd} $delay $edge $edge $high $period)"
+            echo "Vckn ckn_src 0 pulse({vdd} 0 $delay $edge $edge $high $period)" ;;
+        expression)
+            local ph="((time-$delay)-$period*floor((time-$delay)/$period))"
+            local shape="(time < $delay ? 0 : max(0, min(1, min($ph/$edge, ($fall_end-$ph)/$edge))))"
+            echo "Bckp ckp_src 0 v = {vdd}*$shape"
+            echo "Bckn ckn_src 0 v = {vdd}*(1-$shape)" ;;
+        *) fail "slice_clock: unknown form '$form'" ;;
+    esac
     cat <<EOF
-Vckp ckp_src 0 pulse(0 {vdd} $1 15p 15p 65p 160p)
-Vckn ckn_src 0 pulse({vdd} 0 $1 15p 15p 65p 160p)
-Rckp ckp_src ck_p 50
-Rckn ckn_src ck_n 50
-Vrst rst 0 pwl(0 {vdd} 300p {vdd} 320p 0)
-EOF
-}
-
-# The same clock as behavioural sources of time, for the whole-slice lane. A
-# pulse source makes each of its four corners a period a breakpoint, after
-# which ngspice restarts at a tenth of its step; these set none (design note
-# 19.11). ph is the time into the period after the delay, and the trapezoid
-# rises over 0 to 15 ps, is high to 80 ps and falls over 80 to 95 ps.
-slice_clock_expression() {
-    local ph="((time-$1)-160p*floor((time-$1)/160p))"
-    local shape="(time < $1 ? 0 : max(0, min(1, min($ph/15p, (95p-$ph)/15p))))"
-    cat <<EOF
-Bckp ckp_src 0 v = {vdd}*$shape
-Bckn ckn_src 0 v = {vdd}*(1-$shape)
 Rckp ckp_src ck_p 50
 Rckn ckn_src ck_n 50
 Vrst rst 0 pwl(0 {vdd} 300p {vdd} 320p 0)

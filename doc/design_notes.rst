@@ -1742,8 +1742,8 @@ repeated timing showed the saving, which 19.11 did.
 
 The lane now writes both the bench transmitter and the slice clock as behavioural sources of
 time: ``lrxmeas prbs --source expression`` gives the transmitter's corner points as
-``pwl(time, ...)``, whose first and last segments are flat, and ``slice_clock_expression`` gives
-the same 15 ps trapezoid as the pulse sources, with the same delay. Neither sets a breakpoint,
+``pwl(time, ...)``, whose first and last segments are flat, and ``slice_clock ... expression``
+gives the same 15 ps trapezoid as the pulse sources, with the same delay. Neither sets a breakpoint,
 so the 2.5 ps largest step and the error control alone place the time points. The tool's unit
 test checks that the behavioural deck holds the same points as the PWL deck.
 
@@ -1766,9 +1766,9 @@ Run                 tt                ss                ff                Time p
 Every eye stays within 0.18 mV of the 2 ps run (the even summer at ss, -0.18 mV, and -0.16 mV
 from the lane run; every other within 0.06 mV of both), every run carries its 522 compared bits
 error-free at a latency of 34 bits, every width moves by at most 0.0004 UI, the energy by at most
-0.00002 pJ/bit and the pads' mean by less than 0.001 mV. The largest sampled summer level, which the compression margin reads,
-moves by 0.19, 0.02 and 0.47 mV at tt, ss and ff (90.65 to 90.46, 81.04 to 81.06 and 85.25 to
-85.72 mV), so that pending margin moves by as much. The whole-slice transient took 583, 566 and
+0.00002 pJ/bit and the pads' mean by less than 0.001 mV. The largest sampled summer level, which
+the compression margin reads, moves by 0.19, 0.02 and 0.47 mV at tt, ss and ff (90.65 to 90.46,
+81.04 to 81.06 and 85.25 to 85.72 mV), so that pending margin moves by as much. The whole-slice transient took 583, 566 and
 638 CPU s at tt, ss and ff against 771, 738 and 823 s in the lane runs, which ran three at once
 beside the offset bench and the flow; side by side on two otherwise idle cores the 5 ns copies
 took 85.1 s against 93.6 s with the pulse and PWL sources, and 82.6 s against 95.3 s with the

@@ -81,8 +81,8 @@ void write_tx_sources(std::ostream& out, const std::vector<int>& bits, const TxP
     // which ngspice restarts at a tenth of its step. The same points as a
     // behavioural source of time set none, so the step control alone places
     // the time points. pwl() extends its first and last segments beyond the
-    // points, and both are flat here: cm up to the lead, and the last level
-    // held from the end of the last ramp to the end of the last bit.
+    // points, and both are flat here: cm before the first bit, and the last
+    // level held from the end of the last ramp to the end of the last bit.
     const bool expression = form == TxSource::expression;
     const char* separator = expression ? "," : "";
     char text[64];

@@ -592,9 +592,9 @@ void test_prbs_tool()
     expect(ramps, "each transition ramps over the edge from the bit boundary");
     expect(std::fabs(first_middle - (bits[0] ? amp : -amp) / 2) < 1e-9, "the first ramp starts from cm");
 
-    // The behavioural form holds the same points as pwl(time, ...): with its
-    // commas taken out and the PWL header in place of its own it reads back
-    // as the same two sources.
+    // The behavioural form holds the same points as pwl(time, ...), its
+    // values separated by commas: with the commas taken out and the PWL
+    // header in place of its own it reads back as the same two sources.
     const auto expression = run_tool("prbs --seed 5 --bits 300 --ui 80e-12 --edge 33.3e-12 --lead 1e-9 --amp 0.225"
                                      " --cm 0.35 --node-p txs_p --node-n txs_n --source expression --deck '" +
                                      in_scratch("tx_expr.inc") + "' --bits-out '" + in_scratch("sent_expr.txt") + "'");
@@ -602,30 +602,26 @@ void test_prbs_tool()
     {
         std::ifstream in(in_scratch("tx_expr.inc"));
         std::ofstream out(in_scratch("tx_expr_as_pwl.inc"));
+        const std::string header = " 0 v = pwl(time,";
         std::string line;
-        bool headers = true, commas = true;
-        int header_count = 0;
+        int headers = 0;
+        std::size_t values = 0, commas = 0;
         while (std::getline(in, line)) {
-            if (line.rfind("Btx_", 0) == 0) {
-                const auto at = line.find(" 0 v = pwl(time,");
-                headers = headers && at != std::string::npos && at + 16 == line.size();
+            const auto at = line.find(header);
+            if (line.rfind("Btx_", 0) == 0 && at != std::string::npos && at + header.size() == line.size()) {
                 out << 'V' << line.substr(1, at - 1) << " 0 pwl(\n";
-                ++header_count;
+                ++headers;
                 continue;
             }
-            const bool closing = line == "+ )";
-            std::string plain;
-            for (char c : line)
-                if (c != ',')
-                    plain += c;
-            // every value but the last of a source ends in a comma
-            const auto values = split_blanks(plain).size() - 1;
-            const auto given = static_cast<std::size_t>(std::count(line.begin(), line.end(), ','));
-            commas = commas && (closing || given == values || given + 1 == values);
-            out << plain << '\n';
+            commas += static_cast<std::size_t>(std::count(line.begin(), line.end(), ','));
+            line.erase(std::remove(line.begin(), line.end(), ','), line.end());
+            if (line != "+ )")
+                values += split_blanks(line).size() - 1;
+            out << line << '\n';
         }
-        expect(headers && header_count == 2, "behavioural sources Btx_p and Btx_n of pwl(time, ...)");
-        expect(commas, "values of the behavioural sources separated by commas");
+        expect(headers == 2, "behavioural sources Btx_p and Btx_n of pwl(time, ...)");
+        // one comma between each two values of a source
+        expect(values > 0 && commas + 2 == values, "values of the behavioural sources separated by commas");
     }
     std::string expression_problem;
     const auto expression_sources = read_pwl_deck(in_scratch("tx_expr_as_pwl.inc"), expression_problem);
