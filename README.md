@@ -178,7 +178,10 @@ spec group took 977 s and its faults group 140 s (all four caught), and its refe
 104.8, 103.4 and 82.7 mV, energy 0.288 pJ/bit at tt, model agreement 3.2, 8.1 and 24.9 %). On 8
 cores the lanes took 890, 839 and 975 CPU s, the offset bench 409, 389 and 432 CPU s, the flow 846
 CPU s in 500 s, and the model bench, which waited on the lanes' block runs at tt and ss, 5.7, 4.9
-and 1.0 minutes of wall time.
+and 1.0 minutes of wall time. The clean-clone run of commit aee5e93, which writes the same decks byte for byte,
+pinned to the same two cores ended `SIGNOFF OPEN` with exit 0 after 2,804 s (46.7 minutes) and
+5,377 CPU s, with the same lane figures; its reference deck read 5.7 CPU s there, so the same
+cores ran faster than in the run of efe06c6, and its lanes took 14.2 to 15.2 minutes.
 
 The table gives each bench and each fault's rerun in the two-core run: its CPU time (the bench's
 own `cpu_s`; wall time for the decks, which run one ngspice process each), its wall time against
