@@ -19,6 +19,7 @@ vdd=$SIGNOFF_VDD
 # ------------------------------------------------------------------------------
 tx_cm=0.35
 iref=25u
+ctle_code=${LRX_CTLE:-15}
 edge=20e-12
 wake_at=20e-9          # pd falls
 wake_stop=1e-6
@@ -33,15 +34,17 @@ cold_tol_mv=5          # VCM and pad common mode
 # ------------------------------------------------------------------------------
 # Bench circuit
 # ------------------------------------------------------------------------------
-# Each tail output drives a copy of its block's mirror: the diode, its
-# power-down switch and every device on the same gate line. The tails' drains
-# sit on sources at their ss operating point, which read the tail currents.
+# The tail outputs drive the blocks' own cells, the CTLE at its code with cal
+# clear, the PGA and both summers with the taps at code 0 and their data
+# inputs held at 1. The summers drive no slicers. Each block takes its supply
+# through its own 0 V source, whose current stands for the block's tails.
 bench_net() {
     local supply=$1 pd=$2 tx=$3
     cat <<EOF
 Vdd      vdd      0  $supply
 Vpd      pd       0  $pd
 Iref     vdd      iref  $4
+Rchi     vdd      chi   100
 Vtx_p    txs_p    0  $tx
 Vtx_n    txs_n    0  $tx
 Xtx      txs_p txs_n txo_p txo_n lrx_tx
@@ -49,46 +52,21 @@ Xch      txo_p txo_n pad_p pad_n lrx_channel
 Xterm    pad_p pad_n vcm vdd 0 rx_term mkey={lrxkey(1,2)}
 Xbias    iref pd vcm ib_ctle ib_pga ib_sum_e ib_sum_o vdd 0 rx_bias mkey={lrxkey(1,1)}
 
-* CTLE mirror
-Npdinv_n pd_b     pd       0        0    nmos_lvt l=20n nfin=2 asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ as rx_ctle, FO4 size
-Npdinv_p pd_b     pd       vdd      vdd  pmos_lvt l=20n nfin=2 asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ as rx_ctle, FO4 size
-Nc_bias  ib_ctle  ib_ctle  0        0    nmos_lvt l=20n nfin=5 asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)}                $ as rx_ctle, 5 uA/fin
-Nc_pass  ib_ctle  pd_b     c_gate   0    nmos_lvt l=20n nfin=2 asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ as rx_ctle, gate line only
-Nc_pd    c_gate   pd       0        0    nmos_lvt l=20n nfin=2 asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ as rx_ctle, gate line only
-Cc_gate  c_gate   0        {50f*cscale}
-Nc_tail  c_drain  c_gate   0        0    nmos_lvt l=20n nfin=248 asej={junc(248,0)} adej={junc(248,0)} psej={junc(248,1)} pdej={junc(248,1)}      $ as rx_ctle, both tails
-Vc_tail  c_drain  0        0.26
+* block supplies
+Vctle    vdd      vdd_ctle  0
+Vpga     vdd      vdd_pga   0
+Vsum_e   vdd      vdd_sum_e 0
+Vsum_o   vdd      vdd_sum_o 0
 
-* PGA mirror
-Np_bias  ib_pga   ib_pga   0        0    nmos_lvt l=20n nfin=10 asej={junc(10,0)} adej={junc(10,0)} psej={junc(10,1)} pdej={junc(10,1)}           $ as rx_pga, 2.5 uA/fin
-Np_pd    ib_pga   pd       0        0    nmos_lvt l=20n nfin=2 asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}                $ as rx_pga, gate switch
-Np_tail  p_drain  ib_pga   0        0    nmos_lvt l=20n nfin=300 asej={junc(300,0)} adej={junc(300,0)} psej={junc(300,1)} pdej={junc(300,1)}      $ as rx_pga, main tail
-Np_rest  p_drain  ib_pga   0        0    nmos_lvt l=20n nfin=77 asej={junc(77,0)} adej={junc(77,0)} psej={junc(77,1)} pdej={junc(77,1)}           $ as rx_pga, bleeds and loop sinks on the same line
-Vp_tail  p_drain  0        0.25
-
-* summer mirrors
-Ne_bias  ib_sum_e ib_sum_e 0        0    nmos_lvt l=20n nfin=24 asej={junc(24,0)} adej={junc(24,0)} psej={junc(24,1)} pdej={junc(24,1)}           $ as rx_summer, 1 uA/fin
-Ne_pd    ib_sum_e pd       0        0    nmos_lvt l=20n nfin=8 asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}                $ as rx_summer, gate switch
-Ne_tail  e_drain  ib_sum_e 0        0    nmos_lvt l=20n nfin=120 asej={junc(120,0)} adej={junc(120,0)} psej={junc(120,1)} pdej={junc(120,1)}      $ as rx_summer, main tail
-Ne_dac   e_drain  ib_sum_e 0        0    nmos_lvt l=20n nfin=1512 asej={junc(1512,0)} adej={junc(1512,0)} psej={junc(1512,1)} pdej={junc(1512,1)} $ as rx_summer, gate load of the tap stacks
-Ve_tail  e_drain  0        0.23
-No_bias  ib_sum_o ib_sum_o 0        0    nmos_lvt l=20n nfin=24 asej={junc(24,0)} adej={junc(24,0)} psej={junc(24,1)} pdej={junc(24,1)}           $ as rx_summer, 1 uA/fin
-No_pd    ib_sum_o pd       0        0    nmos_lvt l=20n nfin=8 asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}                $ as rx_summer, gate switch
-No_tail  o_drain  ib_sum_o 0        0    nmos_lvt l=20n nfin=120 asej={junc(120,0)} adej={junc(120,0)} psej={junc(120,1)} pdej={junc(120,1)}      $ as rx_summer, main tail
-No_dac   o_drain  ib_sum_o 0        0    nmos_lvt l=20n nfin=1512 asej={junc(1512,0)} adej={junc(1512,0)} psej={junc(1512,1)} pdej={junc(1512,1)} $ as rx_summer, gate load of the tap stacks
-Vo_tail  o_drain  0        0.23
-
-* wire load
-Cw_pd_b    pd_b    0  {0.15f*cscale*wire}
-Cw_c_gate  c_gate  0  {0.15f*cscale*wire}
-Cw_ib_ctle ib_ctle 0  {0.15f*cscale*wire}
-Cw_ib_pga  ib_pga  0  {0.15f*cscale*wire}
-Cw_ib_e    ib_sum_e 0 {0.15f*cscale*wire}
-Cw_ib_o    ib_sum_o 0 {0.15f*cscale*wire}
+* blocks
+Xctle    pad_p pad_n ctle_p ctle_n $(code_nodes "$ctle_code" 4) 0 ib_ctle pd vdd_ctle 0 rx_ctle mkey={lrxkey(1,3)}
+Xpga     ctle_p ctle_n pga_p pga_n ib_pga pd vdd_pga 0 rx_pga mkey={lrxkey(1,4)}
+Xsum_e   pga_p pga_n chi 0 chi 0 sum_e_p sum_e_n $(code_nodes 0 6) $(code_nodes 0 6) ib_sum_e pd vdd_sum_e 0 rx_summer mkey={lrxkey(1,5)}
+Xsum_o   pga_p pga_n chi 0 chi 0 sum_o_p sum_o_n $(code_nodes 0 6) $(code_nodes 0 6) ib_sum_o pd vdd_sum_o 0 rx_summer mkey={lrxkey(1,6)}
 EOF
 }
 
-signals="v(vcm) v(pad_p) v(pad_n) i(vc_tail) i(vp_tail) i(ve_tail) i(vo_tail)"
+signals="v(vcm) v(pad_p) v(pad_n) i(vctle) i(vpga) i(vsum_e) i(vsum_o)"
 
 # ------------------------------------------------------------------------------
 # Final values
@@ -100,7 +78,7 @@ signals="v(vcm) v(pad_p) v(pad_n) i(vc_tail) i(vp_tail) i(ve_tail) i(vo_tail)"
     cat <<EOF
 .control
 op
-print v(vcm) v(pad_p) v(pad_n) i(vc_tail) i(vp_tail) i(ve_tail) i(vo_tail)
+print $signals
 echo lane_done
 .endc
 .end
@@ -113,7 +91,7 @@ final() {
 }
 vcm_final=$(final 'v(vcm)')
 pad_final=$(calc "($(final 'v(pad_p)') + $(final 'v(pad_n)')) / 2")
-tails_final="$(final 'i(vc_tail)') $(final 'i(vp_tail)') $(final 'i(ve_tail)') $(final 'i(vo_tail)')"
+tails_final="$(final 'i(vctle)') $(final 'i(vpga)') $(final 'i(vsum_e)') $(final 'i(vsum_o)')"
 
 # ------------------------------------------------------------------------------
 # Settling time of a run
