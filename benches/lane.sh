@@ -49,66 +49,21 @@ fi
 # ------------------------------------------------------------------------------
 # Block runs on transistors
 # ------------------------------------------------------------------------------
-# front end, slicer, bias and kick, the lane leaving out the front end's checks
-block_runs() {
-    local scope=$1 step
-    for step in frontend slicer bias; do
-        mkdir -p "$step"
-        ( cd "$step" && bash "$LRX_ROOT/benches/char_$step.sh" ../$step.params \
-              $( [ "$step" = frontend ] && echo "$scope" ) >../$step.txt ) ||
-            fail "the $step block runs failed (see $SIGNOFF_DIR/$step)"
-    done
-    # the slicers' kickback, timed from the slicer's own sampling instant
-    mkdir -p kick
-    ( cd kick && bash "$LRX_ROOT/benches/char_kick.sh" ../kick.params "$(value clock_to_sample_ps ../slicer.txt)" >../kick.txt ) ||
-        fail "the kick block runs failed (see $SIGNOFF_DIR/kick)"
-}
-
-block_files="frontend slicer bias kick frontend.params frontend.txt slicer.params slicer.txt bias.params bias.txt kick.params kick.txt"
-
-# The lane and the model bench of one sign-off run take the same block runs
-# at a corner. The first of them to get there runs them and leaves a copy in
-# the run's folder, and the other takes that copy under the same lock. The
-# copy is keyed by the corner's header and cells, the bench scripts, the
-# netlists and the measurement tool, so a run whose inputs differ never takes
-# it. Outside a sign-off run's folder each bench runs its own.
-run_folder=$(cd "$SIGNOFF_DIR/../../.." && pwd)
+# Each bench runs its own front end, slicer, bias and kick, the lane leaving
+# out the front end's checks of the model's parameters.
 scope=full
 [ "$mode" = lane ] && scope=lane
-if [ -e "$run_folder/.signoff" ]; then
-    key=$( {
-        cat "$SIGNOFF_HEADER"
-        sed '1{/^\* The cells of bench /d}' "$SIGNOFF_NETLIST"
-        cat "$LRX_ROOT"/benches/*.sh "$LRX_ROOT"/benches/*.sp "$LRX_ROOT"/spice/* "$LRX_MEAS"
-        env | grep -E '^(SIGNOFF_(CORNER|VDD|TEMP|PROCESS|SEED|[A-Z]+SCALE)|LRX_[A-Z_]+)=' | grep -v '^LRX_STEP=' | sort
-    } | sha256sum | cut -c1-16 ) || fail "could not key the block runs"
-    shared=$run_folder/blocks/$SIGNOFF_CORNER-$key
-    mkdir -p "$run_folder/blocks"
-    exec {lock}>"$shared.lock"
-    flock "$lock" || fail "could not lock $shared"
-    if [ -f "$shared/done" ]; then
-        for file in $block_files; do
-            cp -a "$shared/$file" . || fail "the shared block runs lack $file"
-        done
-        echo "block runs taken from $shared ($(cat "$shared/done"))" >&2
-        if [ "$scope" = full ] && [ "$(cat "$shared/done")" = lane ]; then
-            ( cd frontend && bash "$LRX_ROOT/benches/char_frontend.sh" ../frontend.params extra >../frontend_checks.txt ) ||
-                fail "the front end's checks failed (see $SIGNOFF_DIR/frontend)"
-            cat frontend_checks.txt >>frontend.txt
-        fi
-    else
-        block_runs "$scope"
-        rm -rf "$shared"
-        mkdir -p "$shared"
-        for file in $block_files; do
-            cp -a "$file" "$shared/" || fail "could not leave $file in $shared"
-        done
-        echo "$scope" >"$shared/done"
-    fi
-    exec {lock}>&-
-else
-    block_runs "$scope"
-fi
+for step in frontend slicer bias; do
+    mkdir -p "$step"
+    ( cd "$step" && bash "$LRX_ROOT/benches/char_$step.sh" ../$step.params \
+          $( [ "$step" = frontend ] && echo "$scope" ) >../$step.txt ) ||
+        fail "the $step block runs failed (see $SIGNOFF_DIR/$step)"
+done
+
+# the slicers' kickback, timed from the slicer's own sampling instant
+mkdir -p kick
+( cd kick && bash "$LRX_ROOT/benches/char_kick.sh" ../kick.params "$(value clock_to_sample_ps ../slicer.txt)" >../kick.txt ) ||
+    fail "the kick block runs failed (see $SIGNOFF_DIR/kick)"
 
 {
     echo "corner $SIGNOFF_CORNER"
