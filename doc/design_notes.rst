@@ -1793,3 +1793,92 @@ against 1,362 units for the two-core run of 208494e, whose first 40 minutes shar
 with other simulations. Every lane figure is that of 19.11. The clean-clone run of the same
 commit on all 8 cores ended ``SIGNOFF OPEN`` after 21.4 minutes and 5,941 CPU s with the same
 figures.
+
+
+20 Mends after the review of the ff repair plan
+===============================================
+
+20.13 Each bench runs its own block runs
+----------------------------------------
+
+The lane and the model bench each run the front-end, slicer, bias and kick block runs of their
+corner in their own run folder. The lane runs the front end in its lane scope, and the model
+bench in the full scope, which adds the PRBS7 model check and the cal-set run whose figures only
+the model bench prints. The copy in the sign-off run's folder, its key and its lock (19.9) are
+removed, so neither bench reads a file that the other wrote, and the model bench's CPU time now
+holds every block run that its rows rest on. The front end's ``extra`` scope, which ran the checks
+on a lane-scope run's parameters, is no longer called by either bench.
+
+The model bench was run with ``signoff sim signoff/lane.toml model`` at tt, ss and ff on commit
+48b2f53 (schematic, mismatch seed 1), three runs at once beside other simulations on the 8 shared
+cores (load average near 17). Its figures are listed below, with the bench's own ``cpu_s`` and the
+front end's share of it.
+
+=====  ========  ============  =======  =============  ===========  ================  ===============
+Run    cpu_s     Front end s   wake_us  cold_train_us  eye_1e12_mv  Long-run error    cal_feedthrough
+=====  ========  ============  =======  =============  ===========  ================  ===============
+tt     328.5     85.0          1.399    97.51          83.88        0.130 mV          1.065 mVpp
+ss     310.7     83.2          1.399    97.41          75.42        0.219 mV          0.647 mVpp
+ff     348.5     82.4          1.399    97.58          73.87        0.023 mV          1.056 mVpp
+=====  ========  ============  =======  =============  ===========  ================  ===============
+
+The 1e-12 eyes are those of the README's table. The model bench's 4 CPU minutes are not met at
+any corner, so ``model-bench-cpu`` is back on the pending list. The wall time of the three runs
+was 10.4 to 11.4 minutes of the bench's 20 on the loaded machine.
+
+20.14 The bias run on the blocks' own cells
+-------------------------------------------
+
+The bias block run loaded each tail output with a copy of its block's mirror typed into the bench
+(the summer's 24-fin diode, 120-fin tail and 1,512 fins of tap-stack gates, and the CTLE's and
+PGA's gate lines), so a change of a tail or a gate line in a cell left the wake row measuring the
+old load. The tail outputs now drive ``rx_ctle``, ``rx_pga`` and two ``rx_summer`` connected as in
+``rx_slice``: the pads feed the CTLE, the CTLE the PGA and the PGA both summers. The CTLE sits at
+the lane's code with cal clear, the summers' taps at code 0 with their data inputs held at 1, and
+the summers drive no slicers. Each block takes its supply through a 0 V source, and that current
+stands for the block's tails in the settling, with the same 1 % band. A cell's new mirror or tail
+then reaches the run with no edit of the bench.
+
+The table below compares the ``bias`` bench (``signoff sim signoff/lane.toml bias``, schematic,
+mismatch seed 1) on commit 66be41b with the copies and on commit a57822d with the cells. The runs
+with the copies were made one at a time, and those with the cells beside the model bench runs of
+20.13, so their CPU times are not strictly comparable.
+
+=====  ========================  ========================  ===================
+Run    bias_settle_ns            cold_settle_us            CPU s
+=====  ========================  ========================  ===================
+tt     2.795 to 2.828            31.525 to 31.525          5.3 to 38.0
+ss     4.819 to 4.444            37.046 to 37.045          6.1 to 35.4
+ff     1.477 to 1.813            29.421 to 29.421          4.9 to 38.8
+=====  ========================  ========================  ===================
+
+The CTLE still sets the wake at every corner. The PGA now settles in 0.85 to 1.09 ns (0.39 to
+0.51 ns on the copy) and the summers in 0.58 to 0.74 ns (0.84 to 1.09 ns). In the cold start the
+CTLE's supply current follows the pads' common mode through its input pair and settles in 14.1 to
+19.7 us, inside the pads' 29.4 to 37.0 us, so the cold figure is unchanged. At tt the wake deck
+took 14 s and the cold-start deck 24 s, well within the bias bench's 5 minutes. The model's wake
+reads 1.399 us at every corner with either load (20.13).
+
+20.15 The VCM fault on the model's wake
+---------------------------------------
+
+The VCM power-down fault had moved to the bias bench's settling row (19.1), a transistor figure,
+and the CTLE switch fault fails the peaking row, so no circuit fault reached a row of the model.
+The VCM fault is now aimed at the wake row again, which the model bench reads from the model's
+wake after its own bias run. The patch adds two devices to ``rx_bias`` only, so it still applies
+to the cell with the bias run of 20.14. On patched copies of commit 48b2f53 the model bench
+(``signoff sim signoff/lane.toml model``, schematic, mismatch seed 1) gave the figures below.
+
+=====  ==============  ========  ========================  ======  =============
+Run    bias_settle_ns  wake_us   Errors after the wake     cpu_s   cold_train_us
+=====  ==============  ========  ========================  ======  =============
+tt     48,236          20        116,240                   340.6   133.08
+ss     62,349          20        116,046                   348.9   147.06
+ff     42,437          20        115,812                   406.1   127.31
+=====  ==============  ========  ========================  ======  =============
+
+At every corner the wake is not error-free within the model's 20 us bound, so ``wake_us`` reads
+that bound against the row's 5 us, where the unpatched runs of 20.13 read 1.399 us. The bias
+bench's own row (``bias_wake``, at most 300 ns) stays a row of the project's own and is met
+unpatched. The faults group now runs the whole model bench at three corners for this fault, about
+as much CPU time again as the model bench of the spec group.
