@@ -1822,9 +1822,16 @@ ss     310.7     83.2          1.399    97.41          75.42        0.219 mV    
 ff     348.5     82.4          1.399    97.58          73.87        0.023 mV          1.056 mVpp
 =====  ========  ============  =======  =============  ===========  ================  ===============
 
-The 1e-12 eyes are those of the README's table. The model bench's 4 CPU minutes are not met at
-any corner, so ``model-bench-cpu`` is back on the pending list. The wall time of the three runs
-was 10.4 to 11.4 minutes of the bench's 20 on the loaded machine.
+A lone model bench run of commit 66be41b at tt and at ff, which also ran its own block runs,
+printed every figure of these runs except the bias run's (20.14) and the CPU and speed figures,
+so the figures of the model's rows are unchanged. Its ``cpu_s`` read 301.9 and 329.5 s. The model
+bench's 4 CPU minutes are not met at any corner, so ``model-bench-cpu`` is back on the pending
+list. The wall time of the three runs was 10.4 to 11.4 minutes of the bench's 20 on the loaded
+machine.
+
+At ff, ``signoff sim`` reports the row ``stat_eye_long_run`` as not measured, because its figure
+(0.023 mV against at most 1 mV) is small enough to look like another unit. The run of 66be41b
+shows the same, so the report is not caused by this change.
 
 20.14 The bias run on the blocks' own cells
 -------------------------------------------
