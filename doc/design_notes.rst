@@ -1847,24 +1847,25 @@ stands for the block's tails in the settling, with the same 1 % band. A cell's n
 then reaches the run with no edit of the bench.
 
 The table below compares the ``bias`` bench (``signoff sim signoff/lane.toml bias``, schematic,
-mismatch seed 1) on commit 66be41b with the copies and on commit a57822d with the cells. The runs
-with the copies were made one at a time, and those with the cells beside the model bench runs of
-20.13, so their CPU times are not strictly comparable.
+mismatch seed 1) on commit 66be41b with the copies and on commit a57822d with the cells, the
+latter in the columns marked (cells). The runs with the copies were made one at a time, and
+those with the cells beside the model bench runs of 20.13, so their CPU times are not strictly
+comparable.
 
-=====  ========================  ========================  ===================
-Run    bias_settle_ns            cold_settle_us            CPU s
-=====  ========================  ========================  ===================
-tt     2.795 to 2.828            31.525 to 31.525          5.3 to 38.0
-ss     4.819 to 4.444            37.046 to 37.045          6.1 to 35.4
-ff     1.477 to 1.813            29.421 to 29.421          4.9 to 38.8
-=====  ========================  ========================  ===================
+=====  ==============  ============  ==============  ============  ===========  =========
+Run    bias_settle_ns  (cells)       cold_settle_us  (cells)       CPU s        (cells)
+=====  ==============  ============  ==============  ============  ===========  =========
+tt     2.795           2.828         31.525          31.525        5.3          38.0
+ss     4.819           4.444         37.046          37.045        6.1          35.4
+ff     1.477           1.813         29.421          29.421        4.9          38.8
+=====  ==============  ============  ==============  ============  ===========  =========
 
 The CTLE still sets the wake at every corner. The PGA now settles in 0.85 to 1.09 ns (0.39 to
 0.51 ns on the copy) and the summers in 0.58 to 0.74 ns (0.84 to 1.09 ns). In the cold start the
 CTLE's supply current follows the pads' common mode through its input pair and settles in 14.1 to
 19.7 us, inside the pads' 29.4 to 37.0 us, so the cold figure is unchanged. At tt the wake deck
 took 14 s and the cold-start deck 24 s, well within the bias bench's 5 minutes. The model's wake
-reads 1.399 us at every corner with either load (20.13).
+reads 1.399 us at every corner with the cells, and at tt and ff with the copies (20.13).
 
 20.15 The VCM fault on the model's wake
 ---------------------------------------
@@ -1872,8 +1873,8 @@ reads 1.399 us at every corner with either load (20.13).
 The VCM power-down fault had moved to the bias bench's settling row (19.1), a transistor figure,
 and the CTLE switch fault fails the peaking row, so no circuit fault reached a row of the model.
 The VCM fault is now aimed at the wake row again, which the model bench reads from the model's
-wake after its own bias run. The patch adds two devices to ``rx_bias`` only, so it still applies
-to the cell with the bias run of 20.14. On patched copies of commit 48b2f53 the model bench
+wake after its own bias run. The patch adds two devices to ``rx_bias`` only, so it applies
+unchanged after the change of 20.14 (``patch --dry-run``). On patched copies of commit 48b2f53 the model bench
 (``signoff sim signoff/lane.toml model``, schematic, mismatch seed 1) gave the figures below.
 
 =====  ==============  ========  ========================  ======  =============
