@@ -17,25 +17,30 @@ Npd   ibias pd    vss vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,2),8
 * Loads
 * ------------------------------------------------------------------------------
 * The sinks' gates sit at vdd through pd_b, so their current rises at ff and
-* falls at ss, and they turn off in power-down.
-* The extra drop across the loads then offsets the supply's swing, where a
-* resistor divider moved the output common mode by 88 mV from ss to ff.
-* 625 ohm puts it at 473, 460 and 488 mV at tt, ss and ff with the chain in
-* front (seed 1); 700 ohm left 447 and 436 mV at tt and ss once the CTLE's
-* output common mode rose and the summer's tail took more current.
+* falls at ss, and they turn off in power-down. The extra drop across the
+* loads then offsets the supply's swing.
+* The sinks are regular-VT devices, because their current rises more from ss
+* to ff than an LVT sink's does. The degenerated pair's larger tail leaves
+* them a smaller share of the load current, and LVT sinks let the output
+* common mode move by 61 mV from ss to ff where these move it by 51 mV.
 Rload_p  vdd out_p {625*rscale}
 Rload_n  vdd out_n {625*rscale}
-Nsink_p  out_p pd_b vss vss nmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,6),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)} $ 5 fins from the common-mode sweep, 0.46 V ss to 0.49 V ff
-Nsink_n  out_n pd_b vss vss nmos_lvt l=20n nfin=5 delvtrand={dvt(lrxkey(mkey,7),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)}
+Nsink_p  out_p pd_b vss vss nmos_rvt l=20n nfin=3 delvtrand={dvt(lrxkey(mkey,6),3)} asej={junc(3,0)} adej={junc(3,0)} psej={junc(3,1)} pdej={junc(3,1)} $ 3 fins from the common-mode sweep, 0.44 V ss to 0.49 V ff
+Nsink_n  out_n pd_b vss vss nmos_rvt l=20n nfin=3 delvtrand={dvt(lrxkey(mkey,7),3)} asej={junc(3,0)} adej={junc(3,0)} psej={junc(3,1)} pdej={junc(3,1)}
 Npd_invn pd_b  pd   vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,8),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)} $ static control, one fin
 Npd_invp pd_b  pd   vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,9),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
 
 * ------------------------------------------------------------------------------
 * Main pair
 * ------------------------------------------------------------------------------
-Ntail   tail  ibias vss  vss nmos_lvt l=20n nfin=120 delvtrand={dvt(lrxkey(mkey,3),120)} asej={junc(120,0)} adej={junc(120,0)} psej={junc(120,1)} pdej={junc(120,1)} $ 1.0 uA/fin as Nbias, VDS 238 mV or more over a +-240 mV pad sweep at ss
-Nmain_p out_n in_p  tail vss nmos_lvt l=20n nfin=48  delvtrand={dvt(lrxkey(mkey,4),48)} asej={junc(48,0)} adej={junc(48,0)} psej={junc(48,1)} pdej={junc(48,1)}      $ 1.25 uA/fin, gm/ID 20 ss table
-Nmain_n out_p in_n  tail vss nmos_lvt l=20n nfin=48  delvtrand={dvt(lrxkey(mkey,5),48)} asej={junc(48,0)} adej={junc(48,0)} psej={junc(48,1)} pdej={junc(48,1)}
+* Each side is degenerated into the shared tail, so the pair stays linear
+* over the sampled levels plus both taps. Without it the 1 dB point sat at
+* 40 to 50 mV out. The tail is sized for that range, not for the gain.
+Ntail   tail  ibias vss   vss nmos_lvt l=20n nfin=288 delvtrand={dvt(lrxkey(mkey,3),288)} asej={junc(288,0)} adej={junc(288,0)} psej={junc(288,1)} pdej={junc(288,1)} $ 1.4 uA/fin as Nbias, 1 dB point 149 mV out or more at every corner
+Rdeg_p  src_p tail  {250*rscale}
+Rdeg_n  src_n tail  {250*rscale}
+Nmain_p out_n in_p  src_p vss nmos_lvt l=20n nfin=64  delvtrand={dvt(lrxkey(mkey,4),64)} asej={junc(64,0)} adej={junc(64,0)} psej={junc(64,1)} pdej={junc(64,1)}      $ 2.9 uA/fin, gm/ID 14 ss table, 96 fins slowed the PGA
+Nmain_n out_p in_n  src_n vss nmos_lvt l=20n nfin=64  delvtrand={dvt(lrxkey(mkey,5),64)} asej={junc(64,0)} adej={junc(64,0)} psej={junc(64,1)} pdej={junc(64,1)}
 
 * ------------------------------------------------------------------------------
 * h1 tap pairs
@@ -180,6 +185,8 @@ Nh2_invp_0 h2_inv_0 h2_0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mke
 Cw_out_p        out_p        vss {0.15f*cscale*wire}
 Cw_out_n        out_n        vss {0.15f*cscale*wire}
 Cw_tail         tail         vss {0.15f*cscale*wire}
+Cw_src_p        src_p        vss {0.15f*cscale*wire}
+Cw_src_n        src_n        vss {0.15f*cscale*wire}
 Cw_pd_b         pd_b         vss {0.15f*cscale*wire}
 Cw_h1_same      h1_same      vss {0.15f*cscale*wire}
 Cw_h1_cross     h1_cross     vss {0.15f*cscale*wire}
