@@ -20,9 +20,9 @@ Npd   ibias pd    vss vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,2),8
 * falls at ss, and they turn off in power-down. The extra drop across the
 * loads then offsets the supply's swing.
 * The sinks are regular-VT devices, because their current rises more from ss
-* to ff than an LVT sink's does. The degenerated pair's larger tail leaves
-* them a smaller share of the load current, and LVT sinks let the output
-* common mode move by 61 mV from ss to ff where these move it by 51 mV.
+* to ff than an LVT sink's does, and the degenerated pair's larger tail leaves
+* them a smaller share of the load current. With a 260-fin tail, 2-fin LVT
+* sinks let the output common mode move by 61 mV from ss to ff, these 51 mV.
 Rload_p  vdd out_p {625*rscale}
 Rload_n  vdd out_n {625*rscale}
 Nsink_p  out_p pd_b vss vss nmos_rvt l=20n nfin=3 delvtrand={dvt(lrxkey(mkey,6),3)} asej={junc(3,0)} adej={junc(3,0)} psej={junc(3,1)} pdej={junc(3,1)} $ 3 fins from the common-mode sweep, 0.44 V ss to 0.49 V ff
