@@ -1854,7 +1854,9 @@ the compression case's generator), because the smaller sinks load the outputs le
 at ss stays within its check by a small margin, so a wider pair is not an option. The logic trained
 the CTLE to code 15 at every corner, h1 to -2, -1 and -1, h2 to -2, -5 and -1 and dlev to 41, 38
 and 38 at tt, ss and ff. The model's wake reads 1.40 us and its eye at 1e-12 97.7, 90.0 and 85.3
-mV, with the kick runs finding their operating point at every corner, ff included.
+mV, with the kick runs finding their operating point at every corner, ff included. The DC sweep
+of the chain at the pads (dcsweep, schematic) holds the summer tails' VDS at 160.8 mV or more at
+ss, and their VDS less vdssat at 61.5 and 125.4 mV at ss and ff.
 
 The lanes at tt, ss and ff on commit ad5dae1 (schematic, one at a time per worktree, three at
 once on a loaded machine) gave the figures below. The largest sampled level rose with the
@@ -1906,7 +1908,8 @@ summer's gain, and the margin is the compression row's figure.
 
 The margin row is met at every corner and leaves the pending list. At ff the even summer's model
 eye reads 26.3 % over the lane's, against 24.9 % before, which stays in that row's own pending
-entry. The trained h1 is 1 or 2 codes, as before.
+entry. The trained h1 is 1 or 2 codes, as before. The transients' CPU times are not comparable
+with those of design note 19.12, because about 14 simulations shared the machine's 8 cores.
 
 20.8 The summer's output common mode
 ------------------------------------
