@@ -1855,7 +1855,7 @@ at ss stays within its check by a small margin, so a wider pair is not an option
 the CTLE to code 15 at every corner, h1 to -2, -1 and -1, h2 to -2, -5 and -1 and dlev to 41, 38
 and 38 at tt, ss and ff. The model's wake reads 1.40 us and its eye at 1e-12 97.7, 90.0 and 85.3
 mV, with the kick runs finding their operating point at every corner, ff included. The DC sweep
-of the chain at the pads (dcsweep, schematic) holds the summer tails' VDS at 160.8 mV or more at
+of the chain at the pads (dcsweep on commit a214755, schematic) holds the summer tails' VDS at 160.8 mV or more at
 ss, and their VDS less vdssat at 61.5 and 125.4 mV at ss and ff.
 
 The lanes at tt, ss and ff on commit ad5dae1 (schematic, one at a time per worktree, three at
