@@ -37,7 +37,7 @@ Npd_invp pd_b  pd   vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(lrxkey(mkey,9),
 * over the sampled levels plus both taps. Without it the 1 dB point sat at
 * 40 to 50 mV out. The tail is sized for that range, not for the gain.
 Ntail   tail  ibias vss   vss nmos_lvt l=20n nfin=288 delvtrand={dvt(lrxkey(mkey,3),288)} asej={junc(288,0)} adej={junc(288,0)} psej={junc(288,1)} pdej={junc(288,1)} $ 1.4 uA/fin as Nbias, 1 dB point 148 mV out or more at every corner
-Rdeg_p  src_p tail  {250*rscale}
+Rdeg_p  src_p tail  {250*rscale}                                                                                                                          $ gain 0.96 to 1.14 over the corners with the 64-fin pair
 Rdeg_n  src_n tail  {250*rscale}
 Nmain_p out_n in_p  src_p vss nmos_lvt l=20n nfin=64  delvtrand={dvt(lrxkey(mkey,4),64)} asej={junc(64,0)} adej={junc(64,0)} psej={junc(64,1)} pdej={junc(64,1)}      $ 2.9 uA/fin, gm/ID 14 ss table, 96 fins slowed the PGA
 Nmain_n out_p in_n  src_n vss nmos_lvt l=20n nfin=64  delvtrand={dvt(lrxkey(mkey,5),64)} asej={junc(64,0)} adej={junc(64,0)} psej={junc(64,1)} pdej={junc(64,1)}
