@@ -36,25 +36,30 @@ Nbuf0_p     ctle_g0  ctle_b0  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={
 * ------------------------------------------------------------------------------
 * Tail mirror
 * ------------------------------------------------------------------------------
-* The tails take 24.8 times the diode's fins for 24 times its current, because
-* they sit at 0.26 V of VDS against the diode's 0.34 V at ss.
-Nbias       ibias    ibias    vss      vss  nmos_lvt l=20n nfin=5    delvtrand={dvt(lrxkey(mkey,5),5)} asej={junc(5,0)} adej={junc(5,0)} psej={junc(5,1)} pdej={junc(5,1)}         $ 5 uA/fin, gm/ID 10.9 ss table
+* The tails and their diode run at half their first density, which lowers the
+* tails' vdssat from 139 to 116 mV at ss. The input pair's sources need that
+* room to sit low enough for the pair's own saturation. At 24 times the
+* diode's fins the tails carry the same 0.58 mA at ss as the 124-fin tails.
+Nbias       ibias    ibias    vss      vss  nmos_lvt l=20n nfin=10    delvtrand={dvt(lrxkey(mkey,5),10)} asej={junc(10,0)} adej={junc(10,0)} psej={junc(10,1)} pdej={junc(10,1)} $ 2.5 uA/fin, gm/ID 15.5 ss table
 Npass       ibias    pd_b     tail_g   vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,6),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ gate line only, no current
 Npd_tail    tail_g   pd       vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,7),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
 Ctail_g     tail_g   vss      {50f*cscale}
-Ntail_p     src_p    tail_g   vss      vss  nmos_lvt l=20n nfin=124  delvtrand={dvt(lrxkey(mkey,8),124)} asej={junc(124,0)} adej={junc(124,0)} psej={junc(124,1)} pdej={junc(124,1)} $ 0.6 mA at 4.8 uA/fin, gm/ID 11.1 ss table
-Ntail_n     src_n    tail_g   vss      vss  nmos_lvt l=20n nfin=124  delvtrand={dvt(lrxkey(mkey,9),124)} asej={junc(124,0)} adej={junc(124,0)} psej={junc(124,1)} pdej={junc(124,1)}
+Ntail_p     src_p    tail_g   vss      vss  nmos_lvt l=20n nfin=240  delvtrand={dvt(lrxkey(mkey,8),240)} asej={junc(240,0)} adej={junc(240,0)} psej={junc(240,1)} pdej={junc(240,1)} $ 2.4 uA/fin, gm/ID 15.7 ss table
+Ntail_n     src_n    tail_g   vss      vss  nmos_lvt l=20n nfin=240  delvtrand={dvt(lrxkey(mkey,9),240)} asej={junc(240,0)} adej={junc(240,0)} psej={junc(240,1)} pdej={junc(240,1)}
 
 * ------------------------------------------------------------------------------
 * Input pair and cal switches
 * ------------------------------------------------------------------------------
 * The cal switches sit between each input device and its tail, so cal keeps
 * the tails and degeneration in use and their offset is trimmed with the rest
-* of the path. Trim never removes the difference between the input and dummy
-* pairs, so their fins follow from the chain's DC gain to the slicer input
-* (path_dc_gain_db of the peaking bench).
-Nin_p       out_n    in_p     mid_p    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,10),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ 0.59 uA/fin, gm/ID 23.5 ss table, fins from the pair difference
-Nin_n       out_p    in_n     mid_n    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,11),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)}
+* of the path. The pair's fins are set by its headroom. At +240 mV DC on the
+* pads the conducting device's source follows its gate, while its drain falls
+* with the load's drop, and a denser pair's larger VGS keeps it in saturation
+* at ss with the output common mode under 0.50 V. Trim never removes the
+* difference between the input and dummy pairs, but at 512 fins it stays near
+* a fifth of the split tails' share of the offset.
+Nin_p       out_n    in_p     mid_p    vss  nmos_lvt l=20n nfin=512  delvtrand={dvt(lrxkey(mkey,10),512)} asej={junc(512,0)} adej={junc(512,0)} psej={junc(512,1)} pdej={junc(512,1)} $ 1.13 uA/fin, gm/ID 20.3 ss table, VGS sets the pair's VDS
+Nin_n       out_p    in_n     mid_n    vss  nmos_lvt l=20n nfin=512  delvtrand={dvt(lrxkey(mkey,11),512)} asej={junc(512,0)} adej={junc(512,0)} psej={junc(512,1)} pdej={junc(512,1)}
 Ncal_p      mid_p    cal_b    src_p    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,12),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)} $ 40 ohm from the ss triode sweep, 10.4 kohm per fin
 Ncal_n      mid_n    cal_b    src_n    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,13),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)}
 
@@ -73,8 +78,8 @@ Ccm_in      cm_in    vss      {50f*cscale}
 Ncm_pass_n  cm_in    cal      dummy_g  vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,14),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}        $ gate line only, no current
 Ncm_pass_p  cm_in    cal_b    dummy_g  vdd  pmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,15),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
 Ndummy_off  dummy_g  cal_b    vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,16),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
-Ndummy_p    out_n    dummy_g  dmid_p   vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,17),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ matches the input pair
-Ndummy_n    out_p    dummy_g  dmid_n   vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,18),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)}
+Ndummy_p    out_n    dummy_g  dmid_p   vss  nmos_lvt l=20n nfin=512  delvtrand={dvt(lrxkey(mkey,17),512)} asej={junc(512,0)} adej={junc(512,0)} psej={junc(512,1)} pdej={junc(512,1)} $ matches the input pair
+Ndummy_n    out_p    dummy_g  dmid_n   vss  nmos_lvt l=20n nfin=512  delvtrand={dvt(lrxkey(mkey,18),512)} asej={junc(512,0)} adej={junc(512,0)} psej={junc(512,1)} pdej={junc(512,1)}
 Ndcal_p     dmid_p   cal      src_p    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,40),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)} $ matches the cal switches
 Ndcal_n     dmid_n   cal      src_n    vss  nmos_lvt l=20n nfin=256  delvtrand={dvt(lrxkey(mkey,41),256)} asej={junc(256,0)} adej={junc(256,0)} psej={junc(256,1)} pdej={junc(256,1)}
 Rdmid_p     dmid_p   src_p    {1meg*rscale}
@@ -115,8 +120,8 @@ Nsw0_n      sw0_n    ctle_g0  vss      vss  nmos_lvt l=20n nfin=13   delvtrand={
 * fixed capacitor left -31 dB at 6.25 GHz at ff. The 1 Mohm resistors give
 * the copies' sources a DC level, because a node held only by off devices
 * stalls the transient.
-Nrep_p      out_p    in_p     rep_p    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,28),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)} $ copy of the input device
-Nrep_n      out_n    in_n     rep_n    vss  nmos_lvt l=20n nfin=1024 delvtrand={dvt(lrxkey(mkey,29),1024)} asej={junc(1024,0)} adej={junc(1024,0)} psej={junc(1024,1)} pdej={junc(1024,1)}
+Nrep_p      out_p    in_p     rep_p    vss  nmos_lvt l=20n nfin=512  delvtrand={dvt(lrxkey(mkey,28),512)} asej={junc(512,0)} adej={junc(512,0)} psej={junc(512,1)} pdej={junc(512,1)} $ copy of the input device
+Nrep_n      out_n    in_n     rep_n    vss  nmos_lvt l=20n nfin=512  delvtrand={dvt(lrxkey(mkey,29),512)} asej={junc(512,0)} adej={junc(512,0)} psej={junc(512,1)} pdej={junc(512,1)}
 Ncalrep_p   rep_p    vss      src_n    vss  nmos_lvt l=20n nfin=32   delvtrand={dvt(lrxkey(mkey,30),32)} asej={junc(32,0)} adej={junc(32,0)} psej={junc(32,1)} pdej={junc(32,1)}   $ held off, isolates as a full copy does in the cal sweep
 Ncalrep_n   rep_n    vss      src_p    vss  nmos_lvt l=20n nfin=32   delvtrand={dvt(lrxkey(mkey,31),32)} asej={junc(32,0)} adej={junc(32,0)} psej={junc(32,1)} pdej={junc(32,1)}
 Rrep_p      rep_p    src_n    {1meg*rscale}
@@ -125,18 +130,21 @@ Rrep_n      rep_n    src_p    {1meg*rscale}
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* The loads set the DC gain with Rdeg, which the pair difference limits, and
-* put the output common mode near 0.56 V at ss. A shared 50 ohm resistor above
-* both loads brought it to 0.50 V, but the chain then found no operating point
-* with cal set at ff.
-Rload_p     vdd      out_p    {150*rscale}
-Rload_n     vdd      out_n    {150*rscale}
+* The loads set the DC gain with Rdeg. Both hang from one shared resistor that
+* carries the two tails' current, so it lowers the output common mode without
+* adding current or touching the differential gain. Its 53 ohm puts the common
+* mode at 0.494 V at ss, 6 mV inside the plan's window, and every mV lower is
+* taken from the conducting input device's VDS at the ends of the DC sweep.
+Rload_cm    vdd      load_top {53*rscale}
+Rload_p     load_top out_p    {150*rscale}
+Rload_n     load_top out_n    {150*rscale}
 
 * ------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------
 Cw_out_p    out_p    vss      {0.15f*cscale*wire}
 Cw_out_n    out_n    vss      {0.15f*cscale*wire}
+Cw_load_top load_top vss      {0.15f*cscale*wire}
 Cw_pd_b     pd_b     vss      {0.15f*cscale*wire}
 Cw_cal_b    cal_b    vss      {0.15f*cscale*wire}
 Cw_tail_g   tail_g   vss      {0.15f*cscale*wire}
