@@ -126,6 +126,7 @@ EOF
 solver=".option klu method=gear rshunt=1e12 noopiter gminsteps=0"
 dc_solver=".option klu rshunt=1e12"
 static_solver=".option klu rshunt=1e12 noopiter"
+static_fallback=".option rshunt=1e12 noopiter"
 noise_solver=".option rshunt=1e12 noopiter gminsteps=0"
 
 # A transient of the chain from a transmitter pattern: deck NAME.sp, the
@@ -360,15 +361,17 @@ EOF
 # The slicer inputs draw no DC current, so the slicers stay out of this deck.
 # The path offsets are the operating points at zero pad differential with
 # cal set and clear, each with the tap data inputs at 1 and at 0.
-{
-    deck_head "DC transfer, path offsets and tap weights"
-    sources
-    pad_drive
-    code_sources
-    echo "Vcal cal 0 0"
-    chain "h1_5 h1_4 h1_3 h1_2 h1_1 h1_0" "h2_5 h2_4 h2_3 h2_2 h2_1 h2_0" "d1_p d1_n" "d2_p d2_n" "no slicers" cal
-    cat <<EOF
-$static_solver
+static_deck() {
+    local solver=$1
+    {
+        deck_head "DC transfer, path offsets and tap weights"
+        sources
+        pad_drive
+        code_sources
+        echo "Vcal cal 0 0"
+        chain "h1_5 h1_4 h1_3 h1_2 h1_1 h1_0" "h2_5 h2_4 h2_3 h2_2 h2_1 h2_0" "d1_p d1_n" "d2_p d2_n" "no slicers" cal
+        cat <<EOF
+$solver
 .control
 $(wave_out)
 $(tap_sweep h1)
@@ -391,8 +394,28 @@ echo lane_done
 .endc
 .end
 EOF
-} >static.sp
-spice static.sp
+    } >static.sp
+}
+
+# At ff with the CTLE's shared load, KLU lost single points of the tap and
+# path sweeps (timestep too small at the bias reference), which a fresh
+# operating point at the same point finds at once. The default solver then
+# passes every sweep, and at tt and ss it agrees with KLU within 12 uV, so it
+# runs the deck again only where KLU found no operating point. After an
+# aborted sweep the later sweeps of the same run read 12 mV off at ff, so the
+# whole deck runs again.
+static_deck "$static_solver"
+started=$SECONDS
+if ngspice -b static.sp >static.log 2>&1 && grep -q lane_done static.log && ! spice_errors static.log >/dev/null; then
+    echo "frontend: static.sp took $(( SECONDS - started )) s" >&2
+elif grep -q "Timestep too small" static.log; then
+    echo "frontend: static.sp found no operating point at a sweep point with KLU after $(( SECONDS - started )) s, again with the default solver" >&2
+    mv static.log static.klu.log
+    static_deck "$static_fallback"
+    spice static.sp
+else
+    fail "ngspice failed on static.sp, see static.log"
+fi
 
 {
     deck_head "noise at the summer output"
