@@ -1793,3 +1793,178 @@ against 1,362 units for the two-core run of 208494e, whose first 40 minutes shar
 with other simulations. Every lane figure is that of 19.11. The clean-clone run of the same
 commit on all 8 cores ended ``SIGNOFF OPEN`` after 21.4 minutes and 5,941 CPU s with the same
 figures.
+
+20 The ff repair plan
+=====================
+
+20.4 The CTLE's output common mode in the plan's window
+-------------------------------------------------------
+
+Both CTLE loads hang again from one shared resistor, now 53 ohm, and the CTLE's own input pair
+joins the saturation rows (``ctle_pair_sat``, at least 0 mV at ss and ff). With the shared 50 ohm
+resistor of 17.1 the output common mode read 498.5 mV at ss, but the conducting input device sat
+5.5 mV into triode at the ends of the +-240 mV DC sweep, while the tails kept 25.3 mV above
+vdssat. The two rows pull against each other through the pair's sources. At the sweep's end the
+conducting device's source follows its gate, and its drain falls by the load's drop, while the
+other side's tail sits below a device that carries only 0.38 mA. The pads' common mode (0.498 V
+at ss) is set by the bias block, and the cal switch drops only 13 mV on the side that binds the
+tail, so the room was found in the tails and in the pair's density.
+
+The tails went from 124 to 240 fins and their diode from 5 to 10 fins, which lowered the tails'
+vdssat from 139 to 116 mV at ss at the same 0.58 mA (at 248 fins the current rose by 5 %). The
+input pair, its dummy pair and its cal replicas went from 1024 to 512 fins, gm/ID 20.3 against
+23.6 in the ss table, which raised the conducting device's VGS at the sweep's end from 239 to 272
+mV. The resistor then sets the balance between the window and the pair. Variants tried on
+private copies of the DC sweep deck at ss are listed below (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Common mode (mV)
+     - Pair less vdssat (mV)
+     - Tails less vdssat (mV)
+   * - 50 ohm, 1024-fin pair, 124-fin tails (17.1)
+     - 498.5
+     - -5.5
+     - 25.3
+   * - 50 ohm, 1024-fin pair of threshold type rvt
+     - 505.8
+     - 60.6
+     - -29.4
+   * - 50 ohm, 768-fin pair, 248-fin tails
+     - 491.3
+     - -3.0
+     - 34.0
+   * - 50 ohm, 512-fin pair, 240-fin tails
+     - 498.3
+     - 15.1
+     - 21.9
+   * - 50 ohm, 512-fin pair, 240-fin tails, 512-fin cal switches
+     - 497.1
+     - 12.0
+     - 29.5
+   * - 53 ohm, 512-fin pair, 240-fin tails (taken)
+     - 494.3
+     - 11.5
+     - 21.8
+
+The larger cal switches were not taken, because they raise the tails' current by 0.7 % and take
+3 mV from the pair. The
+figures of the DC sweep and peaking benches are as follows (dcsweep and peaking, schematic, runs
+of commit e834302).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - CTLE output common mode (mV)
+     - 544.7
+     - 494.3
+     - 593.4
+   * - CTLE pair, VDS less vdssat (mV)
+     - 60.1
+     - 11.5
+     - 89.5
+   * - CTLE tails, VDS less vdssat (mV)
+     - 58.0
+     - 21.8
+     - 96.9
+   * - PGA pair, VDS less vdssat (mV)
+     - 68.0
+     - 76.5
+     - 59.3
+   * - PGA output common mode, lowest (mV)
+     - 492.9
+     - 489.2
+     - 520.1
+   * - PGA load share, lowest (%)
+     - 47.4
+     - 48.3
+     - 46.3
+   * - Tail VDS, CTLE, PGA and summer, lowest (mV)
+     - 153.2, 295.1, 231.9
+     - 137.7, 262.9, 238.2
+     - 181.3, 340.8, 258.9
+   * - Peaking at code 15 (dB)
+     - 10.49
+     - 10.40
+     - 8.91
+   * - Smallest ladder step (dB), largest over mean
+     - 0.231, 1.51
+     - 0.192, 1.79
+     - 0.236, 1.29
+   * - CTLE and path DC gain (dB)
+     - -10.62, -5.97
+     - -10.98, -8.04
+     - -10.48, -5.50
+
+The peaking at code 15 rose from 9.72 dB at ss with the 1024-fin pair (the CTLE's own from 7.13 to
+7.82 dB), with the pair and its copies at half their capacitance. The offset table's script, run on
+this CTLE with the other cells unchanged, puts the pair difference at 1.40, 1.28 and 1.36 mV and the
+split tails at 7.38, 6.05 and 7.16 mV at the slicer input at tt, ss and ff, and 4.5 sigma of the
+path at 59.5, 57.0 and 58.0 mV against 64.6, 60.8 and 63.3 mV, because the wider tails draw less
+mismatch. The table itself was not regenerated here.
+
+The model bench ran at tt, ss and ff on this CTLE with the front end's static deck of 20.6
+(schematic block runs, model). Every row was met: the 1e-12 eye read 86.8, 82.3 and 76.1 mVppd
+(83.9, 75.4 and 73.9 mVppd in the README's table), the wake 1.40 us, the cal feedthrough 1.01, 0.39
+and 1.00 mVpp, the long-run statistical check 0.53, 0.14 and 0.12 mV, and the FIR's tail 0.011,
+0.011 and 0.016. At ff the kick deck's first case took the held start from a 1 Gohm point that the
+bench already carries, and the second ran plainly. The lanes and the offset bench were not run with
+this CTLE.
+
+20.5 The PGA's injection devices, second round (open)
+-----------------------------------------------------
+
+The injection PMOS still sits 41.6 mV into triode at ss (dcsweep, schematic, run of commit
+e834302). The PGA's common-mode loop sets its VSD at 0.665 V less the PGA's output, so the CTLE
+does not move it. Each variant below was read on a private copy of the DC sweep deck at ss on
+this branch's CTLE (the denser loads also at ss and -10 C), and the first three went through the
+model bench at ss (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Injection less vdssat at ss (mV)
+     - Result
+   * - 400 fins, 4 fF output capacitors
+     - +10.4
+     - peaking 9.21 dB at ss, but the FIR's last taps held 0.085 of its peak against 0.05
+   * - 300 fins, 7 fF output capacitors
+     - +3.3
+     - peaking 9.47 dB, last taps 0.056
+   * - 300 fins, 4-fin bleed sinks, 14 fF
+     - +8.2
+     - peaking 8.79 dB, last taps 0.137
+   * - loads and replica at 1.5, 2 and 3 times their density
+     - -26.0, -15.1, +0.5
+     - output at ss and -10 C 416.6, 407.8 and 394.3 mV against 420
+   * - 11-fin and 4-fin bleed sinks alone
+     - -35.1, -30.9
+     - load share 47.3 and 46.4 %
+
+A denser load lowers the output by more at 110 C than at -10 C, but not by enough. Every
+variant that brought the injection near saturation also raised the PGA's DC gain (6.0 to 6.4 dB
+against 4.5 dB) and left a slow tail in the chain's small-signal response, so the front-end fit
+stopped at ss. Its cause was not found. At ff the 400-fin variant passed the fit, but the front
+end's DC table then read 0.102 mV from the operating point at zero pad differential against 0.1.
+The output common mode of the PGA is unchanged, and the
+row stands pending.
+
+20.6 The front end's static deck at ff
+--------------------------------------
+
+With the shared CTLE load the front end's static deck at ff lost one point of the h2 tap sweep and
+one of the path sweep with KLU (timestep too small at the bias reference), so the model bench
+stopped. A fresh operating point at the path sweep's failed point converged in under a second, but
+nodesets taken from it made three of the four sweeps fail. The default solver passed every sweep at
+ff, and at tt and ss it agreed with KLU within 12 uV. The deck now runs again with the default
+solver only where KLU reports a timestep too small, and the whole deck is rerun, because the sweeps
+that followed an aborted one read 12 mV off. The front end then took 192 CPU s at ff against 81 s at
+tt and ss. The change is local to the front-end script. The cal-set runs of the front end converged
+at tt, ss and ff.
