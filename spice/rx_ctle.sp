@@ -36,10 +36,9 @@ Nbuf0_p     ctle_g0  ctle_b0  vdd      vdd  pmos_lvt l=20n nfin=2    delvtrand={
 * ------------------------------------------------------------------------------
 * Tail mirror
 * ------------------------------------------------------------------------------
-* The tails and their diode run at half their first density, which lowers the
-* tails' vdssat from 139 to 116 mV at ss. The input pair's sources need that
-* room to sit low enough for the pair's own saturation. At 24 times the
-* diode's fins the tails carry the same 0.58 mA at ss as the 124-fin tails.
+* The tails run at 2.4 uA/fin, where their vdssat is 116 mV at ss against
+* 139 mV at twice the density. The input pair's sources need that room to sit
+* low enough for the pair's own saturation. Each tail carries 0.58 mA at ss.
 Nbias       ibias    ibias    vss      vss  nmos_lvt l=20n nfin=10    delvtrand={dvt(lrxkey(mkey,5),10)} asej={junc(10,0)} adej={junc(10,0)} psej={junc(10,1)} pdej={junc(10,1)} $ 2.5 uA/fin, gm/ID 15.5 ss table
 Npass       ibias    pd_b     tail_g   vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,6),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}         $ gate line only, no current
 Npd_tail    tail_g   pd       vss      vss  nmos_lvt l=20n nfin=2    delvtrand={dvt(lrxkey(mkey,7),2)} asej={junc(2,0)} adej={junc(2,0)} psej={junc(2,1)} pdej={junc(2,1)}
