@@ -1910,12 +1910,18 @@ path at 59.5, 57.0 and 58.0 mV against 64.6, 60.8 and 63.3 mV, because the wider
 mismatch. The table itself was not regenerated here.
 
 The model bench ran at tt, ss and ff on this CTLE with the front end's static deck of 20.6
-(schematic block runs, model). Every row was met: the 1e-12 eye read 86.8, 82.3 and 76.1 mVppd
-(83.9, 75.4 and 73.9 mVppd in the README's table), the wake 1.40 us, the cal feedthrough 1.01, 0.39
-and 1.00 mVpp, the long-run statistical check 0.53, 0.14 and 0.12 mV, and the FIR's tail 0.011,
-0.011 and 0.016. At ff the kick deck's first case took the held start from a 1 Gohm point that the
-bench already carries, and the second ran plainly. The lanes and the offset bench were not run with
-this CTLE.
+(schematic block runs, model, commit 176ec4e with the static deck of e834302). Every row was met:
+the 1e-12 eye read 86.8, 82.3 and 76.1 mVppd (83.9, 75.4 and 73.9 mVppd in the README's table), the
+wake 1.40 us, the cal feedthrough 1.01, 0.39 and 1.00 mVpp, the long-run statistical check 0.53,
+0.14 and 0.12 mV, and the FIR's tail 0.011, 0.011 and 0.016. At ff the kick deck's first case took
+the held start from a 1 Gohm point that the bench already carries, and the second ran plainly.
+
+The lanes ran at tt, ss and ff on the same tree (lane, schematic, runs of commit e834302), and each
+carried its 522 compared bits error-free at a latency of 34 bits. The worse summer's eye read 107.6,
+111.0 and 86.3 mVppd, the model agreement 2.1, 9.7 and 21.2 % (24.9 % at ff in the clean-clone CI
+run of commit 6858f5a), the compression margin -48.9, -38.3 and -47.8 mV and the energy 0.287, 0.240
+and 0.351 pJ/bit, and the h1 row read 2 codes against 8 at every corner. The whole slice started at
+ff from its trained codes. The offset bench was not run with this CTLE.
 
 20.5 The PGA's injection devices, second round (open)
 -----------------------------------------------------
