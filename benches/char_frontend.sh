@@ -125,8 +125,11 @@ EOF
 # with 15 % fewer iterations at tt.
 solver=".option klu method=gear rshunt=1e12 noopiter gminsteps=0"
 dc_solver=".option klu rshunt=1e12"
-static_solver=".option klu rshunt=1e12 noopiter"
-static_fallback=".option rshunt=1e12 noopiter"
+# The static deck runs the default solver at every corner. At ff with the
+# CTLE's shared load KLU lost single points of its tap and path sweeps (time
+# step too small at the bias reference), and the default solver passes every
+# sweep there and agrees with KLU within 12 uV at tt and ss (design note 20.6).
+static_solver=".option rshunt=1e12 noopiter"
 noise_solver=".option rshunt=1e12 noopiter gminsteps=0"
 
 # A transient of the chain from a transmitter pattern: deck NAME.sp, the
@@ -397,25 +400,8 @@ EOF
     } >static.sp
 }
 
-# At ff with the CTLE's shared load, KLU lost single points of the tap and
-# path sweeps (timestep too small at the bias reference), which a fresh
-# operating point at the same point finds at once. The default solver then
-# passes every sweep, and at tt and ss it agrees with KLU within 12 uV, so it
-# runs the deck again only where KLU found no operating point. After an
-# aborted sweep the later sweeps of the same run read 12 mV off at ff, so the
-# whole deck runs again.
 static_deck "$static_solver"
-started=$SECONDS
-if ngspice -b static.sp >static.log 2>&1 && grep -q lane_done static.log && ! spice_errors static.log >/dev/null; then
-    echo "frontend: static.sp took $(( SECONDS - started )) s" >&2
-elif grep -q "Timestep too small" static.log; then
-    echo "frontend: static.sp found no operating point at a sweep point with KLU after $(( SECONDS - started )) s, again with the default solver" >&2
-    mv static.log static.klu.log
-    static_deck "$static_fallback"
-    spice static.sp
-else
-    fail "ngspice failed on static.sp, see static.log"
-fi
+spice static.sp
 
 {
     deck_head "noise at the summer output"

@@ -1969,11 +1969,12 @@ With the shared CTLE load the front end's static deck at ff lost one point of th
 one of the path sweep with KLU (timestep too small at the bias reference), so the model bench
 stopped. A fresh operating point at the path sweep's failed point converged in under a second, but
 nodesets taken from it made three of the four sweeps fail. The default solver passed every sweep at
-ff, and at tt and ss it agreed with KLU within 12 uV. The deck now runs again with the default
-solver only where KLU reports a timestep too small, and the whole deck is rerun, because the sweeps
-that followed an aborted one read 12 mV off. The front end then took 192 CPU s at ff against 81 s at
-tt and ss. The change is local to the front-end script. The cal-set runs of the front end converged
-at tt, ss and ff.
+ff, and at tt and ss it agreed with KLU within 12 uV. A retry with the default solver where KLU
+reported a time step too small served, but it cost 150 CPU s of failed KLU sweeps at ff (the front
+end took 192 CPU s there against 81 s at tt and ss), and a retry is a second start that differs by
+corner. The static deck therefore runs the default solver at every corner, which took 17 to 24 s
+at ff on the loaded machine against 4 to 7 s for KLU at tt and ss. The cal-set runs of the front
+end converged at tt, ss and ff.
 
 
 20.7 The degenerated summer
