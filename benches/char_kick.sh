@@ -76,13 +76,15 @@ EOF
 }
 
 deck() {
-    local name=$1 sign=$2 solver=$3 start=${4:-}
+    local name=$1 sign=$2
+    circuit "$sign" >"$name.net.inc"
+    slice_start "$name" "slicer kickback, steady pads, sign $sign" "$name.net.inc"
     {
         deck_head "slicer kickback, steady pads, sign $sign"
-        echo ".option $solver"
-        [ -z "$start" ] || echo ".include $start"
-        circuit "$sign"
         cat <<EOF
+.option klu
+.include $name.start.inc
+.include $name.net.inc
 .tran 1p $stop 0 1p
 .control
 save v(xslice.sum_e_p) v(xslice.sum_e_n) v(xslice.sum_o_p) v(xslice.sum_o_n) v(pad_p) v(pad_n)
@@ -97,80 +99,15 @@ EOF
     } >"$name.sp"
 }
 
-# operating point alone, every node voltage written to NAME.nodes
-op_deck() {
-    local name=$1 sign=$2 solver=$3
-    {
-        deck_head "slicer kickback, steady pads, sign $sign, start"
-        echo ".option $solver"
-        circuit "$sign"
-        cat <<EOF
-.op
-.control
-run
-wrnodev $name.nodes
-echo lane_done
-.endc
-.end
-EOF
-    } >"$name.sp"
-}
-
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-# KLU as in the lane. The whole slice's operating point is fragile (design
-# notes 13.18 and 13.21): where KLU's gmin and source stepping both stall, the
-# deck runs once more with 1 Tohm shunts on every node.
-#
-# At -10 C on the ss and ff models that stalls too, with node voltages running
-# away to gigavolts. An operating point with 1 Gohm shunts on every node
-# converges there, so the start is taken from it: the unshunted deck holds
-# every node at that point with .ic while it solves the devices' internal
-# nodes, and its transient runs without shunts. Sources and their outputs are
-# left out of the .ic lines, because KLU has no matrix entry to hold them by.
-# Any other error, or a stall of the shunted point, fails at once.
-attempt() {
-    local name=$1
-    ngspice -b "$name.sp" >"$name.log" 2>&1 && grep -q lane_done "$name.log" && ! spice_errors "$name.log" >/dev/null
-}
-
-start_point() {
-    local name=$1 sign=$2 held
-    op_deck "$name.start" "$sign" "klu rshunt=1e9"
-    spice "$name.start.sp"
-    [ -s "$name.start.nodes" ] || fail "the start of $name wrote no node voltages"
-    held=$(awk '/^[VvEe]/ { printf "%s|", tolower($2) }' "$name.start.sp")
-    awk -v held="|${held}" '
-        /^\.ic / { node = tolower($2); sub(/^v\(/, "", node); sub(/\)$/, "", node)
-                   if (index(held, "|" node "|")) next; print; n++ }
-        END { if (!n) exit 1 }' "$name.start.nodes" >"$name.ic" ||
-        fail "the start of $name holds no node"
-}
-
+# KLU and the whole slice's start, as in the lane and the start bench.
 run() {
     local name=$1 sign=$2
-    deck "$name" "$sign" klu
-    if attempt "$name"; then
-        echo "kick: $name.sp passed" >&2
-    elif grep -q "Transient op failed" "$name.log"; then
-        echo "kick: $name.sp found no operating point, again with 1 Tohm shunts" >&2
-        mv "$name.log" "$name.first.log"
-        deck "$name" "$sign" "klu rshunt=1e12"
-        if attempt "$name"; then
-            echo "kick: $name.sp passed with 1 Tohm shunts" >&2
-        elif grep -q "Transient op failed" "$name.log"; then
-            echo "kick: $name.sp found no operating point with 1 Tohm shunts, started from a 1 Gohm operating point" >&2
-            mv "$name.log" "$name.second.log"
-            start_point "$name" "$sign"
-            deck "$name" "$sign" klu "$name.ic"
-            spice "$name.sp"
-        else
-            fail "ngspice failed on $name.sp with 1 Tohm shunts, see $name.log"
-        fi
-    else
-        fail "ngspice failed on $name.sp, see $name.log"
-    fi
+    deck "$name" "$sign"
+    spice "$name.sp"
+    echo "kick: $name.sp started from the $(cat "$name.start.txt") point" >&2
     reached "$name.txt" "$stop"
 }
 run high 1

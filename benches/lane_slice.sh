@@ -81,6 +81,7 @@ Xslice pad_p pad_n ck_p ck_n iref rst 0 0
 + vdd_bias vdd_ctle vdd_pga vdd_sum vdd_slc vdd_dmx vdd_ckb vdd_div 0 rx_slice
 NET
 
+slice_start lane "whole slice, PRBS7 seed $seed" lane_net.inc
 deck_head "whole slice, PRBS7 seed $seed" >lane.sp
 cat >>lane.sp <<DECK
 * KLU with a 2.5 ps largest step runs every corner. At 2 ps the decisions
@@ -90,6 +91,7 @@ cat >>lane.sp <<DECK
 * The transmitter and the clock are behavioural sources of time, which set no
 * breakpoints, so the step control alone places the points (design note 19.11).
 .option klu
+.include lane.start.inc
 .include lane_net.inc
 .tran 1p $lane_stop 0 2.5p
 .control
@@ -109,6 +111,7 @@ echo lane_done
 .end
 DECK
 spice lane.sp
+echo "lane: lane.sp started from the $(cat lane.start.txt) point" >&2
 for file in lane_sum.txt lane_words.txt lane_supply.txt; do reached $file "$lane_stop"; done
 cpu=$(awk -F'= ' '/^Total analysis time/ { v = $2 } END { if (v != "") print v + 0 }' lane.log)
 [ -n "$cpu" ] || fail "ngspice printed no CPU time in lane.log"

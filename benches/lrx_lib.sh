@@ -99,19 +99,26 @@ EOF
 # four corners a period a breakpoint, after which ngspice restarts at a tenth
 # of its step, and these set none (design note 19.11). There ph is the time
 # into the period after the delay.
+#
+# Both sources stay low until ck_p's first pulse, and ck_n rises first as that
+# pulse falls, so every StrongARM is in reset at the operating point (the
+# slice's start below). A delay under slice_clock_lead is moved on by whole
+# periods, so the divider, still in reset, sees the same edges after it.
 slice_clock_half_edge=7.5e-12
+slice_clock_lead=100e-12
 slice_clock() {
     # rise, high and fall of the pulse end 15, 80 and 95 ps into its period
-    local delay=$1 form=${2:-pulse} edge=15p high=65p fall_end=95p period=160p
+    local delay=$1 form=${2:-pulse} edge=15p high=65p fall_start=80p fall_end=95p period=160p
+    delay=$(awk -v d="$delay" -v l="$slice_clock_lead" 'BEGIN { while (d < l * 0.999) d += 160e-12; printf "%.6g", d }')
     case $form in
         pulse)
             echo "Vckp ckp_src 0 pulse(0 {vdd} $delay $edge $edge $high $period)"
-            echo "Vckn ckn_src 0 pulse({vdd} 0 $delay $edge $edge $high $period)" ;;
+            echo "Vckn ckn_src 0 pulse(0 {vdd} $(calc "$delay + 80e-12") $edge $edge $high $period)" ;;
         expression)
             local ph="((time-$delay)-$period*floor((time-$delay)/$period))"
             local shape="(time < $delay ? 0 : max(0, min(1, min($ph/$edge, ($fall_end-$ph)/$edge))))"
             echo "Bckp ckp_src 0 v = {vdd}*$shape"
-            echo "Bckn ckn_src 0 v = {vdd}*(1-$shape)" ;;
+            echo "Bckn ckn_src 0 v = {vdd}*(time < $delay+$fall_start ? 0 : 1-$shape)" ;;
         *) fail "slice_clock: unknown form '$form'" ;;
     esac
     cat <<EOF
@@ -119,4 +126,67 @@ Rckp ckp_src ck_p 50
 Rckn ckn_src ck_n 50
 Vrst rst 0 pwl(0 {vdd} 300p {vdd} 320p 0)
 EOF
+}
+
+# ==============================================================================
+# Whole-slice start
+# ==============================================================================
+# Every deck that runs the whole slice (instance xslice, its clock from
+# slice_clock) starts the same way at every corner:
+#   1  both clocks low, so every StrongARM is in reset, the flops of the
+#      divider, demultiplexers and clock buffer from their cells' nodesets and
+#      each slicer's SR latch from a nodeset at q_p low
+#   2  an operating point with 1 Gohm from every node to ground, whose node
+#      voltages hold the unshunted deck with .ic while the devices' internal
+#      nodes are solved; the transient then runs unshunted
+#   3  only where that shunted point fails, the deck's own operating point
+#      from step 1's nodesets
+# The start bench runs exactly this over the codes' ends at every corner.
+# Sources and their outputs are left out of the .ic lines, because KLU has no
+# matrix entry to hold them by. The held point sits about 0.07 mV from the
+# exact one on the 150 kohm bias nodes and relaxes within a nanosecond.
+
+slice_latch_nodesets() {
+    local slicer
+    for slicer in de do ee eo; do
+        echo ".nodeset v(xslice.xslc_$slicer.q_p)=0 v(xslice.xslc_$slicer.q_n)={vdd}"
+    done
+}
+
+# slice_start NAME TITLE NET: the start of deck NAME, whose circuit is the
+# include file NET, written to NAME.start.inc for the deck to include;
+# NAME.start.txt names the step that served ('held' or 'plain')
+slice_start() {
+    local name=$1 title=$2 net=$3 held
+    {
+        deck_head "$title, start"
+        echo ".option klu rshunt=1e9"
+        slice_latch_nodesets
+        echo ".include $net"
+        cat <<EOF
+.op
+.control
+run
+wrnodev $name.start.nodes
+echo lane_done
+.endc
+.end
+EOF
+    } >"$name.start.sp"
+    slice_latch_nodesets >"$name.start.inc"
+    if ngspice -b "$name.start.sp" >"$name.start.log" 2>&1 && grep -q lane_done "$name.start.log" &&
+       ! spice_errors "$name.start.log" >/dev/null && [ -s "$name.start.nodes" ]; then
+        held=$(cat "$net" $(awk '$1 == ".include" { print $2 }' "$net") |
+            awk '/^[VvEeBb]/ { printf "%s|", tolower($2) }')
+        awk -v held="|${held}" '
+            /^\.ic / { node = tolower($2); sub(/^v\(/, "", node); sub(/\)$/, "", node)
+                       if (index(held, "|" node "|")) next; print; n++ }
+            END { if (!n) exit 1 }' "$name.start.nodes" >"$name.ic" ||
+            fail "the start of $name holds no node"
+        echo ".include $name.ic" >>"$name.start.inc"
+        echo held >"$name.start.txt"
+    else
+        echo "${LRX_STEP:-bench}: the shunted point of $name failed (see $name.start.log), so $name starts from its own point" >&2
+        echo plain >"$name.start.txt"
+    fi
 }
