@@ -146,10 +146,12 @@ EOF
 # matrix entry to hold them by. The held point sits about 0.07 mV from the
 # exact one on the 150 kohm bias nodes and relaxes within a nanosecond.
 
+# The SR latch outputs (q_p, q_n of each slicer) are nets of the slice, so
+# they go by the slice's names.
 slice_latch_nodesets() {
     local slicer
     for slicer in de do ee eo; do
-        echo ".nodeset v(xslice.xslc_$slicer.q_p)=0 v(xslice.xslc_$slicer.q_n)={vdd}"
+        echo ".nodeset v(xslice.${slicer}_p)=0 v(xslice.${slicer}_n)={vdd}"
     done
 }
 
