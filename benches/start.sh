@@ -1,0 +1,223 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# start.sh    whole-slice start over the codes' ends
+# ==============================================================================
+set -euo pipefail
+
+LRX_ROOT=$(pwd)
+LRX_STEP=start
+source "$LRX_ROOT/benches/lrx_lib.sh"
+: "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}" "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
+: "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}" "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
+export LRX_ROOT SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD
+vdd=$SIGNOFF_VDD
+command -v ngspice >/dev/null || fail "ngspice is not on PATH"
+cd "$SIGNOFF_DIR"
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+tx_cm=0.35
+ck4_period=640e-12
+lead=$slice_clock_lead                            # both clocks low until ck_p's first pulse
+stop=$(calc "$lead + 2 * $ck4_period")
+tolerance=0.01                                    # VCM and tails against the bias block run
+
+# Codes at their ends and between them; the trained codes are left to the
+# lane's own start.
+#        name         ctle  h1   h2   dlev  de   do   ee   eo
+cases=(
+    "low_ends      15   -32  -32   0   -32  -32  -32  -32"
+    "high_ends     15    31   31  63    31   31   31   31"
+    "trims_high    15     0    0   0    31   31   31   31"
+    "trims_low     15     0    0  63   -32  -32  -32  -32"
+    "taps_high     15    12   12  32     0    0    0    0"
+    "taps_low      15   -12  -12  32     0    0    0    0"
+    "between_high  15     4   -4  34    20   21   19   22"
+    "between_low    0    -4    4  28   -20  -19  -21  -18"
+)
+
+# ------------------------------------------------------------------------------
+# Bias block run
+# ------------------------------------------------------------------------------
+# The settled state of the bias bench is its operating point with the tails
+# on; each tail there drives a copy of its block's mirror with its drain on a
+# source, which reads the current of the whole gate line.
+mkdir -p bias
+( cd bias && bash "$LRX_ROOT/benches/char_bias.sh" ../bias.params >../bias.txt ) ||
+    fail "the bias block runs failed (see $SIGNOFF_DIR/bias)"
+settled() {
+    awk -v n="$1" '$1 == n && $2 == "=" { v = $3; if (v < 0) v = -v; print v; found = 1; exit } END { exit !found }' \
+        bias/bias_final.log || fail "no settled value of $1 in bias/bias_final.log"
+}
+vcm_bias=$(settled 'v(vcm)')
+
+# The bias bench's mirror copies carry no mismatch and hold their drains on
+# sources, so the slice's own tails differ from them by up to 13 % at tt
+# (seed 1 puts the odd summer's tail 15 % under the even one's). Each tail is
+# therefore judged against its own value at the start point, as the bias
+# bench judges a tail against its final value, and its difference from the
+# bias run, per fin of the gate line, is printed alone. The bias run's gate
+# lines carry CTLE 248 fins of 248 in the tails, PGA 300 of 377 and each
+# summer 120 of 1632.
+tail_names=(ctle pga sum_e sum_o)
+tail_devices=("n.xslice.xctle.ntail_p n.xslice.xctle.ntail_n" "n.xslice.xpga.ntail" "n.xslice.xsum_e.ntail" "n.xslice.xsum_o.ntail")
+tail_fins=(248 300 120 120)
+line_fins=(248 377 1632 1632)
+tail_sources=('i(vc_tail)' 'i(vp_tail)' 'i(ve_tail)' 'i(vo_tail)')
+tail_bias=()
+for k in 0 1 2 3; do
+    tail_bias+=("$(calc "$(settled "${tail_sources[$k]}") / ${line_fins[$k]} * ${tail_fins[$k]}")")
+done
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+saved="v(ck4_out) v(xslice.ck_e) v(xslice.ck_o) v(xslice.de_p) v(xslice.de_n) v(xslice.do_p) v(xslice.do_n)"
+saved+=" v(xslice.ee_p) v(xslice.ee_n) v(xslice.eo_p) v(xslice.eo_n) v(xslice.vcm)"
+currents=""
+for devices in "${tail_devices[@]}"; do
+    for device in $devices; do currents+=" @$device[ids]"; done
+done
+
+one_case() {
+    local name=$1 ctle=$2 h1=$3 h2=$4 dlev=$5 de=$6 do=$7 ee=$8 eo=$9
+    cat >net.inc <<NET
+Vtx_p txs_p 0 $tx_cm
+Vtx_n txs_n 0 $tx_cm
+Vchi chi 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
+Vdd_ctle vdd_ctle 0 {vdd}
+Vdd_pga  vdd_pga  0 {vdd}
+Vdd_sum  vdd_sum  0 {vdd}
+Vdd_slc  vdd_slc  0 {vdd}
+Vdd_dmx  vdd_dmx  0 {vdd}
+Vdd_ckb  vdd_ckb  0 {vdd}
+Vdd_div  vdd_div  0 {vdd}
+Iref vdd_bias iref 25u
+$(slice_clock "$lead" expression)
+Xtx txs_p txs_n txo_p txo_n lrx_tx
+Xch txo_p txo_n pad_p pad_n lrx_channel
+Xslice pad_p pad_n ck_p ck_n iref rst 0 0
++ $(code_nodes "$ctle" 4) $(code_nodes "$h1" 6) $(code_nodes "$h2" 6) $(code_nodes "$dlev" 6)
++ $(code_nodes "$de" 6) $(code_nodes "$do" 6) $(code_nodes "$ee" 6) $(code_nodes "$eo" 6)
++ q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 e_7 e_6 e_5 e_4 e_3 e_2 e_1 e_0 ck4_out
++ vdd_bias vdd_ctle vdd_pga vdd_sum vdd_slc vdd_dmx vdd_ckb vdd_div 0 rx_slice
+NET
+    slice_start start "whole slice start, $name" net.inc
+    {
+        deck_head "whole slice start, $name"
+        cat <<EOF
+.option klu
+.include start.start.inc
+.include net.inc
+.tran 1p $stop 0 2.5p
+.control
+save $saved $currents
+run
+$(wave_out)
+wrdata start.txt $saved $currents
+echo lane_done
+.endc
+.end
+EOF
+    } >start.sp
+    spice start.sp
+    reached start.txt "$stop"
+}
+
+# Started: ck4_out crosses half supply both ways after the lead, every SR
+# latch is complementary (80 % of vdd apart) just before each later rising
+# edge of its clock, at least twice, and VCM and each tail, averaged over the
+# last half ck4_out period, lie within the tolerance of the bias run's VCM
+# and of the tail's own current at the start point.
+judge() {
+    awk -v v="$vdd" -v lead="$lead" -v stop="$stop" -v half="$(calc "$ck4_period / 2")" \
+        -v vcm0="$vcm_bias" -v tails="${tail_bias[*]}" -v tol="$tolerance" '
+        function check_latch(k, t) {
+            if (!((prev[k] - prev[k + 1]) > 0.8 * v || (prev[k + 1] - prev[k]) > 0.8 * v)) bad_latch[k] = t
+            looked[k]++
+        }
+        NR == 1 { next }
+        {
+            t = $1
+            # ck4_out toggles
+            hi = $2 > v / 2
+            if (t > lead && NR > 2 && hi != last_hi) toggles++
+            last_hi = hi
+            # each rising edge of a slicer clock after its first one reads the
+            # latch at the last sample before the edge
+            for (c = 0; c < 2; c++) {
+                ck = $(3 + c) > v / 2
+                if (NR > 2 && ck && !last_ck[c]) {
+                    if (rises[c]++) for (s = 0; s < 2; s++) check_latch(5 + 4 * s + 2 * c, t)
+                }
+                last_ck[c] = ck
+            }
+            for (k = 5; k <= 12; k++) prev[k] = $k
+            if (NR == 2) for (i = 14; i <= NF; i++) first[i] = $i
+            if (t >= stop - half) { vcm += $13; for (i = 14; i <= NF; i++) cur[i] += $i; n++ }
+        }
+        END {
+            split(tails, tail, " ")
+            ok = (toggles >= 2)
+            if (toggles < 2) printf "ck4_out toggled %d times\n", toggles
+            for (k = 5; k <= 12; k += 2) {
+                if (looked[k] < 2) { ok = 0; printf "latch at column %d not evaluated\n", k }
+                if (k in bad_latch) { ok = 0; printf "latch at column %d not complementary at %.4g s\n", k, bad_latch[k] }
+            }
+            dev = (vcm / n - vcm0) / vcm0; if (dev < 0) dev = -dev
+            if (!(dev <= tol)) { ok = 0; printf "VCM %.3f mV against %.3f mV\n", 1000 * vcm / n, 1000 * vcm0 }
+            printf "vcm_dev_pct = %.4f\n", 100 * dev
+            # tail columns: CTLE two devices, then PGA, even and odd summer
+            got[1] = (cur[14] + cur[15]) / n; got[2] = cur[16] / n; got[3] = cur[17] / n; got[4] = cur[18] / n
+            start[1] = first[14] + first[15]; start[2] = first[16]; start[3] = first[17]; start[4] = first[18]
+            worst = 0; worst_bias = 0
+            for (j = 1; j <= 4; j++) {
+                d = (got[j] - start[j]) / start[j]; if (d < 0) d = -d
+                if (d > worst) worst = d
+                if (!(d <= tol)) { ok = 0; printf "tail %d %.3f uA against %.3f uA at the start\n", j, 1e6 * got[j], 1e6 * start[j] }
+                b = (got[j] - tail[j]) / tail[j]; if (b < 0) b = -b
+                if (b > worst_bias) worst_bias = b
+                printf "tail_%d_ua %.3f start %.3f bias %.3f\n", j, 1e6 * got[j], 1e6 * start[j], 1e6 * tail[j]
+            }
+            printf "tail_dev_pct = %.4f\n", 100 * worst
+            printf "tail_bias_dev_pct = %.4f\n", 100 * worst_bias
+            printf "started = %d\n", ok
+        }' "$1"
+}
+
+failures=0; held=0; plain=0; count=0
+vcm_worst=0; tail_worst=0; tail_bias_worst=0
+: >cases.txt
+for row in "${cases[@]}"; do
+    read -r name codes <<<"$row"
+    count=$(( count + 1 ))
+    mkdir -p "$name"
+    if ( cd "$name" && one_case "$name" $codes ) >"$name/case.log" 2>&1 &&
+       judge "$name/start.txt" >"$name/judged.txt" && [ "$(value started "$name/judged.txt")" = 1 ]; then
+        step=$(cat "$name/start.start.txt")
+        [ "$step" = held ] && held=$(( held + 1 )) || plain=$(( plain + 1 ))
+        vcm_worst=$(awk -v a="$vcm_worst" -v b="$(value vcm_dev_pct "$name/judged.txt")" 'BEGIN { print (b > a) ? b : a }')
+        tail_worst=$(awk -v a="$tail_worst" -v b="$(value tail_dev_pct "$name/judged.txt")" 'BEGIN { print (b > a) ? b : a }')
+        tail_bias_worst=$(awk -v a="$tail_bias_worst" -v b="$(value tail_bias_dev_pct "$name/judged.txt")" 'BEGIN { print (b > a) ? b : a }')
+        echo "$name started ($step point)" >>cases.txt
+    else
+        failures=$(( failures + 1 ))
+        echo "$name failed: $(tr '\n' ' ' <"$name/judged.txt" 2>/dev/null || tail -3 "$name/case.log" | tr '\n' ' ')" >>cases.txt
+    fi
+    echo "start: $(tail -1 cases.txt)" >&2
+done
+
+children_cpu_s cpu_s
+cat <<EOF
+start_cases = $count
+start_failures = $failures
+start_held = $held
+start_plain = $plain
+start_vcm_dev_max_pct = $vcm_worst
+start_tail_dev_max_pct = $tail_worst
+start_tail_bias_dev_max_pct = $tail_bias_worst
+vcm_bias_mv = $(calc "1000 * $vcm_bias")
+cpu_s = $cpu_s
+EOF
