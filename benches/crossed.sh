@@ -6,7 +6,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 slots=${JOBS:-4}
-benches=${CROSSED_BENCHES:-"model clock dcsweep peaking rl lane"}
+benches=${CROSSED_BENCHES:-"model start clock dcsweep peaking rl lane"}
 corners=${CROSSED_CORNERS:-"ss_cold ff_hot_low ss_fast_rc ff_slow_rc"}
 config=benches/crossed.toml
 out=build/crossed
