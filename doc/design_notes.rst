@@ -1793,3 +1793,85 @@ against 1,362 units for the two-core run of 208494e, whose first 40 minutes shar
 with other simulations. Every lane figure is that of 19.11. The clean-clone run of the same
 commit on all 8 cores ended ``SIGNOFF OPEN`` after 21.4 minutes and 5,941 CPU s with the same
 figures.
+
+
+20 The whole slice's start
+==========================
+
+Every deck that runs the whole slice now starts it the same way at every corner: the lane (and
+with it the sensitivity lane and the crossed lanes), the kick block runs and the start bench. Both
+slice clock sources are held low until ck_p's first pulse, so every StrongARM is in reset at the
+operating point. The flops of the divider, the demultiplexers and the clock buffer start from the
+nodesets in their cells, and each slicer's SR latch from a nodeset at q_p low, which the deck
+places on the slice's nets (de, do, ee and eo) because the slicer cell carries none. The point is
+found with 1 Gohm from every node to ground and holds the unshunted deck by ``.ic`` while the
+devices' internal nodes are solved, and the transient then runs unshunted. Only where the shunted
+point fails does the deck fall back to its own operating point from the same clocks and nodesets.
+The kick runs' chain of KLU, 1 Tohm shunts and then the held start is gone.
+
+20.1 The clock's lead
+---------------------
+
+The clock keeps its waveform and its delay. Before the delay both sources sit at 0 V, and ck_n
+first rises as ck_p's first pulse falls, so both waveforms are continuous and equal to the old
+ones from that edge on. A delay under 100 ps is moved on by whole periods, so the lead is 100 to
+260 ps. The divider stays in reset until 300 ps, so the same ckr_e edge is the first one it
+counts. In the lane run of 20.3 the delay was 107.5 ps, so only ck_n's first 187.5 ps changed.
+
+20.2 Start bench
+----------------
+
+The start bench (``benches/start.sh``, bench ``start``) runs its own bias block run and then the
+whole slice in eight cases, each with the pads at zero differential through the bench transmitter
+and channel, KLU and the lane's 2.5 ps largest step, for two ck4_out periods (1.28 ns) past a 100
+ps lead. The cases are listed in the table below (codes as the logic writes them, trims in the
+order de, do, ee, eo).
+
+==============  ====  ========  ========  ====  ====================
+Case            CTLE  h1        h2        dlev  Trims
+==============  ====  ========  ========  ====  ====================
+low_ends        15    -32       -32       0     -32 at every slicer
+high_ends       15    31        31        63    31 at every slicer
+trims_high      15    0         0         0     31 at every slicer
+trims_low       15    0         0         63    -32 at every slicer
+taps_high       15    12        12        32    0
+taps_low        15    -12       -12       32    0
+between_high    15    4         -4        34    20, 21, 19, 22
+between_low     0     -4        4         28    -20, -19, -21, -18
+==============  ====  ========  ========  ====  ====================
+
+A case counts as started when ck4_out crosses half supply at least twice after the lead, every SR
+latch reads at least 80 % of vdd between q_p and q_n at the last sample before each rising edge
+of its clock after the first (at least twice), VCM averaged over the last half ck4_out period lies
+within 1 % of the bias run's settled VCM, and each tail's current (the device's own drain current,
+both CTLE tails summed) averaged over the same window lies within 1 % of its value at the start
+point. The tails are not held against the bias run. The bias bench loads each tail output with a
+mirror copy that carries no mismatch and whose drain sits on a source, and per fin of its gate
+line the slice's tails read 1.4 to 13.6 % away from it (the odd summer's tail by 13.3 % at tt,
+its seed-1 mismatch of the pending row summer-tail-match). That difference is printed as
+``start_tail_bias_dev_max_pct`` without a row. On copies of a tt case's waveforms with ck4_out
+held low, one latch held at mid-supply, one summer tail halved after 0.5 ns and VCM cut by 10 %
+the judgement reads not started in each.
+
+The runs below are ``signoff sim signoff/lane.toml start`` at each corner on commits ecbf494
+and c69a7c3, whose benches are the same (schematic, mismatch seed 1), and the same on scratch
+copies with the 275 kohm trim unit
+(the slicer's trim branches of commit 2836cc6) and the shared 50 ohm CTLE load (the loads of
+commit 6c4a257), neither committed.
+
+=====================  ==========  ==========  ==========
+Cells                  tt          ss          ff
+=====================  ==========  ==========  ==========
+Today's, failures      0 of 8      0 of 8      0 of 8
+Today's, CPU s         266.1       232.3       268.1
+With both fixes        0 of 8      0 of 8      0 of 8
+With both fixes, CPU   258.1       258.0       265.6
+=====================  ==========  ==========  ==========
+
+Every case took the held start, and none fell back to its own point. VCM stayed within 0.033 %
+of the bias run and each tail within 0.25 % of its start point. The shunted point took 12 to 37
+CPU s a case at tt (9 to 20 s at ss, 15 to 37 s at ff), so the bench costs about 4 to 4.5 CPU
+minutes a corner against the 3 aimed at. The crossed corners were not run.
+
+20.3 The lane at tt against the plain start
+-------------------------------------------
