@@ -136,15 +136,17 @@ EOF
 #   1  both clocks low, so every StrongARM is in reset, the flops of the
 #      divider, demultiplexers and clock buffer from their cells' nodesets and
 #      each slicer's SR latch from a nodeset at q_p low
-#   2  an operating point with 1 Gohm from every node to ground, whose node
+#   2  an operating point with 10 Gohm from every node to ground, whose node
 #      voltages hold the unshunted deck with .ic while the devices' internal
 #      nodes are solved; the transient then runs unshunted
 #   3  only where that shunted point fails, the deck's own operating point
 #      from step 1's nodesets
 # The start bench runs exactly this over the codes' ends at every corner.
 # Sources and their outputs are left out of the .ic lines, because KLU has no
-# matrix entry to hold them by. The held point sits about 0.07 mV from the
-# exact one on the 150 kohm bias nodes and relaxes within a nanosecond.
+# matrix entry to hold them by. The shunts leave the bias block's filter node
+# about 0.025 mV and VCM about 0.008 mV from the exact point at tt, which the
+# filter holds for longer than a lane runs. 1 Gohm left ten times as much and
+# moved the lane's eyes by 0.18 mV (design note 20.3).
 
 # The SR latch outputs (q_p, q_n of each slicer) are nets of the slice, so
 # they go by the slice's names.
@@ -162,7 +164,7 @@ slice_start() {
     local name=$1 title=$2 net=$3 held
     {
         deck_head "$title, start"
-        echo ".option klu rshunt=1e9"
+        echo ".option klu rshunt=1e10"
         slice_latch_nodesets
         echo ".include $net"
         cat <<EOF

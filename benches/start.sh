@@ -21,7 +21,7 @@ tx_cm=0.35
 ck4_period=640e-12
 lead=$slice_clock_lead                            # both clocks low until ck_p's first pulse
 stop=$(calc "$lead + 2 * $ck4_period")
-tolerance=0.01                                    # VCM and tails against the bias block run
+tolerance=0.01                                    # VCM against the bias run, tails against their start
 
 # Codes at their ends and between them; the trained codes are left to the
 # lane's own start.
@@ -60,7 +60,6 @@ vcm_bias=$(settled 'v(vcm)')
 # bias run, per fin of the gate line, is printed alone. The bias run's gate
 # lines carry CTLE 248 fins of 248 in the tails, PGA 300 of 377 and each
 # summer 120 of 1632.
-tail_names=(ctle pga sum_e sum_o)
 tail_devices=("n.xslice.xctle.ntail_p n.xslice.xctle.ntail_n" "n.xslice.xpga.ntail" "n.xslice.xsum_e.ntail" "n.xslice.xsum_o.ntail")
 tail_fins=(248 300 120 120)
 line_fins=(248 377 1632 1632)

@@ -1804,7 +1804,7 @@ slice clock sources are held low until ck_p's first pulse, so every StrongARM is
 operating point. The flops of the divider, the demultiplexers and the clock buffer start from the
 nodesets in their cells, and each slicer's SR latch from a nodeset at q_p low, which the deck
 places on the slice's nets (de, do, ee and eo) because the slicer cell carries none. The point is
-found with 1 Gohm from every node to ground and holds the unshunted deck by ``.ic`` while the
+found with 10 Gohm from every node to ground and holds the unshunted deck by ``.ic`` while the
 devices' internal nodes are solved, and the transient then runs unshunted. Only where the shunted
 point fails does the deck fall back to its own operating point from the same clocks and nodesets.
 The kick runs' chain of KLU, 1 Tohm shunts and then the held start is gone.
@@ -1816,7 +1816,7 @@ The clock keeps its waveform and its delay. Before the delay both sources sit at
 first rises as ck_p's first pulse falls, so both waveforms are continuous and equal to the old
 ones from that edge on. A delay under 100 ps is moved on by whole periods, so the lead is 100 to
 260 ps. The divider stays in reset until 300 ps, so the same ckr_e edge is the first one it
-counts. In the lane run of 20.3 the delay was 107.5 ps, so only ck_n's first 187.5 ps changed.
+counts. In the lane runs of 20.3 the delay was 107.5 ps, so only ck_n's first 187.5 ps changed.
 
 20.2 Start bench
 ----------------
@@ -1847,31 +1847,75 @@ within 1 % of the bias run's settled VCM, and each tail's current (the device's 
 both CTLE tails summed) averaged over the same window lies within 1 % of its value at the start
 point. The tails are not held against the bias run. The bias bench loads each tail output with a
 mirror copy that carries no mismatch and whose drain sits on a source, and per fin of its gate
-line the slice's tails read 1.4 to 13.6 % away from it (the odd summer's tail by 13.3 % at tt,
+line the slice's tails read 1.4 to 13.8 % away from it (the odd summer's tail by 13.3 % at tt,
 its seed-1 mismatch of the pending row summer-tail-match). That difference is printed as
 ``start_tail_bias_dev_max_pct`` without a row. On copies of a tt case's waveforms with ck4_out
 held low, one latch held at mid-supply, one summer tail halved after 0.5 ns and VCM cut by 10 %
 the judgement reads not started in each.
 
-The runs below are ``signoff sim signoff/lane.toml start`` at each corner on commits ecbf494
-and c69a7c3, whose benches are the same (schematic, mismatch seed 1), and the same on scratch
-copies with the 275 kohm trim unit
-(the slicer's trim branches of commit 2836cc6) and the shared 50 ohm CTLE load (the loads of
-commit 6c4a257), neither committed.
+The runs below are ``signoff sim signoff/lane.toml start`` at each corner (schematic, mismatch
+seed 1), on scratch copies of commit c69a7c3 with the shunts at 10 Gohm as committed, and the
+same with the 275 kohm trim unit (the slicer's trim branches of commit 2836cc6) and the shared 50
+ohm CTLE load (the loads of commit 6c4a257), neither committed.
 
-=====================  ==========  ==========  ==========
-Cells                  tt          ss          ff
-=====================  ==========  ==========  ==========
-Today's, failures      0 of 8      0 of 8      0 of 8
-Today's, CPU s         266.1       232.3       268.1
-With both fixes        0 of 8      0 of 8      0 of 8
-With both fixes, CPU   258.1       258.0       265.6
-=====================  ==========  ==========  ==========
+=======================  ==========  ==========  ==========
+Cells                    tt          ss          ff
+=======================  ==========  ==========  ==========
+Today's, failures        0 of 8      0 of 8      0 of 8
+Today's, CPU s           279.3       287.0       294.0
+With both fixes          0 of 8      0 of 8      0 of 8
+With both fixes, CPU s   254.2       200.5       261.5
+=======================  ==========  ==========  ==========
 
-Every case took the held start, and none fell back to its own point. VCM stayed within 0.033 %
-of the bias run and each tail within 0.25 % of its start point. The shunted point took 12 to 37
-CPU s a case at tt (9 to 20 s at ss, 15 to 37 s at ff), so the bench costs about 4 to 4.5 CPU
-minutes a corner against the 3 aimed at. The crossed corners were not run.
+Every case took the held start, and none fell back to its own point. VCM stayed within 0.08 % of
+the bias run and each tail within 0.24 % of its start point. The shunted point took 4 to 35 CPU s
+a case, so the bench costs 200 to 294 CPU s a corner against the 180 aimed at. The first runs
+of the bench, with 1 Gohm shunts as in the recipe of the design review (commits ecbf494 and
+c69a7c3), also started all eight cases at every corner, with and without the two fixes, in 232 to
+268 CPU s a corner. The crossed corners were not run.
+
+At ff with both fixes the kick block runs (``benches/char_kick.sh`` alone on the cells of the model
+bench's run, with today's ff clock-to-sample time of 39.15 ps) took the held start in both runs,
+with 1 Gohm shunts in 84.9 CPU s and with 10 Gohm in 65.7 CPU s, their deepest kicks 0.015 mV
+apart. The model bench itself stopped before them, in the front end's static deck with cal set
+("Transient op failed", trouble with node chi), which is not a whole-slice deck and keeps its own
+start.
 
 20.3 The lane at tt against the plain start
 -------------------------------------------
+
+The lane at tt was run with the 1 Gohm start (``signoff sim signoff/lane.toml lane --corner tt`` on
+commit 97b209c, schematic, seed 1) beside the plain-start run of today's main with the same 2.5 ps
+step. The kick tables moved by at most 0.015 mV, the training took the same codes (h1 -2, h2 -1,
+dlev 34, trims 5, 11, 20 and 10) and the same sampling instant, and the lane took the same 536
+bits. The whole-slice part was then run again with 10 Gohm shunts on the same codes
+(``lane_slice.sh`` alone). The figures that changed are listed in the table below, apart from those
+that follow from them (the worst eye and width, the compression margin, the larger model error,
+the odd sampling offset and the energy of each block) and the CPU times. Every other figure
+printed was the same. The model errors of the 10 Gohm run follow from its eyes and the model eye
+of the 1 Gohm run.
+
+==========================  ============  ============  ============
+Figure                      Plain start   1 Gohm        10 Gohm
+==========================  ============  ============  ============
+errors, bits, latency       0, 522, 34    0, 522, 34    0, 522, 34
+eye_height_even_mv          117.951       118.130       117.968
+eye_height_odd_mv           104.832       104.999       104.849
+eye_width_even_ui           0.867849      0.867795      0.867846
+eye_width_odd_ui            0.875405      0.875286      0.875399
+summer_sampled_max_even_mv  90.460        90.614        90.475
+summer_sampled_max_odd_mv   73.298        73.446        73.312
+energy_pj_per_bit           0.288469      0.288910      0.288518
+sampling_offset_even_ui     -0.073954     -0.074503     -0.074008
+==========================  ============  ============  ============
+
+With 1 Gohm every eye stays within 0.18 mV, and with 10 Gohm within 0.017 mV. The change is not
+noise of the time steps, because both eyes, both sampled levels and the CTLE's and PGA's supply
+currents move the same way through the whole run. The shunts leave the bias block's filter node
+(xbias.pgate) below the exact point, by 0.25 mV with 1 Gohm and 0.025 mV with 10 Gohm, and VCM by
+0.08 and 0.008 mV, and the held point keeps them there. The filter's time constant is far longer
+than the run, so with 1 Gohm the bias supply current, 0.36 uA above the exact point at the start,
+has not come back 45 ns later (233.0 against 232.3 uA), and with 10 Gohm it stays within 0.21 uA.
+10 Gohm was therefore taken. The whole-slice transients took 2,445.9, 1,254.7 and 717.1 CPU s
+(plain, 1 Gohm, 10 Gohm) on a machine loaded with other simulations, so they do not compare, and
+the shunted points 27.0 and 69.2 CPU s more.
