@@ -68,6 +68,10 @@ EOF
 
 signals="v(vcm) v(pad_p) v(pad_n) i(vctle) i(vpga) i(vsum_e) i(vsum_o)"
 
+# the tail devices' own currents at the settled state, which the start bench
+# holds the whole slice's tails to
+tail_currents="@n.xctle.ntail_p[ids] @n.xctle.ntail_n[ids] @n.xpga.ntail[ids] @n.xsum_e.ntail[ids] @n.xsum_o.ntail[ids]"
+
 # ------------------------------------------------------------------------------
 # Final values
 # ------------------------------------------------------------------------------
@@ -79,6 +83,7 @@ signals="v(vcm) v(pad_p) v(pad_n) i(vctle) i(vpga) i(vsum_e) i(vsum_o)"
 .control
 op
 print $signals
+print $tail_currents
 echo lane_done
 .endc
 .end

@@ -21,7 +21,7 @@ tx_cm=0.35
 ck4_period=640e-12
 lead=$slice_clock_lead                            # both clocks low until ck_p's first pulse
 stop=$(calc "$lead + 2 * $ck4_period")
-tolerance=0.01                                    # VCM against the bias run, tails against their start
+tolerance=0.01                                    # VCM and each tail against the bias run
 
 # Codes at their ends and between them; the trained codes are left to the
 # lane's own start.
@@ -40,9 +40,9 @@ cases=(
 # ------------------------------------------------------------------------------
 # Bias block run
 # ------------------------------------------------------------------------------
-# The settled state of the bias bench is its operating point with the tails
-# on; each tail there drives a copy of its block's mirror with its drain on a
-# source, which reads the current of the whole gate line.
+# The bias bench's settled state is its operating point with the tails on,
+# and its blocks are the slice's own cells with the same mismatch keys, so
+# each tail of the slice is held to the same device's current there.
 mkdir -p bias
 ( cd bias && bash "$LRX_ROOT/benches/char_bias.sh" ../bias.params >../bias.txt ) ||
     fail "the bias block runs failed (see $SIGNOFF_DIR/bias)"
@@ -52,21 +52,13 @@ settled() {
 }
 vcm_bias=$(settled 'v(vcm)')
 
-# The bias bench's mirror copies carry no mismatch and hold their drains on
-# sources, so the slice's own tails differ from them by up to 13 % at tt
-# (seed 1 puts the odd summer's tail 15 % under the even one's). Each tail is
-# therefore judged against its own value at the start point, as the bias
-# bench judges a tail against its final value, and its difference from the
-# bias run, per fin of the gate line, is printed alone. The bias run's gate
-# lines carry CTLE 248 fins of 248 in the tails, PGA 300 of 377 and each
-# summer 120 of 1632.
-tail_devices=("n.xslice.xctle.ntail_p n.xslice.xctle.ntail_n" "n.xslice.xpga.ntail" "n.xslice.xsum_e.ntail" "n.xslice.xsum_o.ntail")
-tail_fins=(248 300 120 120)
-line_fins=(248 377 1632 1632)
-tail_sources=('i(vc_tail)' 'i(vp_tail)' 'i(ve_tail)' 'i(vo_tail)')
+# CTLE (both tails), PGA, even and odd summer
+tail_devices=("n.xctle.ntail_p n.xctle.ntail_n" "n.xpga.ntail" "n.xsum_e.ntail" "n.xsum_o.ntail")
 tail_bias=()
-for k in 0 1 2 3; do
-    tail_bias+=("$(calc "$(settled "${tail_sources[$k]}") / ${line_fins[$k]} * ${tail_fins[$k]}")")
+for devices in "${tail_devices[@]}"; do
+    sum=0
+    for device in $devices; do sum=$(calc "$sum + $(settled "@$device[ids]")"); done
+    tail_bias+=("$sum")
 done
 
 # ------------------------------------------------------------------------------
@@ -76,7 +68,7 @@ saved="v(ck4_out) v(xslice.ck_e) v(xslice.ck_o) v(xslice.de_p) v(xslice.de_n) v(
 saved+=" v(xslice.ee_p) v(xslice.ee_n) v(xslice.eo_p) v(xslice.eo_n) v(xslice.vcm)"
 currents=""
 for devices in "${tail_devices[@]}"; do
-    for device in $devices; do currents+=" @$device[ids]"; done
+    for device in $devices; do currents+=" @n.xslice.${device#n.}[ids]"; done
 done
 
 one_case() {
@@ -128,8 +120,7 @@ EOF
 # Started: ck4_out crosses half supply both ways after the lead, every SR
 # latch is complementary (80 % of vdd apart) just before each later rising
 # edge of its clock, at least twice, and VCM and each tail, averaged over the
-# last half ck4_out period, lie within the tolerance of the bias run's VCM
-# and of the tail's own current at the start point.
+# last half ck4_out period, lie within the tolerance of the bias run's.
 judge() {
     awk -v v="$vdd" -v lead="$lead" -v stop="$stop" -v half="$(calc "$ck4_period / 2")" \
         -v vcm0="$vcm_bias" -v tails="${tail_bias[*]}" -v tol="$tolerance" '
@@ -154,7 +145,6 @@ judge() {
                 last_ck[c] = ck
             }
             for (k = 5; k <= 12; k++) prev[k] = $k
-            if (NR == 2) for (i = 14; i <= NF; i++) first[i] = $i
             if (t >= stop - half) { vcm += $13; for (i = 14; i <= NF; i++) cur[i] += $i; n++ }
         }
         END {
@@ -170,24 +160,20 @@ judge() {
             printf "vcm_dev_pct = %.4f\n", 100 * dev
             # tail columns: CTLE two devices, then PGA, even and odd summer
             got[1] = (cur[14] + cur[15]) / n; got[2] = cur[16] / n; got[3] = cur[17] / n; got[4] = cur[18] / n
-            start[1] = first[14] + first[15]; start[2] = first[16]; start[3] = first[17]; start[4] = first[18]
-            worst = 0; worst_bias = 0
+            worst = 0
             for (j = 1; j <= 4; j++) {
-                d = (got[j] - start[j]) / start[j]; if (d < 0) d = -d
+                d = (got[j] - tail[j]) / tail[j]; if (d < 0) d = -d
                 if (d > worst) worst = d
-                if (!(d <= tol)) { ok = 0; printf "tail %d %.3f uA against %.3f uA at the start\n", j, 1e6 * got[j], 1e6 * start[j] }
-                b = (got[j] - tail[j]) / tail[j]; if (b < 0) b = -b
-                if (b > worst_bias) worst_bias = b
-                printf "tail_%d_ua %.3f start %.3f bias %.3f\n", j, 1e6 * got[j], 1e6 * start[j], 1e6 * tail[j]
+                if (!(d <= tol)) { ok = 0; printf "tail %d %.3f uA against %.3f uA in the bias run\n", j, 1e6 * got[j], 1e6 * tail[j] }
+                printf "tail_%d_ua %.3f bias %.3f\n", j, 1e6 * got[j], 1e6 * tail[j]
             }
             printf "tail_dev_pct = %.4f\n", 100 * worst
-            printf "tail_bias_dev_pct = %.4f\n", 100 * worst_bias
             printf "started = %d\n", ok
         }' "$1"
 }
 
 failures=0; held=0; plain=0; count=0
-vcm_worst=0; tail_worst=0; tail_bias_worst=0
+vcm_worst=0; tail_worst=0
 : >cases.txt
 for row in "${cases[@]}"; do
     read -r name codes <<<"$row"
@@ -199,7 +185,6 @@ for row in "${cases[@]}"; do
         [ "$step" = held ] && held=$(( held + 1 )) || plain=$(( plain + 1 ))
         vcm_worst=$(awk -v a="$vcm_worst" -v b="$(value vcm_dev_pct "$name/judged.txt")" 'BEGIN { print (b > a) ? b : a }')
         tail_worst=$(awk -v a="$tail_worst" -v b="$(value tail_dev_pct "$name/judged.txt")" 'BEGIN { print (b > a) ? b : a }')
-        tail_bias_worst=$(awk -v a="$tail_bias_worst" -v b="$(value tail_bias_dev_pct "$name/judged.txt")" 'BEGIN { print (b > a) ? b : a }')
         echo "$name started ($step point)" >>cases.txt
     else
         failures=$(( failures + 1 ))
@@ -216,7 +201,6 @@ start_held = $held
 start_plain = $plain
 start_vcm_dev_max_pct = $vcm_worst
 start_tail_dev_max_pct = $tail_worst
-start_tail_bias_dev_max_pct = $tail_bias_worst
 vcm_bias_mv = $(calc "1000 * $vcm_bias")
 cpu_s = $cpu_s
 EOF
