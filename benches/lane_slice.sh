@@ -84,16 +84,17 @@ NET
 slice_start lane "whole slice, PRBS7 seed $seed" lane_net.inc
 deck_head "whole slice, PRBS7 seed $seed" >lane.sp
 cat >>lane.sp <<DECK
-* KLU with a 2.5 ps largest step runs every corner. At 2 ps the decisions
+* KLU with a 2 ps largest step runs every corner. At 2 ps the decisions
 * matched the default solver at 1 ps, with the summer outputs within 0.4 mV at
-* the sampling instants. At 2.5 ps every eye stays within 0.07 mV of 2 ps at
-* tt, ss and ff, with 15 % fewer time points, where 3 ps moved one by 0.22 mV.
-* The transmitter and the clock are behavioural sources of time, which set no
-* breakpoints, so the step control alone places the points (design note 19.11).
+* the sampling instants. On this deck 2.5 ps moved the largest sampled level
+* by up to 0.54 mV (ff) and an eye by 0.24 mV (ss) from 2 ps, so the step
+* stays at 2 ps (design note 20.16). The transmitter and the clock are
+* behavioural sources of time, which set no breakpoints, so the step control
+* alone places the points (design note 19.11).
 .option klu
 .include lane.start.inc
 .include lane_net.inc
-.tran 1p $lane_stop 0 2.5p
+.tran 1p $lane_stop 0 2p
 .control
 save v(xslice.sum_e_p) v(xslice.sum_e_n) v(xslice.sum_o_p) v(xslice.sum_o_n) v(pad_p) v(pad_n)
 save v(ck4_out) v(q_0) v(q_1) v(q_2) v(q_3) v(q_4) v(q_5) v(q_6) v(q_7)

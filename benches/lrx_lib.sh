@@ -182,9 +182,14 @@ EOF
        ! spice_errors "$name.start.log" >/dev/null && [ -s "$name.start.nodes" ]; then
         held=$(cat "$net" $(awk '$1 == ".include" { print $2 }' "$net") |
             awk '/^[VvEeBb]/ { printf "%s|", tolower($2) }')
-        awk -v held="|${held}" '
+        # a source inside a cell (the behavioural stand-ins have them) is
+        # matched by its node's own name, wherever the cell is placed
+        inner=$(awk '/^[VvEeBbHh]/ { printf "%s|", tolower($2) }' "$SIGNOFF_NETLIST")
+        awk -v held="|${held}" -v inner="|${inner}" '
             /^\.ic / { node = tolower($2); sub(/^v\(/, "", node); sub(/\)$/, "", node)
-                       if (index(held, "|" node "|")) next; print; n++ }
+                       leaf = node; sub(/.*\./, "", leaf)
+                       if (index(held, "|" node "|") || (node != leaf && index(inner, "|" leaf "|"))) next
+                       print; n++ }
             END { if (!n) exit 1 }' "$name.start.nodes" >"$name.ic" ||
             fail "the start of $name holds no node"
         echo ".include $name.ic" >>"$name.start.inc"

@@ -2364,3 +2364,33 @@ that bound against the row's 5 us, where the unpatched runs of 20.13 read 1.399 
 bench's own row (``bias_wake``, at most 300 ns) stays a row of the project's own and is met
 unpatched. The faults group now runs the whole model bench at three corners for this fault, about
 as much CPU time again as the model bench of the spec group.
+
+20.16 The lane's largest step on the deck that runs
+---------------------------------------------------
+
+The 2.5 ps step of 19.4 was chosen on the earlier pulse and PWL deck at 580 bits, and compared
+on eyes, widths and errors only. The deck that runs (536 bits, the transmitter and the clock as
+behavioural sources, design note 19.11) was run with ``signoff sim signoff/lane.toml lane`` at
+tt, ss and ff on commit 66be41b with its largest step at 2 ps and at 2.5 ps, six runs at once
+beside other simulations (schematic, mismatch seed 1). Both steps trained the same codes and
+carried 522 bits error-free at every corner. The figures that each step moved are listed below,
+as the 2.5 ps run less the 2 ps run.
+
+=====  ======================  =======================  ===================  =============  ==========
+Run    Largest sampled level   Eye height               Eye width            Energy         Model error
+       even / odd (mV)         even / odd (mV)          even / odd (UI)      (pJ/bit)       even / odd
+=====  ======================  =======================  ===================  =============  ==========
+tt     +0.28 / +0.23           -0.03 / -0.00            +0.0002 / -0.0003    +0.000001      +0.03 / +0.00
+ss     +0.11 / +0.06           -0.24 / -0.06            -0.0001 / -0.0003    +0.000021      +0.20 / +0.05
+ff     +0.54 / +0.30           -0.02 / +0.00            -0.0004 / -0.0003    -0.000019      +0.03 / -0.00
+=====  ======================  =======================  ===================  =============  ==========
+
+At 2 ps the summer outputs matched a 1 ps run of the default solver within 0.4 mV at the
+sampling instants, as the lane deck's comment records, so a sampled level is resolved to about
+0.4 mV on this deck. The largest sampled level at ff moved by
+0.54 mV at 2.5 ps, and the worse eye at ss by 0.24 mV, which the step's record in 19.4 and 19.11
+had put within 0.18 mV. The step therefore goes back to 2 ps. The 2 ps runs cost 6 to 10 % more
+CPU time than the 2.5 ps runs beside them (2,681, 2,597 and 2,639 against 2,446, 2,395 and 2,481
+CPU s on the loaded machine). The compression margin at 2 ps read -49.80, -34.88 and -48.22 mV at
+tt, ss and ff on that design, against -50.08, -34.98 and -48.76 mV at 2.5 ps. The lane deck's
+comment gives these figures.

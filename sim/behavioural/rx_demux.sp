@@ -129,13 +129,21 @@ Cs_w7    w7      vss {cs}
 * ------------------------------------------------------------------------------
 * Outputs, q_0 the earliest bit
 * ------------------------------------------------------------------------------
-Bq_0      q_0       vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w0,vss) - 0.5)/20m))}
-Bq_1      q_1       vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w1,vss) - 0.5)/20m))}
-Bq_2      q_2       vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w2,vss) - 0.5)/20m))}
-Bq_3      q_3       vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w3,vss) - 0.5)/20m))}
-Bq_4      q_4       vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w4,vss) - 0.5)/20m))}
-Bq_5      q_5       vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w5,vss) - 0.5)/20m))}
-Bq_6      q_6       vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w6,vss) - 0.5)/20m))}
-Bq_7      q_7       vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w7,vss) - 0.5)/20m))}
+Bq_0      q_src_0   vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w0,vss) - 0.5)/20m))}
+Bq_1      q_src_1   vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w1,vss) - 0.5)/20m))}
+Bq_2      q_src_2   vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w2,vss) - 0.5)/20m))}
+Bq_3      q_src_3   vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w3,vss) - 0.5)/20m))}
+Bq_4      q_src_4   vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w4,vss) - 0.5)/20m))}
+Bq_5      q_src_5   vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w5,vss) - 0.5)/20m))}
+Bq_6      q_src_6   vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w6,vss) - 0.5)/20m))}
+Bq_7      q_src_7   vss       v = {v(vdd,vss)*(0.5 + 0.5*tanh((v(w7,vss) - 0.5)/20m))}
+Rq_0      q_src_0   q_0       100
+Rq_1      q_src_1   q_1       100
+Rq_2      q_src_2   q_2       100
+Rq_3      q_src_3   q_3       100
+Rq_4      q_src_4   q_4       100
+Rq_5      q_src_5   q_5       100
+Rq_6      q_src_6   q_6       100
+Rq_7      q_src_7   q_7       100
 
 .ends rx_demux

@@ -38,8 +38,12 @@ Cmaster master vss 10f
 Bslave  vss slave  I = 0.5m*v(master,slave)*(1u+0.5+0.5*tanh((v(ck,vss)-0.5*v(vdd,vss))/20m))
 Cslave  slave  vss 10f
 
-Bqp q_p vss V = v(vdd,vss)*(0.5+0.5*tanh((v(slave,vss)-0.5*v(vdd,vss))/20m))
-Bqn q_n vss V = v(vdd,vss)-v(q_p,vss)
+* outputs through 100 ohm, so that the slice's latch nodesets land on a node
+* that no source holds
+Bqp q_src_p vss V = v(vdd,vss)*(0.5+0.5*tanh((v(slave,vss)-0.5*v(vdd,vss))/20m))
+Bqn q_src_n vss V = v(vdd,vss)-v(q_src_p,vss)
+Rqp q_src_p q_p 100
+Rqn q_src_n q_n 100
 
 * ------------------------------------------------------------------------------
 * Input loads
