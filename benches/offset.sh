@@ -572,6 +572,16 @@ echo "$samples" >samples.txt
 count=$(wc -l <samples.txt)
 [ "$count" -eq $(( 4 * seeds )) ] || fail "samples.txt holds $count slicers, not $(( 4 * seeds ))"
 
+# Reach against 4.5 sigma of the offset at the slicer input. The sigma table
+# is made at tt, ss and ff, so a crossed corner takes its process's row.
+reach_mv=$(awk '{ a = -$2; b = $NF; if (a < 0) a = -a; if (b < 0) b = -b; printf "%.4f", (a < b) ? a : b }' trim_table.txt)
+sigma_4p5_mv=$(awk -F, -v corner="${SIGNOFF_CORNER:-}" -v process="${SIGNOFF_PROCESS:-}" '
+    /^#/ { next }
+    $1 == "corner" { for (i = 1; i <= NF; i++) if ($i == "sigma_4p5_mv") c = i; next }
+    $1 == corner { own = $c } $1 == process { other = $c }
+    END { if (own == "") own = other; if (own == "" || !c) exit 1; print own }' "$LRX_ROOT/tables/offset_sigma.csv") ||
+    fail "tables/offset_sigma.csv has no 4.5 sigma for corner '${SIGNOFF_CORNER:-}' or process '${SIGNOFF_PROCESS:-}'"
+
 children_cpu_s cpu_s
 worst() {
     awk -v c="$1" '{ a = ($c < 0) ? -$c : $c; if (NR == 1 || a > m) { m = a; k = $1; s = $2 } }
@@ -603,6 +613,9 @@ trim_step_max_mv = $(awk '{ m = 0; for (i = 3; i <= NF; i++) { d = $i - $(i - 1)
     printf "%.4f", m }' trim_table.txt)
 trim_low_mv = $(trim_of -32)
 trim_high_mv = $(trim_of 31)
+trim_reach_mv = $reach_mv
+offset_4p5_sigma_mv = $sigma_4p5_mv
+trim_reach_margin_mv = $(calc "$reach_mv - $sigma_4p5_mv")
 summer_source_ohm = $(calc "($ohm_e + $ohm_o) / 2")
 offset_cpu_s = $cpu_s
 EOF

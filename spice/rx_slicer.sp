@@ -90,24 +90,25 @@ Nbuf_trim5p  trim_5_d   trim_5_b  vdd        vdd pmos_lvt l=20n nfin=8  delvtran
 Nbuf_trim5n  trim_5_d   trim_5_b  vss        vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,111),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}
 
 * branches
-* The 427 kohm unit puts the largest step near 1.9 mV at ss, where the pair's
-* gm is lowest, and reaches about 47 mV at ff. A 275 kohm unit reached 4.5
-* sigma at every corner, but the whole slice then found no operating point at
-* ff. The sign bit's branches take 1.1 % above a 32-unit value, because with
-* exact values the step from code -1 to 0 came out 0.45 mV larger than its
-* neighbours at tt and ss.
-Rtrim0_n     xn         trimsw0_n  {427k*rscale}
-Rtrim0_p     xp         trimsw0_p  {427k*rscale}
-Rtrim1_n     xn         trimsw1_n  {213.5k*rscale}
-Rtrim1_p     xp         trimsw1_p  {213.5k*rscale}
-Rtrim2_n     xn         trimsw2_n  {106.8k*rscale}
-Rtrim2_p     xp         trimsw2_p  {106.8k*rscale}
-Rtrim3_n     xn         trimsw3_n  {53.4k*rscale}
-Rtrim3_p     xp         trimsw3_p  {53.4k*rscale}
-Rtrim4_n     xn         trimsw4_n  {26.7k*rscale}
-Rtrim4_p     xp         trimsw4_p  {26.7k*rscale}
-Rtrim5_n     xn         trimsw5_n  {13.5k*rscale}
-Rtrim5_p     xp         trimsw5_p  {13.5k*rscale}
+* The 275 kohm unit reaches 4.5 sigma of the offset at the slicer input at ff,
+* where the pair's gm is highest and a unit moves the least. The resistors do
+* not follow the gm, so the steps at ss, where the gm is lowest, grow to about
+* 2.7 mV and to 3.9 mV at the carry into bit 4. The 427 kohm unit kept every
+* step near 2 mV but reached only 47 mV at ff. The sign bit's branches take
+* 2.7 % above a 32-unit value, because with exact values the step from code
+* -1 to 0 came out larger than its neighbours (0.8 mV at ff with 1.1 %).
+Rtrim0_n     xn         trimsw0_n  {275k*rscale}
+Rtrim0_p     xp         trimsw0_p  {275k*rscale}
+Rtrim1_n     xn         trimsw1_n  {137.5k*rscale}
+Rtrim1_p     xp         trimsw1_p  {137.5k*rscale}
+Rtrim2_n     xn         trimsw2_n  {68.75k*rscale}
+Rtrim2_p     xp         trimsw2_p  {68.75k*rscale}
+Rtrim3_n     xn         trimsw3_n  {34.38k*rscale}
+Rtrim3_p     xp         trimsw3_p  {34.38k*rscale}
+Rtrim4_n     xn         trimsw4_n  {17.19k*rscale}
+Rtrim4_p     xp         trimsw4_p  {17.19k*rscale}
+Rtrim5_n     xn         trimsw5_n  {8.83k*rscale}
+Rtrim5_p     xp         trimsw5_p  {8.83k*rscale}
 Nswitch_t0n  trimsw0_n  trim_0_d  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,48),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                 $ on-resistance about 5 % of its resistor, twice that from bit 1 (tt table)
 Nswitch_t0p  trimsw0_p  trim_0_b  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,49),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
 Nswitch_t1n  trimsw1_n  trim_1_d  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,50),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
