@@ -1793,3 +1793,81 @@ against 1,362 units for the two-core run of 208494e, whose first 40 minutes shar
 with other simulations. Every lane figure is that of 19.11. The clean-clone run of the same
 commit on all 8 cores ended ``SIGNOFF OPEN`` after 21.4 minutes and 5,941 CPU s with the same
 figures.
+
+
+20 The repairs after the ff review
+==================================
+
+20.10 The 275 kohm trim unit
+----------------------------
+
+The trim's unit resistor is 275 kohm again, with the sign bit's branches 2.7 % above 32 units, as
+in commit 2836cc6. It was taken back in 17.6 only because the whole slice found no operating point
+at ff, which is a start to mend and no fault of the trim. The offset bench ran at tt, ss and ff on
+a copy of commit 83e4815 that also holds the shared 50 ohm CTLE load of commit 6c4a257 (32 seeds,
+four slicers each, schematic). Its figures are given in the table below, offsets and steps in mV.
+
+======  ===========  =======  ============  =====  =========  ============  ======
+Corner  After trim   Flagged  Before trim   Reach  4.5 sigma  Largest step  CPU s
+======  ===========  =======  ============  =====  =========  ============  ======
+tt      6.08         0        38.3          70.73  64.60      3.30          366
+ss      3.82         0        32.5          81.88  60.78      3.79          345
+ff      5.04         0        41.7          64.86  63.35      2.81          358
+======  ===========  =======  ============  =====  =========  ============  ======
+
+The offset after trim is met at every corner and no slicer is flagged, where the 427 kohm unit left
+one slicer of 128 flagged at ff and read 43.8 mV there. The same bench on commit 83e4815 without the
+CTLE load read 6.04, 3.86 and 4.95 mV after trim at tt, ss and ff with no slicer flagged (349, 358
+and 376 CPU s). The summer's own load sets the slicer's common mode, which the CTLE load moves by
+0.01 mV at ss, so the trim tables of the two copies agree within 0.003 mV. The worst slicer after
+trim is one of seed 8 at every corner. The reach at ff is only 1.5 mV above 4.5 sigma. With slow
+passives at ff the unit is 1.15 times its value in place of 0.85 times, so the reach at ff_slow_rc
+falls to about 48 mV by that ratio (an estimate, not run), and the training there can still pin a
+trim at its end.
+
+The model bench with the 275 kohm unit trained trims of 4, 8, 14 and 8 at tt and 1, 6, 11 and 4
+at ss (de, do, ee and eo) on the copy with the CTLE load, and 5, 9, 14 and 9 at ff on the copy
+without it, where the kick runs started and every row of that bench was met. Trims trained
+with the 427 kohm unit no longer apply to any deck that holds codes.
+
+20.11 Reach printed against 4.5 sigma
+-------------------------------------
+
+The offset bench and the slicer block runs now print the trim's reach, the smaller end of its
+table (``trim_reach_mv``), beside 4.5 sigma of the offset at the slicer input from the sigma table
+(``offset_4p5_sigma_mv``) and their difference (``trim_reach_margin_mv``). The sigma table is made
+at tt, ss and ff, so a crossed corner takes its process's row, and a corner with neither row
+fails the bench. The slicer block runs measure the trim every 8 codes and around code 0, and
+their figures are given in the table below (model bench, schematic).
+
+======  =====  =========  ============  ========================================
+Corner  Reach  4.5 sigma  Largest step  Copy
+======  =====  =========  ============  ========================================
+tt      72.91  64.60      2.43          83e4815 with the CTLE load
+ss      83.89  60.78      2.78          83e4815 with the CTLE load
+ff      67.04  63.35      2.22          83e4815 without the CTLE load
+======  =====  =========  ============  ========================================
+
+At ff the model bench on the copy with the CTLE load stopped in the front-end block runs after
+282 s, before the slicer's, because the static deck's DC sweep found no operating point with cal
+set (time step too small). That is the chain's start with the shared load of 17.1, not the
+slicer's. No deck of the offset bench or of the slicer block runs lost its operating point with
+the 275 kohm unit at any corner, so neither bench's start was changed. The lane bench, whose
+whole-slice deck lost its start at ff with this unit in 17.6, was not run here.
+
+The slicer's clock to SR output at 10 mVppd reads 46.5 ps at ss on both copies, against 44.7 ps
+with the 427 kohm unit in the CI run, 34.0 ps at tt and 25.4 ps at ff (slicer block runs). The
+lower unit draws more current from the X nodes through the trim branches during evaluation, which
+is the likely cause, and it was not isolated further.
+
+20.12 The step that the 275 kohm unit leaves (open)
+---------------------------------------------------
+
+Coverage came first, so the step of 2 mV stays pending. Mean steps are 2.28, 2.64 and 2.09 mV at
+tt, ss and ff, and the largest fall at the carries into bits 3 and 4, at 3.30, 3.79 and 2.81 mV
+(offset bench, 20.10). 31 steps of at most 2 mV reach 62 mV, which is under 4.5 sigma at tt and ff,
+so no unit and no reference can hold both the step and the reach until the path's sigma falls.
+A reference that tracks the pair's gm would narrow the spread of the mean step over the corners,
+1.26:1 here between ss and ff. It was not built, because even with no spread a reach of 64.6 mV at
+tt takes steps of 2.08 mV. The carry steps are large because the branches do not add, so bits 3
+and 4 could take resistors off the binary ratio, which was not tried.

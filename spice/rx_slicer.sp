@@ -90,13 +90,15 @@ Nbuf_trim5p  trim_5_d   trim_5_b  vdd        vdd pmos_lvt l=20n nfin=8  delvtran
 Nbuf_trim5n  trim_5_d   trim_5_b  vss        vss nmos_lvt l=20n nfin=8  delvtrand={dvt(lrxkey(mkey,111),8)} asej={junc(8,0)} adej={junc(8,0)} psej={junc(8,1)} pdej={junc(8,1)}
 
 * branches
-* The 275 kohm unit reaches 4.5 sigma of the offset at the slicer input at ff,
-* where the pair's gm is highest and a unit moves the least. The resistors do
-* not follow the gm, so the steps at ss, where the gm is lowest, grow to about
-* 2.7 mV and to 3.9 mV at the carry into bit 4. The 427 kohm unit kept every
-* step near 2 mV but reached only 47 mV at ff. The sign bit's branches take
-* 2.7 % above a 32-unit value, because with exact values the step from code
-* -1 to 0 came out larger than its neighbours (0.8 mV at ff with 1.1 %).
+* The 275 kohm unit is sized for reach at ff, where the pair's gm is highest
+* and a unit moves the least. Code 31 reaches 67.0 mV there in the slicer
+* block runs, against 63.3 mV for 4.5 sigma of the offset at the slicer input.
+* The resistors do not follow the gm, so the steps at ss, where the gm is
+* lowest, grow to about 2.7 mV and to 3.8 mV at the carry into bit 4. The 427
+* kohm unit kept every step near 2 mV but reached only 47 mV at ff.
+* The sign bit's branches take 2.7 % above a 32-unit value, because with
+* exact values the step from code -1 to 0 came out larger than its
+* neighbours (0.8 mV larger at ff with 1.1 % on a 295 kohm unit).
 Rtrim0_n     xn         trimsw0_n  {275k*rscale}
 Rtrim0_p     xp         trimsw0_p  {275k*rscale}
 Rtrim1_n     xn         trimsw1_n  {137.5k*rscale}
