@@ -1848,15 +1848,15 @@ ss      83.89  60.78      2.78          83e4815 with the CTLE load
 ff      67.04  63.35      2.22          83e4815 without the CTLE load
 ======  =====  =========  ============  ========================================
 
-At ff the model bench on the copy with the CTLE load stopped in the front-end block runs after
-282 s, before the slicer's, because the static deck's DC sweep found no operating point with cal
-set (time step too small). That is the chain's start with the shared load of 17.1, not the
-slicer's. No deck of the offset bench or of the slicer block runs lost its operating point with
-the 275 kohm unit at any corner, so neither bench's start was changed. The lane bench at ff on
-the copy without the CTLE load trained h1 to -2, dlev to 33 and the trims to 5, 9, 14 and 9, and
-its whole-slice deck then found no operating point at its initial point (time step too small at
-node iref) after 264 CPU s, as in 17.6. That deck's start is being mended apart from the trim, so
-the unit stays. The lane was not run at tt and ss.
+At ff the model bench on the copy with the CTLE load stopped in the front-end block runs after 282
+s, before the slicer's, because the static deck's DC sweep found no operating point with cal set
+(time step too small). That is the chain's start with the shared load of 17.1, not the slicer's. No
+deck of the offset bench or of the slicer block runs lost its operating point with the 275 kohm unit
+at any corner, so neither bench's start was changed. The lane bench at ff on the copy without the
+CTLE load trained h1 to -2, dlev to 33 and the trims to 5, 9, 14 and 9, and its whole-slice deck
+then found no operating point at its initial point (time step too small at node iref), as in 17.6,
+and the bench stopped after 264 CPU s. That deck's start is being mended apart from the trim, so the
+unit stays. The lane was not run at tt and ss.
 
 The slicer's clock to SR output at 10 mVppd reads 46.5 ps at ss on both copies, against 44.7 ps
 with the 427 kohm unit in the CI run, 34.0 ps at tt and 25.4 ps at ff (slicer block runs). The

@@ -111,7 +111,7 @@ Rtrim4_n     xn         trimsw4_n  {17.19k*rscale}
 Rtrim4_p     xp         trimsw4_p  {17.19k*rscale}
 Rtrim5_n     xn         trimsw5_n  {8.83k*rscale}
 Rtrim5_p     xp         trimsw5_p  {8.83k*rscale}
-Nswitch_t0n  trimsw0_n  trim_0_d  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,48),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                 $ on-resistance about 5 % of its resistor, twice that from bit 1 (tt table)
+Nswitch_t0n  trimsw0_n  trim_0_d  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,48),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}                 $ on-resistance about 8 % of its resistor, twice that from bit 1 (tt table)
 Nswitch_t0p  trimsw0_p  trim_0_b  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,49),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
 Nswitch_t1n  trimsw1_n  trim_1_d  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,50),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
 Nswitch_t1p  trimsw1_p  trim_1_b  tail       vss nmos_lvt l=20n nfin=1  delvtrand={dvt(lrxkey(mkey,51),1)} asej={junc(1,0)} adej={junc(1,0)} psej={junc(1,1)} pdej={junc(1,1)}
