@@ -1820,10 +1820,12 @@ one slicer of 128 flagged at ff and read 43.8 mV there. The same bench on commit
 CTLE load read 6.04, 3.86 and 4.95 mV after trim at tt, ss and ff with no slicer flagged (349, 358
 and 376 CPU s). The summer's own load sets the slicer's common mode, which the CTLE load moves by
 0.01 mV at ss, so the trim tables of the two copies agree within 0.003 mV. The worst slicer after
-trim is one of seed 8 at every corner. The reach at ff is only 1.5 mV above 4.5 sigma. With slow
-passives at ff the unit is 1.15 times its value in place of 0.85 times, so the reach at ff_slow_rc
-falls to about 48 mV by that ratio (an estimate, not run), and the training there can still pin a
-trim at its end.
+trim is one of seed 8 at every corner. The reach at ff is only 1.5 mV above 4.5 sigma. At ff_slow_rc
+(ff with passives at 1.15) the slicer block runs read a reach of 61.33 mV, 2.0 mV short of 63.35 mV
+for the ff row of the sigma table, while the model's training there ended at trims of 8, 13, 21 and
+12 with wake at 1.399 us and the 1e-12 eye at 118.0 mVppd (model bench of the crossed configuration
+on commit 471a1bd, model on schematic block runs, without the CTLE load). That crossing was not run
+as a whole.
 
 The model bench with the 275 kohm unit trained trims of 4, 8, 14 and 8 at tt and 1, 6, 11 and 4
 at ss (de, do, ee and eo) on the copy with the CTLE load, and 5, 9, 14 and 9 at ff on the copy
