@@ -227,7 +227,11 @@ def summer_stage(cell, nmos, vdd, rscale):
         conductance += nmos.at_vgs(vdd, "gds_us_per_fin") * 1e-6 * fins
         sink_gm = nmos.at_vgs(vdd, "gm_id") * nmos.at_vgs(vdd, "id_ua_per_fin") * 1e-6 * fins
         sink_sigma = sink_gm * pair_sigma_mv(fins) / conductance
-    gain = gm_id * side_ua * 1e-6 / conductance
+    # the main pair's sources are degenerated, each into the shared tail
+    gm = gm_id * side_ua * 1e-6
+    if "Rdeg_p" in cell.ohms:
+        gm /= 1 + gm * cell.resistance("Rdeg_p", rscale)
+    gain = gm / conductance
     dac_sigma = tap_dac_sigma_mv(cell, nmos) / conductance
     return gain, gm_id, pair_sigma_mv(cell.nfin("Nmain_p")), sink_sigma, dac_sigma
 
