@@ -519,15 +519,9 @@ mv "$out.part" "$out"
 trim_low=$(awk '{ print $1 }' <<<"$trim_values")
 trim_high=$(awk '{ print $NF }' <<<"$trim_values")
 trim_step_max=$(awk '{ m = 0; for (i = 2; i <= NF; i++) if ($i - $(i - 1) > m) m = $i - $(i - 1); print m }' <<<"$trim_values")
-# Reach against 4.5 sigma of the offset at the slicer input. The sigma table
-# is made at tt, ss and ff, so a crossed corner takes its process's row.
+# reach against 4.5 sigma of the offset at the slicer input
 reach=$(awk '{ a = -$1; b = $NF; if (a < 0) a = -a; if (b < 0) b = -b; printf "%.4f", (a < b) ? a : b }' <<<"$trim_values")
-sigma_4p5=$(awk -F, -v corner="${SIGNOFF_CORNER:-}" -v process="${SIGNOFF_PROCESS:-}" '
-    /^#/ { next }
-    $1 == "corner" { for (i = 1; i <= NF; i++) if ($i == "sigma_4p5_mv") c = i; next }
-    $1 == corner { own = $c } $1 == process { other = $c }
-    END { if (own == "") own = other; if (own == "" || !c) exit 1; print own }' "$LRX_ROOT/tables/offset_sigma.csv") ||
-    fail "tables/offset_sigma.csv has no 4.5 sigma for corner '${SIGNOFF_CORNER:-}' or process '${SIGNOFF_PROCESS:-}'"
+sigma_4p5=$(offset_sigma_4p5)
 thr_step_max=$(awk '{ m = 0; for (i = 2; i <= NF; i++) if ($i - $(i - 1) > m) m = $i - $(i - 1); print m }' <<<"$thr_values")
 times >times.txt
 cat <<EOF

@@ -59,27 +59,10 @@ sample0=$(calc "$lead + $sample_phase * 1e-12")
 ck_delay=$(awk -v s="$sample0" -v d="$clock_to_sample" -v p="$ck_period" -v h="$slice_clock_half_edge" \
     'BEGIN { t = s - d * 1e-12 - h; while (t < 0) t += p; while (t >= p) t -= p; printf "%.6g", t }')
 lane_stop=$(calc "$lead + ($lane_bits + 40) * $ui + $sample_phase * 1e-12")
-cat >lane_net.inc <<NET
-.include tx_pwl.inc
-Vchi chi 0 {vdd}
-Vdd_bias vdd_bias 0 {vdd}
-Vdd_ctle vdd_ctle 0 {vdd}
-Vdd_pga  vdd_pga  0 {vdd}
-Vdd_sum  vdd_sum  0 {vdd}
-Vdd_slc  vdd_slc  0 {vdd}
-Vdd_dmx  vdd_dmx  0 {vdd}
-Vdd_ckb  vdd_ckb  0 {vdd}
-Vdd_div  vdd_div  0 {vdd}
-Iref vdd_bias iref 25u
-$(slice_clock "$ck_delay" expression)
-Xtx txs_p txs_n txo_p txo_n lrx_tx
-Xch txo_p txo_n pad_p pad_n lrx_channel
-Xslice pad_p pad_n ck_p ck_n iref rst 0 0
-+ $(code_nodes "$ctle_code" 4) $(code_nodes "$h1_code" 6) $(code_nodes "$h2_code" 6) $(code_nodes "$dlev_code" 6)
-+ $(code_nodes "$trim_de" 6) $(code_nodes "$trim_do" 6) $(code_nodes "$trim_ee" 6) $(code_nodes "$trim_eo" 6)
-+ q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 e_7 e_6 e_5 e_4 e_3 e_2 e_1 e_0 ck4_out
-+ vdd_bias vdd_ctle vdd_pga vdd_sum vdd_slc vdd_dmx vdd_ckb vdd_div 0 rx_slice
-NET
+{
+    echo ".include tx_pwl.inc"
+    slice_net "$ck_delay" "$ctle_code" "$h1_code" "$h2_code" "$dlev_code" "$trim_de" "$trim_do" "$trim_ee" "$trim_eo"
+} >lane_net.inc
 
 slice_start lane "whole slice, PRBS7 seed $seed" lane_net.inc
 deck_head "whole slice, PRBS7 seed $seed" >lane.sp

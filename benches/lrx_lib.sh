@@ -39,6 +39,17 @@ code_nodes() {
     echo "$out"
 }
 
+# 4.5 sigma of the offset at the slicer input, from the sigma table; the table
+# is made at tt, ss and ff, so a crossed corner takes its process's row
+offset_sigma_4p5() {
+    awk -F, -v corner="${SIGNOFF_CORNER:-}" -v process="${SIGNOFF_PROCESS:-}" '
+        /^#/ { next }
+        $1 == "corner" { for (i = 1; i <= NF; i++) if ($i == "sigma_4p5_mv") c = i; next }
+        $1 == corner { own = $c } $1 == process { other = $c }
+        END { if (own == "") own = other; if (own == "" || !c) exit 1; print own }' "$LRX_ROOT/tables/offset_sigma.csv" ||
+        fail "tables/offset_sigma.csv has no 4.5 sigma for corner '${SIGNOFF_CORNER:-}' or process '${SIGNOFF_PROCESS:-}'"
+}
+
 # the lines of an ngspice log that make its results worthless
 spice_errors() {
     grep -E '^(Error|ERROR)|error:|aborted|Timestep too small|Unable to open|Too (few|many) parameters|Undefined parameter' "$1"
@@ -126,6 +137,33 @@ Rckp ckp_src ck_p 50
 Rckn ckn_src ck_n 50
 Vrst rst 0 pwl(0 {vdd} 300p {vdd} 320p 0)
 EOF
+}
+
+# The whole slice behind the bench transmitter and channel, with its supplies,
+# reference current and clock: slice_net CLOCK_DELAY CTLE H1 H2 DLEV DE DO EE
+# EO. The caller drives txs_p and txs_n.
+slice_net() {
+    local delay=$1 ctle=$2 h1=$3 h2=$4 dlev=$5 de=$6 do=$7 ee=$8 eo=$9
+    cat <<NET
+Vchi chi 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
+Vdd_ctle vdd_ctle 0 {vdd}
+Vdd_pga  vdd_pga  0 {vdd}
+Vdd_sum  vdd_sum  0 {vdd}
+Vdd_slc  vdd_slc  0 {vdd}
+Vdd_dmx  vdd_dmx  0 {vdd}
+Vdd_ckb  vdd_ckb  0 {vdd}
+Vdd_div  vdd_div  0 {vdd}
+Iref vdd_bias iref 25u
+$(slice_clock "$delay" expression)
+Xtx txs_p txs_n txo_p txo_n lrx_tx
+Xch txo_p txo_n pad_p pad_n lrx_channel
+Xslice pad_p pad_n ck_p ck_n iref rst 0 0
++ $(code_nodes "$ctle" 4) $(code_nodes "$h1" 6) $(code_nodes "$h2" 6) $(code_nodes "$dlev" 6)
++ $(code_nodes "$de" 6) $(code_nodes "$do" 6) $(code_nodes "$ee" 6) $(code_nodes "$eo" 6)
++ q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 e_7 e_6 e_5 e_4 e_3 e_2 e_1 e_0 ck4_out
++ vdd_bias vdd_ctle vdd_pga vdd_sum vdd_slc vdd_dmx vdd_ckb vdd_div 0 rx_slice
+NET
 }
 
 # ==============================================================================

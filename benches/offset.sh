@@ -572,15 +572,9 @@ echo "$samples" >samples.txt
 count=$(wc -l <samples.txt)
 [ "$count" -eq $(( 4 * seeds )) ] || fail "samples.txt holds $count slicers, not $(( 4 * seeds ))"
 
-# Reach against 4.5 sigma of the offset at the slicer input. The sigma table
-# is made at tt, ss and ff, so a crossed corner takes its process's row.
+# reach against 4.5 sigma of the offset at the slicer input
 reach_mv=$(awk '{ a = -$2; b = $NF; if (a < 0) a = -a; if (b < 0) b = -b; printf "%.4f", (a < b) ? a : b }' trim_table.txt)
-sigma_4p5_mv=$(awk -F, -v corner="${SIGNOFF_CORNER:-}" -v process="${SIGNOFF_PROCESS:-}" '
-    /^#/ { next }
-    $1 == "corner" { for (i = 1; i <= NF; i++) if ($i == "sigma_4p5_mv") c = i; next }
-    $1 == corner { own = $c } $1 == process { other = $c }
-    END { if (own == "") own = other; if (own == "" || !c) exit 1; print own }' "$LRX_ROOT/tables/offset_sigma.csv") ||
-    fail "tables/offset_sigma.csv has no 4.5 sigma for corner '${SIGNOFF_CORNER:-}' or process '${SIGNOFF_PROCESS:-}'"
+sigma_4p5_mv=$(offset_sigma_4p5)
 
 children_cpu_s cpu_s
 worst() {

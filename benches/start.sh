@@ -73,28 +73,11 @@ done
 
 one_case() {
     local name=$1 ctle=$2 h1=$3 h2=$4 dlev=$5 de=$6 do=$7 ee=$8 eo=$9
-    cat >net.inc <<NET
-Vtx_p txs_p 0 $tx_cm
-Vtx_n txs_n 0 $tx_cm
-Vchi chi 0 {vdd}
-Vdd_bias vdd_bias 0 {vdd}
-Vdd_ctle vdd_ctle 0 {vdd}
-Vdd_pga  vdd_pga  0 {vdd}
-Vdd_sum  vdd_sum  0 {vdd}
-Vdd_slc  vdd_slc  0 {vdd}
-Vdd_dmx  vdd_dmx  0 {vdd}
-Vdd_ckb  vdd_ckb  0 {vdd}
-Vdd_div  vdd_div  0 {vdd}
-Iref vdd_bias iref 25u
-$(slice_clock "$lead" expression)
-Xtx txs_p txs_n txo_p txo_n lrx_tx
-Xch txo_p txo_n pad_p pad_n lrx_channel
-Xslice pad_p pad_n ck_p ck_n iref rst 0 0
-+ $(code_nodes "$ctle" 4) $(code_nodes "$h1" 6) $(code_nodes "$h2" 6) $(code_nodes "$dlev" 6)
-+ $(code_nodes "$de" 6) $(code_nodes "$do" 6) $(code_nodes "$ee" 6) $(code_nodes "$eo" 6)
-+ q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 e_7 e_6 e_5 e_4 e_3 e_2 e_1 e_0 ck4_out
-+ vdd_bias vdd_ctle vdd_pga vdd_sum vdd_slc vdd_dmx vdd_ckb vdd_div 0 rx_slice
-NET
+    {
+        echo "Vtx_p txs_p 0 $tx_cm"
+        echo "Vtx_n txs_n 0 $tx_cm"
+        slice_net "$lead" "$ctle" "$h1" "$h2" "$dlev" "$de" "$do" "$ee" "$eo"
+    } >net.inc
     slice_start start "whole slice start, $name" net.inc
     {
         deck_head "whole slice start, $name"
