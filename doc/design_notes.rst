@@ -1832,14 +1832,14 @@ A case counts as started when ck4_out crosses half supply at least twice after t
 latch reads at least 80 % of vdd between q_p and q_n at the last sample before each rising edge
 of its clock after the first (at least twice), VCM averaged over the last half ck4_out period lies
 within 1 % of the bias run's settled VCM, and each tail's current (the device's own drain current,
-both CTLE tails summed) averaged over the same window lies within 1 % of its value at the start
-point. The tails are not held against the bias run. The bias bench loads each tail output with a
-mirror copy that carries no mismatch and whose drain sits on a source, and per fin of its gate
-line the slice's tails read 1.4 to 13.8 % away from it (the odd summer's tail by 13.3 % at tt,
-its seed-1 mismatch of the pending row summer-tail-match). That difference is printed as
-``start_tail_bias_dev_max_pct`` without a row. On copies of a tt case's waveforms with ck4_out
-held low, one latch held at mid-supply, one summer tail halved after 0.5 ns and VCM cut by 10 %
-the judgement reads not started in each.
+both CTLE tails summed) averaged over the same window lies within 1 % of the same device's current
+at the bias run's settled state. The bias run drives the blocks' own cells with the slice's
+mismatch keys (20.14), so its tails are the slice's own, and at tt they agreed within 0.13 %. The
+first version of the bench, written while the bias run still loaded mirror copies that carry no
+mismatch, held each tail to its own value at the start point instead, because the copies read
+1.4 to 13.8 % away per fin. With that version, copies of a tt case's waveforms with ck4_out held
+low, one latch held at mid-supply, one summer tail halved after 0.5 ns and VCM cut by 10 % each
+read not started (a one-off check of the judgement, not a committed test).
 
 The runs below are ``signoff sim signoff/lane.toml start`` at each corner (schematic, mismatch
 seed 1), on scratch copies of commit c69a7c3 with the shunts at 10 Gohm as committed, and the
