@@ -186,8 +186,19 @@ fi
 # Cold start
 # ------------------------------------------------------------------------------
 # Supplies, iref and the transmitter rise together from zero, so the board
-# capacitors start with no charge. The tails run from the start.
-ramp_wave() { echo "pwl(0 0 $ramp $1)"; }
+# capacitors start with no charge. The tails run from the start. Each ramp is
+# written as ramp_pieces straight pieces, whose corners are breakpoints that
+# keep the steps short while the devices turn on: as one piece, the 20 ns step
+# found no converging step near 0.18 V of supply at ss and -10 C.
+ramp_pieces=10
+ramp_wave() {
+    local value=${1#\{} k wave="pwl(0 0"
+    value=${value%\}}
+    for (( k = 1; k <= ramp_pieces; k++ )); do
+        wave+=" $(calc "$ramp * $k / $ramp_pieces") {($value)*$k/$ramp_pieces}"
+    done
+    echo "$wave)"
+}
 cold_tol=$(calc "$cold_tol_mv / 1000")
 bench_run bias_cold "bias, cold start" $long_stop $long_step "$(ramp_wave "{vdd}")" 0 \
     "$(ramp_wave $tx_cm)" "$(ramp_wave $iref)"

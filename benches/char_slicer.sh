@@ -43,13 +43,16 @@ ap_s1=16
 ap_steps=8
 ap_amp=0.025
 
-# each line: slicer, first value in mV, then trim and threshold code of each search
+# each line: slicer, first value in mV, then trim and threshold code of each search;
+# each search starts where the one before it on its slicer ended, so the points of
+# one line lie within 2 s1 of each other at every corner (the trim's +31 reads
+# 108 mV at ss with fast passives, and threshold code 16 about 31 mV)
 plan="
 s0     0   0:0   4:0   8:0
 s1     0   -1:0  -8:0  -16:0
 s2     0   12:0  16:0  24:0
 s3     -20 -20:0 -24:0 -32:0
-s4     80  31:0  0:16  0:32
+s4     60  0:16  0:32  31:0
 s5     105 16:32 0:40  0:48
 s6     130 0:56  0:60  0:63
 s7     0   -4:0  -2:0  2:0

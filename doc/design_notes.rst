@@ -1274,8 +1274,8 @@ leave. The offset bench alone at tt was rerun with it, and the whole CI run was 
 17 The DFE at work
 ==================
 
-17.1 CTLE output common mode above the plan (open)
---------------------------------------------------
+17.1 CTLE output common mode above the plan (closed by 20.4)
+------------------------------------------------------------
 
 The CTLE's output sits at 565 mV at ss and 651 mV at ff against the plan's 0.46 to 0.50 V, which
 lifts the PGA's tail until its conducting input device reads 13.0 mV above vdssat at ss and
@@ -1308,8 +1308,8 @@ and replica lowered the PGA's output common mode and saturated the injection (up
 but left the output at 386 to 397 mV at ss and -10 C against the loads' 420 mV. The row stands
 pending.
 
-17.3 The summer compresses below the sampled levels (open)
-----------------------------------------------------------
+17.3 The summer compresses below the sampled levels (closed by 20.7)
+--------------------------------------------------------------------
 
 A DC sweep of each summer alone about the PGA's output common mode, taps off, puts the 1 dB
 compression point at 44.2, 50.3 and 39.7 mV out at tt, ss and ff, worse side of both summers
@@ -1321,8 +1321,8 @@ from 60 to 250 ohm the whole slice found no operating point at ff in the kick ru
 1 Tohm shunts, and a tt lane stopped at 17.7 ns on a time step too small. The summer is unchanged
 and its margin row stands pending.
 
-17.4 Sign-sign LMS against a compressing summer (open)
-------------------------------------------------------
+17.4 Sign-sign LMS against a compressing summer (closed by 20.9)
+----------------------------------------------------------------
 
 The logic bench's case ``compression_h1`` trains the logic on a front end lossier than the
 project's channel, with 90 mV in the main cursor, 40 mV in h1, 12 mV in h2 and 28 mV over h3 to h8
@@ -1410,8 +1410,8 @@ logic trained h1 to 7, 5 and 3 codes at codes 0, 2 and 3 at ss, with worse model
 little first post-cursor for the h1 loop to carry weight without giving up a third of the eye, so
 the default stays at 15 and the row stands pending.
 
-17.6 Trim reach at every corner (open)
---------------------------------------
+17.6 Trim reach at every corner (closed by 20.10)
+-------------------------------------------------
 
 A slicer that the logic flags failed now counts in ``trimmed_mv`` at the offset its calibration
 saw, which lies beyond the trim's reach, and ``cal_failures`` is a row, so the one slicer of the
@@ -1444,8 +1444,8 @@ comments with the same change to the switch gates, and on a patched copy the pea
 reads 4.23 dB against 6 (peaking deck, commit b0ea84c). The other patches under ``tests/faults/``
 applied with ``patch --dry-run`` on that commit, the VCM fault's with a fuzz of 2.
 
-17.9 Starting the ff decks from a neighbouring point (open)
-----------------------------------------------------------
+17.9 Starting the ff decks from a neighbouring point (closed by 20.1 and 20.2)
+------------------------------------------------------------------------------
 
 The three fixes taken back for want of an operating point at ff (17.1, 17.3 and the 275 kohm
 trim unit of 17.6) were rerun as private schematic decks at mismatch seed 1 on today's cells, and
@@ -2474,3 +2474,29 @@ CPU time than the 2.5 ps runs beside them (2,681, 2,597 and 2,639 against 2,446,
 CPU s on the loaded machine). The compression margin at 2 ps read -49.80, -34.88 and -48.22 mV at
 tt, ss and ff on that design, against -50.08, -34.98 and -48.76 mV at 2.5 ps. The lane deck's
 comment gives these figures.
+
+20.17 The bias run's cold start at ss and -10 C
+-----------------------------------------------
+
+In ``make crossed`` on commit 77fb768 the model bench and the start bench stopped at ss_cold (ss,
+-10 C): the bias run's cold-start deck, which since 20.14 drives the blocks' own cells, found no
+converging step at 27.3 ns of the 100 ns supply ramp, near 0.18 V of supply ("timestep too small",
+node iref). With the reference current held at zero until the supply was up it failed at the same
+time, so the current was not the cause, and neither ``rshunt=1e10``, ``gmin=1e-10``, KLU,
+``itl4=200``, a smaller abstol or vntol, nor trapezoidal integration served. A 1 ns largest step
+served. The ramps of the supply, the reference current and the transmitter are now written as ten
+straight pieces of 10 ns each, the same waveform, whose corners are breakpoints that keep the
+solver's steps short while the devices turn on. On a copy of the failing deck the whole 150 us
+cold start then ran in 21.8 CPU s.
+
+20.18 The slicer runs' search order
+-----------------------------------
+
+In the same ``make crossed`` the model bench stopped at ss_fast_rc (ss, 110 C, passives at 0.85):
+the slicer block runs' search of threshold code 16 on slicer s4 ended at the edge of its reach.
+Each search on a slicer starts where the one before it ended and reaches 2 s1, 64 mV, from there,
+and s4 searched the trim's +31 first (107.8 mV there, since the 275 kohm unit and the fast
+passives carry more current) and threshold code 16 next (about 31 mV). The searches of s4 now
+run in rising order from 60 mV, threshold codes 16 and 32 and then the trim's +31, so no step
+between them exceeds about 51 mV at any corner measured. Each search keeps its count of steps,
+so the points are measured to the same resolution.
