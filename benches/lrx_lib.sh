@@ -174,12 +174,14 @@ NET
 #   1  both clocks low, so every StrongARM is in reset, the flops of the
 #      divider, demultiplexers and clock buffer from their cells' nodesets and
 #      each slicer's SR latch from a nodeset at q_p low
-#   2  an operating point with 10 Gohm from every node to ground, whose node
-#      voltages hold the unshunted deck with .ic while the devices' internal
-#      nodes are solved; the transient then runs unshunted
-#   3  only where that shunted point fails, the deck's own operating point
-#      from step 1's nodesets
-# The start bench runs exactly this over the codes' ends at every corner.
+#   2  an operating point with 10 Gohm from every node to ground, solved with
+#      KLU, whose node voltages hold the unshunted deck with .ic while the
+#      devices' internal nodes are solved; the transient then runs unshunted
+#   3  only where KLU's shunted point fails, the same shunted point solved
+#      with ngspice's default sparse solver, held in the same way
+# No deck falls back to its own unshunted point: at ss and -10 C that point
+# failed where step 3 served (design note 20.19). The start bench runs
+# exactly this over the codes' ends at every corner.
 # Sources and their outputs are left out of the .ic lines, because KLU has no
 # matrix entry to hold them by. The shunts leave the bias block's filter node
 # about 0.025 mV and VCM about 0.008 mV from the exact point at tt, which the
@@ -197,15 +199,19 @@ slice_latch_nodesets() {
 
 # slice_start NAME TITLE NET: the start of deck NAME, whose circuit is the
 # include file NET, written to NAME.start.inc for the deck to include;
-# NAME.start.txt names the step that served ('held' or 'plain')
+# NAME.start.txt names the step that served ('held' with KLU, 'sparse' with
+# the default solver); where neither serves, the deck fails
 slice_start() {
-    local name=$1 title=$2 net=$3 held
-    {
-        deck_head "$title, start"
-        echo ".option klu rshunt=1e10"
-        slice_latch_nodesets
-        echo ".include $net"
-        cat <<EOF
+    local name=$1 title=$2 net=$3 held inner step solver
+    for step in held sparse; do
+        solver="klu "
+        [ "$step" = sparse ] && solver=""
+        {
+            deck_head "$title, start"
+            echo ".option ${solver}rshunt=1e10"
+            slice_latch_nodesets
+            echo ".include $net"
+            cat <<EOF
 .op
 .control
 run
@@ -214,26 +220,31 @@ echo lane_done
 .endc
 .end
 EOF
-    } >"$name.start.sp"
-    slice_latch_nodesets >"$name.start.inc"
-    if ngspice -b "$name.start.sp" >"$name.start.log" 2>&1 && grep -q lane_done "$name.start.log" &&
-       ! spice_errors "$name.start.log" >/dev/null && [ -s "$name.start.nodes" ]; then
-        held=$(cat "$net" $(awk '$1 == ".include" { print $2 }' "$net") |
-            awk '/^[VvEeBb]/ { printf "%s|", tolower($2) }')
-        # a source inside a cell (the behavioural stand-ins have them) is
-        # matched by its node's own name, wherever the cell is placed
-        inner=$(awk '/^[VvEeBbHh]/ { printf "%s|", tolower($2) }' "$SIGNOFF_NETLIST")
-        awk -v held="|${held}" -v inner="|${inner}" '
-            /^\.ic / { node = tolower($2); sub(/^v\(/, "", node); sub(/\)$/, "", node)
-                       leaf = node; sub(/.*\./, "", leaf)
-                       if (index(held, "|" node "|") || (node != leaf && index(inner, "|" leaf "|"))) next
-                       print; n++ }
-            END { if (!n) exit 1 }' "$name.start.nodes" >"$name.ic" ||
-            fail "the start of $name holds no node"
-        echo ".include $name.ic" >>"$name.start.inc"
-        echo held >"$name.start.txt"
-    else
-        echo "${LRX_STEP:-bench}: the shunted point of $name failed (see $name.start.log), so $name starts from its own point" >&2
-        echo plain >"$name.start.txt"
-    fi
+        } >"$name.start.sp"
+        rm -f "$name.start.nodes"
+        if ngspice -b "$name.start.sp" >"$name.start.log" 2>&1 && grep -q lane_done "$name.start.log" &&
+           ! spice_errors "$name.start.log" >/dev/null && [ -s "$name.start.nodes" ]; then
+            slice_latch_nodesets >"$name.start.inc"
+            held=$(cat "$net" $(awk '$1 == ".include" { print $2 }' "$net") |
+                awk '/^[VvEeBb]/ { printf "%s|", tolower($2) }')
+            # a source inside a cell (the behavioural stand-ins have them) is
+            # matched by its node's own name, wherever the cell is placed
+            inner=$(awk '/^[VvEeBbHh]/ { printf "%s|", tolower($2) }' "$SIGNOFF_NETLIST")
+            awk -v held="|${held}" -v inner="|${inner}" '
+                /^\.ic / { node = tolower($2); sub(/^v\(/, "", node); sub(/\)$/, "", node)
+                           leaf = node; sub(/.*\./, "", leaf)
+                           if (index(held, "|" node "|") || (node != leaf && index(inner, "|" leaf "|"))) next
+                           print; n++ }
+                END { if (!n) exit 1 }' "$name.start.nodes" >"$name.ic" ||
+                fail "the start of $name holds no node"
+            echo ".include $name.ic" >>"$name.start.inc"
+            echo "$step" >"$name.start.txt"
+            return 0
+        fi
+        if [ "$step" = held ]; then
+            cp "$name.start.log" "$name.start.klu.log"
+            echo "${LRX_STEP:-bench}: the shunted point of $name failed with KLU (see $name.start.klu.log), so it is solved with the default solver" >&2
+        fi
+    done
+    fail "the shunted point of $name failed with KLU and with the default solver (see $name.start.klu.log and $name.start.log)"
 }

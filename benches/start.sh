@@ -155,7 +155,7 @@ judge() {
         }' "$1"
 }
 
-failures=0; held=0; plain=0; count=0
+failures=0; held=0; sparse=0; count=0
 vcm_worst=0; tail_worst=0
 : >cases.txt
 for row in "${cases[@]}"; do
@@ -165,7 +165,7 @@ for row in "${cases[@]}"; do
     if ( cd "$name" && one_case "$name" $codes ) >"$name/case.log" 2>&1 &&
        judge "$name/start.txt" >"$name/judged.txt" && [ "$(value started "$name/judged.txt")" = 1 ]; then
         step=$(cat "$name/start.start.txt")
-        [ "$step" = held ] && held=$(( held + 1 )) || plain=$(( plain + 1 ))
+        [ "$step" = held ] && held=$(( held + 1 )) || sparse=$(( sparse + 1 ))
         vcm_worst=$(awk -v a="$vcm_worst" -v b="$(value vcm_dev_pct "$name/judged.txt")" 'BEGIN { print (b > a) ? b : a }')
         tail_worst=$(awk -v a="$tail_worst" -v b="$(value tail_dev_pct "$name/judged.txt")" 'BEGIN { print (b > a) ? b : a }')
         echo "$name started ($step point)" >>cases.txt
@@ -181,7 +181,7 @@ cat <<EOF
 start_cases = $count
 start_failures = $failures
 start_held = $held
-start_plain = $plain
+start_sparse = $sparse
 start_vcm_dev_max_pct = $vcm_worst
 start_tail_dev_max_pct = $tail_worst
 vcm_bias_mv = $(calc "1000 * $vcm_bias")
