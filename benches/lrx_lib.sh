@@ -200,7 +200,9 @@ slice_latch_nodesets() {
 # slice_start NAME TITLE NET: the start of deck NAME, whose circuit is the
 # include file NET, written to NAME.start.inc for the deck to include;
 # NAME.start.txt names the step that served ('held' with KLU, 'sparse' with
-# the default solver); where neither serves, the deck fails
+# the default solver); where neither serves, the deck fails. The point is
+# solved by the control block's op alone: with a .op line as well, ngspice in
+# batch mode solved it twice (design note 20.19).
 slice_start() {
     local name=$1 title=$2 net=$3 held inner step solver
     for step in held sparse; do
@@ -212,9 +214,8 @@ slice_start() {
             slice_latch_nodesets
             echo ".include $net"
             cat <<EOF
-.op
 .control
-run
+op
 wrnodev $name.start.nodes
 echo lane_done
 .endc
