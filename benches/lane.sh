@@ -50,15 +50,27 @@ fi
 # Block runs on transistors
 # ------------------------------------------------------------------------------
 # Each bench runs its own front end, slicer, bias and kick, the lane leaving
-# out the front end's checks of the model's parameters.
+# out the front end's checks of the model's parameters. The front end, slicer
+# and bias runs need nothing of each other, so they run at once, each in its
+# own folder with one ngspice process at a time; their messages are kept apart
+# and printed in order once all three have ended. The kick needs the slicer's
+# clock-to-sample time, so it follows them.
 scope=full
 [ "$mode" = lane ] && scope=lane
-for step in frontend slicer bias; do
+steps=(frontend slicer bias)
+pids=()
+for step in "${steps[@]}"; do
     mkdir -p "$step"
     ( cd "$step" && bash "$LRX_ROOT/benches/char_$step.sh" ../$step.params \
-          $( [ "$step" = frontend ] && echo "$scope" ) >../$step.txt ) ||
-        fail "the $step block runs failed (see $SIGNOFF_DIR/$step)"
+          $( [ "$step" = frontend ] && echo "$scope" ) >../$step.txt 2>../$step.log ) &
+    pids+=($!)
 done
+failed=""
+for i in "${!steps[@]}"; do
+    wait "${pids[$i]}" || failed+=" ${steps[$i]}"
+    cat "${steps[$i]}.log" >&2
+done
+[ -z "$failed" ] || fail "the block runs failed:$failed (see $SIGNOFF_DIR and each one's .log)"
 
 # the slicers' kickback, timed from the slicer's own sampling instant
 mkdir -p kick

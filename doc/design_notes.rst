@@ -1811,9 +1811,9 @@ counts. In the lane runs of 20.3 the delay was 107.5 ps, so only ck_n's first 18
 
 The start bench (``benches/start.sh``, bench ``start``) runs its own bias block run and then the
 whole slice in eight cases, each with the pads at zero differential through the bench transmitter
-and channel, KLU and the lane's 2.5 ps largest step, for two ck4_out periods (1.28 ns) past a 100
-ps lead. The cases are listed in the table below (codes as the logic writes them, trims in the
-order de, do, ee, eo).
+and channel, KLU and a 2.5 ps largest step (the lane's step when the bench was written; the lane
+went back to 2 ps in 20.16), for two ck4_out periods (1.28 ns) past a 100 ps lead. The cases are
+listed in the table below (codes as the logic writes them, trims in the order de, do, ee, eo).
 
 ==============  ====  ========  ========  ====  ====================
 Case            CTLE  h1        h2        dlev  Trims
@@ -1855,7 +1855,8 @@ With both fixes          0 of 8      0 of 8      0 of 8
 With both fixes, CPU s   254.2       200.5       261.5
 =======================  ==========  ==========  ==========
 
-Every case took the held start, and none fell back to its own point. VCM stayed within 0.08 % of
+Every case took the held start with KLU, and none fell back to its own point, a step that 20.19
+later replaced. VCM stayed within 0.08 % of
 the bias run and each tail within 0.24 % of its start point. The shunted point took 4 to 35 CPU s
 a case, so the bench costs 200 to 294 CPU s a corner against the 180 aimed at. The first runs
 of the bench, with 1 Gohm shunts as in the recipe of the design review (commits ecbf494 and
@@ -2500,3 +2501,78 @@ passives carry more current) and threshold code 16 next (about 31 mV). The searc
 run in rising order from 60 mV, threshold codes 16 and 32 and then the trim's +31, so no step
 between them exceeds about 51 mV at any corner measured. Each search keeps its count of steps,
 so the points are measured to the same resolution.
+
+20.19 The start's second solver, and its point solved once
+----------------------------------------------------------
+
+In ``make crossed`` on commit 232a804 the start bench at ss_cold (ss, -10 C) counted one failure of
+eight, case taps_low (h1 and h2 at -12, dlev 32, trims 0): the shunted point failed with KLU after
+dynamic and true gmin stepping, source stepping and the transient operating point, and the deck's
+own unshunted point, then the third step of the start, failed as well. The bench took 706 CPU s.
+On that case's deck, 1 Gohm shunts with KLU served in 14.8 s and 10 Gohm shunts with ngspice's
+default sparse solver in 21.6 s, both by dynamic gmin stepping. 1 Gohm moves the lane's eyes by
+0.18 mV (20.3), so the shunts stay at 10 Gohm and the solver is what changes.
+
+The start bench was run with the default solver in place of KLU for the shunted point
+(``signoff sim`` of the start bench on a scratch copy of commit 232a804, schematic, seed 1, each run
+on a core of its own beside others). The table gives the shunted point's analysis time of each
+case in CPU s, with KLU beside it where that run was made, and the bench's CPU time. Both
+versions solved the point twice (see below), so each time is that of two solutions.
+
+============  =========  ==========  =========  ==========  =========
+Case          tt, KLU    tt, sparse  ff, KLU    ff, sparse  ss, sparse
+============  =========  ==========  =========  ==========  =========
+low_ends      12.5       63.1        5.5        57.4        11.1
+high_ends     10.1       48.8        9.9        27.2        8.5
+trims_high    16.3       26.6        8.1        10.1        8.4
+trims_low     11.6       30.0        7.7        14.4        15.4
+taps_high     8.0        57.8        8.4        18.7        14.5
+taps_low      17.9       91.8        13.2       18.1        14.9
+between_high  10.2       57.2        11.3       19.8        16.1
+between_low   11.8       64.2        6.8        13.5        19.3
+Bench CPU s   271.2      610.5       250.9      350.6       268.5
+============  =========  ==========  =========  ==========  =========
+
+Every case started with either solver at tt, ss and ff, but the default solver took 1.3 to 4.5
+times as long at tt and ff. At ss_cold it failed case trims_high, which KLU had served, so neither
+solver alone starts every case there. The start therefore keeps KLU for the shunted point and,
+only where KLU's point fails, solves the same shunted point with the default solver and holds
+the deck by it in the same way. The deck's own unshunted point is no longer a step of the start,
+since it failed where the default solver served. The start bench prints how many cases each
+solver served (``start_held`` with KLU, ``start_sparse`` with the default solver), and a deck
+whose point fails with both fails its bench.
+
+On the taps_low deck of ss_cold the new start served: KLU's point failed and the default
+solver's was held, in 201 CPU s for both (``slice_start`` run by hand on that deck with the
+start bench's header and cells of commit 8c00a0c).
+
+The start deck had a ``.op`` line and ran the point by ``run`` in its control block. In batch mode
+ngspice then solved the point a second time after the control block, whose result no bench read.
+The point is now solved by the control block's ``op`` alone. On the low_ends deck at tt the two
+versions wrote the same node voltages, line for line, in 6.2 against 23.2 CPU s, and the start
+bench at tt (commit 9f6265f against 232a804) judged the same eight cases with the same deviations
+of VCM and every tail, in 217.5 against 271.2 CPU s. The lane, the kick runs and the start bench
+all start through this deck, and the figures that follow from the held point do not change.
+
+20.20 The block runs of a bench at once
+---------------------------------------
+
+The clean-clone CI run of commit 9f6265f pinned to two cores (``taskset -c 0,1``, empty HOME, a
+copy of the shared folder beside it, nothing else running, reference deck 5.5 CPU s) ended
+``SIGNOFF OPEN`` with exit 0 after 4,343 s of wall time (72.4 minutes) and 7,806 CPU s, over the 70
+minutes asked of it. Its spec group took 3,198 s for about 6,400 CPU s, so both cores were busy,
+but its faults group took 1,011 s for about 1,020 CPU s: the faults rerun their benches one at a
+time, and the VCM fault's three model benches (314.5, 352.0 and 327.6 CPU s) ran one after another
+on one core while the other stood idle.
+
+The front-end, slicer and bias block runs of the lane and the model bench need nothing of each
+other, so each bench now runs the three at once, each in its own folder with one ngspice process
+at a time, and the kick runs after them, since they take the slicer's clock-to-sample time. Each
+run's messages go to its own log, which the bench prints in order once all three have ended, and
+a failure of any of them fails the bench. The bench's ``cpu_s`` still counts every child. On a
+scratch copy with this change, the model bench at tt (``signoff sim signoff/lane.toml model``,
+schematic, seed 1, beside ``make crossed`` on seven other processes) wrote the same ``params.txt``,
+``bias.txt`` and training codes as the CI run of 9f6265f, and its other result files differ only in
+their CPU and speed figures. The block runs of the model bench then take about the longest of the
+three (the slicer's, about 105 CPU s) where they took the sum (about 210 s) whenever a core is
+free, as it is in the faults group.

@@ -299,7 +299,7 @@ below.
 | 3 | `char_bias.sh` | rx_bias with its loads, waking from pd and starting from zero with the board capacitors | bias settling on wake, cold-start settling |
 | 4 | `char_kick.sh` | the whole slice, clocked as in the lane, with a steady differential of either sign at the pads | each data slicer's kick on its summer around the sampling instant |
 | 5 | `lrxmodel train` | the model with the Verilated logic: cold start, idle and wake | codes, sampling instant, wake and cold-start times, eyes |
-| 6 | `lane_slice.sh` (lane only) | the whole slice, 536 bits of PRBS7, KLU with a 2.5 ps largest step | demux words, summer outputs, supply currents |
+| 6 | `lane_slice.sh` (lane only) | the whole slice, 536 bits of PRBS7, KLU with a 2 ps largest step | demux words, summer outputs, supply currents |
 | 7 | `lrxmodel eye` (lane only) | the model on the same bits, codes and instant | model eye, `eye_model_error_pct` |
 
 The lane compares the demux words with the bits sent, measures the eye of each summer output on
@@ -307,8 +307,12 @@ its own phase's bits over 2 UI around its own sampling instants, and integrates 
 supply. It fails with a message when a transient did not reach its stop time, when a waveform
 is missing or garbled, or when fewer bits were compared than were sent less the latency and the
 skipped words. The transmitter holds zero differential through the operating point, so the
-module's board capacitors start with no differential charge. Every held latch starts from its
-reset state through a nodeset, so the default operating point serves at every corner. Every deck
+module's board capacitors start with no differential charge. Every deck of the whole slice (the
+lane, the kick runs, the start bench) starts through one function of `benches/lrx_lib.sh`: both
+clocks low through the operating point, a nodeset on every SR latch and flop, a point with 10 Gohm
+from every node to ground solved with KLU (where KLU fails, the same point with the default
+solver), held by `.ic` while the transient runs unshunted (design notes 20.1 to 20.3 and 20.19).
+The start bench runs it over the codes' ends at every corner. Every deck
 of the block runs and the lane sets mismatch seed 1 (`LRX_MMSEED`), so the block runs draw the
 lane's own offsets, and the front-end block runs give each summer's path offset with cal set and
 clear.
@@ -328,19 +332,21 @@ a time. `model/README.rst` gives its equations, parameters and commands.
 | rl | deck, `.ac` | `return_loss_db`, worst from 10 MHz to 6.25 GHz |
 | dcsweep | deck, DC | each block's smallest tail VDS, the smallest VDS less vdssat of every tail, the CTLE's and the PGA's input pairs and the PGA's injection devices (vdssat read from the device model), the PGA loads' smallest share with ±240 mV at the pads, and the CTLE's output common mode |
 | clock | deck, transient | ck4_out edges while pd is high, slicer clock edges while pd is high, runt pulses |
+| start | command, every block | its own bias block run, then the whole slice started in eight cases at the codes' ends and between them (every code at its negative end, at its positive end, the two mixed, taps at +12 and -12, two points between), each run two ck4_out periods past the clock's lead; a case counts as started when ck4_out toggles, every SR latch reads complementary after its first evaluation, and VCM and each tail lie within 1 % of the same devices in the bias run: `start_cases`, `start_failures` (a row of the project's own holds it at 0), the cases that each solver served, the worst deviations, `cpu_s` |
 | bias | command, every block | the bias block run alone: `bias_settle_ns`, the last of every tail, VCM and the pads' common mode to come within 1 % of its final value after pd falls, held by a row of the project's own to the plan's 300 ns, and the cold-start settling |
 | flow | command, no corners | the logic through the kit's stock OpenROAD flow for asap7 (`flow/`), timed after routing at the slow and fast corners with a 5 % derate: `setup_slack_ns`, `hold_slack_ns`, `derate_pct`, routing and antenna `violations`, `unclocked_registers`, `unconstrained_endpoints`, `cells`, `cpu_s` |
 | flow_cts | command, no corners | the same flow stopped after its clock tree and repair, timed on the placed design at the slow and fast corners with the kit's layer RC: `setup_slack_ns`, `hold_slack_ns`, `unclocked_registers`, `unconstrained_endpoints`, `cpu_s` |
 
 Four planted faults run with the sign-off: calibration that flags no failure at the trim's end
 (`tests/faults/cal_no_flag.patch`, caught by the logic bench), VCM pulled down in power-down
-(`tests/faults/vcm_pd_pulldown.patch`, caught by the bias bench's settling row, which is the
-bias run that the model's wake row takes), the CTLE ladder's
+(`tests/faults/vcm_pd_pulldown.patch`, caught by the model's wake row, which the model bench
+reads after its own bias run; the bias bench's settling row fails as well), the CTLE ladder's
 switch gates taken from the complement code bus (`tests/faults/ctle_switch.patch`, caught by the
 peaking row at ss), and the flow's config without its empty adder map, so that synthesis builds
 the logic's counters from half adders that repair may not size
-(`tests/faults/flow_adder_map.patch`, caught by the clock-tree stage's setup row). Each fault is
-aimed at the shortest bench whose row the slip moves.
+(`tests/faults/flow_adder_map.patch`, caught by the clock-tree stage's setup row). The VCM fault
+moves a row of the model; the other three are aimed at the shortest bench whose row the slip
+moves.
 
 Five mutants of the logic (`tests/mutants/`) guard the sequencing cases of the logic bench: sleep
 ignored in adaptation, trained set on entering adaptation, a restart taken in the cold wait, the
