@@ -32,6 +32,10 @@ def main():
     if len(sys.argv) != 3:
         sys.exit("usage: lane_eyes.py RUN_FOLDER RUN_NAME")
     run, run_name = Path(sys.argv[1]), sys.argv[2]
+    simulated = [line.split("=")[1].strip() for line in (run.parent / "slice.txt").read_text().split("\n")
+                 if line.split("=")[0].strip() == "bits_simulated"]
+    if len(simulated) != 1:
+        sys.exit(f"{run.parent / 'slice.txt'}: no bits_simulated")
     wave = read_wave(run / "lane_sum.txt")
     time = wave["time"]
     offsets = np.linspace(-UI, UI, 321)
@@ -49,7 +53,8 @@ def main():
         axis.set_xlabel("time from sampling instant (UI)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("differential (mV)")
-    figure.suptitle("Lane bench at tt, transistor schematic, own-phase bits of 580 PRBS7 bits, codes trained on the model\n"
+    figure.suptitle("Lane bench at tt, transistor schematic, own-phase bits of "
+                    f"{simulated[0]} PRBS7 bits, codes trained on the model\n"
                     + run_name, fontsize=9)
     figure.tight_layout()
     out = Path(__file__).resolve().parents[1] / "eye_tt.png"

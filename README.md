@@ -29,72 +29,74 @@ each corner, and the transistor lane takes the codes that the logic found on the
 The lane carries PRBS7 from the bench transmitter through the pads, the project's channel and every
 block of the data path as transistors, at tt, ss and ff, with mismatch on (one fixed seed, 25
 mV/sqrt(fins) on every device), junction area and perimeter on every device, and the codes and
-sampling instant that the logic and the model found at the same corner on the same mismatch. An
-offset bench over 32 seeds trims the slicers through the logic's calibration and measures them
-after trim at every corner. The logic goes through the kit's stock OpenROAD flow for asap7, which
-routes it without a violation and meets setup and hold at the slow and fast corners. The IBIS-AMI
-model (`ami/`) runs the same model core and logic from GetWave on the waveform that a simulator
-hands it, and the datasheet (`doc/datasheet.rst`) is generated from the CI run.
+sampling instant that the logic and the model found at the same corner on the same mismatch. A
+start bench starts the whole slice at the codes' ends and between them at every corner. An offset
+bench over 32 seeds trims the slicers through the logic's calibration and measures them after trim
+at every corner. The logic goes through the kit's stock OpenROAD flow for asap7, which routes it
+without a violation and meets setup and hold at the slow and fast corners. The IBIS-AMI model
+(`ami/`) runs the same model core and logic from GetWave on the waveform that a simulator hands
+it, and the datasheet (`doc/datasheet.rst`) is generated from the CI run.
 
-Rows that name the two-core CI run of efe06c6 come from the run described at the end of this
-section, whose lane takes 536 bits at a 2.5 ps largest step with the transmitter and the clock as
-behavioural sources of time (design note 19.11). The other figures come from the
-clean-clone CI run of commit 210bb80 (`.ci/run` on 8 cores,
-whose `make check` runs the unit tests and then the whole sign-off, `signoff run
-signoff/lane.toml`, every bench at every corner), unless a row names another run. No analog
-layout is drawn on ASAP7, so every transistor figure is from the schematic, and the flow's
-figures are from the extracted layout of the routed logic. Rows marked pending miss their limit
-and stand in `signoff/pending` with their attempts.
+The figures below come from the clean-clone CI run of commit 9f6265f pinned to two cores
+(`.ci/run`, whose `make check` runs the unit tests and then the whole sign-off, `signoff run
+signoff/lane.toml`, every bench at every corner), described at the end of this section, unless a
+row names another run. Its lane takes 536 bits at a 2 ps largest step with the transmitter and the
+clock as behavioural sources of time (design notes 19.11 and 20.16). No analog layout is drawn on
+ASAP7, so every transistor figure is from the schematic, and the flow's figures are from the
+extracted layout of the routed logic. Figures that miss a limit or a figure of the plan are in
+bold, and each stands in `signoff/pending` with its attempts.
 
 | Figure | Corner | Value | Limit | From |
 |--------|--------|-------|-------|------|
-| PRBS7 errors, bits compared, mismatch seed 1 | tt / ss / ff | 0 in 522 at each, of 536 simulated | 0, at least 500 | lane, schematic, two-core CI run of efe06c6 |
-| Eye height at the summer outputs, worst of two | tt / ss / ff | 104.8 / 103.4 / 82.7 mVppd | at least 60 at ss | lane, schematic, two-core CI run of efe06c6 |
-| Eye width at the summer outputs, the narrower of the two summers' own widths | tt / ss / ff | 0.868 / 0.824 / 0.830 UI | at least 0.40 at ss | lane, schematic, two-core CI run of efe06c6 |
-| Model eye height on the lane's bits and codes | tt / ss / ff | 103.5 / 95.0 / 94.5 mVppd | none | lane, model, two-core CI run of efe06c6 |
-| Model against transistor eye height, the larger of the two summers' errors | tt / ss / ff | 3.2 / 8.1 / **24.9** % | at most 20 (pending at ff) | lane, model and schematic, two-core CI run of efe06c6 |
-| The same for each summer, even / odd | tt / ss / ff | -3.2 / -1.2, -7.4 / -8.1, +24.9 / +14.3 % | none | lane, model and schematic, two-core CI run of efe06c6 |
-| Energy per bit, sum of blocks | tt | 0.288 pJ/bit | at most 0.8 (0.5 stretch) | lane, schematic, two-core CI run of efe06c6 |
-| Energy per bit, sum of blocks | ss / ff | 0.241 / 0.353 pJ/bit | none | lane, schematic, two-core CI run of efe06c6 |
-| Whole-slice transient CPU time | tt / ss / ff | 1.38 / 1.33 / 1.58 s a bit | about 1 (plan) | lane, two-core CI run of efe06c6 |
-| Trained h1, in codes and mV | tt / ss / ff | -2 (3.0 mV) / **-1** (1.6 mV) / -2 (2.7 mV) | abs(h1) at least 8 codes at ss (pending) | lane, model training |
-| h1 loop: the other phase's decision plus the h1 tap's 90 % settle | tt / ss / ff | 29.9 / 41.3 / 23.2 ps, against the 80 ps bit | none | lane, from the slicer and front-end block runs, schematic |
-| Summer 1 dB compression point, taps off, worse summer | tt / ss / ff | 44.2 / 50.3 / 39.7 mV out | none | lane, front-end block runs, schematic |
-| Largest sampled level plus abs(h1) and abs(h2), worse summer | tt / ss / ff | 94.3 / 85.2 / 88.5 mV | none | lane, schematic, two-core CI run of efe06c6 |
-| Summer compression margin | tt / ss / ff | **-50.1 / -35.0 / -48.8** mV | at least 0 (pending) | lane, schematic, two-core CI run of efe06c6 |
-| Offset at the slicer input after trim, worst of 32 seeds and 4 slicers, a flagged slicer counted at its cal offset | tt / ss / ff | 6.01 / 2.68 / **43.8** mV | at most 10 (pending at ff) | offset bench, schematic |
-| Offset after trim among the slicers not flagged | tt / ss / ff | 6.01 / 2.68 / 3.39 mV | none | offset bench, schematic |
-| Slicers ending calibration flagged failed | tt / ss / ff | 0 / 0 / **1** of 128 | 0 (pending at ff) | offset bench, schematic |
-| Offset before trim, worst | tt / ss / ff | 37.6 / 32.3 / 41.5 mV | none (printed) | offset bench, schematic |
+| PRBS7 errors, bits compared, mismatch seed 1 | tt / ss / ff | 0 in 522 at each, of 536 simulated | 0, at least 500 | lane, schematic |
+| Eye height at the summer outputs, worst of two | tt / ss / ff | 126.6 / 128.9 / 97.1 mVppd | at least 60 at ss | lane, schematic |
+| Eye height of each summer, even / odd | tt / ss / ff | 131.5 / 126.6, 132.9 / 128.9, 97.1 / 100.2 mVppd | none | lane, schematic |
+| Eye width at the summer outputs, the narrower of the two summers' own widths | tt / ss / ff | 0.872 / 0.831 / 0.839 UI | at least 0.40 at ss | lane, schematic |
+| Model eye height on the lane's bits and codes, worse summer | tt / ss / ff | 123.7 / 118.7 / 112.5 mVppd | none | lane, model |
+| Model against transistor eye height, the larger of the two summers' errors | tt / ss / ff | 3.0 / 9.5 / **20.1** % | at most 20 (pending at ff) | lane, model and schematic |
+| The same for each summer, even / odd | tt / ss / ff | -3.0 / -2.3, -9.5 / -7.9, +20.1 / +12.3 % | none | lane, model and schematic |
+| Energy per bit, sum of blocks | tt | 0.291 pJ/bit | at most 0.8 (0.5 stretch) | lane, schematic |
+| Energy per bit, sum of blocks | ss / ff | 0.247 / 0.353 pJ/bit | none | lane, schematic |
+| Whole-slice transient CPU time at a 2 ps largest step | tt / ss / ff | **1.22 / 1.14 / 1.24** s a bit | about 1 (plan) | lane |
+| Trained h1, in codes and mV | tt / ss / ff | -2 (3.1 mV) / **-1** (1.6 mV) / -1 (1.4 mV) | abs(h1) at least 8 codes at ss (pending) | lane, model training on the block runs |
+| h1 loop: the other phase's decision plus the h1 tap's 90 % settle | tt / ss / ff | 31.4 / 44.2 / 24.5 ps, against the 80 ps bit | none | lane, from the slicer and front-end block runs, schematic |
+| Summer 1 dB compression point, taps off, worse summer | tt / ss / ff | 155.9 / 150.1 / 148.7 mV out | none | lane, front-end block runs, schematic |
+| Largest sampled level plus abs(h1) and abs(h2), worse summer | tt / ss / ff | 115.3 / 111.1 / 112.1 mV | none | lane, schematic |
+| Summer compression margin | tt / ss / ff | +40.6 / +38.9 / +36.5 mV | at least 0 | lane, schematic |
+| Offset at the slicer input after trim, worst of 32 seeds and 4 slicers, a flagged slicer counted at its cal offset | tt / ss / ff | 6.09 / 5.02 / 7.53 mV | at most 10 | offset bench, schematic |
+| Slicers ending calibration flagged failed | tt / ss / ff | 0 / 0 / 0 of 128 | 0 | offset bench, schematic |
+| Offset before trim, worst | tt / ss / ff | 36.1 / 32.4 / 39.5 mV | none (printed) | offset bench, schematic |
+| Trim reach in the offset bench's table, against 4.5 sigma of the path's offset at the slicer input | tt / ss / ff | 71.8 against 63.5, 86.0 against 60.9, 64.4 against 62.9 mV | reach at least 4.5 sigma (plan) | offset bench, schematic, and the sizing table |
+| Largest trim step, the offset bench's table on both sides of each carry; the slicer block runs every 8 codes and around 0 | tt / ss / ff | **3.30 / 4.14 / 3.32** mV; 2.46 / 2.92 / 2.22 mV | at most 2 (plan) | offset bench and slicer block runs, schematic |
+| Whole-slice start at the codes' ends and between them | tt / ss / ff | 0 failures in 8 cases at each, every case held by KLU's point; VCM within 0.078 % and every tail within 0.154 % of the bias run | 0 failures | start bench, schematic |
 | Wake from idle with held codes to error-free data | tt / ss / ff | 1.40 / 1.40 / 1.40 µs | at most 5 | model bench, model |
-| Cold start to error-free data | tt / ss / ff | 97.5 / 97.4 / 97.6 µs | none (printed) | model bench, model |
-| Eye at 1e-12, the worse summer's statistical eye with 0.3 ps rms and 3.2 ps pp jitter and the chain's noise | tt / ss / ff | 83.9 / 75.4 / 73.9 mVppd, 0.644 / 0.603 / 0.651 UI wide (the PRBS7 fold read 85.5 / 77.5 / 78.9) | at least 30 (stretch) | model bench, model |
-| Statistical eye against 4e6 random bits of the model's core at 1e-5, larger of the two summers' differences | tt / ss / ff | 0.13 / 0.22 / 0.02 mV | at most 1 | model bench, model |
-| Cold start and wake through GetWave, project's channel and one 3.5 dB lossier | tt | 97.5 and 1.40 µs on both, 0 errors in about 105 000 bits after each, 61 of 61 checks passed | none | AMI load test, model |
-| Peaking at CTLE code 15, 6.25 GHz over DC | tt / ss / ff | 9.90 / 9.80 / 8.46 dB | at least 6 at ss | peaking deck, schematic |
-| Differential return loss, worst from 10 MHz to 6.25 GHz | tt / ss / ff | -14.9 / -13.0 / -15.5 dB | at most -10 | rl deck, schematic |
-| Summer output swing with cal set and full-swing PRBS7 at the pads | tt / ss / ff | 1.07 / 0.65 / 1.06 mVpp | at most 2 | model bench, front-end block runs, schematic |
-| CTLE output common mode at zero input | ss / ff | **565.0** / 651.3 mV | 460 to 500 at ss (pending) | dcsweep deck, schematic |
-| VDS less vdssat over a ±240 mV DC sweep: CTLE tails, PGA tail, summer tails | ss / ff | 26.5, 213.6, 138.5 / 99.0, 311.1, 186.1 mV | at least 0 | dcsweep deck, schematic |
-| VDS less vdssat over the same sweep: PGA input pair, PGA injection | ss / ff | 13.0, **-44.0** / 4.9, 78.1 mV | at least 0 (injection pending at ss) | dcsweep deck, schematic |
-| Trim reach and largest step (every 8 codes and around 0) | tt, ss, ff | -51.0 / +49.4 mV and 1.90 mV, -57.2 / +55.5 mV and 2.00 mV, -46.7 / +45.2 mV and 1.78 mV | step at most 2 (plan) | slicer block runs, schematic |
-| Summer output (slicer input) common mode | tt / ss / ff | 473 / 460 / 488 mV | 450 to 500 (plan) | slicer block runs, schematic |
-| Slicer clock to output at 10 mVppd | tt / ss / ff | 32.7 / 44.7 / 24.6 ps | at most 35 (plan) | slicer block runs, schematic |
-| Logic bench failures, listed misses, unknown outputs after reset | none | 0 failures, 1 listed miss (`compression_h1`: h1 trained to 10 against an optimum of 14), 0 unknown | 0 failures, 0 unknown | logic, RTL and model |
-| Setup slack and hold slack, 5 % derate | slow / fast | +0.1042 / +0.1126 ns and +0.0274 / +0.0142 ns | at least 0 | flow, extracted layout of the logic, two-core CI run of efe06c6 |
+| Bias settling after pd falls, every tail, VCM and the pads' common mode within 1 % | tt / ss / ff | 2.72 / 4.04 / 1.80 ns | at most 300 (plan) | bias bench, schematic |
+| Cold start to error-free data | tt / ss / ff | 97.4 / 97.3 / 97.4 µs | none (printed) | model bench, model |
+| Eye at 1e-12, the worse summer's statistical eye with 0.3 ps rms and 3.2 ps pp jitter and the chain's noise | tt / ss / ff | 101.8 / 96.6 / 88.8 mVppd, 0.648 / 0.625 / 0.661 UI wide (the PRBS7 fold read 123.7 / 118.7 / 112.5) | at least 30 (stretch) | model bench, model |
+| Statistical eye against 4e6 random bits of the model's core at 1e-5, larger of the two summers' differences | tt / ss / ff | 0.45 / 0.41 / 0.29 mV | at most 1 | model bench, model |
+| Cold start and wake through GetWave, project's channel and one 3.5 dB lossier | tt | 97.5 and 1.40 µs on both, 0 errors in about 105 000 bits after each, 61 of 61 checks passed | none | AMI load test, model, on the AMI model's parameters from the model bench runs of commit 8234447 (`ami-params-current`) |
+| Peaking at CTLE code 15, 6.25 GHz over DC | tt / ss / ff | 10.47 / 10.36 / 8.90 dB | at least 6 at ss | peaking deck, schematic |
+| Differential return loss, worst from 10 MHz to 6.25 GHz | tt / ss / ff | -15.7 / -13.6 / -16.2 dB | at most -10 | rl deck, schematic |
+| Summer output swing with cal set and full-swing PRBS7 at the pads | tt / ss / ff | 1.01 / 0.40 / 0.98 mVpp | at most 2 | model bench, front-end block runs, schematic |
+| CTLE output common mode at zero input | ss / ff | 494.3 / 593.4 mV | 460 to 500 at ss | dcsweep deck, schematic |
+| VDS less vdssat over a ±240 mV DC sweep: CTLE tails, CTLE input pair, PGA tail, summer tails | ss / ff | 21.8, 11.5, 146.6, 61.3 / 96.9, 89.5, 255.7, 125.5 mV | at least 0 | dcsweep deck, schematic |
+| VDS less vdssat over the same sweep: PGA input pair, PGA injection | ss / ff | 76.5, **-41.6** / 59.3, 79.3 mV | at least 0 (injection pending at ss) | dcsweep deck, schematic |
+| Summer output (slicer input) common mode, even / odd | tt / ss / ff | 465.6 / **495.4**, **439.6** / 464.4, 491.4 / **523.4** mV | 450 to 500 (plan) | model bench's front-end block runs, schematic |
+| Slicer clock to output at 10 mVppd | tt / ss / ff | 34.5 / **48.2** / 25.3 ps | at most 35 (plan) | model bench's slicer block runs, schematic |
+| Logic bench failures, listed misses, unknown outputs after reset | none | 0 failures, 0 listed misses (`compression_h1`: h1 trained to 23 against an optimum of 24), 0 unknown | 0 failures, 0 unknown | logic, RTL and model |
+| Setup slack and hold slack, 5 % derate | slow / fast | +0.1042 / +0.1126 ns and +0.0274 / +0.0142 ns | at least 0 | flow, extracted layout of the logic |
 | Routing and antenna violations, logic cells | none | 0, 6276 | 0 | flow, routed logic |
 | Unclocked registers and unconstrained endpoints, worse of slow and fast | slow and fast | 0 and 0 | 0 and 0 | flow, extracted layout of the logic |
-| Flow CPU time and wall time on 2 threads | none | 997 CPU s, 728 s | 900 CPU s (plan) | flow, two-core CI run of efe06c6 |
+| Flow CPU time and wall time on 2 threads | none | **902.8** CPU s, 763 s | 900 CPU s (plan) | flow |
 
-The trained codes at each corner are listed below (model bench, model, seed 1 of the mismatch).
-The CTLE stays at its register default, code 15, because a sweep of every code found none at
-which the DFE takes the first post-cursor without giving up eye (section 8 of the datasheet).
+The trained codes at each corner are listed below (model bench, model, seed 1 of the mismatch, the
+same run).
 
 | Corner | h1 | h2 | dlev | trim de / do / ee / eo | Sampling instant after bit start |
 |--------|----|----|------|------------------------|----------------------------------|
-| tt | -2 | -1 | 34 | 5 / 11 / 20 / 10 | 1083.3 ps |
-| ss | -1 | -3 | 33 | 2 / 8 / 15 / 7 | 1090.7 ps |
-| ff | -2 | 0 | 32 | 7 / 13 / 23 / 12 | 1078.0 ps |
+| tt | -2 | -2 | 41 | 3 / 8 / 13 / 7 | 1079.5 ps |
+| ss | -1 | -5 | 40 | 1 / 5 / 9 / 5 | 1086.9 ps |
+| ff | -1 | 1 | 39 | 4 / 9 / 15 / 9 | 1074.4 ps |
 
 The CTLE's default was checked against the DFE by a sweep of every code at ss and tt (`make
 ctle-sweep` on commit 891a0a2, transistor block runs with the logic's training and the eyes on
@@ -108,117 +110,76 @@ h2).
 | ss | 0 / 3 / 7 / 11 / 15 | 10.9 / 6.4 / 2.2 / -0.9 / -0.6 | 3 / 1 / 0 / -1 / -1 | 59.4 / 68.1 / 79.9 / 87.6 / 95.0 |
 | tt | 0 / 3 / 7 / 11 / 15 | 12.2 / 8.5 / 4.9 / 2.1 / 0.3 | 2 / 0 / -1 / -1 / -2 | 67.4 / 76.8 / 88.6 / 99.9 / 103.5 |
 
-The energy per bit splits as follows at tt (lane, pJ/bit): summers 0.078, CTLE 0.073, PGA 0.067,
-slicers 0.037, clock buffers 0.013, bias and VCM 0.013 (with the bench's reference current),
-demultiplexers 0.005, divider 0.001. It rose from 0.190 pJ/bit, mostly in the summers' common-mode
-sinks and the three times larger slicers with their always-on trim branches.
+The energy per bit splits as follows at tt (lane, pJ/bit): summers 0.078, CTLE 0.073, PGA 0.066,
+slicers 0.042, clock buffers 0.013, bias and VCM 0.013 (with the bench's reference current),
+demultiplexers 0.005, divider 0.001. It rose from 0.190 pJ/bit in the first lanes, mostly in the
+summers' common-mode sinks and the three times larger slicers with their always-on trim branches.
 
-The clean-clone CI runs of commits bb430ec and 7ce5bd8 failed the model agreement row at ff
-(33.0 % against 20) until the model took each summer's own DC transfer and the data slicers' kick
-on the summer nodes, both from block runs (design note 13.17), and the run of 28f2a77 lost the
-wake fault at ff to a kick deck's operating point (design note 13.21). The run of 1e53233 ended
-`SIGNOFF OPEN` with the flow's setup row pending.
+The start issue put in the three fixes that had met their figures but lost the whole slice's
+operating point at ff: a CTLE load shared through one 53 ohm resistor (design note 20.4), a
+summer whose main pair is degenerated into a 288-fin tail (20.7 and 20.8), and a 275 kohm trim
+unit (20.10). Every deck of the whole slice now starts through one function of the benches (20.1
+to 20.3 and 20.19), which the start bench runs at every corner, the bias run drives the blocks' own
+cells (20.14), each bench runs its own block runs (20.13), the VCM fault fails the model's wake
+row (20.15), and the lane's step is back at 2 ps (20.16). With them the offset after trim, the
+calibration failures, the CTLE's output window and the summer's compression margin are met at
+every corner, and the model agreement at ff reads 20.1 % against 20 (pending, taken by the issue
+on the model at ff).
 
-The design in the clean-clone CI run of commit 210bb80 is that of commit c9d8224, from which its
-netlists differ only in comments, so the transistor lanes gave the same figures as before. Three
-fixes met their own figure but lost the whole slice's operating point at ff, so they are not in
-it: a shared 50 ohm resistor above the CTLE's loads (design note 17.1), a degenerated summer
-(17.3) and a 275 kohm trim unit (17.6). Each deck started once its nodesets came from a
-neighbouring point of the same deck (17.9), which is the way back for them. What changed in this
-run is what the benches print. The 1e-12 eye is the statistical eye of each summer's pulse
-response, checked against 4e6 random bits of the model's core, the worst of two eyes takes the
-narrower width on its own, and every command bench prints its CPU time.
-
-That run (empty HOME, a copy of the shared folder beside it, 8 cores and nothing else running)
-ended `SIGNOFF OPEN` with exit 0 after 3,276 s of wall time (54.6 minutes) and 264.5 CPU minutes
-(15,574 s user and 293 s system, every child process). Its spec group ended `OPEN` after 2,140 s:
-38 of its 45 items passed, and the seven that failed all stand in the pending list, two of them
-rows of the specification (the offset after trim and the model agreement, both at ff). The
-faults group passed all four in 958 s: the peaking row at ss read 4.23 dB against 6 under the
-CTLE switch fault, the logic bench two failures under the calibration fault, the wake row 20 us
-against 5 at every corner under the VCM fault, and the flow's setup row -0.329 ns under the adder
-map fault. The margin plot was generated from this run, and the other plots of `doc/` stand
-from the run of c9d8224, whose design is the same. The datasheet's tables are generated from the
-two-core CI run of efe06c6 described below.
-
-The benches' wall and CPU time in that run are given below (the bench's own `cpu_s`, every child
-process). The run was 29 minutes shorter than that of 6858f5a on the same design and bits, in the
-lanes (35.7 against 53.7 minutes at ff) and the faults group (958 against 1,501 s), and no cause
-was isolated.
-
-| Bench | Corners | Wall time (limit) | CPU time |
-|-------|---------|-------------------|----------|
-| lane | tt / ss / ff | 33.8 / 31.4 / 35.7 min (80) | 2,012 / 1,871 / 2,126 s |
-| model | tt / ss / ff | 9.0 / 9.1 / 9.8 min (20) | 533 / 534 / 574 s |
-| offset | tt / ss / ff | 11.4 / 10.4 / 11.4 min (40) | 682 / 632 / 692 s |
-| flow | slow and fast | 18.6 min (45) | 1,888 s |
-| logic | none | 0.6 min | 37 s |
-
-The sign-off was then cut to fit a CI machine with two cores (design notes 19.1 to 19.11): the
-faults aimed at the shortest bench that their slip moves, the lane's bits and largest step, the
-front-end, kick and clock decks' steps and windows, the flow's top layers, one set of block runs
-a corner for the lane and the model bench, and the lane's transmitter and clock as sources
-without breakpoints. On another machine, whose reference deck (`benches/reference.sh`, a fixed
-ring of kit inverters) read 10.05 CPU s when quiet, the clean-clone run of 208494e pinned to two
-cores had taken 117.9 minutes and 13,687 CPU s (design note 19.8), and that of cc27f3c on all 8
-cores 53.0 minutes and 13,288 CPU s beside other runs (design note 19.9).
-
-The clean-clone run of commit efe06c6 pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty
+The clean-clone run of commit 9f6265f pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty
 HOME, a copy of the shared folder beside it, no other process running on the machine) ended
-`SIGNOFF OPEN` with exit 0 after 3,291 s of wall time (54.9 minutes) and 6,340 CPU s (105.7 CPU
-minutes, every child process), within the 70 minutes asked of it. Its spec group took 2,932 s (41
-of 48 items passed, the seven that failed all in the pending list), its faults group 183 s (all
-four caught), and its packages, build, unit tests and reference deck the other 176 s. The
-reference deck read 9.9 CPU s on its two cores, while on other cores of the same machine it read
-6.1 to 7.6 s, so cores 0 and 1 ran about a third slower than the rest. The clean-clone run of
-the same commit on all 8 cores, made after it with nothing else running, ended `SIGNOFF OPEN`
-with exit 0 after 1,283 s of wall time (21.4 minutes) and 5,941 CPU s (99.0 CPU minutes); its
-spec group took 977 s and its faults group 140 s (all four caught), and its reference deck read
-8.7 CPU s. Both runs printed the same lane figures (0 errors in 522 bits at every corner, eyes
-104.8, 103.4 and 82.7 mV, energy 0.288 pJ/bit at tt, model agreement 3.2, 8.1 and 24.9 %). On 8
-cores the lanes took 890, 839 and 975 CPU s, the offset bench 409, 389 and 432 CPU s, the flow 846
-CPU s in 500 s, and the model bench, which waited on the lanes' block runs at tt and ss, 5.7, 4.9
-and 1.0 minutes of wall time. The clean-clone run of commit aee5e93, which writes the same decks byte for byte,
-pinned to the same two cores ended `SIGNOFF OPEN` with exit 0 after 2,804 s (46.7 minutes) and
-5,377 CPU s, with the same lane figures; its reference deck read 5.7 CPU s there, so the same
-cores ran faster than in the run of efe06c6, and its lanes took 14.2 to 15.2 minutes.
+`SIGNOFF OPEN` with exit 0 after 4,343 s of wall time (72.4 minutes) and 7,806 CPU s (every child
+process). Its spec group took 3,198 s (47 of 50 items passed; the three that failed, the model
+agreement at ff, the PGA's injection at ss and the trained h1 at ss, all stand in the pending
+list), its faults group 1,011 s (all four caught: the logic bench two failures under the
+calibration fault, the peaking row at ss 4.56 dB against 6 under the CTLE switch fault, the
+clock-tree stage's setup row -0.3339 ns under the adder map fault, and the model's wake row its
+20 us bound against 5 at every corner under the VCM fault), and its packages, build, unit tests
+and reference deck the other 134 s. Its reference deck read 5.5 CPU s. The run was 2.4 minutes
+over the 70 asked of it, because the faults group's three model benches under the VCM fault ran
+partly alone on one core, so the lane and the model bench now run their front-end, slicer and
+bias block runs at once (design note 20.20). @CI2@
 
-The table gives each bench and each fault's rerun in the two-core run: its CPU time (the bench's
-own `cpu_s`; wall time for the decks, which run one ngspice process each), its wall time against
-a third of its limit, its share of the run's 6,340 CPU s, and its CPU time in units of the
-reference deck's 9.9 s. Every bench finished within a third of its limit.
+The table gives each bench and each fault's rerun in the two-core run of 9f6265f: its CPU time
+(the bench's own `cpu_s`; wall time for the decks, which run one ngspice process each), its wall
+time against a third of its limit, its share of the run's 7,806 CPU s, and its CPU time in units
+of the reference deck's 5.5 s. Every bench finished within a third of its limit.
 
 | Bench or fault | Corners | CPU time | Wall time (a third of the limit) | Share | Reference units |
 |----------------|---------|----------|----------------------------------|-------|-----------------|
-| lane, with the block runs | tt / ss / ff | 969 / 935 / 1,130 s | 16.2 / 15.6 / 18.8 min (26.7) | 47.9 % | 98 / 94 / 114 |
-| whole-slice transient, within the lane | tt / ss / ff | 742 / 715 / 848 s | | 36.4 % | 75 / 72 / 86 |
-| offset | tt / ss / ff | 413 / 328 / 416 s | 6.9 / 5.5 / 7.0 min (13.3) | 18.2 % | 42 / 33 / 42 |
-| flow, 2 threads | none | 997 s | 12.1 min (15) | 15.7 % | 101 |
-| flow_cts, 2 threads | none | 131 s | 3.7 min (6.7) | 2.1 % | 13 |
-| model, on the lane's block runs | tt / ss / ff | 50 / 58 / 62 s | 0.8 / 1.0 / 1.0 min (6.7) | 2.7 % | 5 / 6 / 6 |
-| clock deck | tt / ss / ff | 88 / 66 / 75 s (wall) | 1.5 / 1.1 / 1.3 min (no limit of its own) | 3.6 % | 9 / 7 / 8 |
-| peaking, rl and dcsweep decks | tt, ss, ff | 27 s in all (wall) | at most 9 s each (no limit of their own) | 0.4 % | 3 |
-| bias | tt / ss / ff | 8 / 6 / 9 s | 8 / 6 / 9 s (1.7 min) | 0.4 % | 1 / 1 / 1 |
-| logic | none | 28 s | 28 s (3.3 min) | 0.4 % | 3 |
-| fault: calibration flag, logic bench | none | 28 s | 29 s | 0.4 % | 3 |
+| lane, with its block runs | tt / ss / ff | 887 / 847 / 892 s | 14.8 / 14.1 / 14.9 min (26.7) | 33.6 % | 161 / 154 / 162 |
+| whole-slice transient, within the lane | tt / ss / ff | 654 / 610 / 664 s | | 24.7 % | 119 / 111 / 121 |
+| offset | tt / ss / ff | 301 / 273 / 303 s | 5.0 / 4.6 / 5.1 min (13.3) | 11.2 % | 55 / 50 / 55 |
+| flow, 2 threads | none | 903 s | 12.7 min (15) | 11.6 % | 164 |
+| flow_cts, 2 threads | none | 129 s | 2.1 min (6.7) | 1.6 % | 23 |
+| model, with its block runs | tt / ss / ff | 265 / 283 / 260 s | 4.4 / 4.7 / 4.4 min (6.7) | 10.4 % | 48 / 51 / 47 |
+| start | tt / ss / ff | 248 / 198 / 226 s | 4.6 / 3.3 / 3.8 min (13.3) | 8.6 % | 45 / 36 / 41 |
+| bias | tt / ss / ff | 35 / 36 / 38 s | 61 / 36 / 72 s (1.7 min) | 1.4 % | 6 / 7 / 7 |
+| clock deck | tt / ss / ff | 59 / 57 / 107 s (wall) | 1.0 / 1.0 / 1.8 min (no limit of its own) | 2.9 % | 11 / 10 / 19 |
+| peaking, rl and dcsweep decks | tt, ss, ff | 39 s in all (wall) | at most 17 s each (no limit of their own) | 0.5 % | 7 |
+| logic | none | 25 s | 24 s (3.3 min) | 0.3 % | 4 |
+| fault: calibration flag, logic bench | none | 25 s | 71 s | 0.3 % | 5 |
 | fault: CTLE switch, peaking deck | ss | 6 s (wall) | 6 s | 0.1 % | 1 |
-| fault: adder map, flow_cts | none | 180 s | 136 s | 2.8 % | 18 |
-| fault: VCM pull-down, bias | tt / ss / ff | 26 s in all | 35 s in all | 0.4 % | 3 |
-| packages, build, unit tests, reference deck and the benches' shells | none | about 300 s (the rest) | 176 s outside the groups | 4.8 % | 30 |
+| fault: adder map, flow_cts | none | 177 s | 174 s | 2.3 % | 32 |
+| fault: VCM pull-down, model bench | tt / ss / ff | 315 / 352 / 328 s | 329 / 681 / 680 s | 12.7 % | 57 / 64 / 60 |
+| packages, build, unit tests, reference deck and the benches' shells | none | about 190 s (the rest) | 134 s outside the groups | 2.5 % | 35 |
 
-The cuts were to bring the whole run to at most 120 CPU minutes on the machine whose clean-clone
-run of 65c0c56 took 183, where the whole-slice transient cost 1.6 to 1.85 CPU s a bit at a 2 ps
-step. No run on that machine was made here. On the lane runs of 4709c7e on this machine's other cores, before
-the last cut, the transient cost 1.38 to 1.54 CPU s a bit at 2.5 ps, which takes 15 % fewer time
-points than 2 ps (design note 19.4), so for ngspice this machine is about as fast as that one, and
-the run's 105.7 CPU minutes, made on its slower cores, lie under the 120 asked by that estimate.
-The whole-slice transient at 1.33 to 1.58 CPU s a bit still misses the plan's one, and the flow's
-997 CPU s its 900, so `lane-cpu` and `flow-cpu` stay in the pending list with their attempts;
-the model bench and the offset bench now lie within their CPU figures and a third of their
-limits, and their rows have left it.
+The lane's whole-slice transient at 1.14 to 1.24 CPU s a bit still misses the plan's one, the
+flow's 903 CPU s its 900, the model bench's 260 to 283 CPU s its 4 minutes and the start bench's
+198 to 248 CPU s its 3 minutes a corner, so `lane-cpu`, `flow-cpu`, `model-bench-cpu` and
+`start-bench-cpu` stay in the pending list with their attempts.
 
-No release run has been made. Rows of the specification stand in the pending list (the offset
-after trim and the model agreement at ff), so no release can be cut.
+Earlier runs: the clean-clone CI runs of commits bb430ec and 7ce5bd8 failed the model agreement
+row at ff (33.0 % against 20) until the model took each summer's own DC transfer and the data
+slicers' kick on the summer nodes (design note 13.17); the run of 28f2a77 lost the wake fault at
+ff to a kick deck's operating point (13.21); the two-core runs of 208494e (117.9 minutes) and
+efe06c6 (54.9 minutes, 6,340 CPU s, reference deck 9.9 CPU s) led to the cuts of design notes
+19.1 to 19.12, and the review's two-core run of 66be41b took 42.0 minutes and 4,838 CPU s before
+the repairs of the two-core review (own block runs for each bench, the VCM fault on the model's
+wake, the 2 ps step) and the start bench.
+
+No release run has been made. A row of the specification stands in the pending list (the model
+agreement at ff), so no release can be cut.
 
 Every margin with single and doubled wire loads is in `doc/wire_loads.rst` (`make
 wire-report`), the block benches at the crossed corners with the lane at the worst of them in
@@ -276,7 +237,7 @@ it as `REPORT_RUN_NAME`. The IBIS-AMI library and its load test alone:
     make ami-test       # build/ami/lithe_rx_x86_amd64.so, figures in build/ami/load_test.txt
 
 The front-end block runs also drive PRBS7 at the pads with cal set and print what reaches the
-summers (`cal_feedthrough_mvpp`: 1.07, 0.65 and 1.06 mVpp at tt, ss and ff in the CI run of
+summers (`cal_feedthrough_mvpp`: 1.01, 0.40 and 0.98 mVpp at tt, ss and ff in the CI run of
 section 1, against the project's own row of 2 mVpp).
 
 `benches/sensitivity_lane.sh LANE_RUN OUT` runs the whole transistor slice at the model's
@@ -375,27 +336,18 @@ failed none.
 ## 6 Open items
 
 `signoff/pending` lists every item not met with its reason and attempts, and every row or part
-that is not built yet. The specification's rows missed in the CI run of section 1 are the offset
-after trim at ff, where one slicer of 128 ends calibration flagged failed and now counts as
-failing, and the model agreement at ff, where the even summer's model eye reads about 25 % over
-the lane's. The project's own rows missed are the CTLE's output common mode at ss, the PGA's
-injection devices in saturation at ss, the summer's compression margin at every corner, the
-calibration failures at ff and the trained h1 at ss. Each has its attempts in design notes 17.1
-to 17.6 and 13.17. The fixes that met their figures (a shared CTLE load, a degenerated summer
-and a 275 kohm trim unit) each lost the whole slice's operating point at ff, so they are not in
-the design, and the lane's start at ff is the common thread to mend. That start also depends on
-the trained codes on today's design: at ff the whole slice found no operating point at dlev 31 or
-34 with the other codes held (`lane-ff-start`, design note 17.9).
+that is not built yet. The specification's row missed in the CI run of section 1 is the model
+agreement at ff, where the even summer's model eye reads 20.1 % over the lane's; the issue on the
+model at ff takes it. The project's own rows missed are the PGA's injection devices in saturation
+at ss (design notes 17.2 and 20.5) and the trained h1 at ss, which the project's channel does not
+ask of the DFE (design note 17.5).
 
-The plan's figures not met are the CPU time of the lane, the model bench, the offset bench and
-the flow (3,002.5 CPU s a run against 900, with three attempts in design note 15.14); the trim's
-reach, which covers about three sigma of the path's offset rather than 4.5, and its largest step
-at a carry; the slicer's clock-to-output time at ss; the two runs with doubled wire loads that
-did not complete; and the summers' tail mismatch (design note 13.20). The logic bench's
-compression case is a listed miss, and targets for dlev at lower quantiles of the ones were tried
-and not adopted (design note 17.4).
+The plan's figures not met are the CPU time of the whole-slice transient, the model bench, the
+start bench and the flow; the trim's largest step at a carry, which 31 steps cannot hold while the
+trim reaches 4.5 sigma; the slicer's clock-to-output time at ss; the summers' output common mode
+and their tail mismatch under seed 1; the two runs with doubled wire loads that did not complete;
+and the IBIS-AMI model's parameters, which come from an earlier design's model bench runs.
 
-The crossed corners' misses stand under the crossed configuration's rows: the eye at ss with
-fast passives (54.4 mVppd against 60) and the model's training at ff with slow passives, where
-the trim cannot reach (design notes 18.4 and 18.5). A whole CI run does not yet fit in 45 minutes
-and 200 CPU minutes. Each command bench prints its own CPU time (`cpu_s`, `offset_cpu_s` in the offset bench).
+The crossed corners' misses stand under the crossed configuration's rows (`doc/crossed_corners.rst`,
+`make crossed`). Each command bench prints its own CPU time (`cpu_s`, `offset_cpu_s` in the offset
+bench).
