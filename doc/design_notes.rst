@@ -2554,6 +2554,12 @@ bench at tt (commit 9f6265f against 232a804) judged the same eight cases with th
 of VCM and every tail, in 217.5 against 271.2 CPU s. The lane, the kick runs and the start bench
 all start through this deck, and the figures that follow from the held point do not change.
 
+In ``make crossed`` on commit 9f6265f (``doc/crossed_corners.rst``) the start bench started all
+eight cases at ss_cold, ff_hot_low, ss_fast_rc and ff_slow_rc. Case taps_low at ss_cold took the
+default solver's point after KLU's failed, and every other case KLU's. The bench took 553.7 CPU s
+at ss_cold, against 226.7 to 286.6 s at the other crossings, because KLU's failed point there runs
+through gmin and source stepping and the transient operating point before the second solver.
+
 20.20 The block runs of a bench at once
 ---------------------------------------
 

@@ -39,6 +39,7 @@ def items():
     model = "Block runs and training"
     lane = "Lane"
     offset = "Offset"
+    start = "Start"
     return [
         Item(front, "Peaking at the top code", "peaking", "peaking_db", "peaking_ss", block="rx_ctle, rx_pga"),
         Item(front, "Return loss", "rl", "return_loss_db", "return_loss", block="rx_term"),
@@ -59,6 +60,8 @@ def items():
         Item(model, "Sampling instant to decision", "model", "decision_ps", block="rx_slicer", unit="ps"),
         Item(model, "h1 tap 90 % settle", "model", "tap_settle_90_ps", block="rx_summer", unit="ps"),
         Item(model, "h1 loop, decision and tap settle", "model", "h1_loop_ps", "h1_loop", block="rx_slicer, rx_summer", unit="ps"),
+        Item(model, "Eye at a 1e-12 estimate, worse summer", "model", "eye_1e12_mv", "eye_1e12", source="model", block="the chain"),
+        Item(model, "Trim reach less 4.5 sigma of the offset", "model", "trim_reach_margin_mv", block="rx_slicer", unit="mV"),
         Item(model, "Trained h1 code", "model", "h1_code", source="model", code=True),
         Item(model, "Trained h2 code", "model", "h2_code", source="model", code=True),
         Item(model, "Trained dlev code", "model", "dlev_code", source="model", code=True),
@@ -74,6 +77,10 @@ def items():
         Item(lane, "Model against transistor eye", "lane", "eye_model_error_pct", "model_agreement", source="model and schematic", block="the model's front end"),
         Item(offset, "Offset after trim, worst slicer", "offset", "trimmed_mv", "offset_trimmed", block="rx_slicer, rx_ctle"),
         Item(offset, "Mismatch samples", "offset", "samples", "offset_samples", block="the offset bench", code=True),
+        Item(start, "Cases that do not start", "start", "start_failures", "start_failures", block="the slice", code=True),
+        Item(start, "Cases started from the default solver's point", "start", "start_sparse", block="the start", code=True),
+        Item(start, "VCM against the bias run, worst", "start", "start_vcm_dev_max_pct", block="rx_bias", unit="%"),
+        Item(start, "Tails against the bias run, worst", "start", "start_tail_dev_max_pct", block="rx_bias", unit="%"),
     ]
 
 
@@ -337,6 +344,8 @@ WIRE_INTRO = {
                                f"({UI_PS} ps) less the plan's 10 ps for aperture, duty error and skew at the slow corner.",
     "Lane": "The transistor lane with the codes trained on the model gives the figures below.",
     "Offset": "The offset bench, trimmed in cal and measured with cal off over 32 fixed mismatch seeds, gives the figures below.",
+    "Start": "The start bench, the whole slice started in eight cases at the codes' ends and between them, gives the "
+             "figures below.",
 }
 
 
@@ -442,7 +451,7 @@ def wire_report(folder, target):
 # ------------------------------------------------------------------------------
 # Crossed corners
 # ------------------------------------------------------------------------------
-CROSSED_GROUPS = ["Front end", "Clocks", "Block runs and training"]
+CROSSED_GROUPS = ["Front end", "Clocks", "Block runs and training", "Start"]
 CROSSED_INTRO = {
     "Front end": "The front end's figures from the peaking, return-loss and DC-sweep benches at each crossing "
                  "are given below.",
@@ -450,7 +459,11 @@ CROSSED_INTRO = {
     "Block runs and training": "The model bench's block runs and the training on the model give the figures "
                                "below at each crossing. The h1 loop adds the slicer's decision to the h1 tap's "
                                f"settling, against one UI ({UI_PS} ps) less the plan's 10 ps for aperture, duty "
-                               "error and skew at the slow corner.",
+                               "error and skew at the slow corner. The trim's reach is its table's smaller end, "
+                               "against 4.5 sigma of the offset at the slicer input from the sizing table at the "
+                               "crossing's process.",
+    "Start": "The start bench, the whole slice started in eight cases at the codes' ends and between them, gives "
+             "the figures below at each crossing.",
 }
 
 

@@ -44,7 +44,9 @@ row names another run. Its lane takes 536 bits at a 2 ps largest step with the t
 clock as behavioural sources of time (design notes 19.11 and 20.16). No analog layout is drawn on
 ASAP7, so every transistor figure is from the schematic, and the flow's figures are from the
 extracted layout of the routed logic. Figures that miss a limit or a figure of the plan are in
-bold, and each stands in `signoff/pending` with its attempts.
+bold, and each stands in `signoff/pending` with its attempts. The plots of `doc/` (channel loss, the tt lane's eyes, the
+training trace, the routed logic and the margin scan of `make margins`) are generated from the
+same run.
 
 | Figure | Corner | Value | Limit | From |
 |--------|--------|-------|-------|------|
@@ -187,13 +189,14 @@ wire-report`), the block benches at the crossed corners with the lane at the wor
 instant at 1e-12, 1e-9 and 1e-6 (`lrxmodel stateye`, the bathtub) with the receiver's sensitivity
 in `doc/margin_scan.png` (`make margins`). All three are outside CI.
 The receiver's sensitivity, the smallest transmitter swing that the model trains on and then
-carries error-free over a million PRBS7 bits, is 35.2, 42.2 and 35.2 mVppd at the pads' DC level
-(0.078, 0.094 and 0.078 of the bench's 0.45 Vppd) at tt, ss and ff (model, block runs of the
-wire report's wire-1 lanes, commit 86e6d97). At the tt
-point the whole transistor slice, with the codes that the model trains there, carried 566 PRBS7
-bits error-free (`benches/sensitivity_lane.sh`, from that tt lane run), but its summer eye was
-5.9 mV against the model's 14.7 mV, which points to an effect that the model lacked then, such
-as the slicers' kick (design note 13.17); this point was not rerun with the kick in the model.
+carries error-free over a million PRBS7 bits, in steps of 0.02 of the bench's 0.45 Vppd, is 35.2,
+42.2 and 42.2 mVppd of transmitter swing (0.078, 0.094 and 0.094 of it), 33.4, 43.0 and 36.7 mVppd
+at the pads' DC level, at tt, ss and ff; one step below, the million bits held 5,456, 8 and 1
+errors (model, `make margins` on the model bench runs of the clean-clone CI run of commit
+9f6265f). In a run of commit 86e6d97, before the model had the slicers' kick, the whole transistor
+slice at the tt point of that day, with the codes that the model trained there, carried 566 PRBS7
+bits error-free (`benches/sensitivity_lane.sh`), but its summer eye was 5.9 mV against the model's
+14.7 mV; that lane was not rerun on this design.
 
 Everything not yet met or built is listed, with its reason, in `signoff/pending`, which CI
 prints.
@@ -251,7 +254,9 @@ transistors at the corner, writes the model's parameters and trains the logic on
 runs whose figures only the model bench prints (the PRBS7 model check and the cal-set run). As
 `bias` it runs the bias block run alone. It reads the cells only
 through `$SIGNOFF_NETLIST` and the corner only through `$SIGNOFF_HEADER`, and runs the steps
-below.
+below. Steps 1 to 3 need nothing of each other and run at once, each in its own folder with one
+ngspice process at a time; step 4 takes the slicer's clock-to-sample time and follows them (design
+note 20.20).
 
 | Step | Script | Runs | Result |
 |------|--------|------|--------|
