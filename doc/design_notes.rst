@@ -2582,3 +2582,18 @@ schematic, seed 1, beside ``make crossed`` on seven other processes) wrote the s
 their CPU and speed figures. The block runs of the model bench then take about the longest of the
 three (the slicer's, about 105 CPU s) where they took the sum (about 210 s) whenever a core is
 free, as it is in the faults group.
+
+The clean-clone CI run of commit 977a632, which holds this change (and documents only beside it),
+pinned to the same two cores on the otherwise quiet machine (reference deck 5.5 CPU s), ended
+``SIGNOFF OPEN`` with exit 0 after 4,376 s of wall time (72.9 minutes) and 8,444 CPU s, with every
+one of the 921 figures that its benches printed equal to those of the run of 9f6265f, CPU and
+speed figures aside. Its faults group took 687 s against 1,011, as intended, but its spec group
+took 3,549 s against 3,198, because the benches' CPU time rose: the lanes by 11 to 23 %
+(987.7, 906.0 and 1,093.8 CPU s), the offset bench, which was not changed, by 8 to 25 % (345.2,
+295.6 and 378.8 s), the model bench by 15 to 28 % (366.4, 326.5 and 333.5 s). Where a bench runs
+three block runs beside another bench, four processes share two cores, and time-slicing them
+evicts each one's working set, which may account for part of the rise; the machine's own speed,
+which the reference deck measures only at the start of the run, may account for the rest. The two
+were not separated. The run stays over the 70 minutes asked of it (``ci-two-core-time``). A
+bench that runs at most as many processes as there are free cores would keep the faults group's
+gain without the rise, which is the next attempt.

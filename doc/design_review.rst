@@ -102,15 +102,15 @@ The table lists the first review's findings R1 to R12.
      - serious
      - Each PGA load keeps at least 20 % of its current at full DC input. The model
        adds the chain's measured DC transfer.
-     - DC sweep deck at ss, with the project's own row on
-       ``pga_load_share_min_pct``. The model's front end applies each summer's
-       measured DC transfer and the data slicers' measured kick (kick block run,
-       design note 13.17), the front-end block runs print
-       ``frontend_fit_error_pct`` and ``frontend_fit_error_odd_pct`` against a
-       transistor PRBS7 transient of the chain, and the lane prints
-       ``eye_model_error_pct`` (row ``model_agreement``) with each summer's own
-       figure beside it at every corner. The PGA's common-mode loop still makes
-       the even summer read 24.9 % high at ff (pending, model-front-end-form).
+     - DC sweep deck at ss, with the project's own row on ``pga_load_share_min_pct``.
+       The model's front end applies each summer's measured DC transfer and the data
+       slicers' measured kick (kick block run, design note 13.17), the front-end block
+       runs print ``frontend_fit_error_pct`` and ``frontend_fit_error_odd_pct``
+       against a transistor PRBS7 transient of the chain, and the lane prints
+       ``eye_model_error_pct`` (row ``model_agreement``) with each summer's own figure
+       beside it at every corner. In the clean-clone CI run of 9f6265f the even summer
+       read 20.1 % high at ff, where the PGA's common-mode loop cuts its injection
+       (pending ``lane:spec:model_agreement``, taken by the issue on the model at ff).
    * - R9
      - The PGA output common mode left the summer tail 40 mV.
      - moderate
@@ -223,19 +223,19 @@ still open, and the sign-off configuration's pending list holds it with its atte
        only about +-40 mV with a 4.25 mV step at ss, so the offset row would pass
        or fail by the seed.
      - serious
-     - The slicer is three times larger (30-fin pair and cross NMOS) and its trim
-       is a steered resistor DAC whose branches are driven by inverters, so no
-       branch node floats. The largest step is 1.90, 2.00 and 1.78 mV at tt, ss
-       and ff in the slicer block runs (2.30, 2.07 and 2.30 mV at a carry in the
-       offset bench's finer table), and the reach about +-50, +-56 and +-46 mV. The sigma of the
-       whole path at the slicer input is 13.5 to 14.4 mV (``tables/offset_sigma.py``),
-       so 4.5 sigma (61 to 65 mV) is not covered. Three attempts are recorded in
-       the design notes (section 13) and the item stays pending
-       (``slicer-trim-reach``).
-     - Slicer block runs print ``trim_low_mv``, ``trim_high_mv`` and
-       ``trim_step_max_mv`` at every corner, and the offset bench over 32 seeds
-       and four slicers gives ``trimmed_mv``, ``untrimmed_mv`` and
-       ``cal_failures`` at every corner (section 5).
+     - The slicer is three times larger (30-fin pair and cross NMOS) and its trim is a
+       steered resistor DAC of 275 kohm units whose branches are driven by inverters,
+       so no branch node floats. In the offset bench's own table the trim reaches
+       71.8, 86.0 and 64.4 mV at tt, ss and ff, beyond 4.5 sigma of the whole path's
+       offset at the slicer input (63.5, 60.9 and 62.9 mV,
+       ``tables/offset_sigma.py``), with steps of up to 3.30, 4.14 and 3.32 mV against
+       the plan's 2 (design notes 20.10 to 20.12).
+     - The offset bench over 32 seeds and four slicers prints ``trimmed_mv``,
+       ``untrimmed_mv``, ``cal_failures``, the reach against 4.5 sigma and the largest
+       step at every corner (section 5), and the slicer block runs print the trim's
+       ends and steps. In the clean-clone CI run of 9f6265f the worst offset after
+       trim read 6.09, 5.02 and 7.53 mV with no slicer flagged; the step stays pending
+       (``slicer-trim-step``).
    * - L2
      - rx_clkbuf, rx_clkdiv and rx_demux were flat lists written by a script.
      - moderate
@@ -260,14 +260,17 @@ still open, and the sign-off configuration's pending list holds it with its atte
      - The default solver found no operating point for the whole slice at ff, so
        that corner ran another integrator.
      - moderate
-     - Every held latch starts from its reset state through a ``.nodeset`` in its
-       own subcircuit (the pd retiming flops stopped, the divider and demux flops
-       at q low, each slicer's SR latch at q low). The default solver then finds
-       the operating point at tt, ss, ff and ss -10 C, and one setting (KLU, 2 ps
-       largest step) runs the transient at every corner.
-     - The lane at tt, ss and ff with one solver setting. The crossing ff 0.665 V
-       110 C still converges only by source stepping (pending with the crossed
-       corners).
+     - Every held latch starts from its reset state through a ``.nodeset`` in its own
+       subcircuit (the pd retiming flops stopped, the divider and demux flops at q
+       low, each slicer's SR latch at q low). Every deck of the whole slice starts
+       from one point with 10 Gohm shunts, solved with KLU or, where KLU fails, with
+       the default solver, and held by ``.ic`` while the transient runs unshunted with
+       KLU at a 2 ps largest step (design notes 20.1 to 20.3 and 20.19).
+     - The start bench (row ``start_failures``) at tt, ss and ff in CI, no failure in
+       8 cases at each corner, every case held by KLU's point in the clean-clone CI
+       run of 9f6265f, and at the four crossed corners in ``make crossed`` (no failure
+       in 8 cases at any of the four crossings, case taps_low at ss_cold held by the
+       default solver's point); the lane at tt, ss and ff with the same start.
    * - L5
      - The whole-slice transient took about six CPU seconds a bit, and the ff
        lane ended at its bench's time limit.
@@ -284,8 +287,12 @@ still open, and the sign-off configuration's pending list holds it with its atte
      - moderate
      - The circuit fault for the wake row pulls VCM down in power-down and parks
        its start-up driver, so the board capacitors recharge on wake.
-     - A ``[[fault]]`` entry against ``wake``. The bias block runs give 47 to
-       67 us of settling with it.
+     - The ``[[fault]]`` entry ``tests/faults/vcm_pd_pulldown.patch``, aimed at the
+       model's row ``wake``: the model bench's own bias run on the patched copy
+       settles in 42 to 62 us, so the model's wake reads its 20 us bound against 5 at
+       every corner (design note 20.15). The faults group of the clean-clone CI run of
+       9f6265f caught it (the model's wake read its 20 us bound against at most 5 at
+       tt, ss and ff). The bias bench's row ``bias_wake`` fails under it as well.
    * - L7
      - The top code's peaking falls to 5.86 dB at ff 0.665 V 110 C, and the PGA's
        output common mode to 417.6 mV at ss -10 C.
@@ -417,15 +424,16 @@ Findings whose fix is not built yet name the key under which the pending list ho
        106 mV at its input, and on a lossier channel sign-sign LMS settles h1 at 0
        where the best eye lies at +4 to +6 (54.6 against 65.1 mV).
      - serious
-     - Open. The front-end runs measure the summer's 1 dB point (44.2, 50.3 and
-       39.7 mV out at tt, ss and ff). A degenerated main pair raised it to about
-       140 mV but lost the whole slice's operating point at ff, so the summer is
-       unchanged (design note 17.3). The adaptation is unchanged (17.4).
-     - Row ``summer_compression_margin`` in the lane at every corner (pending
-       ``lane:spec:summer_compression_margin``), and the logic bench's case
-       ``compression_h1`` on the summer's measured transfer, a listed miss today
-       (trained 10 against an optimum of 14 to 19, pending
-       ``logic-compression-case``).
+     - Each side of the summer's main pair is degenerated by 250 ohm into a 288-fin
+       tail (design notes 20.7 and 20.8), which puts its 1 dB point at 155.9, 150.1
+       and 148.7 mV out at tt, ss and ff. The adaptation is unchanged; on this summer
+       the logic bench's case ``compression_h1`` trains h1 to 23 against an optimum of
+       24 (design note 20.9).
+     - Row ``summer_compression_margin`` in the lane at every corner (+40.6, +38.9 and
+       +36.5 mV at tt, ss and ff in the clean-clone CI run of 9f6265f), and the logic
+       bench's case ``compression_h1`` on the summer's measured transfer. The lossier
+       channel and the eye's best h1 stay with the long-channel DFE issue (pending
+       ``lms-eye-optimum`` and ``long-channel-dfe``).
    * - T3
      - ``eye_1e12_mv`` is read from a noise-free fold of 1024 PRBS7 bits. On a
        lossier channel it gave 58.5 mV where 100,000 random bits leave at most
@@ -457,8 +465,9 @@ Findings whose fix is not built yet name the key under which the pending list ho
      - serious
      - ``eye_model_error_pct`` is the larger of the two summers' errors, each
        summer's model eye against its own transistor eye.
-     - Row ``model_agreement`` at every corner, with the even and odd errors
-       printed beside it. The row misses at ff on the even summer (pending
+     - Row ``model_agreement`` at every corner, with the even and odd errors printed
+       beside it: 3.0, 9.5 and 20.1 % at tt, ss and ff (larger summer) in the
+       clean-clone CI run of 9f6265f. The row misses at ff on the even summer (pending
        ``lane:spec:model_agreement`` with three attempts).
    * - T6
      - The CTLE's output common mode is 565 mV at ss and 651 mV at ff against
@@ -466,39 +475,43 @@ Findings whose fix is not built yet name the key under which the pending list ho
        ff and the injection PMOS is in triode at ss. The tail rows at 80 mV pass a
        tail in triode.
      - serious
-     - Open. A shared 50 ohm resistor above both CTLE loads put the output common
-       mode at 498.5 mV at ss, but the chain then found no operating point with
-       cal set at ff, so the loads are back on vdd (design note 17.1). The
-       PGA's pair stays above vdssat at ss and ff, and the injection PMOS stays
-       in triode at ss after three attempts (17.2).
-     - Rows ``ctle_out_cm_ss``, ``ctle_tail_sat``, ``pga_tail_sat``,
-       ``summer_tail_sat``, ``pga_pair_sat`` and ``pga_inject_sat`` of the DC
-       sweep, which reads vdssat from the device model (pending
-       ``lane:spec:ctle_out_cm_ss`` and ``lane:spec:pga_inject_sat``).
+     - Both CTLE loads hang from one shared 53 ohm resistor, and the CTLE's tails (240
+       fins) and input pair (512 fins) were resized so that its own pair stays in
+       saturation at the sweep's ends (design note 20.4). The PGA's pair stays above
+       vdssat at ss and ff. The injection PMOS stays in triode at ss after the
+       attempts of design notes 17.2 and 20.5.
+     - Rows ``ctle_out_cm_ss``, ``ctle_pair_sat``, ``ctle_tail_sat``,
+       ``pga_tail_sat``, ``summer_tail_sat``, ``pga_pair_sat`` and ``pga_inject_sat``
+       of the DC sweep, which reads vdssat from the device model. In the clean-clone
+       CI run of 9f6265f the CTLE's output common mode read 494.3 mV at ss, and
+       ``pga_inject_sat`` -41.6 mV at ss (pending ``lane:spec:pga_inject_sat``).
    * - T7
      - One slicer of 128 at ff ended calibration flagged failed, and
        ``trimmed_mv`` still counted it as trimmed.
      - serious
-     - A flagged slicer counts in ``trimmed_mv`` at the offset its calibration
-       saw, beyond the trim's reach. A 275 kohm trim unit reached 4.5 sigma at
-       every corner, but the whole slice then found no operating point at ff,
-       so the 427 kohm unit stays and the flagged slicer at ff fails both
-       offset rows (design note 17.6).
-     - Row ``offset_cal_failures`` at every corner beside ``offset_trimmed``
-       (pending ``lane:spec:offset_trimmed`` and
-       ``lane:spec:offset_cal_failures``).
+     - A flagged slicer counts in ``trimmed_mv`` at the offset its calibration saw.
+       The 275 kohm trim unit reaches beyond 4.5 sigma at every corner (design note
+       20.10), now that the whole slice starts at ff (design notes 20.2 and 20.19).
+     - Row ``offset_cal_failures`` at every corner beside ``offset_trimmed``. In the
+       clean-clone CI run of 9f6265f no slicer of 128 was flagged at any corner, and
+       the worst offset after trim read 6.09, 5.02 and 7.53 mV at tt, ss and ff.
    * - T8
      - At ss with fast passives the eye read 57.9 against 60 mVppd, and at ff
        with slow passives the model bench exited, but both misses stood under
        plan keys.
      - moderate
-     - The crossed runs were repeated on commit c832e76 and each miss stands in
-       the pending list under the crossed configuration's row
-       (``crossed:spec:eye_height_ss`` at ss_fast_rc, 54.4 mVppd, and
-       ``crossed:spec:wake``, ``cold_train`` and ``eye_1e12``, not measured at
-       ff_slow_rc where the trim cannot reach). The kick deck's start at -10 C was
-       mended (design note 18.4). The configuration moved out of ``signoff/``.
-     - ``make crossed`` (``doc/crossed_corners.rst``), outside CI.
+     - Each miss at a crossed corner stands in the pending list under the crossed
+       configuration's row. The kick deck's start at -10 C was mended (design note
+       18.4), the bias run's cold start at ss and -10 C (20.17) and the slicer runs'
+       search order at ss with fast passives (20.18). The configuration moved out of
+       ``signoff/``.
+     - ``make crossed`` (``doc/crossed_corners.rst``), outside CI: its run of commit
+       9f6265f holds every row that it judges at ss_cold, ff_hot_low, ss_fast_rc and
+       ff_slow_rc: the model trains and wakes at every crossing (wake 1.399 us, the
+       1e-12 eye 53.3 to 130.3 mVppd), the start bench starts all eight cases at each,
+       and the lane at ss_fast_rc carries 522 bits error-free with a worse eye of 77.3
+       mVppd against 60; the trim's reach at ff_slow_rc falls 1.9 mV short of 4.5
+       sigma (pending ``crossed-trim-reach``).
    * - T9
      - The flow's adder map built calibration's 16-bit count from HAxp5 half
        adders, which repair may not size, and the register read was combinational
@@ -544,11 +557,12 @@ Findings whose fix is not built yet name the key under which the pending list ho
        longer empties ``ADDER_MAP_FILE``). The word registers' hold multicycle left
        out was tried first and stopped the flow in hold repair, which catches
        nothing (design note 15.11).
-     - ``tests/faults/flow_adder_map.patch``, caught by ``flow_setup_slack``: the
-       flow runs to its end and misses setup by 0.329 ns at the slow corner on 46
-       endpoints, 40 of them by more than 50 ps (flow bench run on a patched copy
-       of eccf481). The clean-clone CI run of commit c9d8224 gave the same
-       -0.329 ns under this fault.
+     - ``tests/faults/flow_adder_map.patch``, aimed at the ``flow_cts`` bench's row
+       ``flow_cts_setup_slack`` (design note 19.7): under it the clock-tree stage
+       misses setup at the slow corner, -0.3338 ns in the bench run of that note,
+       where the routed flow read -0.329 ns. The faults group of the clean-clone CI
+       run of 9f6265f caught it (``flow_cts_setup_slack`` read -0.3339 ns against at
+       least 0).
    * - T13
      - With ADAPT ignoring sleep, or with ``trained`` set on entering ADAPT, every
        case of the logic bench passed, because the sleep case checked only the
@@ -576,17 +590,17 @@ Findings whose fix is not built yet name the key under which the pending list ho
        minutes), and one run beside other simulations ended SIGNOFF FAIL when the
        model bench ran past its 20-minute limit.
      - serious
-     - Every command bench prints its CPU time, and the run was cut with no bit
-       that a row asks, corner, seed, case or row fewer: the faults aimed at short
-       benches, the lane's step and bits, the lane's front-end runs, the clock
-       deck's step, the kick runs, the flow's top layers, one set of block runs
-       a corner for the lane and the model bench, and the lane's sources without
-       breakpoints (design notes 19.1 to 19.11). Each bench finishes within a
-       third of its limit.
-     - The clean-clone CI run of efe06c6 pinned to two cores (54.9 minutes, 6,340
-       CPU s, every bench within a third of its limit) and the run of the same
-       commit on all cores, both in the README with the table of each bench's
-       time (design note 19.12); pending ``lane-cpu`` and ``flow-cpu`` for the
+     - Every command bench prints its CPU time, and the run was cut with no bit that a
+       row asks, corner, seed, case or row fewer: the faults aimed at short benches,
+       the lane's bits, the lane's front-end runs, the clock deck's step, the kick
+       runs, the flow's top layers and the lane's sources without breakpoints (design
+       notes 19.1 to 19.11). The copy of the block runs that the lane and the model
+       bench shared was taken out again, since benches share no results, and each
+       bench runs its own (design note 20.13).
+     - The clean-clone CI run of 9f6265f and that of 977a632 pinned to two cores (72.4
+       and 72.9 minutes, 7,806 and 8,444 CPU s), in the README with the table of each
+       bench's time; pending ``ci-two-core-time`` for the 70 minutes, and
+       ``lane-cpu``, ``flow-cpu``, ``model-bench-cpu`` and ``start-bench-cpu`` for the
        plan's CPU figures still missed.
 
 7 Findings of the review of the repair plan
@@ -609,28 +623,28 @@ findings P1 to P5. They shape the fixes of T1, T2, T6, T7 and T14.
        between 1.70 and 2.00 mV at every corner (1.18:1), where a resistor
        reference spreads about 1.35:1.
      - serious
-     - Open. A 275 kohm unit on the resistor reference reached 4.5 sigma at every
-       corner with steps past 2 mV, but lost the whole slice's start at ff
-       (design note 17.6). A reference that tracks the pair's gm was not tried.
-     - The offset rows and the offset bench's trim table at each corner (pending
-       ``slicer-trim-reach``, ``slicer-trim-step`` and
-       ``lane:spec:offset_trimmed``).
+     - A 275 kohm unit on the resistor reference reaches 4.5 sigma at every corner,
+       with steps past 2 mV (design notes 20.10 to 20.12). A reference that tracks the
+       pair's gm was not built, since even with no spread over the corners a reach of
+       64.6 mV at tt takes steps of 2.08 mV.
+     - The offset rows and the offset bench's trim table at each corner (section 5);
+       pending ``slicer-trim-step``.
    * - P2
      - A resistive CTLE load cannot hold one output window at both ss and ff.
      - moderate
-     - The window is held by a row at ss, and the saturation rows judge ss and
-       ff. The shared load that met the window lost the operating point at ff
-       (T6).
-     - Rows ``ctle_out_cm_ss`` and the five saturation rows of the DC sweep
-       (pending ``lane:spec:ctle_out_cm_ss``).
+     - The window is held by a row at ss, and the saturation rows judge ss and ff. The
+       shared 53 ohm load holds the window at ss with the CTLE's own pair in
+       saturation (design note 20.4).
+     - Row ``ctle_out_cm_ss`` (494.3 mV at ss in the clean-clone CI run of 9f6265f)
+       and the six saturation rows of the DC sweep.
    * - P3
      - The main pair compresses on its own swing before the taps subtract, so the
        sampled level alone hides the main pair's swing.
      - moderate
      - The lane compares the 1 dB point with the largest sampled level plus
        abs(h1) and abs(h2) at the trained codes.
-     - Row ``summer_compression_margin`` (pending
-       ``lane:spec:summer_compression_margin``).
+     - Row ``summer_compression_margin``, met at every corner in the clean-clone CI
+       run of 9f6265f (+40.6, +38.9 and +36.5 mV at tt, ss and ff).
    * - P4
      - A fourth whole-slice transient needs about 1.25 CPU s a bit to fit 200 CPU
        minutes.
@@ -669,23 +683,38 @@ holds them.
        their neighbours, for numerical reasons, and three fixes that met their rows
        were taken back for it.
      - serious
-     - Open. One start for every deck of the whole slice or the chain, chosen by
-       measurement over a grid of codes at every corner.
-     - Pending ``start-bench`` and ``lane-ff-start``.
+     - One function of the benches' shared library (``slice_start``) starts every deck
+       of the whole slice: both clocks low through the operating point, a nodeset on
+       every SR latch and flop, a point with 10 Gohm shunts solved with KLU (where KLU
+       fails, the same point with the default solver) and held by ``.ic``, and the
+       transient unshunted (design notes 20.1 to 20.3 and 20.19). The 275 kohm trim
+       unit, the shared CTLE load and the degenerated summer are in.
+     - The start bench (row ``start_failures``) at tt, ss and ff, no failure in 8
+       cases at each corner, every case held by KLU's point in the clean-clone CI run
+       of 9f6265f, and at the crossed corners in ``make crossed`` (no failure in 8
+       cases at any of the four crossings, case taps_low at ss_cold held by the
+       default solver's point); the comparison with the plain start at tt is design
+       note 20.3.
    * - S2
      - The offset after trim and the model agreement, both rows of the
        specification, miss at ff only.
      - serious
-     - Open. The trim that reaches and the agreement measured with the fixes in,
-       after S1.
-     - Pending ``lane:spec:offset_trimmed`` and ``lane:spec:model_agreement``.
+     - The trim that reaches and the degenerated summer are in, and the agreement was
+       measured with the fixes in.
+     - Rows ``offset_trimmed`` and ``offset_cal_failures``, met at every corner in the
+       clean-clone CI run of 9f6265f (6.09, 5.02 and 7.53 mV, no slicer flagged). Row
+       ``model_agreement`` read 3.0, 9.5 and 20.1 % and misses at ff on the even
+       summer (pending ``lane:spec:model_agreement``, taken by the issue on the model
+       at ff).
    * - S3
      - On a channel 4.6 dB lossier than the project's, sign-sign LMS trains h1 5
        codes short of the statistical eye's optimum.
      - serious
-     - Open. A linear summer, and the model bench printing the eye's best h1
-       beside the trained one.
-     - Pending ``lms-eye-optimum`` and ``logic-compression-case``.
+     - The degenerated summer (design note 20.7), on which the logic bench's
+       compression case trains h1 within one code of its optimum (design note 20.9).
+       The model bench printing the eye's best h1 beside the trained one is not built
+       yet.
+     - The logic bench's case ``compression_h1``; pending ``lms-eye-optimum``.
    * - S4
      - The DFE row asks the project's channel for work that it does not need.
      - serious
@@ -706,17 +735,22 @@ holds them.
      - A fixed reference deck rates each CI run's machine, and the run is cut to
        fit two cores with no bit, corner, seed, case or row fewer (design notes
        19.1 to 19.11).
-     - ``benches/reference.sh`` in every CI run; the clean-clone run of efe06c6
-       pinned to two cores ended green in 54.9 minutes (640 reference units,
-       against 1,362 for the two-core run of 208494e), and the run of the same
-       commit on all cores, both recorded in the README (design note 19.12).
+     - ``benches/reference.sh`` in every CI run; the clean-clone run of 9f6265f and
+       that of 977a632 pinned to two cores ended ``SIGNOFF OPEN`` with exit 0 in 72.4
+       and 72.9 minutes and 7,806 and 8,444 CPU s (reference deck 5.5 CPU s), over the
+       70 asked of them (pending ``ci-two-core-time``), recorded in the README with
+       each bench's time.
    * - S7
      - The bias run loads each tail with a copy of its block's mirror typed into the
        bench, so a changed tail would leave the wake row on the old load.
      - moderate
-     - Open. The bias run loads the bias with the blocks' own cells or fails on
-       a mismatch.
-     - Pending ``bias-run-own-cells``.
+     - The bias run drives the blocks' own cells (``rx_ctle``, ``rx_pga`` and two
+       ``rx_summer`` connected as in ``rx_slice``) with the slice's mismatch keys, so
+       a new tail or gate line reaches it with no edit of the bench (design note
+       20.14).
+     - The bias bench's row ``bias_wake`` and the model's ``wake`` at every corner,
+       and the start bench, which holds each tail of the slice within 1 % of the same
+       device in the bias run (0.154 % at worst in the clean-clone CI run of 9f6265f).
    * - S8
      - The slicers sample 4 to 7 ps from the lane's eye centre, where the eye is a
        fifth smaller, and no row sees it.
@@ -744,22 +778,34 @@ findings Q1 to Q4.
    * - Q1
      - 31 steps of at most 2 mV reach 62 mV, under 4.5 sigma of 60.8 to 64.6 mV.
      - serious
-     - Open. Coverage comes first, and the step reached is recorded.
-     - Pending ``slicer-trim-reach`` and ``slicer-trim-step``.
+     - Coverage came first: the 275 kohm unit reaches beyond 4.5 sigma at every
+       corner, and the step it leaves is recorded (design notes 20.10 to 20.12).
+     - The offset bench prints the reach against 4.5 sigma (margin +8.3, +25.1 and
+       +1.5 mV) and the largest step (3.30, 4.14 and 3.32 mV) at tt, ss and ff in the
+       clean-clone CI run of 9f6265f; pending ``slicer-trim-step``.
    * - Q2
      - A start bench whose grid stops short of the codes' ends, the crossed runs
        and the flops would miss the starts that fail.
      - serious
-     - Open. The grid takes every code at its ends and between them, runs in the
-       crossed configuration too, and every flop gets a nodeset.
-     - Pending ``start-bench``.
+     - The grid takes every code at its negative and positive ends, the two mixed
+       ends, the taps at +12 and -12, and two points between (design note 20.2); every
+       SR latch and every flop starts from a nodeset, and the bench runs in the
+       crossed configuration too.
+     - Row ``start_failures`` at tt, ss and ff in CI (no failure in 8 cases at each
+       corner, every case held by KLU's point in the clean-clone CI run of 9f6265f)
+       and at the four crossed corners in ``make crossed`` (no failure in 8 cases at
+       any of the four crossings, case taps_low at ss_cold held by the default
+       solver's point).
    * - Q3
      - A start bench that stops before the clock runs counts a stuck slice as
        started.
      - serious
-     - Open. Each case runs two ck4_out periods past its lead and checks the
-       clock, every SR latch and the bias.
-     - Pending ``start-bench``.
+     - Each case runs two ck4_out periods past its lead and counts as started only
+       when ck4_out toggles, every SR latch reads complementary after its first
+       evaluation, and VCM and each tail lie within 1 % of the bias run's (design note
+       20.2).
+     - Row ``start_failures``; in the clean-clone CI run of 9f6265f VCM stayed within
+       0.078 % and each tail within 0.154 % of the bias run at every corner.
    * - Q4
      - The plan's CPU budgets do not match the measured rates, and one reference
        misreads a class of bench by about a fifth between machines.
@@ -767,9 +813,9 @@ findings Q1 to Q4.
      - Simulation benches are read against the reference deck's CPU time, and
        the flow against its own run on the same machine. The README's table
        gives each bench's CPU time and share beside the reference.
-     - The README's time table from the clean-clone CI run of efe06c6 pinned to
-       two cores, with each bench's and fault rerun's CPU time, share and
-       reference units (design notes 19.2 and 19.12).
+     - The README's time table from the clean-clone CI run of 9f6265f and that of
+       977a632 pinned to two cores, with each bench's and fault rerun's CPU time,
+       share and reference units (design notes 19.2, 19.12 and 20.13).
 
 10 Findings of the review of the two-core CI work
 =================================================
@@ -794,9 +840,10 @@ run of 66be41b was repeated pinned to two cores. The table lists the findings V1
      - Each bench runs its own block runs; the copy, its key and its lock are
        removed, and ``model-bench-cpu`` is back in the pending list with the
        bench's own figure (design note 20.13).
-     - The clean-clone CI run of @TRUN@, whose model bench printed @MODELCPU@ CPU s
-       at tt, ss and ff with its own block runs; no bench reads a file that another
-       bench wrote.
+     - The clean-clone CI runs of 9f6265f and 977a632, whose model bench printed
+       265.2, 283.1 and 260.4 CPU s at tt, ss and ff with its own block runs in the
+       first and 366.4, 326.5 and 333.5 CPU s with them at once in the second (design
+       note 20.20); no bench reads a file that another bench wrote.
    * - V2
      - No circuit fault moved a row of the model: the VCM fault failed the bias
        bench's settling row and the CTLE switch fault the peaking row, and rows L6
@@ -805,7 +852,7 @@ run of 66be41b was repeated pinned to two cores. The table lists the findings V1
      - The VCM fault is aimed at the model's row ``wake`` again, which the model
        bench reads after its own bias run (design note 20.15). Rows L6 and T12
        name what covers them.
-     - The faults group of the clean-clone CI run of @RUN@ (@VCMFAULT@).
+     - The faults group of the clean-clone CI run of 9f6265f (the model's wake read its 20 us bound against at most 5 at tt, ss and ff).
    * - V3
      - The 2.5 ps step was compared on eyes, widths and errors only, while the
        largest sampled level, which the compression margin reads, moved by about

@@ -140,7 +140,15 @@ clock-tree stage's setup row -0.3339 ns under the adder map fault, and the model
 and reference deck the other 134 s. Its reference deck read 5.5 CPU s. The run was 2.4 minutes
 over the 70 asked of it, because the faults group's three model benches under the VCM fault ran
 partly alone on one core, so the lane and the model bench now run their front-end, slicer and
-bias block runs at once (design note 20.20). @CI2@
+bias block runs at once (design note 20.20).
+
+The clean-clone run of commit 977a632, which holds that change, pinned to the same two cores
+on the otherwise quiet machine (reference deck 5.5 CPU s) ended `SIGNOFF OPEN` with exit 0 after
+4,376 s (72.9 minutes) and 8,444 CPU s, with all four faults caught and every figure that its
+benches printed equal to that of the run of 9f6265f, CPU and speed figures aside. Its faults
+group took 687 s against 1,011, but its spec group 3,549 s against 3,198, because the benches'
+CPU time rose by 8 to 28 % (design note 20.20), so the two-core run stays over 70 minutes
+(`ci-two-core-time` in the pending list). The datasheet's tables are generated from that run.
 
 The table gives each bench and each fault's rerun in the two-core run of 9f6265f: its CPU time
 (the bench's own `cpu_s`; wall time for the decks, which run one ngspice process each), its wall
