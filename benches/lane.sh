@@ -68,7 +68,7 @@ done
 failed=""
 for i in "${!steps[@]}"; do
     wait "${pids[$i]}" || failed+=" ${steps[$i]}"
-    cat "${steps[$i]}.log" >&2
+    [ ! -f "${steps[$i]}.log" ] || cat "${steps[$i]}.log" >&2
 done
 [ -z "$failed" ] || fail "the block runs failed:$failed (see $SIGNOFF_DIR and each one's .log)"
 

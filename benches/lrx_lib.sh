@@ -204,7 +204,7 @@ slice_latch_nodesets() {
 # solved by the control block's op alone: with a .op line as well, ngspice in
 # batch mode solved it twice (design note 20.19).
 slice_start() {
-    local name=$1 title=$2 net=$3 held inner step solver
+    local name=$1 title=$2 net=$3 sources inner step solver
     for step in held sparse; do
         solver="klu "
         [ "$step" = sparse ] && solver=""
@@ -226,12 +226,12 @@ EOF
         if ngspice -b "$name.start.sp" >"$name.start.log" 2>&1 && grep -q lane_done "$name.start.log" &&
            ! spice_errors "$name.start.log" >/dev/null && [ -s "$name.start.nodes" ]; then
             slice_latch_nodesets >"$name.start.inc"
-            held=$(cat "$net" $(awk '$1 == ".include" { print $2 }' "$net") |
+            sources=$(cat "$net" $(awk '$1 == ".include" { print $2 }' "$net") |
                 awk '/^[VvEeBb]/ { printf "%s|", tolower($2) }')
             # a source inside a cell (the behavioural stand-ins have them) is
             # matched by its node's own name, wherever the cell is placed
             inner=$(awk '/^[VvEeBbHh]/ { printf "%s|", tolower($2) }' "$SIGNOFF_NETLIST")
-            awk -v held="|${held}" -v inner="|${inner}" '
+            awk -v held="|${sources}" -v inner="|${inner}" '
                 /^\.ic / { node = tolower($2); sub(/^v\(/, "", node); sub(/\)$/, "", node)
                            leaf = node; sub(/.*\./, "", leaf)
                            if (index(held, "|" node "|") || (node != leaf && index(inner, "|" leaf "|"))) next

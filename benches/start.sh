@@ -100,7 +100,7 @@ EOF
     reached start.txt "$stop"
 }
 
-# Started: ck4_out crosses half supply both ways after the lead, every SR
+# Started: ck4_out crosses half supply both ways after the clock's lead-in, every SR
 # latch is complementary (80 % of vdd apart) just before each later rising
 # edge of its clock, at least twice, and VCM and each tail, averaged over the
 # last half ck4_out period, lie within the tolerance of the bias run's.

@@ -1802,7 +1802,7 @@ figures.
 
 The clock keeps its waveform and its delay. Before the delay both sources sit at 0 V, and ck_n
 first rises as ck_p's first pulse falls, so both waveforms are continuous and equal to the old
-ones from that edge on. A delay under 100 ps is moved on by whole periods, so the lead is 100 to
+ones from that edge on. A delay under 100 ps is moved on by whole periods, so the lead-in is 100 to
 260 ps. The divider stays in reset until 300 ps, so the same ckr_e edge is the first one it
 counts. In the lane runs of 20.3 the delay was 107.5 ps, so only ck_n's first 187.5 ps changed.
 
@@ -1828,7 +1828,7 @@ between_high    15    4         -4        34    20, 21, 19, 22
 between_low     0     -4        4         28    -20, -19, -21, -18
 ==============  ====  ========  ========  ====  ====================
 
-A case counts as started when ck4_out crosses half supply at least twice after the lead, every SR
+A case counts as started when ck4_out crosses half supply at least twice after the lead-in, every SR
 latch reads at least 80 % of vdd between q_p and q_n at the last sample before each rising edge
 of its clock after the first (at least twice), VCM averaged over the last half ck4_out period lies
 within 1 % of the bias run's settled VCM, and each tail's current (the device's own drain current,
